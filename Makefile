@@ -1,0 +1,55 @@
+# Chirmix: SG13G2 down-conversion mixers. `make test` (CI) and `make signoff` (main job).
+SHELL := /bin/bash
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/$(PDK)
+PY_BASE ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+BUILD := build
+JOBS ?= $(shell nproc)
+export CHIRMIX_JOBS := $(JOBS)
+
+.PHONY: all test signoff check-tools venv devices hand spec check-spec clean
+
+all: test
+
+# One-line, actionable failures when the machine lacks a tool or the kit.
+check-tools:
+	@test -d "$(KIT)/libs.tech/ngspice" || { echo "ERROR: IHP kit not found at $(KIT): set PDK_ROOT to the folder holding ihp-sg13g2"; exit 1; }
+	@command -v ngspice >/dev/null || { echo "ERROR: ngspice not on PATH: install ngspice (>= 45, with OSDI) and retry"; exit 1; }
+	@command -v xschem >/dev/null || { echo "ERROR: xschem not on PATH: install xschem and retry"; exit 1; }
+	@test -f "$(KIT)/libs.tech/ngspice/.spiceinit" || { echo "ERROR: $(KIT)/libs.tech/ngspice/.spiceinit missing: the kit install is incomplete"; exit 1; }
+
+$(VENV)/.stamp: pyproject.toml
+	$(PY_BASE) -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -e .
+	touch $@
+
+venv: $(VENV)/.stamp
+
+test: check-tools venv
+	$(PY) -m chirmix.spec show specs/mixer.yaml
+	$(PY) -m pytest -q tests
+
+# Device tables from the kit's models (committed CSV + plot).
+devices: check-tools venv
+	$(PY) -m chirmix.devices --out reports/devices
+
+# Hand analysis computed from the device tables.
+hand: devices
+	$(PY) -m chirmix.hand --devices reports/devices --out docs/hand_analysis.md --json $(BUILD)/hand/hand.json
+
+spec: venv
+	$(PY) -m chirmix.spec show specs/mixer.yaml
+
+# Hold a results file against the table: make check-spec RESULTS=path.json
+check-spec: venv
+	$(PY) -m chirmix.spec check specs/mixer.yaml $(RESULTS)
+
+signoff: check-tools venv devices hand
+	$(PY) -m chirmix.spec show specs/mixer.yaml
+
+clean:
+	rm -rf $(BUILD)
