@@ -24,9 +24,10 @@ GMID_GRID = tuple(range(4, 25))   # gm/Id rows kept in the committed table (1/V)
 # Mismatch pairs: (W, L) in um, spanning W*L from 0.13 to 10 um^2.
 MM_SIZES = ((1.0, 0.13), (2.0, 0.26), (4.0, 0.5), (2.0, 1.0), (10.0, 1.0))
 MM_SEEDS = 40
+MM_RPPD = (2.0, 8.0)  # rppd mismatch pair (W, L) in um
 MM_VGS = 0.6          # common gate drive for the Id-ratio pair
 MM_IDIODE_PER_SQ = 1e-6  # diode-pair current per square (W/L): moderate inversion
-N_SAVE = ("gm", "gds", "vdss", "cgg")
+N_SAVE = ("gm", "gds", "vdss", "cgg", "cjd")
 
 
 def _dut_body(dev: str) -> str:
@@ -55,6 +56,7 @@ def gmid_rows(dev: str, l_um: float, tab: dict) -> list[dict]:
     gds = np.abs(tab[f"@{inst}[gds]"])
     vdsat = np.abs(tab[f"@{inst}[vdss]"])
     cgg = np.abs(tab[f"@{inst}[cgg]"])
+    cjd = np.abs(tab[f"@{inst}[cjd]"])
     ok = idd > 1e-9
     gmid = gm[ok] / idd[ok]
     # keep the monotonic (falling gm/Id) branch above the peak
@@ -62,7 +64,8 @@ def gmid_rows(dev: str, l_um: float, tab: dict) -> list[dict]:
     g = gmid[k0:]
     cols = {"vgs": vgs[ok][k0:], "id_per_um": idd[ok][k0:] / W_UM,
             "ft_ghz": gm[ok][k0:] / (2 * math.pi * cgg[ok][k0:]) / 1e9,
-            "gm_gds": gm[ok][k0:] / gds[ok][k0:], "vdsat": vdsat[ok][k0:]}
+            "gm_gds": gm[ok][k0:] / gds[ok][k0:], "vdsat": vdsat[ok][k0:],
+            "cjd_ff_per_um": cjd[ok][k0:] / W_UM * 1e15}
     rows = []
     for target in GMID_GRID:
         if not (g.min() <= target <= g.max()):
@@ -91,6 +94,9 @@ def mismatch_job(seed: int) -> sim.Job:
             for s in "ab":
                 lines.append(f"Vd{tag}{s} d{tag}{s} 0 {sgn * VDS}")
                 lines.append(f"XN{tag}{s} d{tag}{s} vg{dev[0]} 0 0 sg13_lv_{dev} w={w}u l={l}u ng=1 m=1")
+    # rppd pair (2 x 8 um): relative resistance mismatch for the load analysis
+    for s in "ab":
+        lines.append(f"Vr{s} r{s} 0 1\nXR{s} r{s} 0 0 rppd w={MM_RPPD[0]}u l={MM_RPPD[1]}u m=1 b=0")
     body = (f"Vgn vgn 0 {MM_VGS}\nVgp vgp 0 {-MM_VGS}\n" + "\n".join(lines))
     outs = []
     for dev in DEVICES:
@@ -98,6 +104,7 @@ def mismatch_job(seed: int) -> sim.Job:
             tag = f"{dev[0]}{k}"
             outs.append(f"v(g{tag}a)-v(g{tag}b)")
             outs.append(f"i(vd{tag}a)/i(vd{tag}b)")
+    outs.append("i(vra)/i(vrb)")
     ctl = "op\nwrdata mm.txt " + " ".join(outs)
     return sim.Job("mismatch", body, ctl, Condition(seed=seed), outputs=("mm.txt",))
 
@@ -143,6 +150,12 @@ def mismatch_stats(results: list[sim.Result]) -> list[dict]:
                          "sigma_dVgs_mV": s_dv * 1e3,
                          "sigma_dId_pct": float(np.std(ratio - 1, ddof=1)) * 100,
                          "A_dVgs_mVum": s_dv * 1e3 * math.sqrt(w * l)})
+    ratio = np.array([t["i(vra)/i(vrb)"][0] for t in tabs])
+    w, l = MM_RPPD
+    rows.append({"device": "rppd", "W_um": w, "L_um": l, "WL_um2": w * l, "runs": len(tabs),
+                 "sigma_dVgs_mV": float("nan"),
+                 "sigma_dId_pct": float(np.std(ratio - 1, ddof=1)) * 100,
+                 "A_dVgs_mVum": float("nan")})
     return rows
 
 

@@ -1,0 +1,107 @@
+"""Specification table and checker: the real table loads; results are held against it; every
+malformed or incomplete results file is an error (exit 2), never a pass."""
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from chirmix import spec
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLE = ROOT / "specs" / "mixer.yaml"
+CASES = ROOT / "tests" / "cases" / "spec"
+
+
+def run(*args):
+    p = subprocess.run([sys.executable, "-m", "chirmix.spec", *map(str, args)],
+                       cwd=ROOT, capture_output=True, text=True)
+    return p.returncode, p.stdout, p.stderr
+
+
+@pytest.fixture(scope="module")
+def table():
+    return spec.load_table(TABLE)
+
+
+def test_table_loads_every_row_has_brief(table):
+    assert table["rows"]
+    for row in table["rows"]:
+        assert row["brief"].strip() and row["brief_figure"].strip(), row["id"]
+
+
+def test_revised_without_reason_rejected():
+    with pytest.raises(spec.SpecError, match=r"nf_dsb.*revised\.reason"):
+        spec.load_table(CASES / "bad_revised_no_reason.yaml")
+    t = spec.load_table(CASES / "revised_with_reason.yaml")
+    assert "revised: test" in spec.format_table(t)
+
+
+def test_duplicate_id_rejected(tmp_path, table):
+    text = TABLE.read_text().replace("id: nf_dsb", "id: iip3")
+    (tmp_path / "t.yaml").write_text(text)
+    with pytest.raises(spec.SpecError, match="duplicate row id 'iip3'"):
+        spec.load_table(tmp_path / "t.yaml")
+
+
+def test_limit_text_and_margin():
+    assert spec.limit_text({"min": 0.0}) == ">= 0"
+    assert spec.limit_text({"max": 15.0}) == "<= 15"
+    assert spec.limit_text({"min": -1.0, "max": 1.0}) == "[-1, 1]"
+    assert spec.limit_text({"min_exclusive": 0.0}) == "> 0"
+    assert spec._margin({"min": -1.0, "max": 1.0}, 0.7) == (pytest.approx(0.3), True)
+    assert spec._margin({"min": 0.0}, 0.0) == (0.0, True)
+    assert spec._margin({"min_exclusive": 0.0}, 0.0) == (0.0, False)  # strict fails at 0
+
+
+def test_show_cli():
+    rc, out, err = run("show", TABLE)
+    assert rc == 0, err
+    assert "chirmix-mixer" in out and "supply 1 V" in out
+    line = next(l for l in out.splitlines() if "trim_monotonic" in l)
+    assert "> 0" in line and "as brief" in line and "MC" in line
+
+
+def test_good_passes(table):
+    recs = spec.check(table, spec.load_results(CASES / "good_ci.json"), "ci")
+    assert [r["id"] for r in recs] == [r["id"] for r in table["rows"]]
+    assert all(r["pass"] for r in recs)
+    iip3 = next(r for r in recs if r["id"] == "iip3")
+    assert iip3["typ"] == 3.1 and iip3["worst"] == 1.2
+    assert iip3["worst_cond"] == "ss_wcs_wcs_27C_1V" and math.isclose(iip3["margin"], 1.2)
+    gain = next(r for r in recs if r["id"] == "gain_error")
+    assert gain["typ"] == pytest.approx(-0.1)  # nominal condition, nominal code 2
+    assert next(r for r in recs if r["id"] == "core_area")["typ"] == 0.0142
+    rc, out, err = run("check", TABLE, CASES / "good_ci.json", "--set", "ci")
+    assert rc == 0, out + err
+    assert "10/10 rows pass" in out
+
+
+def test_failing_row_names_condition():
+    rc, out, _ = run("check", TABLE, CASES / "fail_iip3_ss.json")
+    assert rc == 1
+    line = next(l for l in out.splitlines() if "iip3" in l)
+    assert line.startswith("FAIL") and "ss_wcs_wcs_27C_1V" in line
+    assert "fails at ss_wcs_wcs_27C_1V: -2 dBm (limit >= 0)" in out
+
+
+def test_signoff_on_ci_results_is_incomplete():
+    rc, _, err = run("check", TABLE, CASES / "good_ci.json", "--set", "signoff")
+    assert rc == 2 and "ERROR:" in err
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing_row.json", "missing result for row(s): nf_dsb"),
+    ("unknown_row.json", "unknown row(s) in results: extra_row"),
+    ("unknown_corner.json", "'xx_typ_typ_27C_1V'"),
+    ("malformed.json", "malformed JSON"),
+    ("nan_value.json", "finite number"),
+    ("missing_corner.json", "row 'offset_cal': missing required corner(s) ff at 27 C"),
+    ("few_mc.json", "row 'lo_if_feedthrough': 6 Monte Carlo seed(s), set ci needs at least 8"),
+    ("wrong_supply.json", "supply 1.2 V"),
+])
+def test_bad_results_exit_2(case, message):
+    rc, out, err = run("check", TABLE, CASES / case, "--set", "ci")
+    assert rc == 2, out
+    assert err.startswith("ERROR:") and message in err, err

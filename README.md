@@ -1,0 +1,51 @@
+# Chirmix mixers: 2.4 GHz down-conversion at 1.0 V in IHP SG13G2
+
+Two candidate mixers for a 2.4 GHz receiver whose rail sags to 1.0 V (RF 2.4 GHz, LO 2.39 GHz,
+IF 10 MHz), designed to one specification table and signed off the way a tape-out team would:
+
+1. a double-balanced switched-current-mirror (SCM) mixer with a 3-bit M2 trim (a = 0.5 ... 2.25,
+   a = 1 at code 2) and an IF offset DAC — the central block;
+2. a Gilbert cell with PMOS current reuse and current bleeding.
+
+The customer's brief is `../shared/BRIEF.md`; the papers behind it are in `../shared/reference/`.
+
+## The two commands
+
+```
+make test      # CI: installs the venv, prints the spec table, runs the test suite
+make signoff   # main job: device tables, hand analysis, (later: every bench, corner, MC, DRC, LVS, PEX, datasheets)
+```
+
+Each installs what it needs: a Python venv in `.venv` from `pyproject.toml` (numpy, scipy,
+matplotlib, PyYAML, klayout, pytest from PyPI). The machine must have ngspice (>= 45 with OSDI),
+xschem and the IHP kit under `$PDK_ROOT/ihp-sg13g2`; the Makefile exports `PDK=ihp-sg13g2` and
+stops with a one-line message naming what is missing. `.ci/run` calls `make test`.
+No package stands in for one named in the brief so far.
+
+Other targets: `make devices` (device tables), `make hand` (hand analysis),
+`make spec` (print the table), `make check-spec RESULTS=file.json` (hold results to the table).
+`JOBS=N` sets the number of parallel ngspice jobs (default: all cores).
+
+## Layout of the repository
+
+```
+specs/mixer.yaml        the specification table (brief wording and figure, limit, conditions)
+specs/conditions.yaml   named condition sets (ci, signoff)
+design/*.yaml           design choices that the hand analysis turns into sizes
+docs/ports.md           port and measurement definitions
+docs/hand_analysis.md   generated: hand analysis of both blocks (make hand)
+chirmix/                pdk (kit paths), corners, sim (parallel ngspice), measure, xschem,
+                        devices (characterisation), devtables, hand, spec (table checker)
+xschem/                 schematics (device-under-test cells now; blocks in later issues)
+reports/devices/        generated, committed: gmid.csv, mismatch.csv, passives.csv, corners.csv, devices.png
+tests/cases/            test inputs written by the project; tests/fixtures/ for files from elsewhere
+build/                  git-ignored: netlists, run folders (one per job, with the kit's .spiceinit)
+```
+
+## How simulation runs
+Each ngspice job gets its own folder under `build/runs/` with the deck and a copy of the kit's
+`libs.tech/ngspice/.spiceinit`. Conditions are data (`chirmix/corners.py`): MOS tt/ss/ff/sf/fs
+paired with rppd/cmim corners (ss with wcs, ff with bcs), temperature, supply, and an optional
+Monte Carlo seed that loads the `*_mismatch` sections and runs `setseed N; mc_source`. Jobs run
+in parallel on all cores with a progress line each (`[17/58] dev_nmos_L0.5 tt_typ_typ_27C_1V ok`).
+A run whose log shows non-convergence or a missing model fails; it is never skipped.

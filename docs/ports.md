@@ -1,0 +1,73 @@
+# Port and measurement definitions
+
+These definitions hold for both blocks (SCM mixer and Gilbert cell) and for every row of
+`specs/mixer.yaml`. They were fixed at the first milestone together with the table; a bench that
+measures a row measures it this way. What a bench idealises is said here and in the bench.
+
+## Frequencies and supply
+- RF 2.400 GHz, LO 2.390 GHz, IF 10 MHz (RF above LO). Two-tone RF: 2.400 and 2.401 GHz
+  (IF tones at 10 and 11 MHz; IM3 at 9 and 12 MHz). All tones are multiples of 1 MHz, so a
+  1 us record (after settling is discarded) puts every product on an FFT bin with no window.
+- Supply 1.0 V (an ideal source in the bench; the table holds at 1.0 V). Temperatures -40, 27, 85 C.
+
+## RF port
+- Differential Norton source: on each side an ideal sine current source in parallel with
+  RS = 50 ohm to ground (100 ohm differential), antiphase between sides, driving the block's RF
+  pin; the block's own cap_cmim DC block sits behind the pin. Idealised: the source current and
+  RS (a noiseless RS in the gain benches; a noisy one in the noise bench).
+- Power: "P dBm" is the available power of that source, P = I_peak^2 x RS / 4 for peak current
+  I_peak per side (both sides together). 0 dBm is 8.94 mA peak per side; -30 dBm is 283 uA.
+- RF current into the block: measured by a 0 V source in series with each RF pin (bench).
+  I_RF,diff = i(RF+) - i(RF-) at f_RF.
+- Gilbert cell: its gates are the RF pins; I_RF,diff for the gain row is the differential
+  small-signal current of its transconductor (NMOS plus reuse PMOS) at f_RF, i.e. the current
+  that the switching quad commutates (sensed by 0 V sources at the quad's tail nodes in the bench
+  netlist, which is the block netlist with the sense sources inserted by the harness).
+
+## LO port
+- Differential sine, 0 dBm available from 50 ohm per side (0.89 V differential peak open
+  circuit), at 2.39 GHz, from the bench (ideal). Shape: sine; the block must make its own edges.
+- SCM: the LO buffer is part of the block: cap_cmim coupling, a self-biased (rppd feedback) first
+  inverter per side and a tapered inverter chain that drives the LO/LOB gate nets of the
+  transmission gates. Its supply current counts in the core current.
+- Gilbert: the sine drives the quad directly through cap_cmim with rppd bias to the LO common
+  mode; no buffer belongs to it.
+
+## IF port and load
+- SCM: the IF outputs are the M2 drain nodes. The load belongs to the block: PMOS current loads
+  (coded with the trim) carry the DC, an rppd R_L from each IF node to VCM (a diode replica of M1)
+  sets the common mode, and a differential cap_cmim across IF+/IF- sets the IF pole (15 MHz).
+- Gilbert: rppd loads from each IF node to VDD and the same differential cap_cmim.
+- IF current: the differential current delivered by the mixing core into the IF load network,
+  I_IF,diff = i_IF+ - i_IF-, sensed by 0 V sources between core and load (inserted by the bench
+  harness). IF voltage: V(IF+) - V(IF-) at the block pins.
+
+## Measured quantities
+- **CCG** = |I_IF,diff(10 MHz)| / |I_RF,diff(2.4 GHz)| from the coherent FFT of the two-tone
+  transient at -30 dBm per tone. At a = 1 the ideal value is 2/pi (-3.92 dB).
+- **a** of a code: (2 + code)/4 by design; the gain row holds CCG within 1 dB of
+  20 log10(2a/pi sinc(pi f_LO tau_sw)).
+- **tau_sw**: from the gain bench's own run: on the M2 gate voltage (switched mirror A), the 10 %
+  and 90 % crossings of its swing between the off level and the on level; tau_sw = (t90 - t10) /
+  0.8, the linear ramp extrapolated to 0-100 %, averaged over the rising and falling edges and over
+  the record. For the Gilbert cell the same on the differential LO voltage at the quad gates,
+  between the levels that put 10 % and 90 % of the tail current in one side (taken from a DC
+  sweep of the quad).
+- **IIP3**: from the same two-tone run: IIP3 = P_in + (P_fund - P_IM3)/2 on the IF current, with
+  P_in the per-tone available power; checked at a second level 10 dB lower (slope 3).
+- **P1dB**: compression sweep of one tone; input power where CCG has fallen 1 dB.
+- **DSB NF**: source 50 ohm per side at 290 K. Model: `.noise` with the LO frozen in each switch
+  state (LO high, LO low) and in the transition state, output noise at 10 MHz time-weighted by the
+  fraction of the LO period spent in each state (from tau_sw); the input-referred source noise
+  counted at both sidebands of the fundamental. Cross-checked against a transient with trnoise
+  sources sized from the static case. Both figures are reported with their difference.
+- **LO-to-IF feedthrough**: component of V(IF+) - V(IF-) at f_LO relative to the 10 MHz IF tone for a
+  -30 dBm RF input, in dBc.
+- **IF offset**: DC of V(IF+) - V(IF-) with LO running and RF off. The DAC LSB is the change in
+  that offset for one code step, measured in the same run; the calibrated offset is the residual
+  at the best code, in LSB.
+- **Core current**: all DC current drawn from VDD by the block (mixing core, bias generator, LO
+  buffer averaged over the LO period, IF loads, VCM replica, DAC) with the LO running and RF off,
+  at the worst code. Bench sources and sense sources are not included.
+- **Core area**: bounding box of the core inside and including its guard ring, from the layout;
+  the DC blocks, the IF capacitor, bias and LO buffer are inside. Pads are not.
