@@ -40,12 +40,25 @@ def sweep_job(dev: str, l_um: float, cond: Condition = Condition()) -> sim.Job:
     inst = f"n.xdut.xm1.nsg13_lv_{dev}"
     body = (_dut_body(dev) +
             f"\n.param W={W_UM}u L={l_um}u NG=2\n"
-            f"Vd d 0 {sgn * VDS}\nVg g 0 0\n"
+            f"Vd d 0 {sgn * VDS}\nVg g 0 dc 0 ac 1\n"
             f"Xdut d g 0 0 lv_{dev}_dut\n"
-            ".save i(vd) " + " ".join(f"@{inst}[{p}]" for p in N_SAVE) + "\n")
+            ".save i(vd) v(g) i(vg) " + " ".join(f"@{inst}[{p}]" for p in N_SAVE) + "\n")
+    # The kit's device subcircuit adds extrinsic gate capacitance that the PSP cgg variable does
+    # not include: Cgg for fT is therefore measured as Im(Ig)/w in a 1 GHz AC run at each bias.
     ctl = (f"dc vg 0 {sgn * 1.0} {sgn * 0.005}\n"
-           f"wrdata sweep.txt i(vd) " + " ".join(f"@{inst}[{p}]" for p in N_SAVE))
-    return sim.Job(f"dev_{dev}_L{l_um}", body, ctl, cond, outputs=("sweep.txt",))
+           f"wrdata sweep.txt i(vd) " + " ".join(f"@{inst}[{p}]" for p in N_SAVE) + "\n"
+           f"let vgs = v(g)\nlet n = length(vgs)\nlet cgac = vgs * 0\nlet k = 0\n"
+           f"while k < n\n  let vnow = vgs[k]\n  alter vg dc = $&vnow\n  ac lin 1 1e9 1e9\n"
+           f"  let cval = abs(imag(i(vg)))/(2*pi*1e9)\n  set cv = \"$&cval\"\n  setplot dc1\n"
+           f"  let cgac[k] = $cv\n  destroy ac1\n  let k = k + 1\nend\n"
+           f"wrdata cgac.txt cgac")
+    return sim.Job(f"dev_{dev}_L{l_um}", body, ctl, cond, outputs=("sweep.txt", "cgac.txt"))
+
+
+def sweep_table(r: sim.Result) -> dict:
+    tab = r.table("sweep.txt")
+    tab["cgac"] = r.table("cgac.txt")["cgac"]
+    return tab
 
 
 def gmid_rows(dev: str, l_um: float, tab: dict) -> list[dict]:
@@ -55,7 +68,7 @@ def gmid_rows(dev: str, l_um: float, tab: dict) -> list[dict]:
     gm = np.abs(tab[f"@{inst}[gm]"])
     gds = np.abs(tab[f"@{inst}[gds]"])
     vdsat = np.abs(tab[f"@{inst}[vdss]"])
-    cgg = np.abs(tab[f"@{inst}[cgg]"])
+    cgg = np.abs(tab["cgac"])
     cjd = np.abs(tab[f"@{inst}[cjd]"])
     ok = idd > 1e-9
     gmid = gm[ok] / idd[ok]
@@ -172,7 +185,7 @@ def characterise(out: Path, workers=None, run_root=None) -> dict:
     gmid = []
     for j, r in zip(sweeps, r_sw):
         dev, l_um = j.name.split("_")[1], float(j.name.split("_L")[1])
-        gmid += gmid_rows(dev, l_um, r.table("sweep.txt"))
+        gmid += gmid_rows(dev, l_um, sweep_table(r))
     write_csv(out / "gmid.csv", gmid)
     mm = mismatch_stats(r_mm)
     write_csv(out / "mismatch.csv", mm)

@@ -93,7 +93,8 @@ def scm(dt: DeviceTables, d: dict) -> dict:
     cox = dt.at_gmid("nmos", 0.13, 5)["cgg_per_um"] / 0.13
 
     # --- LO buffer and other currents, then the bias current from the budget
-    c_sw_gates = 4 * (sw["wn_um"] + sw["wp_um"] + sw["wpd_um"]) * sw["l_um"] * cox  # per LO net
+    # each LO net drives half of the 4 x (TG NMOS + TG PMOS + pull-down) gates
+    c_sw_gates = 2 * (sw["wn_um"] + sw["wp_um"] + sw["wpd_um"]) * sw["l_um"] * cox
     c_lo_net = c_sw_gates + 10e-15          # + wiring
     buffer_overhead = math.e / (math.e - 1)  # tapered chain: total switched C / final load
     i_lo = 2 * c_lo_net * buffer_overhead * VDD * F_LO
@@ -131,6 +132,8 @@ def scm(dt: DeviceTables, d: dict) -> dict:
     r["bias_current_ua"] = i_b * 1e6
     i_unit = i_b / tr["m1_units"]
     w_ss = i_unit / (ssw["drop_mv"] * 1e-3) / g_ss_per_um
+    g_pss_per_um = dt.at_gmid("pmos", ssw["l_um"], 6)["gm_per_um"]
+    w_pss = i_unit / (ssw["drop_mv"] * 1e-3) / g_pss_per_um
 
     # --- sizes
     units = tr["m1_units"]
@@ -141,6 +144,7 @@ def scm(dt: DeviceTables, d: dict) -> dict:
         "PMOS bias/load unit": {"w_um": wp / units, "l_um": d["pmos_src"]["l_um"]},
         "TG switch": sw,
         "source switch (per unit)": {"w_um": w_ss, "l_um": ssw["l_um"], "drop_mv": ssw["drop_mv"]},
+        "PMOS source switch (per unit)": {"w_um": w_pss, "l_um": ssw["l_um"]},
         "R_L": {"ohm": d["r_load_ohm"], "squares": d["r_load_ohm"] / dt.rsh()},
     }
     gm1 = m1["gm_id"] * i_b

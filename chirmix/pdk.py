@@ -28,10 +28,6 @@ def spiceinit() -> Path:
     return ngspice_dir() / ".spiceinit"
 
 
-def xschemrc() -> Path:
-    return kit_root() / "libs.tech" / "xschem" / "xschemrc"
-
-
 def sim_env() -> dict:
     """Environment for ngspice/xschem: the kit's .spiceinit expands $PDK_ROOT/$PDK."""
     env = dict(os.environ)

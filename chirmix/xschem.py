@@ -1,8 +1,11 @@
-"""Netlist xschem schematics in batch with the kit's xschemrc."""
+"""Netlist xschem schematics in batch with the project xschemrc (which sources the kit's)."""
 import subprocess
 from pathlib import Path
 
-from . import BUILD, pdk
+from . import BUILD, ROOT, pdk
+
+
+RCFILE = ROOT / "xschem" / "xschemrc"   # sources the kit's xschemrc, adds our symbol folder
 
 
 class NetlistError(RuntimeError):
@@ -20,7 +23,7 @@ def netlist(sch: Path, out_dir: Path | None = None, lvs: bool = False, subckt: b
         tcl.append("set top_is_subckt 1")
     if lvs:
         tcl.append("set lvs_netlist 1")
-    cmd = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(pdk.xschemrc()),
+    cmd = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(RCFILE),
            "-o", str(out_dir), "-N", name]
     if tcl:
         cmd += ["--tcl", "; ".join(tcl)]

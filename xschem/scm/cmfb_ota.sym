@@ -1,0 +1,30 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -60 -40 60 40 {}
+T {cmfb_ota} -50 -60 0 0 0.25 0.25 {}
+T {@name} -50 44 0 0 0.2 0.2 {}
+L 4 -80 -20 -60 -20 {}
+T {VREF} -55 -26 0 0 0.15 0.15 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=VREF dir=in}
+L 4 -80 0 -60 0 {}
+T {VCMS} -55 -6 0 0 0.15 0.15 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=VCMS dir=in}
+L 4 -80 20 -60 20 {}
+T {PB} -55 14 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=PB dir=in}
+L 4 60 -20 80 -20 {}
+T {PL} 55 -26 0 1 0.15 0.15 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=PL dir=out}
+L 4 60 0 80 0 {}
+T {VDD} 55 -6 0 1 0.15 0.15 {}
+B 5 77.5 -2.5 82.5 2.5 {name=VDD dir=inout}
+L 4 60 20 80 20 {}
+T {VSS} 55 14 0 1 0.15 0.15 {}
+B 5 77.5 17.5 82.5 22.5 {name=VSS dir=inout}

@@ -1,0 +1,3 @@
+# Project xschemrc: the kit's settings, then this folder as a symbol library (scm/, gilbert/, ...).
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
