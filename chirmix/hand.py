@@ -82,7 +82,10 @@ def scm(dt: DeviceTables, d: dict) -> dict:
     # --- switches: triode conductance ~ saturation gm at the same |Vgs| (square law: beta*Vov)
     vg1_guess = m1["vgs"]
     sw = d["switch"]
-    n_on = dt.at_vgs("nmos", sw["l_um"], VDD - vg1_guess) if VDD - vg1_guess > 0.3 else None
+    try:   # the NMOS half conducts only if VDD - Vgs1 reaches the table (moderate inversion)
+        n_on = dt.at_vgs("nmos", sw["l_um"], VDD - vg1_guess)
+    except ValueError:
+        n_on = None
     p_on = dt.at_vgs("pmos", sw["l_um"], vg1_guess)
     g_tg = (n_on["gm_per_um"] * sw["wn_um"] if n_on else 0.0) + p_on["gm_per_um"] * sw["wp_um"]
     r_on = 1 / g_tg
@@ -100,10 +103,11 @@ def scm(dt: DeviceTables, d: dict) -> dict:
     i_lo = 2 * c_lo_net * buffer_overhead * VDD * F_LO
     inv_bias = dt.at_vgs("nmos", 0.13, VDD / 2)["id_per_um"] * 1.0      # 1 um self-biased inverter
     i_lo += 2 * inv_bias
-    i_bias = d["bias"]["i_ref_ua"] * 1e-6 * d["bias"]["branches"]
+    # bias generator branches, and the IF-load CMFB (tail plus its half-current bias branch)
+    i_bias = (d["bias"]["i_ref_ua"] * d["bias"]["branches"] + 1.5 * d["cmfb"]["i_tail_ua"]) * 1e-6
     i_b = d["i_b_ua"] * 1e-6 if d["i_b_ua"] else None
-    # core current at code k: 2 I_B (M1 branches) + 2 a I_B (PMOS loads into M2) + VCM (I_B/4)
-    # + LO + bias + DAC (the DAC's full range flows all the time: ~ estimate below, iterate once)
+    # core current at code k: 2 I_B (M1 branches) + 2 a I_B (PMOS loads into M2) + VREF (I_B/4)
+    # + LO + bias and CMFB + DAC (the DAC's full range flows all the time: ~ estimate below, iterate once)
     i_dac = 0.0
     for _ in range(3):
         if not d["i_b_ua"]:
@@ -155,11 +159,12 @@ def scm(dt: DeviceTables, d: dict) -> dict:
 
     # --- headroom (every branch at 1.0 V)
     vgs1 = m1["vgs"]
+    r["vgs1"] = vgs1
     head = []
     head.append(("SCM input: PMOS source | M1 diode", VDD - vgs1 - ps["vdsat"],
                  f"VDD - Vgs1 - Vdsat,p = {VDD:.2f} - {vgs1:.3f} - {ps['vdsat']:.3f}"))
-    vcm = vgs1
-    head.append(("SCM output: PMOS load | IF node (VCM) | M2", vcm - m1["vdsat"],
+    vcm = vgs1   # the CMFB holds the IF common mode at VREF, a replica of Vgs1
+    head.append(("SCM output: PMOS load | IF node (VREF) | M2", vcm - m1["vdsat"],
                  f"V_IF - Vdsat,M2 = {vcm:.3f} - {m1['vdsat']:.3f}"))
     head.append(("SCM output: PMOS load Vsd", VDD - vcm - ps["vdsat"],
                  f"VDD - V_IF - Vdsat,p = {VDD:.2f} - {vcm:.3f} - {ps['vdsat']:.3f}"))
@@ -261,7 +266,7 @@ def scm(dt: DeviceTables, d: dict) -> dict:
     # --- current and area
     i_core = 2 * i_b + 2 * a_max * i_b + 0.25 * i_b + i_lo + i_bias + full
     r["current"] = {"i_b_ua": i_b * 1e6, "m1_ma": 2 * i_b * 1e3, "loads_ma_top": 2 * a_max * i_b * 1e3,
-                    "vcm_ma": 0.25 * i_b * 1e3, "lo_buffer_ma": i_lo * 1e3, "bias_ma": i_bias * 1e3,
+                    "vref_ma": 0.25 * i_b * 1e3, "lo_buffer_ma": i_lo * 1e3, "bias_ma": i_bias * 1e3,
                     "dac_ma": full * 1e3, "total_ma_top_code": i_core * 1e3,
                     "total_ma_a1": (i_core - 2 * (a_max - 1) * i_b) * 1e3}
     caps = 2 * d["c_rf_block_pf"] + 2 * d["c_lo_couple_pf"] + c_d * 1e12
@@ -424,11 +429,13 @@ def render(s: dict, g: dict, dt: DeviceTables) -> str:
       "diode-connected M1 biased by a PMOS source at I_B. Four switched mirrors: M2 takes its gate "
       "from M1 through a transmission gate driven by LO/LOB; in the other phase a pull-down holds "
       "the M2 gate at ground. IF+ collects M2(A, from RF+, LO) and M2(C, from RF-, LOB); IF- "
-      "collects M2(B, RF+, LOB) and M2(D, RF-, LO). Each IF node is fed DC by a PMOS load array "
-      "trimmed with the same code as M2, and an rppd R_L returns it to VCM (a replica diode at "
-      "I_B/4, Vgs1): the DC output level stays at Vgs1 for every code, so M2 works at the Vds of "
-      "M1 and channel-length modulation does not skew the ratio as a changes. A differential cmim "
-      "across IF+/IF- sets the IF pole.\n")
+      "collects M2(B, RF+, LOB) and M2(D, RF-, LO). Each IF node is fed DC by a PMOS load; an "
+      "rppd R_L from each IF node to the midpoint VCMS senses the common mode, and a CMFB "
+      "amplifier holds VCMS at VREF (a replica diode at I_B/4, i.e. Vgs1) by driving the PMOS "
+      "load gates. The DC output level is Vgs1 for every code and every switching waveform, so M2 "
+      "works at the Vds of M1 and channel-length modulation does not skew the ratio. A "
+      "differential cmim across IF+/IF- sets the IF pole. The PMOS half of each transmission gate "
+      "has its n-well tied to its source (G1), so it sees no body effect at Vsg = Vgs1.\n")
     w(f"Trim: M1 = {s['sizes']['M1']['units']} unit fingers; M2 = base "
       f"{s['inputs']['trim']['base_units']} units + bits {s['inputs']['trim']['bits_units']} units. "
       "Each unit finger has a static NMOS switch in its source (gate at VDD when selected, at 0 "
@@ -443,9 +450,9 @@ def render(s: dict, g: dict, dt: DeviceTables) -> str:
     w("| branch | mA |\n|---|---|")
     w(f"| 2 x M1 (I_B = {c['i_b_ua']:.0f} uA) | {c['m1_ma']:.3f} |")
     w(f"| 2 x PMOS load = 2 a I_B at the top code (a = 2.25) | {c['loads_ma_top']:.3f} |")
-    w(f"| VCM replica (I_B/4) | {c['vcm_ma']:.3f} |")
+    w(f"| VREF replica (I_B/4) | {c['vref_ma']:.3f} |")
     w(f"| LO buffer (C V^2 f on LO/LOB nets incl. taper, plus self-biased input inverters) | {c['lo_buffer_ma']:.3f} |")
-    w(f"| bias generator | {c['bias_ma']:.3f} |")
+    w(f"| bias generator and IF-load CMFB | {c['bias_ma']:.3f} |")
     w(f"| offset DAC (full range always steered) | {c['dac_ma']:.3f} |")
     w(f"| **total at the top code** | **{c['total_ma_top_code']:.3f}** |")
     w(f"| total at a = 1 | {c['total_ma_a1']:.3f} |\n")
@@ -577,15 +584,48 @@ def render(s: dict, g: dict, dt: DeviceTables) -> str:
       f"DAC scheme gives LSB {g['offset']['dac_lsb_ua']:.2f} uA.")
     w(f"- core current {g['current']['total_ma']:.2f} mA; core area ~ {g['area']['core_um2']:.0f} um^2.\n")
 
+    w("## NF of the SCM inside the current row\n")
+    w("The SCM's input is a diode of 1/gm1; the 50 ohm-per-side source shunts most of its current "
+      "(and of its noise) away from the mirror, so the noise of M2, the PMOS loads and R_L, referred "
+      "back through that divider, sets F. Sweeping the M1 inversion level at the I_B the 2 mA row "
+      "allows (everything else as designed):\n")
+    w("| M1 gm/Id | I_B (uA) | Vgs1 (V) | divider (dB) | DSB NF (dB) | gain error a=1 (dB) |")
+    w("|---|---|---|---|---|---|")
+    for b in s["nf_bound"]:
+        w(f"| {b['gm_id']} | {b['i_b_ua']:.0f} | {b['vgs1']:.3f} | {b['divider_db']:.1f} | "
+          f"{b['nf_db']:.1f} | {b['gain_error_a1']:+.2f} |")
+    best = min(s["nf_bound"], key=lambda b: b["nf_db"])
+    w(f"\nThe lowest estimate is {best['nf_db']:.1f} dB (gm/Id = {best['gm_id']}), already above the "
+      "brief's 15 dB with ideal switching assumed. Weak inversion lowers Rin but widens M2, whose "
+      "gate the LO switch must then charge through a PMOS with only Vsg = Vgs1 at 1.0 V: the gain "
+      "error column grows and the switching (and the gate-path low-pass at f_RF) collapses. The "
+      "design therefore sits at moderate inversion, where the estimate is "
+      f"{s['nf']['nf_dsb_db']:.1f} dB.\n")
+
     w("## Decision on the table\n")
-    w("Every row of the brief is kept at the brief's figure; no limit is revised. What the hand "
-      "analysis fixed instead are the definitions that make each row measurable (ports.md): the "
-      "50 ohm-per-side Norton RF port and its dBm, CCG at the pins, tau_sw from the bench, the -30 "
-      "dBm reference and the 25 MHz IF pole for the feedthrough row, the offset in units of the "
-      "measured LSB, and the core area inside the guard ring including the DC blocks. The tightest "
-      "rows, from this analysis, are DSB NF (SCM) and LO feedthrough under mismatch; the Gilbert "
-      "cell's open question is headroom, shown above. A limit may not change after this milestone.\n")
+    table = yaml.safe_load((ROOT / "specs" / "mixer.yaml").read_text())
+    revised = [r for r in table["rows"] if r.get("revised")]
+    kept = [r["id"] for r in table["rows"] if not r.get("revised")]
+    w(f"Kept at the brief's figure: {', '.join(kept)}.\n")
+    for r in revised:
+        w(f"**Revised: {r['id']}** (brief: {r['brief_figure']}; limit in force: {_limit_text(r['limit'])} "
+          f"{r['unit']}). {r['revised']['reason']}\n")
+    w("What the hand analysis fixed besides are the definitions that make each row measurable "
+      "(ports.md): the 50 ohm-per-side Norton RF port and its dBm, CCG at the pins, tau_sw from "
+      "the bench, the -30 dBm reference and the IF pole for the feedthrough row, the offset in "
+      "units of the measured LSB, and the core area inside the guard ring including the DC blocks. "
+      "Rows with little margin by hand: the SCM gain error (node pole and gate-path low-pass), "
+      "the SCM LO feedthrough under mismatch (the IF filter is the lever), and NF. The Gilbert "
+      "cell's open question is headroom, shown above. No limit may change after this milestone.\n")
     return "\n".join(L) + "\n"
+
+
+def _limit_text(lim: dict) -> str:
+    parts = []
+    for k, op in (("min", ">="), ("min_exclusive", ">"), ("max", "<="), ("max_exclusive", "<")):
+        if k in lim:
+            parts.append(f"{op} {lim[k]:g}")
+    return " and ".join(parts)
 
 
 def _fmt(v):
@@ -598,7 +638,17 @@ def _fmt(v):
 
 def analyse(devices: Path) -> tuple[dict, dict, DeviceTables]:
     dt = DeviceTables(devices)
-    s = scm(dt, yaml.safe_load((ROOT / "design" / "scm.yaml").read_text()))
+    d = yaml.safe_load((ROOT / "design" / "scm.yaml").read_text())
+    s = scm(dt, d)
+    # the NF the SCM can reach inside the current row: sweep the M1 inversion level
+    bound = []
+    for gmid in (6, 7, 8, 10, 12, 15):
+        dd = {**d, "m1": {**d["m1"], "gm_id": gmid}}
+        x = scm(dt, dd)
+        bound.append({"gm_id": gmid, "i_b_ua": x["current"]["i_b_ua"], "vgs1": x["vgs1"],
+                      "nf_db": x["nf"]["nf_dsb_db"], "gain_error_a1": x["per_code"][2]["error_db"],
+                      "divider_db": x["divider_db"]})
+    s["nf_bound"] = bound
     g = gilbert(dt, yaml.safe_load((ROOT / "design" / "gilbert.yaml").read_text()))
     return s, g, dt
 

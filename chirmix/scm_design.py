@@ -28,10 +28,14 @@ def cmim_side(dt: DeviceTables, c_f: float) -> float:
     return snap(math.sqrt(c_f / dt.cmim_density()))
 
 
-def sizes(devices: Path = ROOT / "reports" / "devices") -> dict:
-    """Parameter name -> value in um (or ohm-free geometry); also the derived currents."""
+def design() -> dict:
+    return yaml.safe_load((ROOT / "design" / "scm.yaml").read_text())
+
+
+def sizes(devices: Path = ROOT / "reports" / "devices", d: dict | None = None) -> tuple[dict, dict]:
+    """Parameter name -> value in um; and the hand-analysis record they come from."""
     dt = DeviceTables(devices)
-    d = yaml.safe_load((ROOT / "design" / "scm.yaml").read_text())
+    d = d or design()
     s = hand.scm(dt, d)
     z = s["sizes"]
     sw = d["switch"]

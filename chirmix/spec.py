@@ -183,7 +183,9 @@ def format_table(table: dict) -> str:
     out = [f"{table['table']}  (supply {table['supply_v']:g} V, "
            f"nominal {table['nominal']['condition']} code {table['nominal']['code']})"]
     for r in rows:
-        rev = f"revised: {r['revised']['reason']}" if r["revised"] else "as brief"
+        # the full reason is in the table and in docs/hand_analysis.md; one line here
+        rev = (f"REVISED from {limit_text(r['revised']['from'])} (reason in specs/mixer.yaml)"
+               if r["revised"] else "as brief")
         out.append(f"  {r['id']:<{w_id}}  {r['unit']:<{w_unit}}  {r['brief_figure']:<{w_fig}}  "
                    f"{limit_text(r['limit']):<{w_lim}}  {rev:<9}  over {over_text(table, r)}")
     return "\n".join(out)

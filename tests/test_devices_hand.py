@@ -5,7 +5,7 @@ import csv
 import pytest
 
 from chirmix import ROOT, sim, xschem
-from chirmix.devices import sweep_job, gmid_rows
+from chirmix.devices import sweep_job, gmid_rows, sweep_table
 from chirmix import hand
 
 
@@ -19,7 +19,7 @@ def test_xschem_netlists_the_dut():
 @pytest.mark.parametrize("dev,l_um", [("nmos", 0.13), ("pmos", 0.5)])
 def test_committed_gmid_rows_reproduce(tmp_path, dev, l_um):
     (r,) = sim.run_all([sweep_job(dev, l_um)], root=tmp_path)
-    fresh = {row["gm_id"]: row for row in gmid_rows(dev, l_um, r.table("sweep.txt"))}
+    fresh = {row["gm_id"]: row for row in gmid_rows(dev, l_um, sweep_table(r))}
     with open(ROOT / "reports" / "devices" / "gmid.csv") as f:
         committed = [row for row in csv.DictReader(f)
                      if row["device"] == dev and float(row["L_um"]) == l_um]

@@ -35,7 +35,7 @@ def test_revised_without_reason_rejected():
     with pytest.raises(spec.SpecError, match=r"nf_dsb.*revised\.reason"):
         spec.load_table(CASES / "bad_revised_no_reason.yaml")
     t = spec.load_table(CASES / "revised_with_reason.yaml")
-    assert "revised: test" in spec.format_table(t)
+    assert "REVISED from" in spec.format_table(t)
 
 
 def test_duplicate_id_rejected(tmp_path, table):

@@ -1,0 +1,87 @@
+"""Stimulus shared by the benches (docs/ports.md is the definition)."""
+import math
+
+import numpy as np
+
+from .. import netedit
+from ..blocks import Block
+from ..measure import norton_peak_for_dbm
+
+F_LO = 2.39e9
+F_RF1, F_RF2 = 2.400e9, 2.405e9      # two tones 5 MHz apart: IF 10 and 15 MHz, IM3 at 5 and 20 MHz
+F_RES = 5e6                           # every tone and product is a multiple of 5 MHz
+F_IF = F_RF1 - F_LO
+RS = 50.0
+LO_AMP = 0.447                        # 0 dBm available from 50 ohm per side (0.894 V diff, open circuit)
+T_RECORD = 1 / F_RES                  # 200 ns: one period of the resolution frequency
+
+
+def rf_peak(p_dbm: float) -> float:
+    """Per-side Norton peak current for a per-tone available power (both sides together)."""
+    return norton_peak_for_dbm(p_dbm, 2 * RS)
+
+
+def dut_lines(block: Block, netlist: str, code=None, dac: int = 0) -> list[str]:
+    ports = netedit.subckt_ports(netlist, block.top)
+    lines = ["VDD vdd 0 {vdd}", "XDUT " + " ".join(p.lower() if p != "VSS" else "0" for p in ports)
+             + f" {block.top}"]
+    if block.code_pins:
+        for k, pin in enumerate(block.code_pins):
+            lines.append(f"V{pin} {pin.lower()} 0 {((code >> k) & 1) * 1.0:g}")
+    if block.dac_pins:
+        sign, mag = (1 if dac > 0 else 0), abs(dac)
+        lines.append(f"V{block.dac_pins[0]} {block.dac_pins[0].lower()} 0 {sign:g}")
+        for k, pin in enumerate(block.dac_pins[1:]):
+            lines.append(f"V{pin} {pin.lower()} 0 {((mag >> k) & 1) * 1.0:g}")
+    return lines
+
+
+def rf_lines(tones: list[tuple[float, float]], delay: float = 0.0) -> list[str]:
+    """tones: (frequency, per-tone dBm). Antiphase Norton sources with RS per side; RF pin current
+    sensed by VSRFP/VSRFN."""
+    lines = ["RSP rsp 0 50", "RSN rsn 0 50", "VSRFP rsp rfp 0", "VSRFN rsn rfn 0"]
+    for k, (f, p) in enumerate(tones):
+        i = rf_peak(p) if p is not None else 0.0
+        lines += [f"IRFP{k} 0 rsp sin(0 {i:.6e} {f:.6e} {delay:g})",
+                  f"IRFN{k} 0 rsn sin(0 {-i:.6e} {f:.6e} {delay:g})"]
+    return lines
+
+
+def lo_lines(running: bool = True) -> list[str]:
+    amp = LO_AMP if running else 0.0
+    return [f"VLOP lops 0 sin(0.5 {amp} {F_LO:.6e})", f"VLON lons 0 sin(0.5 {-amp} {F_LO:.6e})",
+            "RLOP lops lop 50", "RLON lons lon 50"]
+
+
+def switching_function(i1, i2):
+    """s = i1/(i1 + i2) of two branches fed by one input: the RF on that input cancels."""
+    tot = i1 + i2
+    return np.clip(i1 / np.where(np.abs(tot) > 1e-12, tot, 1e-12), -0.5, 1.5)
+
+
+def crossings_tau(t, x, f_lo=F_LO):
+    """tau_sw from a commutated current: mean 10-90 % transition time over the record, rising and
+    falling, extrapolated to 0-100 % (divide by 0.8)."""
+    lo, hi = np.percentile(x, 2), np.percentile(x, 98)
+    if hi - lo <= 0:
+        raise ValueError("no switching seen on the tau branch")
+    y = (x - lo) / (hi - lo)
+    times = []
+    for a, b in ((0.1, 0.9), (0.9, 0.1)):
+        up = a < b
+        ta = _cross(t, y, a, up)
+        tb = _cross(t, y, b, up)
+        for t0 in ta:
+            later = tb[tb > t0]
+            if len(later) and later[0] - t0 < 0.5 / f_lo:
+                times.append(later[0] - t0)
+    if not times:
+        raise ValueError("no complete 10-90 % transition found")
+    return float(np.mean(times)) / 0.8
+
+
+def _cross(t, y, level, rising):
+    s = np.sign(y - level)
+    idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0] if rising else np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
+    # linear interpolation of the crossing instant
+    return t[idx] + (level - y[idx]) * (t[idx + 1] - t[idx]) / (y[idx + 1] - y[idx])

@@ -1,0 +1,99 @@
+"""The blocks under test. A bench takes a Block and asks it for its netlist (with the bench's
+sense sources, frozen LO or a planted fault) and for the lines that instantiate it."""
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable
+
+from . import ROOT, BUILD, xschem, netedit
+
+
+@dataclass
+class Block:
+    name: str
+    sch: Path
+    top: str
+    params: Callable[[], str]                 # .param lines with the sizes
+    codes: tuple = (None,)                    # trim codes (None: no trim)
+    a_of: Callable = lambda code: 1.0         # mirror ratio of a code (1 for the Gilbert cell)
+    nominal_code: int | None = None
+    # (instance, pin, sign) inside `top` whose currents sum to the differential IF current
+    if_branches: tuple = ()
+    # two complementary commutated branches fed from one input (for tau_sw): instances whose
+    # sense sources carry them; s(t) = i1/(i1+i2) is the switching function, free of the RF
+    tau_branches: tuple = ()
+    lo_drivers: dict = field(default_factory=dict)   # net -> instance that drives it (frozen LO)
+    faults: dict = field(default_factory=dict)       # name -> edit(text) -> text
+    code_pins: tuple = ()
+    dac_pins: tuple = ()
+
+    def netlist(self, sense: bool = True, freeze: tuple | None = None, fault: str | None = None) -> str:
+        text = xschem.subckt_text(xschem.netlist(self.sch, BUILD / "netlists"))
+        if fault:
+            text = self.faults[fault](text)
+        if sense:
+            extra = []
+            for inst, pin, _ in self.if_branches:
+                net = f"SNS_{inst}"
+                text = netedit.rewire(text, self.top, inst, pin, net)
+                orig = _pin_net(xschem.subckt_text(xschem.netlist(self.sch, BUILD / "netlists")), self.top, inst, pin)
+                extra.append(f"VS{inst} {net} {orig} 0")
+            text = netedit.add_lines(text, self.top, extra)
+        if freeze:
+            for net, level in zip(self.lo_drivers, freeze):
+                text = netedit.replace_instance(text, self.top, self.lo_drivers[net],
+                                                [f"VFRZ_{net} {net} VSS {level:g}"])
+        return self.params() + text
+
+    def sense_expr(self, prefix="xdut") -> str:
+        """ngspice expression of the differential IF current (into the mixing core's outputs)."""
+        terms = " ".join(f"{'+' if sg > 0 else '-'} i(v.{prefix}.vs{inst.lower()})"
+                         for inst, _, sg in self.if_branches)
+        # the sense source current flows from the core output node into the load net; the core
+        # sinks current, so the IF current delivered to the load is minus that
+        return f"-(0 {terms})"
+
+    def tau_exprs(self, prefix="xdut") -> tuple[str, str]:
+        """Currents sunk by the two complementary branches (positive when conducting)."""
+        return tuple(f"-i(v.{prefix}.vs{inst.lower()})" for inst in self.tau_branches)
+
+
+def _pin_net(text, parent, inst, pin):
+    lines = text.splitlines()
+    s, e = netedit._subckt_span(lines, parent)
+    i = netedit._instance(lines, s, e, inst)
+    toks = lines[i].split()
+    nodes = [t for t in toks[1:] if "=" not in t]
+    ports = netedit.subckt_ports(text, nodes[-1])
+    return nodes[[p.upper() for p in ports].index(pin.upper())]
+
+
+# ---------------------------------------------------------------- SCM mixer
+
+def _scm_params() -> str:
+    from . import scm_design
+    return scm_design.write_params().read_text()
+
+
+def _scm_half_base_finger(text: str) -> str:
+    """Planted fault: the base M2 finger (weight 2, on in every code) drawn at half width."""
+    return netedit.set_param(text, "scm_mirror", "XM2A", "w", "{WU/2}")
+
+
+SCM = Block(
+    name="scm",
+    sch=ROOT / "xschem" / "scm" / "scm_mixer.sch",
+    top="scm_mixer",
+    params=_scm_params,
+    codes=tuple(range(8)),
+    a_of=lambda code: (2 + code) / 4,
+    nominal_code=2,
+    if_branches=(("XA", "OUT", +1), ("XC", "OUT", +1), ("XB", "OUT", -1), ("XD", "OUT", -1)),
+    tau_branches=("XA", "XB"),
+    lo_drivers={"LO": "XLO", "LOB": "XLOB"},
+    faults={"m2_half_finger": _scm_half_base_finger},
+    code_pins=("C0", "C1", "C2"),
+    dac_pins=("DS", "D0", "D1", "D2", "D3"),
+)
+
+BLOCKS = {"scm": SCM}

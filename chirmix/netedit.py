@@ -1,0 +1,90 @@
+"""Edits a bench makes to a block netlist (a copy in build/, never the schematic): sense sources
+on internal branches, frozen LO drivers, planted faults. Works on xschem's hierarchical output."""
+import re
+
+
+class NetEditError(ValueError):
+    pass
+
+
+def _subckt_span(lines: list[str], name: str) -> tuple[int, int]:
+    start = next((i for i, ln in enumerate(lines)
+                  if re.match(rf"\.subckt\s+{re.escape(name)}\s", ln, re.I)), None)
+    if start is None:
+        raise NetEditError(f"no .subckt {name}")
+    end = next(i for i in range(start, len(lines)) if lines[i].lower().startswith(".ends"))
+    return start, end
+
+
+def subckt_ports(text: str, name: str) -> list[str]:
+    lines = text.splitlines()
+    s, _ = _subckt_span(lines, name)
+    return [t for t in lines[s].split()[2:] if "=" not in t]
+
+
+def _instance(lines, s, e, inst):
+    for i in range(s + 1, e):
+        if lines[i].split() and lines[i].split()[0].upper() == inst.upper():
+            return i
+    raise NetEditError(f"no instance {inst} in subckt at line {s}")
+
+
+def rewire(text: str, parent: str, inst: str, pin: str, new_net: str) -> str:
+    """Connect pin `pin` of instance `inst` (inside `parent`) to `new_net`."""
+    lines = text.splitlines()
+    s, e = _subckt_span(lines, parent)
+    i = _instance(lines, s, e, inst)
+    toks = lines[i].split()
+    nodes = [t for t in toks[1:] if "=" not in t]
+    child = nodes[-1]
+    ports = subckt_ports(text, child)
+    k = [p.upper() for p in ports].index(pin.upper())
+    toks[1 + k] = new_net
+    lines[i] = " ".join(toks)
+    return "\n".join(lines)
+
+
+def add_lines(text: str, parent: str, new: list[str]) -> str:
+    lines = text.splitlines()
+    _, e = _subckt_span(lines, parent)
+    return "\n".join(lines[:e] + new + lines[e:])
+
+
+def replace_instance(text: str, parent: str, inst: str, new: list[str]) -> str:
+    lines = text.splitlines()
+    s, e = _subckt_span(lines, parent)
+    i = _instance(lines, s, e, inst)
+    return "\n".join(lines[:i] + new + lines[i + 1:])
+
+
+def set_param(text: str, parent: str, inst: str, key: str, value: str) -> str:
+    lines = text.splitlines()
+    s, e = _subckt_span(lines, parent)
+    i = _instance(lines, s, e, inst)
+    toks = lines[i].split()
+    hit = [j for j, t in enumerate(toks) if t.lower().startswith(key.lower() + "=")]
+    if not hit:
+        raise NetEditError(f"{inst} has no parameter {key}")
+    toks[hit[0]] = f"{key}={value}"
+    lines[i] = " ".join(toks)
+    return "\n".join(lines)
+
+
+def clone_subckt(text: str, name: str, new_name: str) -> str:
+    lines = text.splitlines()
+    s, e = _subckt_span(lines, name)
+    body = lines[s:e + 1]
+    body[0] = re.sub(rf"(\.subckt\s+){re.escape(name)}", rf"\g<1>{new_name}", body[0], flags=re.I)
+    return "\n".join(lines + [""] + body)
+
+
+def retarget(text: str, parent: str, inst: str, new_child: str) -> str:
+    """Make instance `inst` use subckt `new_child` (same ports)."""
+    lines = text.splitlines()
+    s, e = _subckt_span(lines, parent)
+    i = _instance(lines, s, e, inst)
+    toks = lines[i].split()
+    k = max(j for j, t in enumerate(toks) if "=" not in t)
+    toks[k] = new_child
+    lines[i] = " ".join(toks)
+    return "\n".join(lines)

@@ -5,9 +5,9 @@ These definitions hold for both blocks (SCM mixer and Gilbert cell) and for ever
 measures a row measures it this way. What a bench idealises is said here and in the bench.
 
 ## Frequencies and supply
-- RF 2.400 GHz, LO 2.390 GHz, IF 10 MHz (RF above LO). Two-tone RF: 2.400 and 2.401 GHz
-  (IF tones at 10 and 11 MHz; IM3 at 9 and 12 MHz). All tones are multiples of 1 MHz, so a
-  1 us record (after settling is discarded) puts every product on an FFT bin with no window.
+- RF 2.400 GHz, LO 2.390 GHz, IF 10 MHz (RF above LO). Two-tone RF: 2.400 and 2.405 GHz
+  (IF tones at 10 and 15 MHz; IM3 at 5 and 20 MHz). All tones are multiples of 5 MHz, so a
+  200 ns record (after settling is discarded) puts every product on an FFT bin with no window.
 - Supply 1.0 V (an ideal source in the bench; the table holds at 1.0 V). Temperatures -40, 27, 85 C.
 
 ## RF port
@@ -34,9 +34,10 @@ measures a row measures it this way. What a bench idealises is said here and in 
   mode; no buffer belongs to it.
 
 ## IF port and load
-- SCM: the IF outputs are the M2 drain nodes. The load belongs to the block: PMOS current loads
-  (coded with the trim) carry the DC, an rppd R_L from each IF node to VCM (a diode replica of M1)
-  sets the common mode, and a differential cap_cmim across IF+/IF- sets the IF pole (15 MHz).
+- SCM: the IF outputs are the M2 drain nodes. The load belongs to the block: a PMOS current load
+  per side carries the DC, an rppd R_L from each IF node to their midpoint senses the common mode,
+  a CMFB amplifier holds that midpoint at VREF (a diode replica of M1 at I_B/4, i.e. Vgs1), and a
+  differential cap_cmim across IF+/IF- sets the IF pole (15 MHz).
 - Gilbert: rppd loads from each IF node to VDD and the same differential cap_cmim.
 - IF current: the differential current delivered by the mixing core into the IF load network,
   I_IF,diff = i_IF+ - i_IF-, sensed by 0 V sources between core and load (inserted by the bench
@@ -44,25 +45,30 @@ measures a row measures it this way. What a bench idealises is said here and in 
 
 ## Measured quantities
 - **CCG** = |I_IF,diff(10 MHz)| / |I_RF,diff(2.4 GHz)| from the coherent FFT of the two-tone
-  transient at -30 dBm per tone. At a = 1 the ideal value is 2/pi (-3.92 dB).
+  transient at -20 dBm per tone. At a = 1 the ideal value is 2/pi (-3.92 dB).
 - **a** of a code: (2 + code)/4 by design; the gain row holds CCG within 1 dB of
   20 log10(2a/pi sinc(pi f_LO tau_sw)).
-- **tau_sw**: from the gain bench's own run: on the M2 gate voltage (switched mirror A), the 10 %
-  and 90 % crossings of its swing between the off level and the on level; tau_sw = (t90 - t10) /
-  0.8, the linear ramp extrapolated to 0-100 %, averaged over the rising and falling edges and over
-  the record. For the Gilbert cell the same on the differential LO voltage at the quad gates,
-  between the levels that put 10 % and 90 % of the tail current in one side (taken from a DC
-  sweep of the quad).
+- **tau_sw**: from the gain bench's own run, in its LO-only segment (the RF tones start at 25 ns;
+  tau_sw is taken over 15-25 ns). The switching function s(t) = i_A / (i_A + i_B) of the two
+  commutated branches fed from one input (SCM: the M2 drain currents of mirrors A and B, both fed
+  by M1+; Gilbert: the two switches of one pair) is normalised between its 2nd and 98th
+  percentiles; tau_sw = (t90 - t10) / 0.8, the 10-90 % time extrapolated to 0-100 %, averaged
+  over rising and falling edges.
 - **IIP3**: from the same two-tone run: IIP3 = P_in + (P_fund - P_IM3)/2 on the IF current, with
   P_in the per-tone available power; checked at a second level 10 dB lower (slope 3).
 - **P1dB**: compression sweep of one tone; input power where CCG has fallen 1 dB.
-- **DSB NF**: source 50 ohm per side at 290 K. Model: `.noise` with the LO frozen in each switch
-  state (LO high, LO low) and in the transition state, output noise at 10 MHz time-weighted by the
-  fraction of the LO period spent in each state (from tau_sw); the input-referred source noise
-  counted at both sidebands of the fundamental. Cross-checked against a transient with trnoise
-  sources sized from the static case. Both figures are reported with their difference.
+- **DSB NF**: source 50 ohm per side at 290 K. Model: `.noise` at 10 MHz on V(IF+) - V(IF-) with
+  the LO frozen (the LO buffers replaced by ideal levels on LO/LOB) in each switch state (LO high,
+  LO low) and in the transition state (LO = LOB = VDD/2); the output PSD is time-weighted, the
+  transition state for 2 tau_sw per LO period and the two switch states sharing the rest. White
+  noise that the LO commutates by +-1 keeps its PSD, so this average stands for the running
+  mixer's output noise including folding. Noise due to the source in the DSB sense is
+  2 x |V_IF / I_N|^2 x 2 x 4kT0/RS, with V_IF / I_N (IF voltage per differential Norton current)
+  from the gain bench at the same condition and code. Cross-checked against a transient with
+  trnoise sources sized from the static case; both figures are reported with their difference.
 - **LO-to-IF feedthrough**: component of V(IF+) - V(IF-) at f_LO relative to the 10 MHz IF tone for a
-  -30 dBm RF input, in dBc.
+  -30 dBm RF input, in dBc (taken from the two-tone run and referred to -30 dBm: the LO component
+  does not depend on the RF level, the IF tone scales with it).
 - **IF offset**: DC of V(IF+) - V(IF-) with LO running and RF off. The DAC LSB is the change in
   that offset for one code step, measured in the same run; the calibrated offset is the residual
   at the best code, in LSB.
