@@ -10,7 +10,7 @@ BUILD := build
 JOBS ?= $(shell nproc)
 export CHIRMIX_JOBS := $(JOBS)
 
-.PHONY: all test signoff check-tools venv devices hand spec check-spec clean
+.PHONY: all test signoff bench-ci check-tools venv devices hand spec check-spec clean
 
 all: test
 
@@ -48,8 +48,13 @@ spec: venv
 check-spec: venv
 	$(PY) -m chirmix.spec check specs/mixer.yaml $(RESULTS)
 
+# Schematic-level benches of a block over a condition set; exit 1 if a row fails.
+bench-ci: check-tools venv
+	$(PY) -m chirmix.signoff --block scm --set ci
+
 signoff: check-tools venv devices hand
 	$(PY) -m chirmix.spec show specs/mixer.yaml
+	$(PY) -m chirmix.signoff --block scm --set signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -1,6 +1,7 @@
 """The blocks under test. A bench takes a Block and asks it for its netlist (with the bench's
 sense sources, frozen LO or a planted fault) and for the lines that instantiate it."""
 import math
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
@@ -26,9 +27,20 @@ class Block:
     faults: dict = field(default_factory=dict)       # name -> edit(text) -> text
     code_pins: tuple = ()
     dac_pins: tuple = ()
+    # devices meant to be saturated (device path inside the block, upper case) and the current
+    # below which a device counts as off
+    saturated: "re.Pattern" = None
+    on_current: float = 1e-6
+
+    def base_netlist(self) -> str:
+        """xschem's netlist of the block, made once per process (benches ask for it per job)."""
+        key = (self.sch, self.sch.stat().st_mtime)
+        if key not in _NETLISTS:
+            _NETLISTS[key] = xschem.subckt_text(xschem.netlist(self.sch, BUILD / "netlists"))
+        return _NETLISTS[key]
 
     def netlist(self, sense: bool = True, freeze: tuple | None = None, fault: str | None = None) -> str:
-        text = xschem.subckt_text(xschem.netlist(self.sch, BUILD / "netlists"))
+        text = self.base_netlist()
         if fault:
             text = self.faults[fault](text)
         if sense:
@@ -36,7 +48,7 @@ class Block:
             for inst, pin, _ in self.if_branches:
                 net = f"SNS_{inst}"
                 text = netedit.rewire(text, self.top, inst, pin, net)
-                orig = _pin_net(xschem.subckt_text(xschem.netlist(self.sch, BUILD / "netlists")), self.top, inst, pin)
+                orig = _pin_net(self.base_netlist(), self.top, inst, pin)
                 extra.append(f"VS{inst} {net} {orig} 0")
             text = netedit.add_lines(text, self.top, extra)
         if freeze:
@@ -56,6 +68,9 @@ class Block:
     def tau_exprs(self, prefix="xdut") -> tuple[str, str]:
         """Currents sunk by the two complementary branches (positive when conducting)."""
         return tuple(f"-i(v.{prefix}.vs{inst.lower()})" for inst in self.tau_branches)
+
+
+_NETLISTS: dict = {}
 
 
 def _pin_net(text, parent, inst, pin):
@@ -94,6 +109,8 @@ SCM = Block(
     faults={"m2_half_finger": _scm_half_base_finger},
     code_pins=("C0", "C1", "C2"),
     dac_pins=("DS", "D0", "D1", "D2", "D3"),
+    saturated=re.compile(r"^(XIN[PN]\.XM(1|PB)|X[ABCD]\.XM2\w+|XM(LP|LN|VP|VN)|XBIAS\.XM(PA|PB|NA|NB)"
+                         r"|XCMFB\.XM(PT|NT|TAIL|IN1|IN2|OL1|OL2)|XDAC\.XM(PN|NB|U\d))$"),
 )
 
 BLOCKS = {"scm": SCM}

@@ -88,3 +88,31 @@ def retarget(text: str, parent: str, inst: str, new_child: str) -> str:
     toks[k] = new_child
     lines[i] = " ".join(toks)
     return "\n".join(lines)
+
+
+def devices(text: str, top: str, prefix: str = "xdut") -> list[tuple[str, str]]:
+    """Every MOS leaf under `top` as (ngspice device path, model), e.g.
+    ('n.xdut.xa.xm2a.nsg13_lv_nmos', 'sg13_lv_nmos')."""
+    lines = text.splitlines()
+    subckts = {}
+    for ln in lines:
+        if ln.lower().startswith(".subckt"):
+            subckts[ln.split()[1].lower()] = None
+    out = []
+
+    def walk(name, path):
+        s, e = _subckt_span(lines, name)
+        for ln in lines[s + 1:e]:
+            toks = ln.split()
+            if not toks or not toks[0][0] in "xX":
+                continue
+            nodes = [t for t in toks[1:] if "=" not in t]
+            child = nodes[-1].lower()
+            inst = toks[0].lower()
+            if child in ("sg13_lv_nmos", "sg13_lv_pmos"):
+                out.append((f"n.{path}.{inst}.n{child}", child))
+            elif child in subckts:
+                walk(child, f"{path}.{inst}")
+
+    walk(top, prefix)
+    return out

@@ -37,8 +37,15 @@ def sim_env() -> dict:
     return env
 
 
+# One OpenMP thread per ngspice: jobs run in parallel on all cores already, and two threads per
+# job on a loaded machine made every run about ten times slower (measured).
+SPICEINIT_EXTRA = "\n* chirmix: one thread per job (parallelism is across jobs)\nset num_threads=1\n"
+
+
 def place_spiceinit(run_dir: Path) -> Path:
     """Copy the kit's .spiceinit beside a deck (ngspice reads it from the cwd)."""
     dst = Path(run_dir) / ".spiceinit"
     shutil.copyfile(spiceinit(), dst)
+    with open(dst, "a") as f:
+        f.write(SPICEINIT_EXTRA)
     return dst

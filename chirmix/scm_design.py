@@ -66,14 +66,24 @@ def sizes(devices: Path = ROOT / "reports" / "devices", d: dict | None = None) -
         # IF loads (one PMOS per side, sized for the top code) and their CMFB amplifier
         "WPL": wpu * (d["trim"]["base_units"] + sum(d["trim"]["bits_units"])),
         "WPT": wpu * d["cmfb"]["i_tail_ua"] / 2 / i_unit, "WTAIL": 3.0, "LTAIL": 0.5,
-        "WIN": 6.0, "LIN": 0.26, "WOL": 2.0, "LOL": 0.26,
+        "WIN": 2.0, "LIN": 0.26, "WOL": 10.0, "LOL": 0.26,
         "WCC": cmim_side(dt, d["cmfb"]["c_comp_pf"] * 1e-12),
     }
     return {k: snap(v) for k, v in p.items()}, s
 
 
+MAX_FINGER_UM = 5.0   # the kit's lv MOS model is valid to W = 10 um per finger; layout uses <= 5 um
+
+
+def fingers(w_um: float) -> int:
+    return max(1, math.ceil(w_um / MAX_FINGER_UM - 1e-9))
+
+
 def param_lines(p: dict) -> str:
-    return "\n".join(f".param {k}={v:g}u" if k not in () else "" for k, v in sorted(p.items())) + "\n"
+    """.param lines: every size in um, and NG<name> = number of fingers for each width W*."""
+    lines = [f".param {k}={v:g}u" for k, v in sorted(p.items())]
+    lines += [f".param NG{k}={fingers(v)}" for k, v in sorted(p.items()) if k.startswith("W")]
+    return "\n".join(lines) + "\n"
 
 
 def write_params(path: Path = BUILD / "scm" / "scm_params.spice") -> Path:

@@ -18,6 +18,7 @@ import yaml
 from chirmix.corners import MOS, UnknownCondition, parse
 
 LIMIT_KEYS = ("min", "max", "min_exclusive", "max_exclusive")
+VIEWS = ("schematic", "layout", "pex")   # netlist source a results file is measured on
 ROW_KEYS = ("id", "brief", "brief_figure", "quantity", "unit", "limit", "revised", "over", "bench")
 OVER_CORNERS = ("all", "ci", "none")
 SETS = ("ci", "signoff")
@@ -82,6 +83,10 @@ def _check_row(i: int, row) -> None:
                             f"limit differs from the brief's {limit_text(rev['from'])}")
         if rev["from"] == row["limit"]:
             raise SpecError(f"{where}: revised.from equals the limit; use 'revised: null'")
+
+    views = row.get("views", list(VIEWS))
+    if not isinstance(views, list) or not views or any(v not in VIEWS for v in views):
+        raise SpecError(f"{where}: views must be a non-empty list drawn from {', '.join(VIEWS)}")
 
     over = row["over"]
     if not isinstance(over, dict):
@@ -289,13 +294,22 @@ def check(table: dict, results: dict, set_name: str = "ci") -> list[dict]:
     unknown = [rid for rid in results["rows"] if rid not in ids]
     if unknown:
         raise SpecError(f"unknown row(s) in results: {', '.join(unknown)}")
-    missing = [rid for rid in ids if rid not in results["rows"]]
+    view = results.get("view", "schematic")
+    if view not in VIEWS:
+        raise SpecError(f"unknown view {view!r} (known: {', '.join(VIEWS)})")
+    applies = {r["id"] for r in table["rows"] if view in r.get("views", VIEWS)}
+    foreign = [rid for rid in results["rows"] if rid not in applies]
+    if foreign:
+        raise SpecError(f"row(s) {', '.join(foreign)} are not measured in the {view} view")
+    missing = [rid for rid in ids if rid in applies and rid not in results["rows"]]
     if missing:
         raise SpecError(f"missing result for row(s): {', '.join(missing)}")
 
     nom_cond, nom_code = table["nominal"]["condition"], table["nominal"]["code"]
     records = []
     for row in table["rows"]:
+        if row["id"] not in applies:
+            continue
         entries = results["rows"][row["id"]]
         _validate_row(table, row, entries, set_name)
         lim = row["limit"]
@@ -312,6 +326,7 @@ def check(table: dict, results: dict, set_name: str = "ci") -> list[dict]:
             "limit": limit_text(lim), "typ": typ, "worst": worst["value"],
             "worst_cond": _where(worst), "margin": margin,
             "pass": all(ok for _, _, ok in scored),
+            "min": min(e["value"] for e in entries), "max": max(e["value"] for e in entries),
             "failures": [e for e, _, ok in scored if not ok],
         })
     return records

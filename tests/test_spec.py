@@ -105,3 +105,16 @@ def test_bad_results_exit_2(case, message):
     rc, out, err = run("check", TABLE, CASES / case, "--set", "ci")
     assert rc == 2, out
     assert err.startswith("ERROR:") and message in err, err
+
+
+def test_rows_follow_the_view(tmp_path, table):
+    """A schematic results file carries no layout rows; a layout row in it is an error."""
+    import json
+    res = json.loads((CASES / "good_ci.json").read_text())
+    res["view"] = "schematic"
+    with pytest.raises(spec.SpecError, match="not measured in the schematic view"):
+        spec.check(table, res, "ci")
+    for rid in ("core_area", "postlayout_gain_delta"):
+        del res["rows"][rid]
+    records = spec.check(table, res, "ci")
+    assert {r["id"] for r in records} == {r["id"] for r in table["rows"]} - {"core_area", "postlayout_gain_delta"}

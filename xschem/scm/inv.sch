@@ -5,12 +5,12 @@ V {}
 S {}
 E {}
 T {Static CMOS inverter for code and sign bits} 0 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MP l=LT w=WINVP ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MP l=LT w=WINVP ng=NGWINVP m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 30 0 0 {name=l1 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=A}
 C {lab_pin.sym} 220 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 150 0 0 {name=MN l=LT w=WINVN ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 150 0 0 {name=MN l=LT w=WINVN ng=NGWINVN m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 120 0 0 {name=l5 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 180 150 0 0 {name=l6 sig_type=std_logic lab=A}
 C {lab_pin.sym} 220 180 0 0 {name=l7 sig_type=std_logic lab=VSS}

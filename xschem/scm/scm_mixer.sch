@@ -71,12 +71,12 @@ C {lab_pin.sym} 320 1100 0 0 {name=l54 sig_type=std_logic lab=C2}
 C {lab_pin.sym} 480 1000 0 0 {name=l55 sig_type=std_logic lab=IFN}
 C {lab_pin.sym} 480 1020 0 0 {name=l56 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 1040 0 0 {name=l57 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=MLP l=LP w=WPL ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=MLP l=LP w=WPL ng=NGWPL m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 330 0 0 {name=l58 sig_type=std_logic lab=IFP}
 C {lab_pin.sym} 780 300 0 0 {name=l59 sig_type=std_logic lab=PL}
 C {lab_pin.sym} 820 270 0 0 {name=l60 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 300 0 0 {name=l61 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 300 0 0 {name=MLN l=LP w=WPL ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 300 0 0 {name=MLN l=LP w=WPL ng=NGWPL m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 330 0 0 {name=l62 sig_type=std_logic lab=IFN}
 C {lab_pin.sym} 980 300 0 0 {name=l63 sig_type=std_logic lab=PL}
 C {lab_pin.sym} 1020 270 0 0 {name=l64 sig_type=std_logic lab=VDD}
@@ -88,22 +88,22 @@ C {lab_pin.sym} 720 720 0 0 {name=l68 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 880 680 0 0 {name=l69 sig_type=std_logic lab=PL}
 C {lab_pin.sym} 880 700 0 0 {name=l70 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 720 0 0 {name=l71 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MVP l=LP w=WPU ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MVP l=LP w=WPU ng=NGWPU m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 330 0 0 {name=l72 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 1180 300 0 0 {name=l73 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 1220 270 0 0 {name=l74 sig_type=std_logic lab=SVP}
 C {lab_pin.sym} 1220 300 0 0 {name=l75 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 150 0 0 {name=MVPS l=LSS w=WPSS ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 150 0 0 {name=MVPS l=LSS w=WPSS ng=NGWPSS m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 180 0 0 {name=l76 sig_type=std_logic lab=SVP}
 C {lab_pin.sym} 1180 150 0 0 {name=l77 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 120 0 0 {name=l78 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 150 0 0 {name=l79 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=MVN l=LM w=WU ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=MVN l=LM w=WU ng=NGWU m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 470 0 0 {name=l80 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 1180 500 0 0 {name=l81 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 1220 530 0 0 {name=l82 sig_type=std_logic lab=SVN}
 C {lab_pin.sym} 1220 500 0 0 {name=l83 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 650 0 0 {name=MVNS l=LSS w=WSS ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 650 0 0 {name=MVNS l=LSS w=WSS ng=NGWSS m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 620 0 0 {name=l84 sig_type=std_logic lab=SVN}
 C {lab_pin.sym} 1180 650 0 0 {name=l85 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 680 0 0 {name=l86 sig_type=std_logic lab=VSS}

@@ -1,0 +1,74 @@
+"""IF offset and its calibration. Per run (seed): (1) transient with the LO running and RF off,
+DAC at 0: DC of V(IF+) - V(IF-) over an integer number of LO periods, and the supply current;
+(2) a DC sweep of all 31 DAC codes with the LO frozen (the DAC is a DC current into the IF load,
+so its steps add to the offset the same way with the LO running), giving the best code and the
+LSB step at it; (3) a transient at the best code: the residual, in units of that LSB."""
+import numpy as np
+
+from .. import sim
+from ..blocks import Block
+from ..corners import Condition
+from . import common as c
+
+T_SETTLE = 80e-9
+N_PERIODS = 100
+T_STEP = 10e-12
+DAC_CODES = list(range(-15, 16))
+
+
+def tran_job(block: Block, cond: Condition, code, dac: int = 0, tag: str = "") -> sim.Job:
+    net = block.netlist()
+    t_end = T_SETTLE + N_PERIODS / c.F_LO
+    lines = c.dut_lines(block, net, code, dac) + ["RSP rfp 0 50", "RSN rfn 0 50"] + c.lo_lines()
+    ctl = (f"tran {T_STEP:g} {t_end:g} 0 {T_STEP:g}\n"
+           "let vif = v(ifp) - v(ifn)\nlet idd = -i(vdd)\nwrdata tr.txt vif idd")
+    return sim.Job(f"offset_{block.name}_c{code}_d{dac}{tag}", net + "\n" + "\n".join(lines)
+                   + "\n.save v(ifp) v(ifn) i(vdd)", ctl, cond, outputs=("tr.txt",), timeout=3600)
+
+
+def tran_measure(r: sim.Result) -> dict:
+    t = r.table("tr.txt")
+    k = t["time"] >= T_SETTLE
+    # time average (trapezoid) over the integer number of LO periods
+    vos = np.trapezoid(t["vif"][k], t["time"][k]) / (t["time"][k][-1] - t["time"][k][0])
+    idd = np.trapezoid(t["idd"][k], t["time"][k]) / (t["time"][k][-1] - t["time"][k][0])
+    return {"vos_mv": float(vos) * 1e3, "idd_ma": float(idd) * 1e3}
+
+
+def dac_sweep_job(block: Block, cond: Condition, code) -> sim.Job:
+    net = block.netlist(sense=False, freeze=(1.0, 0.0))
+    lines = c.dut_lines(block, net, code, 0) + ["RSP rfp 0 50", "RSN rfn 0 50",
+                                               "RLOP lop 0 50", "RLON lon 0 50"]
+    ds, *bits = block.dac_pins
+    steps = []
+    for dac in DAC_CODES:
+        mag = abs(dac)
+        alters = [f"alter v{ds.lower()} dc = {1 if dac > 0 else 0}"]
+        alters += [f"alter v{b.lower()} dc = {(mag >> k) & 1}" for k, b in enumerate(bits)]
+        steps.append("\n".join(alters) + "\nop\nlet vv = v(ifp) - v(ifn)\n"
+                     f"echo DACV {dac} $&vv")
+    ctl = "\n".join(steps)
+    return sim.Job(f"dacsweep_{block.name}_c{code}", net + "\n" + "\n".join(lines), ctl, cond)
+
+
+def dac_sweep(r: sim.Result) -> np.ndarray:
+    """V(IF+) - V(IF-) per DAC code (V), in DAC_CODES order, from the run's log."""
+    got = {}
+    for ln in r.log.splitlines():
+        if ln.startswith("DACV"):
+            _, code, v = ln.split()
+            got[int(code)] = float(v)
+    missing = [k for k in DAC_CODES if k not in got]
+    if missing:
+        raise sim.SimError(f"{r.job.name}: DAC sweep has no value for code(s) {missing}")
+    return np.array([got[k] for k in DAC_CODES])
+
+
+def best_code(r: sim.Result, vos0_mv: float) -> tuple[int, float]:
+    """Best DAC code for a running-LO offset vos0, and the LSB step (mV) at that code."""
+    v = dac_sweep(r) * 1e3
+    delta = v - v[DAC_CODES.index(0)]
+    total = vos0_mv + delta
+    k = int(np.argmin(np.abs(total)))
+    neighbours = [abs(total[j] - total[k]) for j in (k - 1, k + 1) if 0 <= j < len(total)]
+    return DAC_CODES[k], float(np.mean(neighbours))

@@ -37,7 +37,7 @@ I_B is the largest multiple of 5 uA that keeps the top code inside 95 % of 2 mA.
 | M1 | w_um=3.04, l_um=0.13, units=4, unit_w_um=0.759 |
 | M2 (a=1) | w_um=3.04, l_um=0.13 |
 | M2 fingers | base=2, bits=[1, 2, 4], unit_w_um=0.759 |
-| PMOS bias/load unit | w_um=3.14, l_um=0.26 |
+| PMOS bias/load unit | w_um=9.8, l_um=0.26 |
 | TG switch | l_um=0.13, wn_um=2, wp_um=16, wpd_um=1 |
 | source switch (per unit) | w_um=3.37, l_um=0.13, drop_mv=20 |
 | PMOS source switch (per unit) | w_um=12, l_um=0.13 |
@@ -47,9 +47,9 @@ I_B is the largest multiple of 5 uA that keeps the top code inside 95 % of 2 mA.
 
 | branch | margin (V) | how |
 |---|---|---|
-| SCM input: PMOS source | M1 diode | 0.013 | VDD - Vgs1 - Vdsat,p = 1.00 - 0.707 - 0.280 |
+| SCM input: PMOS source | M1 diode | 0.103 | VDD - Vgs1 - Vdsat,p = 1.00 - 0.707 - 0.190 |
 | SCM output: PMOS load | IF node (VREF) | M2 | 0.455 | V_IF - Vdsat,M2 = 0.707 - 0.252 |
-| SCM output: PMOS load Vsd | 0.013 | VDD - V_IF - Vdsat,p = 1.00 - 0.707 - 0.280 |
+| SCM output: PMOS load Vsd | 0.103 | VDD - V_IF - Vdsat,p = 1.00 - 0.707 - 0.190 |
 | SCM LO switch TG: NMOS Vgs - Vth, PMOS Vsg | 0.293 | NMOS Vgs = 0.293 V, PMOS Vsg = 0.707 V |
 
 The LO switch sits in the gate path: it carries no DC current and takes no headroom. An NMOS pass gate alone would see only Vgs = VDD - Vgs1; the PMOS half of the transmission gate (Vsg = Vgs1) carries the on-conductance at 1.0 V, which is why the switch is a TG.
@@ -60,40 +60,40 @@ CCG = |I_IF,diff| / |I_RF,diff| at the pins; the formula is 2a/pi sinc(pi f_LO t
 
 | code | a | tau_sw (ps) | formula (dB) | CCG est. (dB) | error (dB) | node pole (GHz) |
 |---|---|---|---|---|---|---|
-| 0 | 0.50 | 9.9 | -9.95 | -10.76 | -0.81 | 5.4 |
-| 1 | 0.75 | 9.9 | -6.43 | -7.24 | -0.81 | 5.4 |
-| 2 | 1.00 | 9.9 | -3.93 | -4.74 | -0.81 | 5.4 |
-| 3 | 1.25 | 9.9 | -1.99 | -2.80 | -0.81 | 5.4 |
-| 4 | 1.50 | 9.9 | -0.41 | -1.22 | -0.81 | 5.4 |
-| 5 | 1.75 | 9.9 | 0.93 | 0.12 | -0.81 | 5.4 |
-| 6 | 2.00 | 9.9 | 2.09 | 1.28 | -0.81 | 5.4 |
-| 7 | 2.25 | 9.9 | 3.11 | 2.31 | -0.81 | 5.4 |
+| 0 | 0.50 | 9.9 | -9.95 | -11.49 | -1.54 | 3.7 |
+| 1 | 0.75 | 9.9 | -6.43 | -7.96 | -1.54 | 3.7 |
+| 2 | 1.00 | 9.9 | -3.93 | -5.47 | -1.54 | 3.7 |
+| 3 | 1.25 | 9.9 | -1.99 | -3.53 | -1.54 | 3.7 |
+| 4 | 1.50 | 9.9 | -0.41 | -1.94 | -1.54 | 3.7 |
+| 5 | 1.75 | 9.9 | 0.93 | -0.60 | -1.54 | 3.7 |
+| 6 | 2.00 | 9.9 | 2.09 | 0.56 | -1.54 | 3.7 |
+| 7 | 2.25 | 9.9 | 3.11 | 1.58 | -1.54 | 3.7 |
 
-Worst estimated error 0.81 dB against the 1 dB window: **keep the limit**. Trim is monotonic by construction (a rises by 0.25 per code, every step is +1 unit finger net).
+Worst estimated error 1.54 dB against the 1 dB window: **keep the limit**. Trim is monotonic by construction (a rises by 0.25 per code, every step is +1 unit finger net).
 
 ### IIP3 and compression
 
-The mirror itself is linear (M2 re-applies the law M1 inverted). The leading nonlinearity is the input current divider: the Norton source splits between RS = 50 ohm and the diode, whose resistance moves with the signal. Inverting y(x) = x + [Vgs(I_B(1+x)) - Vgs(I_B)]/(RS I_B) with the table's Id(Vgs) gives IIP3 = **8.2 dBm** (P1dB ~ -1.5 dBm) in available power of the differential Norton source. The divider passes -24.3 dB of the source current into the pins, which is what makes the port this linear. **Keep >= 0 dBm.**
+The mirror itself is linear (M2 re-applies the law M1 inverted). The leading nonlinearity is the input current divider: the Norton source splits between RS = 50 ohm and the diode, whose resistance moves with the signal. Inverting y(x) = x + [Vgs(I_B(1+x)) - Vgs(I_B)]/(RS I_B) with the table's Id(Vgs) gives IIP3 = **8.2 dBm** (P1dB ~ -1.5 dBm) in available power of the differential Norton source. The divider passes -23.8 dB of the source current into the pins, which is what makes the port this linear. **Keep >= 0 dBm.**
 
 ### DSB noise figure
 
 Model (stated): noise at the two input nodes (source 4kT/RS, M1 and the PMOS bias source 4kT gamma gm, gamma = 1) is commutated like the signal and folds from every odd LO harmonic: factor pi^2/8 on white noise (upper bound: the node pole filters the higher harmonics). Noise generated at the output (the on M2, the PMOS load, R_L; one M2 per IF node at any time) is not mixed and adds at IF. F = (pi^2/8)(1 + S_nodes/S_src) + N_out / N_src,DSB, source 50 ohm per side.
 
-- input-node term 1.38, output term 52.06 (97 % of F) -> **DSB NF = 17.3 dB**. The output term dominates because only a fraction of the 50 ohm source's current reaches the diode. **Keep <= 15 dB**; margin is -2.3 dB before corners.
+- input-node term 1.42, output term 70.02 (98 % of F) -> **DSB NF = 18.5 dB**. The output term dominates because only a fraction of the 50 ohm source's current reaches the diode. **Keep <= 15 dB**; margin is -3.5 dB before corners.
 
 ### LO-to-IF feedthrough
 
-Nominally zero (double balance). Mismatch leaks: each IF node alternates between two mirrors at the LO rate, so the differential LO current is (2/pi) a I_B (dA + dB - dC - dD) plus the I_B+/I_B- mismatch. The IF pole (R_L = 4000 ohm per side, C_IF = 1.33 pF differential, 15 MHz) attenuates f_LO by 42.4 dB relative to 10 MHz. Against the IF tone of a -30 dBm RF input (20.0 uA differential): 1 sigma -44.1 dBc, largest of 40 runs (3 sigma) **-34.6 dBc**. **Keep <= -40 dBc** at the stated reference level and IF pole.
+Nominally zero (double balance). Mismatch leaks: each IF node alternates between two mirrors at the LO rate, so the differential LO current is (2/pi) a I_B (dA + dB - dC - dD) plus the I_B+/I_B- mismatch. The IF pole (R_L = 4000 ohm per side, C_IF = 1.33 pF differential, 15 MHz) attenuates f_LO by 42.4 dB relative to 10 MHz. Against the IF tone of a -30 dBm RF input (19.4 uA differential): 1 sigma -43.9 dBc, largest of 40 runs (3 sigma) **-34.4 dBc**. **Keep <= -40 dBc** at the stated reference level and IF pole.
 
 ### IF offset and the DAC
 
-Differential DC offset current at IF: the M1 errors cancel (each M1 feeds both IF nodes through the LO period); what remains is the M2 fingers against M1 and the PMOS load arrays against their reference. sigma per code (uA): 5.38, 6.59, 7.61, 8.51, 9.33, 10.07, 10.77, 11.42.
+Differential DC offset current at IF: the M1 errors cancel (each M1 feeds both IF nodes through the LO period); what remains is the M2 fingers against M1 and the PMOS load arrays against their reference. sigma per code (uA): 5.37, 6.57, 7.59, 8.49, 9.30, 10.04, 10.73, 11.38.
 
-DAC: sign + 4 magnitude bits, NMOS unit sinks steered into IF+ or IF-; full range 57.1 uA = 5 sigma of the worst code, LSB = **3.81 uA** (0.33 sigma). The best code leaves at most LSB/2 if the DAC is monotonic. Smallest unit whose MSB-step DNL stays under 0.5 LSB at 3 sigma: W = 0.37 um, L = 1.04 um at gm/Id = 6: sigma(unit) = 0.036 LSB, MSB DNL sigma 0.138 LSB. **Keep: calibrated offset inside 1 LSB over 40 runs**, the LSB measured in the same bench.
+DAC: sign + 4 magnitude bits, NMOS unit sinks steered into IF+ or IF-; full range 56.9 uA = 5 sigma of the worst code, LSB = **3.79 uA** (0.33 sigma). The best code leaves at most LSB/2 if the DAC is monotonic. Smallest unit whose MSB-step DNL stays under 0.5 LSB at 3 sigma: W = 0.37 um, L = 1.04 um at gm/Id = 6: sigma(unit) = 0.036 LSB, MSB DNL sigma 0.139 LSB. **Keep: calibrated offset inside 1 LSB over 40 runs**, the LSB measured in the same bench.
 
 ### Area
 
-cmim 6.33 pF -> 5061 um^2 (incl. 20 % edge); devices 67.0 um^2 drawn -> 804 um^2 placed (x12: contacts, dummies, spacing); rppd 397 um^2; x1.3 routing and guard ring: **8141 um^2 = 0.0081 mm^2** against 0.02 mm^2. The DC blocks and the IF capacitor are inside the core. **Keep.**
+cmim 6.33 pF -> 5061 um^2 (incl. 20 % edge); devices 113.7 um^2 drawn -> 1365 um^2 placed (x12: contacts, dummies, spacing); rppd 397 um^2; x1.3 routing and guard ring: **8870 um^2 = 0.0089 mm^2** against 0.02 mm^2. The DC blocks and the IF capacitor are inside the core. **Keep.**
 
 ## Gilbert cell with PMOS current reuse and bleeding
 
@@ -127,14 +127,14 @@ The SCM's input is a diode of 1/gm1; the 50 ohm-per-side source shunts most of i
 
 | M1 gm/Id | I_B (uA) | Vgs1 (V) | divider (dB) | DSB NF (dB) | gain error a=1 (dB) |
 |---|---|---|---|---|---|
-| 6 | 180 | 0.758 | -25.6 | 18.3 | -0.86 |
-| 7 | 180 | 0.707 | -24.3 | 17.3 | -0.81 |
-| 8 | 180 | 0.664 | -23.2 | 16.5 | -0.82 |
-| 10 | 180 | 0.596 | -21.3 | 15.5 | -1.09 |
-| 12 | 180 | 0.544 | -19.6 | 15.7 | -2.06 |
-| 15 | 180 | 0.486 | -17.1 | 22.2 | -6.33 |
+| 6 | 180 | 0.758 | -25.0 | 19.6 | -1.74 |
+| 7 | 180 | 0.707 | -23.8 | 18.5 | -1.54 |
+| 8 | 180 | 0.664 | -22.8 | 17.7 | -1.45 |
+| 10 | 180 | 0.596 | -20.9 | 16.5 | -1.61 |
+| 12 | 180 | 0.544 | -19.2 | 16.6 | -2.52 |
+| 15 | 180 | 0.486 | -16.8 | 23.0 | -6.73 |
 
-The lowest estimate is 15.5 dB (gm/Id = 10), already above the brief's 15 dB with ideal switching assumed. Weak inversion lowers Rin but widens M2, whose gate the LO switch must then charge through a PMOS with only Vsg = Vgs1 at 1.0 V: the gain error column grows and the switching (and the gate-path low-pass at f_RF) collapses. The design therefore sits at moderate inversion, where the estimate is 17.3 dB.
+The lowest estimate is 16.5 dB (gm/Id = 10), already above the brief's 15 dB with ideal switching assumed. Weak inversion lowers Rin but widens M2, whose gate the LO switch must then charge through a PMOS with only Vsg = Vgs1 at 1.0 V: the gain error column grows and the switching (and the gate-path low-pass at f_RF) collapses. The design therefore sits at moderate inversion, where the estimate is 18.5 dB.
 
 ## Decision on the table
 
