@@ -13,6 +13,11 @@ PAPER_SCM = {"ccg": "4.9 dB conversion gain (a = 1, power gain)", "iip3": "1.6 d
              "current": "2.2 mW at 1 V (2.2 mA)", "nf_dsb": "15 dB", "area": "0.5 x 0.5 mm2 with pads"}
 
 
+def _cell(text) -> str:
+    """Table-safe text: a '|' inside a cell would split it."""
+    return str(text).replace("|", "\\|")
+
+
 def _fmt(v, unit=""):
     if v is None:
         return "-"
@@ -32,7 +37,7 @@ def write(block, table, records, results, stats, out: Path):
     paper = {"iip3": PAPER_SCM["iip3"], "nf_dsb": PAPER_SCM["nf_dsb"], "core_current": PAPER_SCM["current"],
              "gain_error": PAPER_SCM["ccg"], "core_area": PAPER_SCM["area"]} if block.name == "scm" else {}
     for rec in records:
-        L.append(f"| {rec['id']} | {rec['brief_figure']} | {rec['limit']} {rec['unit']} | "
+        L.append(f"| {rec['id']} | {_cell(rec['brief_figure'])} | {rec['limit']} {rec['unit']} | "
                  f"{_fmt(rec['typ'])} | {_fmt(rec['worst'])} ({rec['worst_cond']}) | "
                  f"{_fmt(rec['margin'])} | {'PASS' if rec['pass'] else '**FAIL**'} | {paper.get(rec['id'], '')} |")
     L.append("")
@@ -99,6 +104,15 @@ def plots(block, ex, out: Path):
     ax.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(out / "trim.png", dpi=80)
+    plt.close(fig)
+    sp = ex["two_tone"][tt]["spectrum"]
+    fig, ax = plt.subplots(figsize=(5, 3.2))
+    ax.stem(sp["f_mhz"], [20 * math.log10(max(v, 1e-9)) for v in sp["iif_ua"]], bottom=-180)
+    ax.set(xlabel="IF frequency (MHz)", ylabel="IF current (dB re 1 uA)",
+           title="Two-tone IF spectrum (tt, a = 1)", ylim=(-100, 60))
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out / "if_spectrum.png", dpi=80)
     plt.close(fig)
     offs = ex["offset"]
     mc = [v for k, v in offs.items() if "_mc" in k]

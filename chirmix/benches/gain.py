@@ -15,9 +15,9 @@ from ..corners import Condition
 from ..measure import coherent_spectrum, tone, sinc, db20
 from . import common as c
 
-T_TAU = 15e-9
-T_RF_ON = 25e-9
-T_SETTLE = 55e-9
+T_TAU = 30e-9           # bias, CMFB and coupling caps settle first
+T_RF_ON = 45e-9
+T_SETTLE = 75e-9
 T_STEP = 10e-12          # 5 ps changes CCG by < 0.05 dB (checked at tt, code 2)
 
 
@@ -69,6 +69,8 @@ def measure(r: sim.Result, block: Block, code, p_dbm: float, two_tone: bool = Tr
            "idd_ma": float(np.mean(t["idd"][rec])) * 1e3, "p_dbm": p_dbm,
            "i_rf_ua": i_rf * 1e6, "i_if_ua": i_if * 1e6,
            "v_if_per_in": abs(tone(f, vif, c.F_IF)) / (2 * c.rf_peak(p_dbm))}
+    band = (f > 0) & (f <= 30e6)
+    out["spectrum"] = {"f_mhz": (f[band] / 1e6).tolist(), "iif_ua": (np.abs(iif[band]) * 1e6).tolist()}
     if two_tone:
         im3 = max(abs(tone(f, iif, 2 * c.F_RF1 - c.F_RF2 - c.F_LO)),
                   abs(tone(f, iif, 2 * c.F_RF2 - c.F_RF1 - c.F_LO)))
