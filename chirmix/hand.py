@@ -435,7 +435,11 @@ def render(s: dict, g: dict, dt: DeviceTables) -> str:
       "load gates. The DC output level is Vgs1 for every code and every switching waveform, so M2 "
       "works at the Vds of M1 and channel-length modulation does not skew the ratio. A "
       "differential cmim across IF+/IF- sets the IF pole. The PMOS half of each transmission gate "
-      "has its n-well tied to its source (G1), so it sees no body effect at Vsg = Vgs1.\n")
+      "has its n-well tied to its source (G1), so it sees no body effect, and its gate is driven "
+      "below ground: the LO is coupled through cmim onto nodes whose high level a cross-coupled "
+      "PMOS pair clamps to VCLP ~ 0.4 V (rppd divider), so the gate swings ~0.4 V to ~-0.5 V and "
+      "the switch sees Vsg ~ Vgs1 + 0.5 V when on. Without it the switch (Vsg = Vgs1 ~ 0.7 V) "
+      "did not turn on at the ss corner (first bench run: CCG 30 dB low at ss).\n")
     w(f"Trim: M1 = {s['sizes']['M1']['units']} unit fingers; M2 = base "
       f"{s['inputs']['trim']['base_units']} units + bits {s['inputs']['trim']['bits_units']} units. "
       "Each unit finger has a static NMOS switch in its source (gate at VDD when selected, at 0 "
@@ -469,8 +473,9 @@ def render(s: dict, g: dict, dt: DeviceTables) -> str:
     for name, mv, how in s["headroom"]:
         w(f"| {name} | {mv:.3f} | {how} |")
     w("\nThe LO switch sits in the gate path: it carries no DC current and takes no headroom. "
-      "An NMOS pass gate alone would see only Vgs = VDD - Vgs1; the PMOS half of the transmission "
-      "gate (Vsg = Vgs1) carries the on-conductance at 1.0 V, which is why the switch is a TG.\n")
+      "An NMOS pass gate alone would see only Vgs = VDD - Vgs1; the PMOS half (Vsg = Vgs1 with rail "
+      "LO levels) is only just above threshold at 1.0 V and below it at ss, which is why its gate is "
+      "driven below ground (topology above).\n")
 
     w("### Current conversion gain, tau_sw and trim\n")
     w("CCG = |I_IF,diff| / |I_RF,diff| at the pins; the formula is 2a/pi sinc(pi f_LO tau_sw). "

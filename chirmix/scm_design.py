@@ -68,6 +68,11 @@ def sizes(devices: Path = ROOT / "reports" / "devices", d: dict | None = None) -
         "WPT": wpu * d["cmfb"]["i_tail_ua"] / 2 / i_unit, "WTAIL": 3.0, "LTAIL": 0.5,
         "WIN": 2.0, "LIN": 0.26, "WOL": 10.0, "LOL": 0.26,
         "WCC": cmim_side(dt, d["cmfb"]["c_comp_pf"] * 1e-12),
+        # LO level shift below ground for the PMOS switch gates
+        "WCB": cmim_side(dt, d["negshift"]["c_couple_ff"] * 1e-15), "WCL": 1.0,
+        "RDW": 0.5, "RD1L": rppd_length(dt, d["negshift"]["r1_ohm"], 0.5),
+        "RD2L": rppd_length(dt, d["negshift"]["r2_ohm"], 0.5),
+        "WCD": cmim_side(dt, d["negshift"]["c_decouple_pf"] * 1e-12),
     }
     return {k: snap(v) for k, v in p.items()}, s
 

@@ -12,7 +12,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 150 0 0 0 {name=MTP l=LT w=WTP ng=NGWTP m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 170 30 0 0 {name=l5 sig_type=std_logic lab=G2}
-C {lab_pin.sym} 130 0 0 0 {name=l6 sig_type=std_logic lab=LOB}
+C {lab_pin.sym} 130 0 0 0 {name=l6 sig_type=std_logic lab=LOBN}
 C {lab_pin.sym} 170 -30 0 0 {name=l7 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 170 0 0 0 {name=l8 sig_type=std_logic lab=G1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MPD l=LT w=WPD ng=NGWPD m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -63,9 +63,10 @@ C {lab_pin.sym} 620 350 0 0 {name=l44 sig_type=std_logic lab=VSS}
 C {ipin.sym} -400 0 0 0 {name=p45 lab=G1}
 C {ipin.sym} -400 20 0 0 {name=p46 lab=LO}
 C {ipin.sym} -400 40 0 0 {name=p47 lab=LOB}
-C {ipin.sym} -400 60 0 0 {name=p48 lab=C0}
-C {ipin.sym} -400 80 0 0 {name=p49 lab=C1}
-C {ipin.sym} -400 100 0 0 {name=p50 lab=C2}
-C {opin.sym} -400 120 0 0 {name=p51 lab=OUT}
-C {iopin.sym} -400 140 0 0 {name=p52 lab=VDD}
-C {iopin.sym} -400 160 0 0 {name=p53 lab=VSS}
+C {ipin.sym} -400 60 0 0 {name=p48 lab=LOBN}
+C {ipin.sym} -400 80 0 0 {name=p49 lab=C0}
+C {ipin.sym} -400 100 0 0 {name=p50 lab=C1}
+C {ipin.sym} -400 120 0 0 {name=p51 lab=C2}
+C {opin.sym} -400 140 0 0 {name=p52 lab=OUT}
+C {iopin.sym} -400 160 0 0 {name=p53 lab=VDD}
+C {iopin.sym} -400 180 0 0 {name=p54 lab=VSS}
