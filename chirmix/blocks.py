@@ -24,6 +24,9 @@ class Block:
     # sense sources carry them; s(t) = i1/(i1+i2) is the switching function, free of the RF
     tau_branches: tuple = ()
     lo_drivers: dict = field(default_factory=dict)   # net -> instance that drives it (frozen LO)
+    # nets AC-coupled from an LO net (no DC path from it): frozen at the level the running LO
+    # gives them, as a function of the LO net's frozen level
+    lo_coupled: dict = field(default_factory=dict)    # net -> (LO net, level function)
     faults: dict = field(default_factory=dict)       # name -> edit(text) -> text
     code_pins: tuple = ()
     dac_pins: tuple = ()
@@ -52,9 +55,12 @@ class Block:
                 extra.append(f"VS{inst} {net} {orig} 0")
             text = netedit.add_lines(text, self.top, extra)
         if freeze:
-            for net, level in zip(self.lo_drivers, freeze):
+            levels = dict(zip(self.lo_drivers, freeze))
+            for net, level in levels.items():
                 text = netedit.replace_instance(text, self.top, self.lo_drivers[net],
                                                 [f"VFRZ_{net} {net} VSS {level:g}"])
+            text = netedit.add_lines(text, self.top, [
+                f"VFRZ_{net} {net} VSS {fn(levels[src]):g}" for net, (src, fn) in self.lo_coupled.items()])
         return self.params() + text
 
     def sense_expr(self, prefix="xdut") -> str:
@@ -106,6 +112,10 @@ SCM = Block(
     if_branches=(("XA", "OUT", +1), ("XC", "OUT", +1), ("XB", "OUT", -1), ("XD", "OUT", -1)),
     tau_branches=("XA", "XB"),
     lo_drivers={"LO": "XLO", "LOB": "XLOB"},
+    # the switch-gate nets below ground: high level clamped near VCLP, swing 0.88 V
+    # (measured in the running-LO transient at tt)
+    lo_coupled={"LOBN_S": ("LOB", lambda v: 0.43 - 0.88 * (1 - v)),
+                "LON_S": ("LO", lambda v: 0.43 - 0.88 * (1 - v))},
     faults={"m2_half_finger": _scm_half_base_finger},
     code_pins=("C0", "C1", "C2"),
     dac_pins=("DS", "D0", "D1", "D2", "D3"),

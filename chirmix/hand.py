@@ -512,8 +512,7 @@ def render(s: dict, g: dict, dt: DeviceTables) -> str:
     w(f"- input-node term {nf['F_input_nodes']:.2f}, output term {nf['F_output']:.2f} "
       f"({nf['share_output'] * 100:.0f} % of F) -> **DSB NF = {nf['nf_dsb_db']:.1f} dB**. "
       f"The output term dominates because only a fraction of the 50 ohm source's current "
-      f"reaches the diode. **Keep <= 15 dB**; margin is "
-      f"{15 - nf['nf_dsb_db']:.1f} dB before corners.\n")
+      f"reaches the diode. Above the brief's 15 dB: see the NF section and the decision below.\n")
 
     f = s["lo_feedthrough"]
     w("### LO-to-IF feedthrough\n")

@@ -57,9 +57,9 @@ def sizes(devices: Path = ROOT / "reports" / "devices", d: dict | None = None) -
         "WI1N": 1.0, "WI1P": 2.0, "WI2N": 2.0, "WI2P": 4.0, "WI3N": 6.0, "WI3P": 12.0,
         "WINVN": 0.5, "WINVP": 1.0,
         # bias: beta multiplier whose PMOS are 1/4 of a unit (Iref = I_unit / 4)
-        "WPR": wpu / 4, "WPRS": wpss / 4, "WBN": 10.0, "LBN": 1.0,
+        "WPR": wpu / 4, "WPRS": wpss / 4, "WBN": d["bias"]["wbn_um"], "LBN": 1.0,
         "RBW": 1.0, "RBL": rppd_length(dt, d["bias"]["r_beta_ohm"], 1.0),
-        "WST0": 0.5, "WSTP": 0.3, "LSTP": 5.0, "WSTN": 2.0,
+        "WST0": 0.5, "WSTP": 0.15, "LSTP": 20.0, "WSTN": 20.0,
         # DAC: unit from the hand analysis; NB from a PMOS scaled to 4 LSB
         "WDU": s["offset"]["dac_unit_w_um"], "LDU": s["offset"]["dac_unit_l_um"],
         "WDS": 1.0, "WSTR": 1.0, "WPDAC": wpu * 4 * lsb / i_unit,

@@ -13,7 +13,7 @@ The customer's brief is `../shared/BRIEF.md`; the papers behind it are in `../sh
 
 ```
 make test      # CI: installs the venv, prints the spec table, runs the test suite
-make signoff   # main job: device tables, hand analysis, (later: every bench, corner, MC, DRC, LVS, PEX, datasheets)
+make signoff   # main job: device tables, hand analysis, every SCM bench over the signoff set, datasheet
 ```
 
 Each installs what it needs: a Python venv in `.venv` from `pyproject.toml` (numpy, scipy,
@@ -23,7 +23,10 @@ stops with a one-line message naming what is missing. `.ci/run` calls `make test
 No package stands in for one named in the brief so far.
 
 Other targets: `make devices` (device tables), `make hand` (hand analysis),
-`make spec` (print the table), `make check-spec RESULTS=file.json` (hold results to the table).
+`make spec` (print the table), `make check-spec RESULTS=file.json` (hold results to the table),
+`make bench-ci` (the SCM benches' short form: tt/ss/ff at 27 C plus an 8-seed Monte Carlo,
+about 100 ngspice runs, 5-6 min on 8 cores; writes reports/scm/). The bench rows are not yet a
+CI gate: see docs/scm_status.md for the rows that still fail and why.
 `JOBS=N` sets the number of parallel ngspice jobs (default: all cores).
 
 ## Layout of the repository
@@ -36,7 +39,9 @@ docs/ports.md           port and measurement definitions
 docs/hand_analysis.md   generated: hand analysis of both blocks (make hand)
 chirmix/                pdk (kit paths), corners, sim (parallel ngspice), measure, xschem,
                         devices (characterisation), devtables, hand, spec (table checker)
-xschem/                 schematics (device-under-test cells now; blocks in later issues)
+xschem/                 project xschemrc; devices/ (characterisation DUTs), scm/ (the SCM mixer, hierarchical)
+chirmix/benches/        gain (one/two-tone), noise (frozen LO), offset (MC + DAC calibration), dcop
+reports/scm/            generated, committed: datasheet.md, summary.json, trim/offset/spectrum plots
 reports/devices/        generated, committed: gmid.csv, mismatch.csv, passives.csv, corners.csv, devices.png
 tests/cases/            test inputs written by the project; tests/fixtures/ for files from elsewhere
 build/                  git-ignored: netlists, run folders (one per job, with the kit's .spiceinit)

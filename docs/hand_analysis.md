@@ -79,11 +79,11 @@ The mirror itself is linear (M2 re-applies the law M1 inverted). The leading non
 
 Model (stated): noise at the two input nodes (source 4kT/RS, M1 and the PMOS bias source 4kT gamma gm, gamma = 1) is commutated like the signal and folds from every odd LO harmonic: factor pi^2/8 on white noise (upper bound: the node pole filters the higher harmonics). Noise generated at the output (the on M2, the PMOS load, R_L; one M2 per IF node at any time) is not mixed and adds at IF. F = (pi^2/8)(1 + S_nodes/S_src) + N_out / N_src,DSB, source 50 ohm per side.
 
-- input-node term 1.46, output term 58.42 (98 % of F) -> **DSB NF = 17.8 dB**. The output term dominates because only a fraction of the 50 ohm source's current reaches the diode. **Keep <= 15 dB**; margin is -2.8 dB before corners.
+- input-node term 1.46, output term 58.42 (98 % of F) -> **DSB NF = 17.8 dB**. The output term dominates because only a fraction of the 50 ohm source's current reaches the diode. Above the brief's 15 dB: see the NF section and the decision below.
 
 ### LO-to-IF feedthrough
 
-Nominally zero (double balance). Mismatch leaks: each IF node alternates between two mirrors at the LO rate, so the differential LO current is (2/pi) a I_B (dA + dB - dC - dD) plus the I_B+/I_B- mismatch. The IF pole (R_L = 4000 ohm per side, C_IF = 1.33 pF differential, 15 MHz) attenuates f_LO by 42.4 dB relative to 10 MHz. Against the IF tone of a -30 dBm RF input (23.4 uA differential): 1 sigma -44.6 dBc, largest of 40 runs (3 sigma) **-35.1 dBc**. **Keep <= -40 dBc** at the stated reference level and IF pole.
+Nominally zero (double balance). Mismatch leaks: each IF node alternates between two mirrors at the LO rate, so the differential LO current is (2/pi) a I_B (dA + dB - dC - dD) plus the I_B+/I_B- mismatch. The IF pole (R_L = 4000 ohm per side, C_IF = 1.66 pF differential, 12 MHz) attenuates f_LO by 43.7 dB relative to 10 MHz. Against the IF tone of a -30 dBm RF input (23.4 uA differential): 1 sigma -45.9 dBc, largest of 40 runs (3 sigma) **-36.3 dBc**. **Keep <= -40 dBc** at the stated reference level and IF pole.
 
 ### IF offset and the DAC
 
@@ -93,7 +93,7 @@ DAC: sign + 4 magnitude bits, NMOS unit sinks steered into IF+ or IF-; full rang
 
 ### Area
 
-cmim 6.33 pF -> 5061 um^2 (incl. 20 % edge); devices 126.4 um^2 drawn -> 1517 um^2 placed (x12: contacts, dummies, spacing); rppd 397 um^2; x1.3 routing and guard ring: **9068 um^2 = 0.0091 mm^2** against 0.02 mm^2. The DC blocks and the IF capacitor are inside the core. **Keep.**
+cmim 6.66 pF -> 5326 um^2 (incl. 20 % edge); devices 126.4 um^2 drawn -> 1517 um^2 placed (x12: contacts, dummies, spacing); rppd 397 um^2; x1.3 routing and guard ring: **9412 um^2 = 0.0094 mm^2** against 0.02 mm^2. The DC blocks and the IF capacitor are inside the core. **Keep.**
 
 ## Gilbert cell with PMOS current reuse and bleeding
 

@@ -1,18 +1,32 @@
-# SCM mixer at schematic level: status after the first bench run
+# SCM mixer at schematic level: status
 
 Measured with `make bench-ci` (`python -m chirmix.signoff --block scm --set ci`: tt, ss, ff at
-27 C and 1.0 V, 8-seed Monte Carlo at tt; 96 ngspice runs, 5.4 min on 8 cores). The generated
-datasheet is [reports/scm/datasheet.md](../reports/scm/datasheet.md); this page says why the
-failing rows fail and what circuit change is expected to fix each. The benches are not yet a CI
-gate: with these failures the gate would stop every landing.
+27 C and 1.0 V, 8-seed Monte Carlo at tt; 96 ngspice runs, about 5.5 min on 8 cores). The
+generated datasheet is [reports/scm/datasheet.md](../reports/scm/datasheet.md); this page says
+why the failing rows fail and what is expected to fix each. The benches are not yet a CI gate:
+with these failures the gate would stop every landing.
+
+**5 of 8 schematic rows pass**: IF frequency, core current (1.16 mA typical at a = 1, 1.77 mA
+worst at ff and the top code), trim monotonic (tt/ss/ff and 8 MC runs, smallest step 0.78 dB),
+LO feedthrough (-40.9 dBc worst MC run, 12 MHz IF pole), calibrated offset (0.54 LSB worst).
 
 | row | result | cause | fix to try |
 |---|---|---|---|
-| gain_error, iip3, nf_dsb at ss | the mixer does not commutate at ss: CCG 30 dB low, NF 52 dB | at ss the LO switch (a transmission gate passing Vgs1 ~ 0.71 V) cannot turn on: the PMOS half has Vsg = Vgs1 only just above its threshold, the NMOS half Vgs = VDD - Vgs1 below its threshold; the M2 gate never reaches Vgs1 | drive the switch gates beyond the rails: a clock-boosted NMOS pass gate (LO high level ~1.5 V from a cross-coupled charge-pump doubler) or a PMOS gate driven below ground through a cmim with a clamp; both keep the switch in the gate path. The brief's later track-and-hold asks for the same bootstrapping at 1.0 V |
-| gain_error at tt, codes 4-7 | -1.2 to -2.6 dB | the IF current is sensed at the M2 drains; M2's output resistance (gm/gds ~ 16 at L = 0.13 um) against the IF load (R_L = 4 kOhm per side with the IF cmim) divides the current, more as a (and the M2 current) grows | lower the IF load impedance at 10 MHz (smaller R_L, lower IF pole) or raise M2's output resistance (longer L for M1/M2 at the cost of the node pole) |
-| core_current at ff, code 7 | 2.009 mA | the beta-multiplier reference rises at ff; the budget left 5 % | lower the nominal bias (budget fraction 0.9) or a reference with less corner spread |
-| lo_if_feedthrough, MC | -39.5 dBc worst of 8 runs | mirror mismatch leaks f_LO at IF, as the hand analysis predicted (3-sigma estimate -35 dBc at 25 MHz pole) | lower IF pole or a second IF pole (rppd + cmim) |
-| passing | IF frequency, trim monotonic (tt/ss/ff and MC), offset calibration (worst 0.79 LSB), IIP3 at tt/ff (+2.1 dBm), NF at tt/ff (10.5 dB) | | |
+| nf_dsb | 24.7 dB tt, 24.8 ss, 24.2 ff against 18 dB | the 50 ohm-per-side source delivers ~7 % of its current to the ~800 ohm diode input; the output noise of M2 and of the PMOS IF loads (gm/Id 10, needed for headroom) then sets F. The hand model (17.8 dB) under-counts the PMOS-load noise and the transfer at 2.4 GHz | PMOS loads in strong inversion (lower gm) with the headroom that frees; larger R_L; a lower input impedance (more M1 current is barred by the 2 mA row). The table is not changed after milestone 1 |
+| gain_error at ss, codes 0-1 | -1.33 / -1.12 dB | at ss the bias is lower and the input-node pole (gm1 / C_node) falls; the formula, with tau_sw measured at ss, does not carry that loss | more M1 current at ss (bias reference with less corner spread), or smaller M2 gate area per unit |
+| iip3 at ss | -0.05 dBm | same lower bias at ss | same as above |
 
-Not yet done for issue 3: temperatures -40/85 C and sf/fs in the signoff set have not been run;
-the trnoise cross-check of the noise model; supply-sweep rows beyond the table.
+Design history in this issue (each step measured with the same bench set):
+1. TG with the PMOS body at VDD: M2 gate never reached Vgs1 (body effect); body tied to the
+   switch source.
+2. Coded PMOS IF loads: the IF common mode ran to the rail whenever the switched M2 current fell
+   short of the load; replaced by one PMOS per side under CMFB (R_L midpoint against a Vgs1
+   replica).
+3. The kit's MOS model is valid to W = 10 um per finger: every device now has NG = ceil(W/5 um).
+4. At ss the switch did not turn on at all (CCG 30 dB low): the PMOS switch gates are now driven
+   below ground (cmim coupling, cross-coupled PMOS clamp at ~0.43 V, swing 0.88 V).
+5. The start-up of the beta-multiplier injected current (its sense device was below threshold);
+   fixed, and the reference pair moved into weak inversion: I_B spread ss/tt/ff 165/183/219 uA.
+
+Not yet done for issue 3: temperatures -40/85 C and sf/fs (the signoff set) have not been run;
+the trnoise cross-check of the noise model; the bench rows as a CI gate.
