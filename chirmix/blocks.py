@@ -1,6 +1,5 @@
 """The blocks under test. A bench takes a Block and asks it for its netlist (with the bench's
 sense sources, frozen LO or a planted fault) and for the lines that instantiate it."""
-import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path

@@ -3,9 +3,8 @@ import json
 import math
 from pathlib import Path
 
-import numpy as np
 
-from . import spec
+
 from .corners import process
 
 # SCM paper (0.18 um CMOS, 1 V): context only, another process.

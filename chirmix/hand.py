@@ -6,13 +6,11 @@ Every number in the document is computed here from reports/devices/*.csv (ngspic
 kit's models) and the design choices in design/scm.yaml and design/gilbert.yaml. Nothing is typed.
 """
 import argparse
-import cmath
 import json
 import math
 import sys
 from pathlib import Path
 
-import numpy as np
 import yaml
 
 from . import ROOT

@@ -8,12 +8,10 @@ Exit 0 if every row passes, 1 if a row fails, 2 on an error (a failed or non-con
 error, never a skip)."""
 import argparse
 import json
-import math
 import sys
 import time
 from pathlib import Path
 
-import numpy as np
 
 from . import ROOT, BUILD, sim, spec
 from .blocks import BLOCKS, Block

@@ -1,5 +1,4 @@
 """Stimulus shared by the benches (docs/ports.md is the definition)."""
-import math
 
 import numpy as np
 

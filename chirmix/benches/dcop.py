@@ -2,7 +2,6 @@
 each switch state; devices meant to be saturated are held to Vds - Vdsat >= 0 (the margin is
 reported per device and condition). Switches, logic and devices carrying no current are listed
 but not held to saturation."""
-import re
 
 from .. import sim, netedit
 from ..blocks import Block
@@ -35,7 +34,7 @@ def measure(r: sim.Result, block: Block) -> list[dict]:
     for key in sorted({k.split("[")[0] for k in vals if k.startswith("@")}):
         d = {v: vals[f"{key}[{v}]"] for v in VARS}
         path = key[1:]
-        name = path.split(".")[-2].upper() if False else ".".join(path.split(".")[2:-1]).upper()
+        name = ".".join(path.split(".")[2:-1]).upper()   # n.xdut.<path>.nsg13_lv_*
         sat = bool(block.saturated.search(name)) and abs(d["ids"]) > block.on_current
         rows.append({"device": name, "vgs": d["vgs"], "vds": d["vds"], "vdsat": d["vdss"],
                      "ids_ua": d["ids"] * 1e6, "held": sat,
