@@ -78,6 +78,12 @@ def write(block, table, records, results, stats, out: Path):
     L.append("## Noise\n")
     for cname, n in ex["nf"].items():
         L.append(f"- {cname}: DSB NF {n['nf_db']:.2f} dB (frozen-LO, time-weighted)")
+    x = ex["nf_cross"]
+    L.append(f"\nCross-check at {x['cond']} (transient, trnoise source noise 4kT0/RS per side, LO "
+             f"running): DSB NF {x['nf_tran_db']:.2f} dB against {x['nf_frozen_db']:.2f} dB from the "
+             f"frozen-LO model, difference {x['nf_tran_db'] - x['nf_frozen_db']:+.2f} dB. The source "
+             f"noise reaching IF is {x['source_folding_db']:+.1f} dB above the model's two fundamental "
+             "sidebands (folding from the LO harmonics).")
     L.append("")
     (out / "datasheet.md").write_text("\n".join(L) + "\n")
     summary = [{"name": rec["id"], "unit": rec["unit"], "view": results["view"],

@@ -8,6 +8,7 @@ Exit 0 if every row passes, 1 if a row fails, 2 on an error (a failed or non-con
 error, never a skip)."""
 import argparse
 import json
+import math
 import sys
 import time
 from pathlib import Path
@@ -80,6 +81,8 @@ def run_block(block: Block, set_name: str) -> tuple[dict, dict]:
             p.add(("ratio_mc", s), dcop.ratio_job(block, mc))
         p.add(("off0", tt, s), offset.tran_job(block, mc, nom, 0))
         p.add(("dac", tt, s), offset.dac_sweep_job(block, mc, nom))
+    for j in noise.trnoise_jobs(block, tt, nom):
+        p.add(("trn", j.name), j)
     for v in SUPPLY_SWEEP:
         if v != 1.0:
             p.add(("supply", v), gain.job(block, tt.with_(vdd=v), nom, P_SMALL, two_tone=False))
@@ -153,6 +156,13 @@ def collect(block, set_name, r, cal, conds, seeds) -> dict:
                     add("gain_error", mc, mm["gain_error"], code)
                 ccg.append(mm["ccg_db"])
             add("trim_monotonic", mc, min_step_db(ccg))
+    # trnoise cross-check of the noise model at the nominal condition
+    n_tr = noise.trnoise_psd([r[k] for k in r if k[0] == "trn"])
+    pc, nf0 = extra["per_code"][tt.name][nom], extra["nf"][tt.name]
+    n_src = 2 * pc["v_if_per_in"] ** 2 * 2 * 4 * noise.K_B * noise.T0 / 50.0
+    extra["nf_cross"] = {"cond": tt.name, "nf_frozen_db": nf0["nf_db"],
+                         "nf_tran_db": noise.nf_tran(nf0["n_out"], n_tr, pc["v_if_per_in"]),
+                         "source_folding_db": 10 * math.log10(n_tr / n_src)}
     for (cd, s), c in cal.items():
         cond = cd.with_(seed=s) if s else cd
         extra["offset"][cond.name] = c

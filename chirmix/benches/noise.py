@@ -56,3 +56,57 @@ def nf_dsb(n_out: float, v_if_per_in: float) -> float:
     s_n = 2 * 4 * K_B * T0 / c.RS
     n_src = 2 * v_if_per_in ** 2 * s_n
     return 10 * math.log10(n_out / n_src)
+
+
+# ---------------------------------------------------------------- trnoise cross-check
+# ngspice has no device noise in a transient. The cross-check injects the source's own noise
+# (white trnoise current 4kT0/RS per side, the static case's source model) into the running
+# mixer and measures the IF output PSD near 10 MHz: that is the source noise converted from
+# every LO harmonic, which the frozen-LO model represents by 2 |V_IF/I_N|^2 S_N (fundamental,
+# both sidebands). F_tran = (frozen-LO output noise + transient source noise) / N_src,DSB.
+TRN_STEP = 20e-12                 # noise bandwidth 25 GHz: covers the LO harmonics that matter
+TRN_SETTLE = 60e-9
+TRN_RECORD = 400e-9
+TRN_SEEDS = (11, 12)
+
+
+def trnoise_jobs(block: Block, cond: Condition, code) -> list[sim.Job]:
+    net = block.netlist(sense=False)
+    s_src = 4 * K_B * T0 / c.RS
+    amp = math.sqrt(s_src / (2 * TRN_STEP))          # one-sided PSD of white samples: 2 sigma^2 NT
+    out = []
+    for seed in TRN_SEEDS:
+        lines = c.dut_lines(block, net, code) + [
+            "RSP rfp 0 50 noisy=0", "RSN rfn 0 50 noisy=0",
+            f"INP 0 rfp trnoise({amp:.4e} {TRN_STEP:g} 0 0)",
+            f"INN 0 rfn trnoise({amp:.4e} {TRN_STEP:g} 0 0)"] + c.lo_lines()
+        ctl = (f"setseed {seed}\ntran {TRN_STEP / 2:g} {TRN_SETTLE + TRN_RECORD:g} 0 {TRN_STEP / 2:g}\n"
+               "let vif = v(ifp) - v(ifn)\nwrdata tr.txt vif")
+        out.append(sim.Job(f"trnoise_{block.name}_c{code}_s{seed}",
+                           net + "\n" + "\n".join(lines) + "\n.save v(ifp) v(ifn)", ctl, cond,
+                           outputs=("tr.txt",), timeout=3600))
+    return out
+
+
+def trnoise_psd(res: list[sim.Result], f_lo_hz=5e6, f_hi_hz=25e6) -> float:
+    """Mean one-sided PSD (V^2/Hz) of V(IF+) - V(IF-) over [f_lo, f_hi], all runs pooled."""
+    import numpy as np
+    vals = []
+    for r in res:
+        t = r.table("tr.txt")
+        k = t["time"] >= TRN_SETTLE
+        dt = TRN_STEP / 2
+        tu = TRN_SETTLE + np.arange(int(TRN_RECORD / dt)) * dt
+        x = np.interp(tu, t["time"][k], t["vif"][k])
+        x = x - x.mean()
+        spec = np.fft.rfft(x)
+        f = np.fft.rfftfreq(len(x), dt)
+        psd = 2 * np.abs(spec) ** 2 * dt / len(x)     # one-sided, V^2/Hz
+        band = (f >= f_lo_hz) & (f <= f_hi_hz)
+        vals.extend(psd[band])
+    return float(np.mean(vals))
+
+
+def nf_tran(n_out_frozen: float, n_src_tran: float, v_if_per_in: float) -> float:
+    s_n = 2 * 4 * K_B * T0 / c.RS
+    return 10 * math.log10((n_out_frozen + n_src_tran) / (2 * v_if_per_in ** 2 * s_n))

@@ -65,7 +65,10 @@ measures a row measures it this way. What a bench idealises is said here and in 
   mixer's output noise including folding. Noise due to the source in the DSB sense is
   2 x |V_IF / I_N|^2 x 2 x 4kT0/RS, with V_IF / I_N (IF voltage per differential Norton current)
   from the gain bench at the same condition and code. Cross-checked against a transient with
-  trnoise sources sized from the static case; both figures are reported with their difference.
+  the LO running and trnoise current sources of the static case's source model (4kT0/RS per
+  side, 25 GHz noise bandwidth): F_tran = (frozen-LO output noise + transient source noise at IF)
+  / N_src,DSB; both figures are reported with their difference, and the ratio of the transient
+  source noise to the model's two fundamental sidebands (folding from the LO harmonics).
 - **LO-to-IF feedthrough**: component of V(IF+) - V(IF-) at f_LO relative to the 10 MHz IF tone for a
   -30 dBm RF input, in dBc (taken from the two-tone run and referred to -30 dBm: the LO component
   does not depend on the RF level, the IF tone scales with it).

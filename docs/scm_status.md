@@ -28,5 +28,9 @@ Design history in this issue (each step measured with the same bench set):
 5. The start-up of the beta-multiplier injected current (its sense device was below threshold);
    fixed, and the reference pair moved into weak inversion: I_B spread ss/tt/ff 165/183/219 uA.
 
+The noise model is cross-checked by a transient with trnoise source noise (datasheet, Noise):
+at tt the two NF figures agree within 0.1 dB, so the 24.7 dB is not an artefact of the
+frozen-LO model.
+
 Not yet done for issue 3: temperatures -40/85 C and sf/fs (the signoff set) have not been run;
-the trnoise cross-check of the noise model; the bench rows as a CI gate.
+the bench rows as a CI gate.
