@@ -13,7 +13,7 @@ from pathlib import Path
 
 import yaml
 
-from . import ROOT
+from . import ROOT, spec
 from .devtables import DeviceTables
 from .measure import sinc
 
@@ -610,7 +610,7 @@ def render(s: dict, g: dict, dt: DeviceTables) -> str:
     kept = [r["id"] for r in table["rows"] if not r.get("revised")]
     w(f"Kept at the brief's figure: {', '.join(kept)}.\n")
     for r in revised:
-        w(f"**Revised: {r['id']}** (brief: {r['brief_figure']}; limit in force: {_limit_text(r['limit'])} "
+        w(f"**Revised: {r['id']}** (brief: {r['brief_figure']}; limit in force: {spec.limit_text(r['limit'])} "
           f"{r['unit']}). {r['revised']['reason']}\n")
     w("What the hand analysis fixed besides are the definitions that make each row measurable "
       "(ports.md): the 50 ohm-per-side Norton RF port and its dBm, CCG at the pins, tau_sw from "
@@ -620,14 +620,6 @@ def render(s: dict, g: dict, dt: DeviceTables) -> str:
       "the SCM LO feedthrough under mismatch (the IF filter is the lever), and NF. The Gilbert "
       "cell's open question is headroom, shown above. No limit may change after this milestone.\n")
     return "\n".join(L) + "\n"
-
-
-def _limit_text(lim: dict) -> str:
-    parts = []
-    for k, op in (("min", ">="), ("min_exclusive", ">"), ("max", "<="), ("max_exclusive", "<")):
-        if k in lim:
-            parts.append(f"{op} {lim[k]:g}")
-    return " and ".join(parts)
 
 
 def _fmt(v):

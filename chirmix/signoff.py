@@ -159,7 +159,7 @@ def collect(block, set_name, r, cal, conds, seeds) -> dict:
     # trnoise cross-check of the noise model at the nominal condition
     n_tr = noise.trnoise_psd([r[k] for k in r if k[0] == "trn"])
     pc, nf0 = extra["per_code"][tt.name][nom], extra["nf"][tt.name]
-    n_src = 2 * pc["v_if_per_in"] ** 2 * 2 * 4 * noise.K_B * noise.T0 / 50.0
+    n_src = noise.n_src_dsb(pc["v_if_per_in"])
     extra["nf_cross"] = {"cond": tt.name, "nf_frozen_db": nf0["nf_db"],
                          "nf_tran_db": noise.nf_tran(nf0["n_out"], n_tr, pc["v_if_per_in"]),
                          "source_folding_db": 10 * math.log10(n_tr / n_src)}

@@ -46,6 +46,16 @@ def rf_lines(tones: list[tuple[float, float]], delay: float = 0.0) -> list[str]:
     return lines
 
 
+def quiet_lo_lines() -> list[str]:
+    """LO port terminated in its 50 ohm per side with no drive (benches that freeze the LO)."""
+    return ["RLOP lop 0 50", "RLON lon 0 50"]
+
+
+def quiet_ports() -> list[str]:
+    """RF and LO ports terminated, nothing driven."""
+    return ["RSP rfp 0 50", "RSN rfn 0 50"] + quiet_lo_lines()
+
+
 def lo_lines(running: bool = True) -> list[str]:
     amp = LO_AMP if running else 0.0
     return [f"VLOP lops 0 sin(0.5 {amp} {F_LO:.6e})", f"VLON lons 0 sin(0.5 {-amp} {F_LO:.6e})",

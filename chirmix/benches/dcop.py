@@ -15,8 +15,7 @@ def job(block: Block, cond: Condition, code, state: str) -> sim.Job:
     levels = {"lo_high": (1.0, 0.0), "lo_low": (0.0, 1.0)}[state]
     net = block.netlist(sense=False, freeze=levels)
     devs = netedit.devices(net, block.top)
-    lines = c.dut_lines(block, net, code, 0) + ["RSP rfp 0 50", "RSN rfn 0 50",
-                                               "RLOP lop 0 50", "RLON lon 0 50"]
+    lines = c.dut_lines(block, net, code, 0) + c.quiet_ports()
     vecs = [f"@{p}[{v}]" for p, _ in devs for v in VARS]
     ctl = "op\n" + "".join(f"wrdata dev{k}.txt {' '.join(vecs[i:i + 40])}\n"
                            for k, i in enumerate(range(0, len(vecs), 40)))
@@ -46,8 +45,7 @@ def ratio_job(block: Block, cond: Condition) -> sim.Job:
     """Short-form trim check under mismatch: with the LO frozen (LO high), the DC current of the
     on mirror A per code over that of its input branch: a(code) as built, one op per code."""
     net = block.netlist(sense=True, freeze=(1.0, 0.0))
-    lines = c.dut_lines(block, net, block.codes[0], 0) + ["RSP rfp 0 50", "RSN rfn 0 50",
-                                                         "RLOP lop 0 50", "RLON lon 0 50"]
+    lines = c.dut_lines(block, net, block.codes[0], 0) + c.quiet_ports()
     inst = block.tau_branches[0].lower()
     steps = []
     for code in block.codes:

@@ -31,7 +31,7 @@ def jobs(block: Block, cond: Condition, code=None) -> list[sim.Job]:
         lines = c.dut_lines(block, net, code) + [
             # source resistors at 290 K whatever the circuit temperature (NF reference)
             "RSP rfp 0 50 temp=16.85", "RSN rfn 0 50 temp=16.85", "IRFN 0 rfn dc 0 ac 1",
-            "RLOP lop 0 50", "RLON lon 0 50"]
+            *c.quiet_lo_lines()]
         # noise of the source resistors at 290 K is what NF is referred to: RS carry tnom/temp
         ctl = ("noise v(ifp,ifn) IRFN lin 1 10e6 10e6\nsetplot noise1\n"
                "let onz = onoise_spectrum^2\nwrdata noise.txt onz\n")
@@ -51,11 +51,15 @@ def output_psd(res: list[sim.Result], tau_sw: float) -> float:
     return w_t * by["transition"] + (1 - w_t) / 2 * (by["lo_high"] + by["lo_low"])
 
 
+def n_src_dsb(v_if_per_in: float) -> float:
+    """Output PSD due to the source at the two fundamental sidebands: 2 |V_IF/I_N|^2 S_N, with
+    S_N = 2 x 4kT0/RS the differential Norton noise; v_if_per_in = |V_IF,diff| / |I_N,diff|."""
+    return 2 * v_if_per_in ** 2 * 2 * 4 * K_B * T0 / c.RS
+
+
 def nf_dsb(n_out: float, v_if_per_in: float) -> float:
-    """n_out: integrated PSD over 1 Hz (V^2/Hz); v_if_per_in: |V_IF,diff| / |I_N,diff| (ohm)."""
-    s_n = 2 * 4 * K_B * T0 / c.RS
-    n_src = 2 * v_if_per_in ** 2 * s_n
-    return 10 * math.log10(n_out / n_src)
+    """n_out: output PSD at 10 MHz (V^2/Hz)."""
+    return 10 * math.log10(n_out / n_src_dsb(v_if_per_in))
 
 
 # ---------------------------------------------------------------- trnoise cross-check
@@ -108,5 +112,4 @@ def trnoise_psd(res: list[sim.Result], f_lo_hz=5e6, f_hi_hz=25e6) -> float:
 
 
 def nf_tran(n_out_frozen: float, n_src_tran: float, v_if_per_in: float) -> float:
-    s_n = 2 * 4 * K_B * T0 / c.RS
-    return 10 * math.log10((n_out_frozen + n_src_tran) / (2 * v_if_per_in ** 2 * s_n))
+    return 10 * math.log10((n_out_frozen + n_src_tran) / n_src_dsb(v_if_per_in))

@@ -37,8 +37,7 @@ def tran_measure(r: sim.Result) -> dict:
 
 def dac_sweep_job(block: Block, cond: Condition, code) -> sim.Job:
     net = block.netlist(sense=False, freeze=(1.0, 0.0))
-    lines = c.dut_lines(block, net, code, 0) + ["RSP rfp 0 50", "RSN rfn 0 50",
-                                               "RLOP lop 0 50", "RLON lon 0 50"]
+    lines = c.dut_lines(block, net, code, 0) + c.quiet_ports()
     ds, *bits = block.dac_pins
     steps = []
     for dac in DAC_CODES:
