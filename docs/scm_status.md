@@ -6,15 +6,15 @@ generated datasheet is [reports/scm/datasheet.md](../reports/scm/datasheet.md); 
 why the failing rows fail and what is expected to fix each. The benches are not yet a CI gate:
 with these failures the gate would stop every landing.
 
-**5 of 8 schematic rows pass**: IF frequency, core current (1.16 mA typical at a = 1, 1.77 mA
-worst at ff and the top code), trim monotonic (tt/ss/ff and 8 MC runs, smallest step 0.78 dB),
-LO feedthrough (-40.9 dBc worst MC run, 12 MHz IF pole), calibrated offset (0.54 LSB worst).
+**6 of 8 schematic rows pass**: IF frequency, core current (1.24 mA typical at a = 1, 1.92 mA
+worst at ff and the top code), trim monotonic (tt/ss/ff and 8 MC runs, smallest step 0.80 dB),
+IIP3 (+0.85 dBm typical, +0.28 dBm worst at ss), LO feedthrough (-40.7 dBc worst MC run, 12 MHz
+IF pole), calibrated offset (0.53 LSB worst).
 
 | row | result | cause | fix to try |
 |---|---|---|---|
-| nf_dsb | 24.7 dB tt, 24.8 ss, 24.2 ff against 18 dB | the 50 ohm-per-side source delivers ~7 % of its current to the ~800 ohm diode input; the output noise of M2 and of the PMOS IF loads (gm/Id 10, needed for headroom) then sets F. The hand model (17.8 dB) under-counts the PMOS-load noise and the transfer at 2.4 GHz | PMOS loads in strong inversion (lower gm) with the headroom that frees; larger R_L; a lower input impedance (more M1 current is barred by the 2 mA row). The table is not changed after milestone 1 |
-| gain_error at ss, codes 0-1 | -1.33 / -1.12 dB | at ss the bias is lower and the input-node pole (gm1 / C_node) falls; the formula, with tau_sw measured at ss, does not carry that loss | more M1 current at ss (bias reference with less corner spread), or smaller M2 gate area per unit |
-| iip3 at ss | -0.05 dBm | same lower bias at ss | same as above |
+| nf_dsb | 24.3 dB tt, 24.4 ss, 23.8 ff against 18 dB | the 50 ohm-per-side source delivers ~7 % of its current to the ~800 ohm diode input; the output noise of M2 and of the PMOS IF loads (gm/Id 10, needed for headroom) then sets F. The hand model (17.8 dB) under-counts the PMOS-load noise and the transfer at 2.4 GHz | PMOS loads in strong inversion (lower gm) with the headroom that frees; larger R_L; a lower input impedance (more M1 current is barred by the 2 mA row). The table is not changed after milestone 1 |
+| gain_error at code 0 | -1.13 dB at ss, +1.02 dB at ff | at a = 0.5 the formula's tau_sw (from the branch currents) and the loss of the input-node pole (gm1 / C_node, all nine M2 finger gates on the switched bus) move apart across corners | code selection in the gate path for the low codes (less gate load at small a), or a smaller M2 unit gate area |
 
 Design history in this issue (each step measured with the same bench set):
 1. TG with the PMOS body at VDD: M2 gate never reached Vgs1 (body effect); body tied to the
@@ -26,7 +26,8 @@ Design history in this issue (each step measured with the same bench set):
 4. At ss the switch did not turn on at all (CCG 30 dB low): the PMOS switch gates are now driven
    below ground (cmim coupling, cross-coupled PMOS clamp at ~0.43 V, swing 0.88 V).
 5. The start-up of the beta-multiplier injected current (its sense device was below threshold);
-   fixed, and the reference pair moved into weak inversion: I_B spread ss/tt/ff 165/183/219 uA.
+   fixed, and the reference pair moved into weak inversion: I_B spread ss/tt/ff 165/183/219 uA;
+   then the reference raised ~10 % (r_beta 4.0 -> 3.6 kOhm), which brought IIP3 at ss above 0 dBm.
 
 The noise model is cross-checked by a transient with trnoise source noise (datasheet, Noise):
 at tt the two NF figures agree within 0.1 dB, so the 24.7 dB is not an artefact of the
