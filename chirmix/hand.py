@@ -15,7 +15,7 @@ import yaml
 
 from . import ROOT, spec
 from .devtables import DeviceTables
-from .measure import sinc
+from .measure import sinc, dbm_available_norton, norton_peak_for_dbm
 
 K_B = 1.380649e-23
 T0 = 290.0            # noise-figure reference temperature
@@ -34,11 +34,11 @@ def db(x):
 
 def dbm_of_norton(i_peak):
     """Available power (dBm) of a differential Norton drive: +-i_peak across RS per side."""
-    return 10 * math.log10(i_peak ** 2 * RS / 4 / 1e-3)
+    return dbm_available_norton(i_peak, 2 * RS)
 
 
 def norton_of_dbm(p_dbm):
-    return math.sqrt(4e-3 * 10 ** (p_dbm / 10) / RS)
+    return norton_peak_for_dbm(p_dbm, 2 * RS)
 
 
 def series_inverse_iip3(y_of_x, h=1e-3):
