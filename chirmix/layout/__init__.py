@@ -1,0 +1,1 @@
+"""Own layout primitives (klayout.db) and the kit DRC/LVS sign-off harness."""
