@@ -1,0 +1,267 @@
+"""Sign-off harness: the kit's own KLayout DRC and LVS scripts, run as-is, results parsed here.
+
+DRC runs the full main deck plus the kit's extra ("maximal") rules, but without density
+(`--no_density`): we check cells, not a finished tile, and density is a tile/chip property.
+LVS runs `run_lvs.py --run_mode=deep`; that script exits 0 even on a mismatch, so the outcome
+is read from its log and from the cross-reference in the .lvsdb.
+
+A missing kit/tool or a crash of a script raises VerifyError: never a skip, never a pass.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from chirmix import ROOT
+from chirmix.layout import tech
+
+BUILD = Path(ROOT) / "build"
+LVS_MATCH = "Congratulations! Netlists match."
+LVS_NO_MATCH = "ERROR : Netlists don't match"
+
+
+class VerifyError(RuntimeError):
+    """The check could not run (tool/kit missing, script crash): not a result."""
+
+
+@dataclass
+class DrcResult:
+    counts: dict[str, int]           # rule -> number of markers (only violated rules)
+    seconds: float
+    report: Path                     # the (merged) .lyrdb
+    run_dir: Path
+    density_checked: bool = False    # always False: --no_density (cells, not a tile)
+
+    @property
+    def total(self) -> int:
+        return sum(self.counts.values())
+
+    @property
+    def clean(self) -> bool:
+        return self.total == 0
+
+    def summary(self) -> str:
+        head = (f"DRC {'clean' if self.clean else f'{self.total} markers'} in {self.seconds:.1f} s "
+                f"(main + extra rules, density not checked: --no_density)")
+        return "\n".join([head] + [f"  {r}: {n}" for r, n in sorted(self.counts.items())])
+
+
+@dataclass
+class LvsResult:
+    match: bool
+    reasons: list[str] = field(default_factory=list)
+    seconds: float = 0.0
+    lvsdb: Path | None = None
+    log: Path | None = None
+    run_dir: Path | None = None
+
+    def summary(self) -> str:
+        head = f"LVS {'match' if self.match else 'MISMATCH'} in {self.seconds:.1f} s"
+        return "\n".join([head] + [f"  {r}" for r in self.reasons])
+
+
+def _python() -> str:
+    exe = os.environ.get("PYTHON_EXE") or sys.executable
+    if not shutil.which(exe) and not Path(exe).is_file():
+        raise VerifyError(f"python for the kit scripts not found: {exe!r} ($PYTHON_EXE)")
+    if not shutil.which("klayout"):
+        raise VerifyError("klayout executable not on PATH: the kit's DRC/LVS scripts need it")
+    return exe
+
+
+def _script(kind: str) -> Path:
+    path = tech.klayout_tech_dir() / kind / f"run_{kind}.py"
+    if not path.is_file():
+        raise VerifyError(f"kit script missing: {path}")
+    return path
+
+
+def _fresh_dir(out_dir) -> Path:
+    """out_dir, relative to build/ unless absolute; must lie under build/ (git-ignored)."""
+    d = Path(out_dir)
+    d = d if d.is_absolute() else BUILD / d
+    d = d.resolve()
+    if BUILD.resolve() not in d.parents and d != BUILD.resolve():
+        raise VerifyError(f"run directory {d} is not under {BUILD}: reports must not go into git")
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    return d
+
+
+def _run(cmd: list[str], run_dir: Path, log_name: str) -> tuple[subprocess.CompletedProcess, float]:
+    t0 = time.monotonic()
+    proc = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True)
+    dt = time.monotonic() - t0
+    (run_dir / log_name).write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
+    return proc, dt
+
+
+def read_lyrdb(path) -> dict[str, int]:
+    """{rule: marker count} of a KLayout report database."""
+    import klayout.rdb as rdb
+    db = rdb.ReportDatabase("")
+    db.load(str(path))
+    counts: dict[str, int] = {}
+    for item in db.each_item():
+        cat = db.category_by_id(item.category_id()).name()
+        counts[cat] = counts.get(cat, 0) + 1
+    return counts
+
+
+def run_drc(gds_path, topcell: str, out_dir) -> DrcResult:
+    """Kit DRC (main deck + extra rules, no density) on `topcell`; markers counted per rule.
+
+    --mp=1: one KLayout process for the whole deck; splitting per table (--mp>1) costs one
+    layout load per table and was 4x slower on small cells (measured: 14 s vs 56 s)."""
+    gds = Path(gds_path).resolve()
+    if not gds.is_file():
+        raise VerifyError(f"GDS not found: {gds}")
+    run_dir = _fresh_dir(out_dir)
+    cmd = [_python(), str(_script("drc")), f"--path={gds}", f"--topcell={topcell}",
+           f"--run_dir={run_dir}", "--run_mode=deep", "--mp=1", "--no_density"]
+    proc, dt = _run(cmd, run_dir, "run_drc.out")
+    text = proc.stdout + proc.stderr
+    reports = sorted(run_dir.glob("*.lyrdb"))
+    crashed = ("Traceback" in text or "generated an exception" in text
+               or "did not generate any result" in text)
+    # The script exits 1 both for violations and for failures: trust it only with a report.
+    if crashed or not reports or (proc.returncode != 0 and "Violated rules" not in text):
+        raise VerifyError(f"kit DRC did not complete (rc={proc.returncode}); see {run_dir}/run_drc.out\n"
+                          + text[-2000:])
+    full = [r for r in reports if r.name.endswith("_full.lyrdb")]
+    report = full[0] if full else reports[0]
+    counts = read_lyrdb(report)
+    if (proc.returncode == 0) != (not counts):
+        raise VerifyError(f"DRC exit code {proc.returncode} disagrees with report {report} ({counts})")
+    return DrcResult(counts=counts, seconds=dt, report=report, run_dir=run_dir)
+
+
+def _dev_desc(d) -> str:
+    if d is None:
+        return "-"
+    params = {p.name: d.parameter(p.name) for p in d.device_class().parameter_definitions()
+              if p.name in ("W", "L", "w", "l", "R", "C", "A", "P")}
+    ps = " ".join(f"{k}={v:.4g}" for k, v in params.items())
+    return f"{d.expanded_name()} ({d.device_class().name} {ps})"
+
+
+def _black_boxes(netlist, side: str) -> list[str]:
+    """Circuits that are instantiated but have no content: black boxes / unknown cells."""
+    out = []
+    for c in netlist.each_circuit():
+        called = any(True for _ in c.each_ref())
+        empty = not any(True for _ in c.each_device()) and not any(True for _ in c.each_subcircuit())
+        if called and empty:
+            out.append(f"black box / unknown circuit on {side} side: {c.name}")
+    return out
+
+
+def lvs_reasons(lvsdb_path) -> list[str]:
+    """Every non-matching item of the cross-reference: circuits, nets, devices (incl.
+    parameter mismatches W/L), pins, subcircuits, and black boxes on either side."""
+    import klayout.db as db
+    lvs = db.LayoutVsSchematic()
+    lvs.read(str(lvsdb_path))
+    xref = lvs.xref()
+    if xref is None:
+        return ["lvsdb holds no cross-reference (comparison did not run)"]
+    S = db.NetlistCrossReference
+    ok = (S.Match, S.MatchWithWarning)
+    reasons: list[str] = []
+    n_pairs = 0
+    for cp in xref.each_circuit_pair():
+        n_pairs += 1
+        lay, ref = cp.first(), cp.second()
+        cname = (lay or ref).name
+        if lay is None or ref is None:
+            reasons.append(f"circuit {cname}: only in {'schematic' if lay is None else 'layout'}")
+            continue
+        if cp.status() in ok:
+            continue
+        reasons.append(f"circuit {cname}: {cp.status()}")
+        for p in xref.each_net_pair(cp):
+            if p.status() not in ok:
+                a, b = p.first(), p.second()
+                reasons.append(f"  net {a.expanded_name() if a else '-'} <-> "
+                               f"{b.expanded_name() if b else '-'}: {p.status()}")
+        for p in xref.each_device_pair(cp):
+            if p.status() == S.Mismatch:
+                reasons.append(f"  device parameters differ: layout {_dev_desc(p.first())} "
+                               f"vs schematic {_dev_desc(p.second())}")
+            elif p.status() not in ok:
+                reasons.append(f"  device {_dev_desc(p.first())} <-> {_dev_desc(p.second())}: {p.status()}")
+        for p in xref.each_pin_pair(cp):
+            if p.status() not in ok:
+                a, b = p.first(), p.second()
+                reasons.append(f"  pin {a.expanded_name() if a else '-'} <-> "
+                               f"{b.expanded_name() if b else '-'}: {p.status()}")
+        for p in xref.each_subcircuit_pair(cp):
+            if p.status() not in ok:
+                a, b = p.first(), p.second()
+                reasons.append(f"  subcircuit {a.expanded_name() if a else '-'} <-> "
+                               f"{b.expanded_name() if b else '-'}: {p.status()}")
+    if n_pairs == 0:
+        reasons.append("no circuits compared (empty layout netlist or schematic)")
+    reasons += _black_boxes(lvs.netlist(), "layout") + _black_boxes(lvs.reference, "schematic")
+    return reasons
+
+
+def run_lvs(gds_path, netlist_path, topcell: str, out_dir) -> LvsResult:
+    """Kit LVS (deep mode) of `topcell` against the SPICE netlist; match only if the kit says
+    so AND the cross-reference has no mismatch (nets, devices incl. W/L, pins, black boxes)."""
+    gds, net = Path(gds_path).resolve(), Path(netlist_path).resolve()
+    for p in (gds, net):
+        if not p.is_file():
+            raise VerifyError(f"input not found: {p}")
+    run_dir = _fresh_dir(out_dir)
+    cmd = [_python(), str(_script("lvs")), f"--layout={gds}", f"--netlist={net}",
+           f"--topcell={topcell}", f"--run_dir={run_dir}", "--run_mode=deep"]
+    proc, dt = _run(cmd, run_dir, "run_lvs.out")
+    logs = [p for p in run_dir.glob("*.log") if not p.name.startswith("lvs_run_")]
+    log_text = "".join(p.read_text(errors="replace") for p in logs)
+    lvsdbs = sorted(run_dir.glob("*.lvsdb"))
+    said_match, said_no = LVS_MATCH in log_text, LVS_NO_MATCH in log_text
+    if proc.returncode != 0 or not lvsdbs or not (said_match or said_no):
+        raise VerifyError(f"kit LVS did not complete (rc={proc.returncode}); see {run_dir}/run_lvs.out\n"
+                          + (proc.stdout + proc.stderr)[-2000:])
+    reasons = lvs_reasons(lvsdbs[0])
+    if said_no and not reasons:
+        reasons.append("kit LVS reports 'Netlists don't match' (e.g. top-level port missing); see log")
+    for line in log_text.splitlines():
+        if "ERROR" in line and LVS_NO_MATCH not in line:
+            reasons.append("log: " + line.split(" : ", 1)[-1].strip())
+    return LvsResult(match=said_match and not reasons, reasons=reasons, seconds=dt,
+                     lvsdb=lvsdbs[0], log=logs[0] if logs else None, run_dir=run_dir)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m chirmix.layout.verify", description=__doc__.split("\n")[0])
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    d = sub.add_parser("drc", help="kit DRC, no density")
+    d.add_argument("gds")
+    d.add_argument("topcell")
+    d.add_argument("--out", default=None, help="run dir under build/ (default build/verify/drc_<cell>)")
+    l_ = sub.add_parser("lvs", help="kit LVS, deep mode")
+    l_.add_argument("gds")
+    l_.add_argument("netlist")
+    l_.add_argument("topcell")
+    l_.add_argument("--out", default=None, help="run dir under build/ (default build/verify/lvs_<cell>)")
+    a = ap.parse_args(argv)
+    if a.cmd == "drc":
+        r = run_drc(a.gds, a.topcell, a.out or f"verify/drc_{a.topcell}")
+        print(r.summary())
+        return 0 if r.clean else 1
+    r = run_lvs(a.gds, a.netlist, a.topcell, a.out or f"verify/lvs_{a.topcell}")
+    print(r.summary())
+    return 0 if r.match else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
