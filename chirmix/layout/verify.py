@@ -163,6 +163,19 @@ def _black_boxes(netlist, side: str) -> list[str]:
     return out
 
 
+def schematic_black_boxes(netlist_path) -> list[str]:
+    """Subcircuits called but never defined (or defined empty) in the SPICE netlist.
+
+    The kit's reader builds devices only from M/R/C/Q/D/L lines; e.g. an xschem-style
+    'XM1 d g s b sg13_lv_nmos ...' is a call of an undefined circuit: a black box that the
+    comparison then reports only as an unmatched circuit, so name it here."""
+    import klayout.db as db
+    n = db.Netlist()
+    n.read(str(netlist_path), db.NetlistSpiceReader())
+    return [r.replace("black box / unknown circuit on schematic side", "schematic calls black box")
+            for r in _black_boxes(n, "schematic")]
+
+
 def lvs_reasons(lvsdb_path) -> list[str]:
     """Every non-matching item of the cross-reference: circuits, nets, devices (incl.
     parameter mismatches W/L), pins, subcircuits, and black boxes on either side."""
@@ -207,6 +220,8 @@ def lvs_reasons(lvsdb_path) -> list[str]:
                 a, b = p.first(), p.second()
                 reasons.append(f"  subcircuit {a.expanded_name() if a else '-'} <-> "
                                f"{b.expanded_name() if b else '-'}: {p.status()}")
+    if lvs.reference is None or not any(True for _ in lvs.reference.each_circuit()):
+        reasons.append("schematic netlist is empty in the lvsdb (not read, or nothing the kit reader accepts)")
     if n_pairs == 0:
         reasons.append("no circuits compared (empty layout netlist or schematic)")
     reasons += _black_boxes(lvs.netlist(), "layout") + _black_boxes(lvs.reference, "schematic")
@@ -231,7 +246,7 @@ def run_lvs(gds_path, netlist_path, topcell: str, out_dir) -> LvsResult:
     if proc.returncode != 0 or not lvsdbs or not (said_match or said_no):
         raise VerifyError(f"kit LVS did not complete (rc={proc.returncode}); see {run_dir}/run_lvs.out\n"
                           + (proc.stdout + proc.stderr)[-2000:])
-    reasons = lvs_reasons(lvsdbs[0])
+    reasons = schematic_black_boxes(net) + lvs_reasons(lvsdbs[0])
     if said_no and not reasons:
         reasons.append("kit LVS reports 'Netlists don't match' (e.g. top-level port missing); see log")
     for line in log_text.splitlines():
