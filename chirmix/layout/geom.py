@@ -109,3 +109,15 @@ def pin(cell: db.Cell, metal: str, name: str, x1: float, y1: float, x2: float, y
     cx, cy = tech.to_dbu((x1 + x2) / 2), tech.to_dbu((y1 + y2) / 2)
     cell.shapes(lay).insert(db.Text(name, db.Trans(cx, cy)))
     return Pin(name, metal, (x1, y1, x2, y2))
+
+
+def place(parent: db.Cell, prim: Primitive, x: float = 0.0, y: float = 0.0) -> db.Cell:
+    """Copy a primitive's cell tree into the parent's layout (once per cell name) and
+    instantiate it with its origin at (x, y) um; returns the copied cell."""
+    ly = parent.layout()
+    child = ly.cell(prim.cell.name)
+    if child is None:
+        child = ly.create_cell(prim.cell.name)
+        child.copy_tree(prim.cell)
+    parent.insert(db.CellInstArray(child.cell_index(), db.Trans(tech.to_dbu(x), tech.to_dbu(y))))
+    return child

@@ -30,9 +30,12 @@ def rppd_segment_space() -> float:
     return tech.on_grid(max(tech.rule("Gat_b"), tech.rule("M1_b")))
 
 
-def rppd(w: float, l: float, segments: int = 1, name: str | None = None) -> geom.Primitive:
+def rppd(w: float, l: float, segments: int = 1, name: str | None = None,
+         ring: str = "ptap") -> geom.Primitive:
     """rppd resistor of `segments` equal straight segments (each w x l um body), in series
-    through Metal1 straps over the contact heads; a p+ substrate ring is the `sub` terminal.
+    through Metal1 straps over the contact heads; a tap ring is the `sub` terminal:
+    ring='ptap' (substrate) or 'ntap' (resistor in an NWell, the kit connects the rppd
+    substrate terminal to NWell as well as to PWell).
 
     Pins: a, b (Metal1 heads), sub (ring Metal1). Reference netlist: one `rppd` R element per
     segment with w, l, b=0 as the kit's LVS reader takes them."""
@@ -43,7 +46,7 @@ def rppd(w: float, l: float, segments: int = 1, name: str | None = None) -> geom
         raise ValueError(f"rppd length {l} um < Rppd.e (SalBlock length) {tech.rule('Rppd_e')} um")
     if segments < 1:
         raise ValueError("segments must be >= 1")
-    name = name or _name("rppd", w=w, l=l, s=segments)
+    name = name or _name("rppd", w=w, l=l, s=segments) + ("_nw" if ring == "ntap" else "")
     ly = geom.new_layout()
     cell = ly.create_cell(name)
 
@@ -84,8 +87,8 @@ def rppd(w: float, l: float, segments: int = 1, name: str | None = None) -> geom
     gap = tech.on_grid(max(tech.rule("EXTB_c"), tech.rule("pSD_b"), tech.rule("Sal_d"),
                            tech.rule("Gat_d")) + tech.rule("pSD_c1"))
     x1, y1, x2, y2 = implant
-    ring = rings.tap_ring(cell, (x1 - gap, y1 - gap, x2 + gap, y2 + gap), "ptap", net="sub")
-    pins.append(ring.pin)
+    taps = rings.tap_ring(cell, (x1 - gap, y1 - gap, x2 + gap, y2 + gap), ring, net="sub")
+    pins.append(taps.pin)
 
     nodes = ["a"] + [f"n{i}" for i in range(1, segments)] + ["b"]
     lines = [f".subckt {name} a b sub"]
