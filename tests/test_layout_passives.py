@@ -142,7 +142,8 @@ def test_planted_wrong_length_mismatches(signoff):
     results, _ = signoff
     r = results["planted"]
     assert not r.match, "LVS accepted a netlist whose rppd l differs from the layout"
-    assert any("device parameters differ" in why for why in r.reasons), r.summary()
+    # 3 segments of l=5 merged in series: layout l=15, planted schematic 3 x 6 = 18
+    assert any("l=18" in why for why in r.reasons), r.summary()
 
 
 def _cut_gap(cell: db.Cell, layers, box) -> None:

@@ -13,7 +13,32 @@ How the kit's LVS sees them (libs.tech/klayout/tech/lvs/rule_decks):
 """
 from __future__ import annotations
 
+import functools
+import re
+
+from chirmix import pdk
 from chirmix.layout import geom, rings, tech
+
+
+@functools.lru_cache(maxsize=None)
+def _typ_model_param(corner_file: str, section: str, name: str) -> float:
+    """A `.param` of the typical section of one of the kit's ngspice corner files."""
+    text = (pdk.ngspice_dir() / "models" / corner_file).read_text()
+    m = re.search(rf"^\.LIB\s+{section}\s*$(.*?)^\.ENDL", text, re.M | re.S | re.I)
+    p = m and re.search(rf"\.param\s+{name}\s*=\s*([0-9.eE+-]+)", m.group(1), re.I)
+    if not p:
+        raise RuntimeError(f"{name} not found in section {section} of {corner_file}")
+    return float(p.group(1))
+
+
+def rppd_sheet_ohm() -> float:
+    """Typical rppd sheet resistance (ohm/sq), cornerRES.lib `res_typ`."""
+    return _typ_model_param("cornerRES.lib", "res_typ", "rsh_rppd")
+
+
+def cmim_area_farad_per_um2() -> float:
+    """Typical MIM area capacitance (F per um^2), cornerCAP.lib `cap_typ`."""
+    return _typ_model_param("cornerCAP.lib", "cap_typ", "cap_carea")
 
 
 def _name(prefix: str, **dims) -> str:
@@ -90,11 +115,14 @@ def rppd(w: float, l: float, segments: int = 1, name: str | None = None,
     taps = rings.tap_ring(cell, (x1 - gap, y1 - gap, x2 + gap, y2 + gap), ring, net="sub")
     pins.append(taps.pin)
 
+    # R= is the nominal body value (sheet x squares, heads not counted): the kit's LVS does not
+    # compare it, but a plain SPICE reader needs a value on every R line.
+    r_body = rppd_sheet_ohm() * l / w
     nodes = ["a"] + [f"n{i}" for i in range(1, segments)] + ["b"]
     lines = [f".subckt {name} a b sub"]
     for i in range(segments):
         lines.append(f"R{i + 1} {nodes[i]} {nodes[i + 1]} sub rppd w={_um(w)} l={_um(l)} "
-                     f"ps=0 b=0 m=1")
+                     f"ps=0 b=0 m=1 R={r_body:.6g}")
     lines.append(f".ends {name}")
     return geom.Primitive(ly, cell, "\n".join(lines) + "\n", pins)
 
@@ -128,7 +156,9 @@ def cap_cmim(w: float, l: float, name: str | None = None) -> geom.Primitive:
     geom.cut_array(cell, "TopVia1", 0, 0, w, l, enclosure=cut_enc)
     pins = [geom.pin(cell, "TopMetal1", "top", 0, 0, w, l),
             geom.pin(cell, "Metal5", "bot", -enc5, -enc5, 0, l + enc5)]
+    # C= is the nominal area term (LVS compares A and P, not C; plain readers need a value)
+    c_area = cmim_area_farad_per_um2() * w * l
     netlist = (f".subckt {name} top bot\n"
-               f"C1 top bot cap_cmim w={_um(w)} l={_um(l)} m=1\n"
+               f"C1 top bot cap_cmim w={_um(w)} l={_um(l)} m=1 C={c_area:.6g}\n"
                f".ends {name}\n")
     return geom.Primitive(ly, cell, netlist, pins)
