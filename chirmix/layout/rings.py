@@ -73,7 +73,8 @@ def tap_ring(cell: db.Cell, box, kind: str = "ptap", width: float | None = None,
     w = _snap_width(width) if width else default_width()
     if w < default_width():
         raise ValueError(f"ring width {w} um < {default_width()} um (one Cont row)")
-    box = tuple(tech.on_grid(v) if i >= 2 else -tech.on_grid(-v) for i, v in enumerate(box))
+    x1, y1, x2, y2 = box   # snap outwards so the ring never cuts into the asked box
+    box = (-tech.on_grid(-x1), -tech.on_grid(-y1), tech.on_grid(x2), tech.on_grid(y2))
     outer = _grow(box, w)
     _band(cell, "Activ", box, outer)
     _band(cell, "Metal1", box, outer)
