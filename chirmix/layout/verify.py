@@ -33,6 +33,7 @@ class VerifyError(RuntimeError):
 @dataclass
 class DrcResult:
     counts: dict[str, int]           # rule -> number of markers (only violated rules)
+    by_cell: dict[str, dict[str, int]]  # cell the marker was reported in -> rule -> count
     seconds: float
     report: Path                     # the (merged) .lyrdb
     run_dir: Path
@@ -103,16 +104,21 @@ def _run(cmd: list[str], run_dir: Path, log_name: str) -> tuple[subprocess.Compl
     return proc, dt
 
 
-def read_lyrdb(path) -> dict[str, int]:
-    """{rule: marker count} of a KLayout report database."""
+def read_lyrdb(path) -> tuple[dict[str, int], dict[str, dict[str, int]]]:
+    """({rule: markers}, {cell: {rule: markers}}) of a KLayout report database.  In deep mode
+    markers sit in the cell where the violation is, so one run over many cells still says which."""
     import klayout.rdb as rdb
     db = rdb.ReportDatabase("")
     db.load(str(path))
     counts: dict[str, int] = {}
+    by_cell: dict[str, dict[str, int]] = {}
     for item in db.each_item():
         cat = db.category_by_id(item.category_id()).name()
+        cell = db.cell_by_id(item.cell_id()).name()
         counts[cat] = counts.get(cat, 0) + 1
-    return counts
+        per = by_cell.setdefault(cell, {})
+        per[cat] = per.get(cat, 0) + 1
+    return counts, by_cell
 
 
 def run_drc(gds_path, topcell: str, out_dir) -> DrcResult:
@@ -137,10 +143,10 @@ def run_drc(gds_path, topcell: str, out_dir) -> DrcResult:
                           + text[-2000:])
     full = [r for r in reports if r.name.endswith("_full.lyrdb")]
     report = full[0] if full else reports[0]
-    counts = read_lyrdb(report)
+    counts, by_cell = read_lyrdb(report)
     if (proc.returncode == 0) != (not counts):
         raise VerifyError(f"DRC exit code {proc.returncode} disagrees with report {report} ({counts})")
-    return DrcResult(counts=counts, seconds=dt, report=report, run_dir=run_dir)
+    return DrcResult(counts=counts, by_cell=by_cell, seconds=dt, report=report, run_dir=run_dir)
 
 
 def _dev_desc(d) -> str:
@@ -204,12 +210,19 @@ def lvs_reasons(lvsdb_path) -> list[str]:
                 a, b = p.first(), p.second()
                 reasons.append(f"  net {a.expanded_name() if a else '-'} <-> "
                                f"{b.expanded_name() if b else '-'}: {p.status()}")
+        lay_only, ref_only = [], []
         for p in xref.each_device_pair(cp):
-            if p.status() == S.Mismatch:
-                reasons.append(f"  device parameters differ: layout {_dev_desc(p.first())} "
-                               f"vs schematic {_dev_desc(p.second())}")
-            elif p.status() not in ok:
-                reasons.append(f"  device {_dev_desc(p.first())} <-> {_dev_desc(p.second())}: {p.status()}")
+            a, b = p.first(), p.second()
+            if a is not None and b is not None and p.status() not in ok:
+                reasons.append(f"  device parameters differ: layout {_dev_desc(a)} vs schematic {_dev_desc(b)}")
+            elif b is None:
+                lay_only.append(_dev_desc(a))
+            elif a is None:
+                ref_only.append(_dev_desc(b))
+        # unpaired devices: usually a size (W/L) difference or a broken connection
+        if lay_only or ref_only:
+            reasons.append(f"  unpaired devices (size or connection differs): layout [{'; '.join(lay_only)}] "
+                           f"vs schematic [{'; '.join(ref_only)}]")
         for p in xref.each_pin_pair(cp):
             if p.status() not in ok:
                 a, b = p.first(), p.second()
