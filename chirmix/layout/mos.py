@@ -146,7 +146,10 @@ def mos(kind: str = "nmos", w: float = 1.0, l: float = 0.13, nf: int = 1, dummie
     real = range(nd, nd + nf)
 
     # --- diffusion regions: centre x and net
-    centres = [geo.sd_end - R("Cnt_f") - a / 2] + [x_gate[k - 1] + l + geo.sd_in / 2 for k in range(1, n_all)] + [x_act - geo.sd_end + R("Cnt_f") + a / 2]
+    # end Conts sit Cnt.f from the outer gates, inner ones centred between two gates
+    centres = ([geo.sd_end - R("Cnt_f") - a / 2]
+               + [x_gate[k - 1] + l + geo.sd_in / 2 for k in range(1, n_all)]
+               + [x_act - geo.sd_end + R("Cnt_f") + a / 2])
     nets = []
     for k in range(n_all + 1):
         if k < nd or k > nd + nf:
