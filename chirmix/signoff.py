@@ -25,6 +25,19 @@ P_TWO_TONE = -20.0      # per tone: CCG and IIP3 (IM3 well above the numerical f
 P_SMALL = -30.0         # single tone: trim sweep, feedthrough reference, NF transfer
 P_COMPRESSION = (-30.0, -20.0, -15.0, -10.0, -5.0, 0.0)
 SUPPLY_SWEEP = (0.9, 1.0, 1.1, 1.2)
+# CI short forms: the sagged rail only, and whether compression stays under 1 dB at 0 dBm
+SUPPLY_SWEEP_CI = (0.9, 1.0)
+P_COMPRESSION_CI = (-30.0, 0.0)
+
+
+def codes_at(block: Block, cd: Condition, full: bool) -> list[int]:
+    """Trim codes with a transient gain run. CI short form: every code at typical; the two end
+    codes and the nominal one at the extreme corners, where monotonicity comes from the DC
+    mirror ratios instead (one op per code)."""
+    codes = list(block.codes)
+    if full or cd.mos == "tt":
+        return codes
+    return sorted({codes[0], block.nominal_code, codes[-1]})
 
 
 def conditions(set_name: str) -> tuple[list[Condition], int]:
@@ -62,8 +75,10 @@ def run_block(block: Block, set_name: str) -> tuple[dict, dict]:
     p = Plan()
     for cd in conds:
         p.add(("two", cd), gain.job(block, cd, nom, P_TWO_TONE, two_tone=True))
-        for code in codes:
+        for code in codes_at(block, cd, full):
             p.add(("one", cd, code), gain.job(block, cd, code, P_SMALL, two_tone=False))
+        if not full and cd.mos != "tt":
+            p.add(("ratio", cd), dcop.ratio_job(block, cd))
         for j in noise.jobs(block, cd, nom):
             p.add(("noise", cd, j.name), j)
         for st in ("lo_high", "lo_low"):
@@ -81,12 +96,13 @@ def run_block(block: Block, set_name: str) -> tuple[dict, dict]:
             p.add(("ratio_mc", s), dcop.ratio_job(block, mc))
         p.add(("off0", tt, s), offset.tran_job(block, mc, nom, 0))
         p.add(("dac", tt, s), offset.dac_sweep_job(block, mc, nom))
-    for j in noise.trnoise_jobs(block, tt, nom):
+    # CI short form: one noise seed (the cross-check's spread grows; signoff pools all seeds)
+    for j in noise.trnoise_jobs(block, tt, nom, noise.TRN_SEEDS if full else noise.TRN_SEEDS[:1]):
         p.add(("trn", j.name), j)
-    for v in SUPPLY_SWEEP:
+    for v in (SUPPLY_SWEEP if full else SUPPLY_SWEEP_CI):
         if v != 1.0:
             p.add(("supply", v), gain.job(block, tt.with_(vdd=v), nom, P_SMALL, two_tone=False))
-    for pin in (P_COMPRESSION if full else P_COMPRESSION[::2]):
+    for pin in (P_COMPRESSION if full else P_COMPRESSION_CI):
         if pin != P_SMALL:
             p.add(("comp", pin), gain.job(block, tt, nom, pin, two_tone=False))
     t0 = time.time()
@@ -125,13 +141,17 @@ def collect(block, set_name, r, cal, conds, seeds) -> dict:
         add("if_frequency", cd, two["if_frequency"], nom)
         add("iip3", cd, two["iip3"], nom)
         per = {code: gain.measure(r[("one", cd, code)], block, code, P_SMALL, two_tone=False)
-               for code in block.codes}
+               for code in block.codes if ("one", cd, code) in r}
         extra["per_code"][cd.name] = per
         for code, m in per.items():
             add("gain_error", cd, m["gain_error"], code)
             add("core_current", cd, m["idd_ma"], code)
         add("lo_if_feedthrough", cd, per[nom]["lo_if_feedthrough"], nom)
-        add("trim_monotonic", cd, min_step_db([per[c]["ccg_db"] for c in block.codes]))
+        if ("ratio", cd) in r:
+            ratios = dcop.ratios(r[("ratio", cd)], block)
+            add("trim_monotonic", cd, min_step_db([db20(x) for x in ratios]))
+        else:
+            add("trim_monotonic", cd, min_step_db([per[c]["ccg_db"] for c in block.codes]))
         nres = [r[k] for k in r if k[0] == "noise" and k[1] == cd]
         n_out = noise.output_psd(nres, per[nom]["tau_sw_ps"] * 1e-12)
         nf = noise.nf_dsb(n_out, per[nom]["v_if_per_in"])
@@ -200,7 +220,8 @@ def main(argv=None):
     ap.add_argument("--out", type=Path, default=None)
     a = ap.parse_args(argv)
     block = BLOCKS[a.block]
-    out = a.out or ROOT / "reports" / block.name
+    # the committed datasheet is the signoff one; the CI short form writes under build/
+    out = a.out or (ROOT / "reports" if a.set == "signoff" else BUILD / "reports") / block.name
     try:
         results, stats = run_block(block, a.set)
         res_path = BUILD / "results" / f"{block.name}_schematic_{a.set}.json"

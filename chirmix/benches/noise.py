@@ -74,12 +74,12 @@ TRN_RECORD = 400e-9
 TRN_SEEDS = (11, 12)
 
 
-def trnoise_jobs(block: Block, cond: Condition, code) -> list[sim.Job]:
+def trnoise_jobs(block: Block, cond: Condition, code, seeds=TRN_SEEDS) -> list[sim.Job]:
     net = block.netlist(sense=False)
     s_src = 4 * K_B * T0 / c.RS
     amp = math.sqrt(s_src / (2 * TRN_STEP))          # one-sided PSD of white samples: 2 sigma^2 NT
     out = []
-    for seed in TRN_SEEDS:
+    for seed in seeds:
         lines = c.dut_lines(block, net, code) + [
             "RSP rfp 0 50 noisy=0", "RSN rfn 0 50 noisy=0",
             f"INP 0 rfp trnoise({amp:.4e} {TRN_STEP:g} 0 0)",
