@@ -174,12 +174,41 @@ def schematic_black_boxes(netlist_path) -> list[str]:
 
     The kit's reader builds devices only from M/R/C/Q/D/L lines; e.g. an xschem-style
     'XM1 d g s b sg13_lv_nmos ...' is a call of an undefined circuit: a black box that the
-    comparison then reports only as an unmatched circuit, so name it here."""
-    import klayout.db as db
-    n = db.Netlist()
-    n.read(str(netlist_path), db.NetlistSpiceReader())
-    return [r.replace("black box / unknown circuit on schematic side", "schematic calls black box")
-            for r in _black_boxes(n, "schematic")]
+    comparison then reports only as an unmatched circuit, so name it here. Read as text: the
+    plain KLayout SPICE reader rejects kit-style 'R1 a b sub rppd w=.. l=..' lines that the
+    kit's own reader accepts."""
+    lines, cont = [], ""
+    for raw in Path(netlist_path).read_text().splitlines():
+        ln = raw.split("$")[0].rstrip()
+        if ln.startswith("+"):
+            cont += " " + ln[1:]
+            continue
+        if cont:
+            lines.append(cont)
+        cont = ln.strip()
+    lines.append(cont)
+    body: dict[str, int] = {}
+    calls: list[str] = []
+    current = None
+    for ln in lines:
+        tok = ln.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        head = tok[0].lower()
+        if head == ".subckt" and len(tok) > 1:
+            current = tok[1].lower()
+            body[current] = 0
+        elif head == ".ends":
+            current = None
+        elif head[0] in "mrcqdlx" and not head.startswith("."):
+            if current is not None:
+                body[current] += 1
+            if head[0] == "x":
+                nodes = [t for t in tok[1:] if "=" not in t]
+                if nodes:
+                    calls.append(nodes[-1].lower())
+    return [f"schematic calls black box: {name}" for name in dict.fromkeys(calls)
+            if body.get(name, 0) == 0]
 
 
 def lvs_reasons(lvsdb_path) -> list[str]:
