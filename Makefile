@@ -19,6 +19,7 @@ check-tools:
 	@test -d "$(KIT)/libs.tech/ngspice" || { echo "ERROR: IHP kit not found at $(KIT): set PDK_ROOT to the folder holding ihp-sg13g2"; exit 1; }
 	@command -v ngspice >/dev/null || { echo "ERROR: ngspice not on PATH: install ngspice (>= 45, with OSDI) and retry"; exit 1; }
 	@command -v xschem >/dev/null || { echo "ERROR: xschem not on PATH: install xschem and retry"; exit 1; }
+	@command -v klayout >/dev/null || { echo "ERROR: klayout not on PATH: the kit's DRC/LVS scripts need KLayout >= 0.30"; exit 1; }
 	@test -f "$(KIT)/libs.tech/ngspice/.spiceinit" || { echo "ERROR: $(KIT)/libs.tech/ngspice/.spiceinit missing: the kit install is incomplete"; exit 1; }
 
 $(VENV)/.stamp: pyproject.toml
@@ -48,9 +49,11 @@ spec: venv
 check-spec: venv
 	$(PY) -m chirmix.spec check specs/mixer.yaml $(RESULTS)
 
-# Schematic-level benches of a block over a condition set; exit 1 if a row fails.
+# CI short form of the schematic benches, then the gate: every failing row must be a listed open
+# row (specs/open_rows.yaml) and every listed row must still fail. (make test runs the same.)
 bench-ci: check-tools venv
-	$(PY) -m chirmix.signoff --block scm --set ci
+	$(PY) -m chirmix.signoff --block scm --set ci || test $$? -eq 1
+	$(PY) -m chirmix.gate --block scm --set ci
 
 signoff: check-tools venv devices hand
 	$(PY) -m chirmix.spec show specs/mixer.yaml
