@@ -24,9 +24,22 @@ No package stands in for one named in the brief so far.
 
 Other targets: `make devices` (device tables), `make hand` (hand analysis),
 `make spec` (print the table), `make check-spec RESULTS=file.json` (hold results to the table),
-`make bench-ci` (the SCM benches' short form: tt/ss/ff at 27 C plus an 8-seed Monte Carlo,
-about 100 ngspice runs, 5-6 min on 8 cores; writes reports/scm/). The bench rows are not yet a
-CI gate: see docs/scm_status.md for the rows that still fail and why.
+`make bench-ci` (the SCM benches' CI short form, then the gate; writes build/reports/scm/).
+
+What `make test` (CI) holds:
+- unit tests of the simulation core, corners, spec checker and gate;
+- the CI short form of every SCM bench (tt/ss/ff at 27 C and 1.0 V: all eight codes at tt, the
+  end and nominal codes at ss/ff with the DC mirror ratios for monotonicity, an 8-seed Monte
+  Carlo, one trnoise seed, the 0.9 V point and the 0 dBm compression point), held to the table by
+  `python -m chirmix.gate`: every failing row must be listed in `specs/open_rows.yaml` with its
+  measured value, cause and fix, and every listed row must still fail (the datasheet prints FAIL
+  for them; the limits are unchanged). Open today: DSB NF and the code-0 gain error at ss/ff
+  (docs/scm_status.md);
+- the planted faults (half-width M2 finger fails the a = 1 gain row);
+- the layout primitives (MOS, rppd, cmim, via stacks, rings, common-centroid placer) swept over
+  sizes, DRC-clean on the kit's full deck (`--no_density`: density and fill apply to a finished
+  tile, not to cells) and LVS-matched against each generator's own netlist, with planted DRC,
+  LVS and layout-check faults.
 `JOBS=N` sets the number of parallel ngspice jobs (default: all cores).
 
 ## Layout of the repository
@@ -41,6 +54,10 @@ chirmix/                pdk (kit paths), corners, sim (parallel ngspice), measur
                         devices (characterisation), devtables, hand, spec (table checker)
 xschem/                 project xschemrc; devices/ (characterisation DUTs), scm/ (the SCM mixer, hierarchical)
 chirmix/benches/        gain (one/two-tone), noise (frozen LO), offset (MC + DAC calibration), dcop
+chirmix/layout/         own layout primitives in klayout.db (tech: kit layers and rules read at run
+                        time; geom, mos, passives, routing, rings, placer), verify (kit DRC/LVS
+                        harness), layout_check (dummies, guard ring), picture (PNG)
+specs/open_rows.yaml    rows that fail today, with cause and fix; the CI gate holds them strictly
 reports/scm/            generated, committed: datasheet.md, summary.json, trim/offset/spectrum plots
 reports/devices/        generated, committed: gmid.csv, mismatch.csv, passives.csv, corners.csv, devices.png
 tests/cases/            test inputs written by the project; tests/fixtures/ for files from elsewhere
