@@ -1,10 +1,12 @@
 # SCM mixer at schematic level: status
 
-Measured with `make bench-ci` (`python -m chirmix.signoff --block scm --set ci`: tt, ss, ff at
-27 C and 1.0 V, 8-seed Monte Carlo at tt; 96 ngspice runs, about 5.5 min on 8 cores). The
-generated datasheet is [reports/scm/datasheet.md](../reports/scm/datasheet.md); this page says
-why the failing rows fail and what is expected to fix each. The benches are not yet a CI gate:
-with these failures the gate would stop every landing.
+Measured with `make bench-ci` (`python -m chirmix.signoff --block scm --set ci`, then
+`python -m chirmix.gate`): the CI short form at tt, ss, ff (27 C, 1.0 V) and an 8-seed Monte
+Carlo at tt. The generated CI datasheet goes to build/reports/scm/; the committed
+[reports/scm/datasheet.md](../reports/scm/datasheet.md) is the signoff one (`make signoff`).
+This page says why the failing rows fail and what is expected to fix each. The failing rows are
+listed in `specs/open_rows.yaml` (condition by condition); the CI gate fails on any failure that
+is not listed there and on any listed row that passes again.
 
 **6 of 8 schematic rows pass**: IF frequency, core current (1.24 mA typical at a = 1, 1.92 mA
 worst at ff and the top code), trim monotonic (tt/ss/ff and 8 MC runs, smallest step 0.80 dB),
@@ -13,8 +15,8 @@ IF pole), calibrated offset (0.53 LSB worst).
 
 | row | result | cause | fix to try |
 |---|---|---|---|
-| nf_dsb | 24.3 dB tt, 24.4 ss, 23.8 ff against 18 dB | the 50 ohm-per-side source delivers ~7 % of its current to the ~800 ohm diode input; the output noise of M2 and of the PMOS IF loads (gm/Id 10, needed for headroom) then sets F. The hand model (17.8 dB) under-counts the PMOS-load noise and the transfer at 2.4 GHz | PMOS loads in strong inversion (lower gm) with the headroom that frees; larger R_L; a lower input impedance (more M1 current is barred by the 2 mA row). The table is not changed after milestone 1 |
-| gain_error at code 0 | -1.13 dB at ss, +1.02 dB at ff | at a = 0.5 the formula's tau_sw (from the branch currents) and the loss of the input-node pole (gm1 / C_node, all nine M2 finger gates on the switched bus) move apart across corners | code selection in the gate path for the low codes (less gate load at small a), or a smaller M2 unit gate area |
+| nf_dsb | 24.3 dB tt, 24.4 ss, 23.8 ff against 18 dB | hand bound: the M2 drain noise alone, against the source noise it copies, is gamma / (gm1 RS) = 1 / (1.26 mS x 50 ohm) = 16 (12 dB) before the LO halves the time each M2 carries signal; the 50 ohm-per-side source delivers ~7 % of its current to the ~800 ohm diode input; the output noise of M2 and of the PMOS IF loads (gm/Id 10, needed for headroom) then sets F. The hand model (17.8 dB) under-counts the PMOS-load noise and the transfer at 2.4 GHz | PMOS loads in strong inversion (lower gm) with the headroom that frees; larger R_L; a lower input impedance (more M1 current is barred by the 2 mA row). The table is not changed after milestone 1 |
+| gain_error at code 0 | -1.13 dB at ss, +1.02 dB at ff | tau_sw is close to T_LO/2 (180 ps at ss code 0 to 237 ps at ff; T_LO/2 = 209 ps), where 20 log(sinc(pi f_LO tau_sw)) moves by about 0.04 dB per ps. Over tt/ss/ff the measured CCG at code 0 moves only -13.9 ... -13.4 dB, the formula -14.4 ... -12.8 dB: the switching edge is no longer a short trapezoid edge, so the formula's reference moves more than the gain does | faster M2 gate edges so that tau_sw << T_LO/2 (the M2 gate node is charged through the M1 diode, tau ~ C_gate(all fingers) / gm1): a smaller M2 unit gate area, or code selection in the gate path so unused fingers leave the switched bus |
 
 Design history in this issue (each step measured with the same bench set):
 1. TG with the PMOS body at VDD: M2 gate never reached Vgs1 (body effect); body tied to the
