@@ -1,0 +1,241 @@
+"""SCM mixer leaf cells (xschem/scm/*.sch) drawn from the MOS / passive primitives.
+
+Sizes are read from chirmix.layout.lvs_netlist.params() -- the scm_design values that also
+fill the schematic -- and each cell's reference netlist is the schematic's own xschem LVS
+netlist with those values (lvs_netlist.reference), so layout and schematic share one source.
+
+Row style (inverter-like cells):  ptap strip (VSS) at the bottom, NMOS above it with the
+source strap down; PMOS mirrored so that its source strap faces the ntap strip (VDD) at the
+top; between them a channel with the gate wires (left of each device) and the drain
+connectors.  Primitive cells are copied flat without their pin labels, so that only the
+schematic's port names label nets.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from chirmix import ROOT
+from chirmix.layout import geom, lvs_netlist, mos, passives, routing, tech
+
+
+def R(name: str) -> float:
+    return tech.rule(name)
+
+
+def grid(x: float) -> float:
+    g = R("grid")
+    return round(round(x / g) * g, 6)
+
+
+def up(x: float) -> float:
+    return tech.on_grid(x)
+
+
+def P(name: str) -> float:
+    """Design parameter (um) of the schematic, e.g. P('WINVN')."""
+    return lvs_netlist.params()[name]
+
+
+def NG(wname: str) -> int:
+    return int(lvs_netlist.params()[f"NG{wname}"])
+
+
+_LABEL_LAYERS = None
+
+
+def _label_layers() -> set:
+    global _LABEL_LAYERS
+    if _LABEL_LAYERS is None:
+        _LABEL_LAYERS = {v for k, v in tech.layers().items() if k.endswith((".pin", ".text"))}
+    return _LABEL_LAYERS
+
+
+@dataclass
+class Placed:
+    """A primitive copied into a cell: its pin boxes (um) after the transformation."""
+    pins: dict[str, tuple]
+    bbox: tuple
+
+
+def _tbox(t: db.DCplxTrans, box) -> tuple:
+    b = t * db.DBox(*box)
+    return (round(b.left, 6), round(b.bottom, 6), round(b.right, 6), round(b.top, 6))
+
+
+def add_flat(cell: db.Cell, prim: geom.Primitive, x: float, y: float,
+             mirror_y: bool = False) -> Placed:
+    """Copy prim's shapes (not its pin/text labels) into `cell`, flat, at (x, y) um;
+    mirror_y flips it upside down (y -> -y) about its origin first."""
+    t = db.DCplxTrans(1.0, 0.0, mirror_y, x, y)
+    ly_src, ly_dst = prim.layout, cell.layout()
+    it = t.to_itrans(ly_dst.dbu)
+    for li in ly_src.layer_indexes():
+        info = ly_src.get_info(li)
+        if (info.layer, info.datatype) in _label_layers():
+            continue
+        reg = db.Region(prim.cell.begin_shapes_rec(li))
+        if reg.is_empty():
+            continue
+        cell.shapes(ly_dst.layer(info.layer, info.datatype)).insert(reg.transformed(it))
+    pins = {p.name: _tbox(t, p.box) for p in prim.pins}
+    bb = prim.cell.dbbox()
+    return Placed(pins=pins, bbox=_tbox(t, (bb.left, bb.bottom, bb.right, bb.top)))
+
+
+def bbox_of(cell: db.Cell, layers=("Activ", "GatPoly", "Metal1", "pSD")) -> tuple:
+    b = db.Box()
+    for name in layers:
+        b += db.Region(cell.begin_shapes_rec(geom.li(cell.layout(), name))).bbox()
+    d = cell.layout().dbu
+    return (b.left * d, b.bottom * d, b.right * d, b.top * d)
+
+
+def via12(cell: db.Cell, x: float, y: float) -> tuple:
+    """Metal1-Metal2 via stack centred at (x, y)."""
+    s = routing.stack_min_size("Metal1", "Metal2")
+    x1, y1 = grid(x - s / 2), grid(y - s / 2)
+    routing.via_stack(cell, "Metal1", "Metal2", x1, y1, x1 + s, y1 + s)
+    return (x1, y1, x1 + s, y1 + s)
+
+
+# ---------------------------------------------------------------- taps
+
+def tap_height() -> float:
+    return up(R("Cnt_a") + 2 * R("Cnt_c"))
+
+
+def ptap_strip(cell, x1, x2, y1) -> tuple:
+    """p+ substrate tie (Activ in pSD) with one Cont row; returns its Metal1 box."""
+    h = tap_height()
+    y2 = y1 + h
+    geom.rect(cell, "Activ", x1, y1, x2, y2)
+    geom.cut_array(cell, "Cont", x1, y1, x2, y2, enclosure=R("Cnt_c"))
+    geom.rect(cell, "Metal1", x1, y1, x2, y2)
+    ps = R("pSD_c")
+    geom.rect(cell, "pSD", x1 - ps, y1 - ps, x2 + ps, y2 + ps)
+    return (x1, y1, x2, y2)
+
+
+def ntap_strip(cell, x1, x2, y1) -> tuple:
+    """n+ NWell tie (Activ, no pSD) with one Cont row; the caller draws the NWell."""
+    h = tap_height()
+    y2 = y1 + h
+    geom.rect(cell, "Activ", x1, y1, x2, y2)
+    geom.cut_array(cell, "Cont", x1, y1, x2, y2, enclosure=R("Cnt_c"))
+    geom.rect(cell, "Metal1", x1, y1, x2, y2)
+    return (x1, y1, x2, y2)
+
+
+# ---------------------------------------------------------------- inverter row
+
+def wire_w() -> float:
+    """Routing wire width that also lands a Metal1-Metal2 via."""
+    return routing.stack_min_size("Metal1", "Metal2")
+
+
+@dataclass
+class Stage:
+    """One CMOS inverter column of a row: NMOS w_n / PMOS w_p, fingers, gate length."""
+    w_n: float
+    nf_n: int
+    w_p: float
+    nf_p: int
+    l: float
+    nmos: geom.Primitive = None
+    pmos: geom.Primitive = None
+    placed: tuple = None
+
+
+@dataclass
+class Row:
+    cell: db.Cell
+    gate: list = field(default_factory=list)    # per stage: gate wire box (Metal1)
+    out: list = field(default_factory=list)     # per stage: drain connector box (Metal1)
+    vss: tuple = None
+    vdd: tuple = None
+    chan: tuple = None                          # (y1, y2) of the free channel
+    x2: float = 0.0
+
+
+def pin_box(prim: geom.Primitive, name: str) -> tuple:
+    return next(p for p in prim.pins if p.name == name).box
+
+
+def inverter_row(cell: db.Cell, stages: list[Stage], x0: float = 0.0, y0: float = 0.0) -> Row:
+    """Draw CMOS inverters side by side between a ptap (bottom) and an ntap (top) strip.
+
+    NMOS Activ bottoms share one y; PMOS are mirrored with their drain straps on one y, so
+    the channel between the two drain-strap rows is free for one routing track."""
+    for s in stages:
+        s.nmos = mos.mos("nmos", s.w_n, s.l, s.nf_n, layout=geom.new_layout())
+        s.pmos = mos.mos("pmos", s.w_p, s.l, s.nf_p, layout=geom.new_layout())
+    th, m1b = tap_height(), R("M1_b")
+    y_act_n = up(y0 + th + R("pSD_c") + max(R("pSD_d"), R("pSD_j")))  # pSD.d/j: ptap implant to n+ / gate
+    ch1 = up(y_act_n + max(pin_box(s.nmos, "D")[3] for s in stages) + m1b)
+    ch2 = up(ch1 + wire_w())
+    y_dp = up(ch2 + m1b)                                  # PMOS drain straps' bottom
+    row = Row(cell=cell, chan=(ch1, ch2))
+    x, top_act = x0, 0.0
+    for s in stages:
+        xa = up(x - pin_box(s.nmos, "G")[0])              # the gate pad sticks out left
+        n = add_flat(cell, s.nmos, xa, y_act_n)
+        y_o = y_dp + pin_box(s.pmos, "D")[3]              # mirrored: Activ top at y_o
+        p = add_flat(cell, s.pmos, xa, y_o, mirror_y=True)
+        top_act = max(top_act, y_o)
+        sn = n.pins["S"]                                  # NMOS source strap down to the ptap
+        geom.rect(cell, "Metal1", sn[0], y0 + th / 2, sn[2], sn[3])
+        gn, gp = n.pins["G"], p.pins["G"]
+        gate = (min(gn[0], gp[0]), gn[1], max(gn[2], gp[2]), gp[3])
+        geom.rect(cell, "Metal1", *gate)
+        dn, dp = n.pins["D"], p.pins["D"]                 # first D column: same x in both
+        dx1 = max(dn[0], dp[0])
+        out = (dx1, dn[1], dx1 + wire_w(), dp[3])
+        geom.rect(cell, "Metal1", *out)
+        row.gate.append(gate)
+        row.out.append(out)
+        s.placed = (n, p)
+        x = max(n.bbox[2], p.bbox[2], out[2]) + max(R("pSD_b"), m1b, R("Act_b"))
+    bb = bbox_of(cell)
+    xl, xr = grid(bb[0]), up(bb[2])
+    row.x2 = xr
+    row.vss = ptap_strip(cell, xl, xr, y0)
+    y_nt = up(top_act + R("pSD_i") + R("pSD_d"))         # pSD enclosure + pSD.d to the n+ tie
+    row.vdd = ntap_strip(cell, xl, xr, y_nt)
+    for s in stages:
+        sp = s.placed[1].pins["S"]
+        geom.rect(cell, "Metal1", sp[0], sp[1], sp[2], y_nt + th / 2)
+    nw_lo = min(s.placed[1].pins["B"][1] for s in stages)
+    e = R("NW_e")
+    geom.rect(cell, "NWell", xl - e, nw_lo, xr + e, y_nt + th + e)
+    return row
+
+
+def _wf(prim: geom.Primitive) -> float:
+    """Finger width of a MOS primitive (its Activ height)."""
+    b = db.Region(prim.cell.begin_shapes_rec(geom.li(prim.layout, "Activ"))).bbox()
+    return round(b.height() * tech.DBU, 6)
+
+
+# ---------------------------------------------------------------- cells
+
+REF_DIR = Path(ROOT) / "build" / "layout" / "scm_cells" / "ref"
+
+
+def _finish(ly: db.Layout, cell: db.Cell, name: str, pins: list[geom.Pin]) -> geom.Primitive:
+    ref = lvs_netlist.reference(name, REF_DIR)
+    return geom.Primitive(ly, cell, ref.read_text(), pins)
+
+
+def inv() -> geom.Primitive:
+    """inv.sch: MP (WINVP) / MN (WINVN), L = LT."""
+    ly = geom.new_layout()
+    cell = ly.create_cell("inv")
+    row = inverter_row(cell, [Stage(P("WINVN"), NG("WINVN"), P("WINVP"), NG("WINVP"), P("LT"))])
+    pins = [geom.pin(cell, "Metal1", "A", *row.gate[0]),
+            geom.pin(cell, "Metal1", "Y", *row.out[0]),
+            geom.pin(cell, "Metal1", "VDD", *row.vdd),
+            geom.pin(cell, "Metal1", "VSS", *row.vss)]
+    return _finish(ly, cell, "inv", pins)
