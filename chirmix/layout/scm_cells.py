@@ -239,3 +239,94 @@ def inv() -> geom.Primitive:
             geom.pin(cell, "Metal1", "VDD", *row.vdd),
             geom.pin(cell, "Metal1", "VSS", *row.vss)]
     return _finish(ly, cell, "inv", pins)
+
+
+def rppd_segments(l_total: float, max_seg: float, odd: bool = False) -> int:
+    """Fewest equal meander segments, each on grid and at most max_seg um long; odd=True
+    keeps the two heads at opposite ends (a at the bottom, b at the top)."""
+    g = R("grid")
+    for n in range(1, 64, 2 if odd else 1):
+        seg = l_total / n
+        if seg <= max_seg + 1e-9 and abs(seg / g - round(seg / g)) < 1e-6:
+            return n
+    raise ValueError(f"no grid-exact split of rppd length {l_total} um into <= {max_seg} um")
+
+
+def rppd_with_ring(cell: db.Cell, w: float, l_total: float, max_seg: float,
+                   right_x: float, y0: float, odd: bool = False) -> tuple[dict, tuple]:
+    """rppd meander (its own ptap ring, the rppd substrate terminal) placed with its ring's
+    right edge at right_x and its ring's Activ bottom at y0; returns (pins, ring Activ box)."""
+    n = rppd_segments(l_total, max_seg, odd)
+    res = passives.rppd(w, round(l_total / n, 6), n)
+    bb = res.cell.dbbox()
+    e = R("pSD_c1")                  # the ring draws its pSD e beyond its Activ
+    dx, dy = up(right_x - bb.right), up(y0 - (bb.bottom + e))
+    placed = add_flat(cell, res, dx, dy)
+    b = placed.bbox
+    return placed.pins, (b[0] + e, b[1] + e, b[2] - e, b[3] - e)
+
+
+def m2_route(cell: db.Cell, points: list[tuple[float, float]]) -> None:
+    """Metal2 wire through the points with a Metal1-Metal2 via at both ends."""
+    routing.wire(cell, "Metal2", points, wire_w())
+    via12(cell, *points[0])
+    via12(cell, *points[-1])
+
+
+def centre(box) -> tuple[float, float]:
+    return (grid((box[0] + box[2]) / 2), grid((box[1] + box[3]) / 2))
+
+
+def mim_with_m5_tap(cell: db.Cell, side: float, tap_xy: tuple, y1: float) -> tuple:
+    """cap_cmim of side x side um whose Metal5 bottom plate is reached from Metal2 at tap_xy
+    by a Metal2-Metal5 stack in the plate's left margin (MIM.c band); MIM bottom at y1.
+    Returns the MIM (= TopMetal1 top plate) box."""
+    cap = passives.cap_cmim(side, side)
+    m = up(R("Mim_c"))
+    tx, ty = tap_xy
+    mim_x1 = up(tx + m / 2)
+    routing.via_stack(cell, "Metal2", "Metal5", mim_x1 - m, grid(ty - m / 2), mim_x1, grid(ty - m / 2) + m)
+    add_flat(cell, cap, mim_x1, y1)
+    return (mim_x1, y1, mim_x1 + cap_side(side), y1 + cap_side(side))
+
+
+def cap_side(side: float) -> float:
+    return tech.on_grid(side)
+
+
+def lo_buffer() -> geom.Primitive:
+    """lo_buffer.sch: IN -cmim CC- A; three inverters A -> X1 -> X2 -> OUT; rppd RFB from X1
+    back to A (self bias).  The MIM sits over the inverters and the resistor."""
+    ly = geom.new_layout()
+    cell = ly.create_cell("lo_buffer")
+    lt = P("LT")
+    stages = [Stage(P(f"WI{k}N"), NG(f"WI{k}N"), P(f"WI{k}P"), NG(f"WI{k}P"), lt) for k in (1, 2, 3)]
+    row = inverter_row(cell, stages)
+    ch1, ch2 = row.chan
+    for k in (0, 1):                  # X1, X2: drain connector to the next gate, in the channel
+        geom.rect(cell, "Metal1", row.out[k][0], ch1, row.gate[k + 1][2], ch2)
+    xl = row.vss[0]
+    rows_h = row.vdd[3] - row.vss[1]
+    # odd segment count: head b on top, so A's Metal2 never crosses X1's track
+    rp, ring = rppd_with_ring(cell, P("RFBW"), P("RFBL"), P("WCLO") - 4.0, xl - 1.0, row.vss[1],
+                              odd=True)
+    geom.rect(cell, "Metal1", ring[2] - tap_height(), row.vss[1], xl + tap_height(), row.vss[3])
+    # A: gate of stage 1 (top of its wire) <- M2 -> rppd head b (top); X1: stage-1 drain
+    # (channel) <- M2 -> rppd head a (bottom).  A's M2 stays above the channel track.
+    g1 = row.gate[0]
+    ga = (centre(g1)[0], grid(g1[3] - wire_w() / 2))
+    bx, by = centre(rp["b"])
+    m2_route(cell, [(bx, by), (ga[0], by), ga])
+    ax, ay = centre(rp["a"])
+    x1 = (centre(row.out[0])[0], grid((ch1 + ch2) / 2))
+    m2_route(cell, [x1, (ax, x1[1]), (ax, ay)])
+    # CC over the whole cell; its bottom plate (A) is tapped from A's Metal2 extended left
+    # over the resistor ring
+    tap = (up(ring[0] + R("Mim_c") / 2), by)
+    routing.wire(cell, "Metal2", [tap, (bx, by)], wire_w())
+    mim = mim_with_m5_tap(cell, P("WCLO"), tap, row.vss[1])
+    pins = [geom.pin(cell, "TopMetal1", "IN", *mim),
+            geom.pin(cell, "Metal1", "OUT", *row.out[2]),
+            geom.pin(cell, "Metal1", "VDD", *row.vdd),
+            geom.pin(cell, "Metal1", "VSS", *row.vss)]
+    return _finish(ly, cell, "lo_buffer", pins)

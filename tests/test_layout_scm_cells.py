@@ -1,0 +1,83 @@
+"""SCM mixer leaf cells against the kit's sign-off: one DRC run (full deck, no density) on a
+top cell holding every finished cell spaced apart, and one LVS run per cell against the
+numeric xschem LVS netlist of that cell (chirmix.layout.lvs_netlist).  Plus a planted fault:
+a cell whose reference netlist has a device size changed must not match.
+
+Run: .venv/bin/python -m pytest -s tests/test_layout_scm_cells.py  (-s prints run times)
+"""
+from __future__ import annotations
+
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from chirmix import ROOT
+from chirmix.layout import geom, scm_cells, verify
+
+OUT = Path(ROOT) / "build" / "layout" / "scm_cells"
+RUN = "layout/scm_cells"              # verify.py run dirs, relative to build/
+CELLS = ["inv", "lo_buffer"]          # finished cells: DRC clean and LVS matched
+SPACING = 5.0                         # um between cells in the DRC top
+
+
+@pytest.fixture(scope="module")
+def cells() -> dict[str, tuple[geom.Primitive, Path, Path]]:
+    OUT.mkdir(parents=True, exist_ok=True)
+    out = {}
+    for name in CELLS:
+        t0 = time.monotonic()
+        prim = getattr(scm_cells, name)()
+        gds, net = OUT / f"{name}.gds", OUT / f"{name}.ref.spice"
+        prim.write_gds(gds)
+        prim.write_netlist(net)
+        b = prim.cell.dbbox()
+        print(f"\n{name}: {b.width():.2f} x {b.height():.2f} um = {b.width() * b.height():.0f} um2 "
+              f"(generated in {time.monotonic() - t0:.1f} s)")
+        out[name] = (prim, gds, net)
+    return out
+
+
+def test_drc_all_cells(cells):
+    ly = geom.new_layout()
+    top = ly.create_cell("scm_cells_drc")
+    x = 0.0
+    for name, (prim, _, _) in cells.items():
+        b = prim.cell.dbbox()
+        geom.place(top, prim, x - b.left, -b.bottom)
+        x += b.width() + SPACING
+    gds = OUT / "scm_cells_drc.gds"
+    ly.write(str(gds))
+    r = verify.run_drc(gds, top.name, f"{RUN}/drc_all")
+    print("\n" + r.summary())
+    assert r.clean, f"{r.summary()}\nper cell: {r.by_cell}\nreport: {r.report}"
+
+
+def _lvs(name, gds, net):
+    return name, verify.run_lvs(gds, net, name, f"{RUN}/lvs_{name}")
+
+
+def test_lvs_each_cell(cells):
+    with ThreadPoolExecutor(max_workers=4) as ex:
+        results = list(ex.map(lambda kv: _lvs(kv[0], kv[1][1], kv[1][2]), cells.items()))
+    bad = []
+    for name, r in results:
+        print(f"\n{name}: {r.summary()}")
+        if not r.match:
+            bad.append(f"{name}: {r.summary()}")
+    assert not bad, "\n".join(bad)
+
+
+def test_lvs_catches_wrong_size(cells):
+    """The same inv layout against a reference with MN 10 % wider: must be a mismatch."""
+    prim, gds, net = cells["inv"]
+    text = net.read_text()
+    line = next(ln for ln in text.splitlines() if ln.startswith("MMN "))
+    w = float(line.split("w=")[1].split("u")[0])
+    bad = OUT / "inv_wrong_w.ref.spice"
+    bad.write_text(text.replace(line, line.replace(f"w={w:g}u", f"w={w * 1.1:g}u")))
+    assert bad.read_text() != text
+    r = verify.run_lvs(gds, bad, "inv", f"{RUN}/lvs_inv_wrong_w")
+    print("\nplanted W fault: " + r.summary())
+    assert not r.match
