@@ -133,8 +133,11 @@ class Placement:
         return (sum(p[0] for p in pts) / len(pts), sum(p[1] for p in pts) / len(pts))
 
     def pattern(self) -> list[str]:
-        """Rows top to bottom as letters (group names' first letters, '.' = filler)."""
-        return ["".join("." if g is None else self.names[g][0] for g in row) for row in reversed(self.grid)]
+        """Rows top to bottom as letters ('.' = filler): the names' first letters when those
+        are unique, else A, B, C ... by group index."""
+        first = [n[0] for n in self.names]
+        tags = first if len(set(first)) == len(first) else [chr(ord("A") + i) for i in range(len(first))]
+        return ["".join("." if g is None else tags[g] for g in row) for row in reversed(self.grid)]
 
 
 def centroids(p: Placement) -> dict[str, tuple[float, float]]:
