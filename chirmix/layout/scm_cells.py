@@ -330,3 +330,142 @@ def lo_buffer() -> geom.Primitive:
             geom.pin(cell, "Metal1", "VDD", *row.vdd),
             geom.pin(cell, "Metal1", "VSS", *row.vss)]
     return _finish(ly, cell, "lo_buffer", pins)
+
+
+# ---------------------------------------------------------------- general device columns
+
+@dataclass
+class Column:
+    """NMOS (bottom row) and/or PMOS (top row, mirrored) sharing an x slot.
+    join_d: a Metal1 connector joins the two drains across the channel;
+    n_gate_up / p_gate_down: the gate pad's wire is extended into the channel;
+    n_s_rail: the NMOS source strap is tied to the ptap (VSS)."""
+    n: geom.Primitive | None = None
+    p: geom.Primitive | None = None
+    join_d: bool = False
+    n_gate_up: bool = False
+    p_gate_down: bool = False
+    n_s_rail: bool = True
+    pn: Placed | None = None
+    pp: Placed | None = None
+    gate_n: tuple | None = None
+    gate_p: tuple | None = None
+    out: tuple | None = None
+
+
+def column_row(cell: db.Cell, cols: list[Column], y0: float = 0.0) -> Row:
+    """Columns between a ptap strip (bottom) and an ntap strip (top) with one channel track.
+    NMOS sources not on the rail keep Metal1 space plus a via landing from the ptap."""
+    th, m1b = tap_height(), R("M1_b")
+    ns = [c.n for c in cols if c.n]
+    ps = [c.p for c in cols if c.p]
+    s_depth = -min(pin_box(n, "S")[1] for n in ns)            # S strap bottom below Activ
+    y_act_n = up(max(y0 + th + R("pSD_c") + max(R("pSD_d"), R("pSD_j")),
+                     y0 + th + m1b + s_depth))
+    ch1 = up(y_act_n + max(pin_box(n, "D")[3] for n in ns) + m1b)
+    ch2 = up(ch1 + wire_w())
+    y_dp = up(ch2 + m1b)
+    row = Row(cell=cell, chan=(ch1, ch2))
+    x, top_act = 0.0, 0.0
+    for c in cols:
+        lead = min(pin_box(d, "G")[0] for d in (c.n, c.p) if d)
+        xa = up(x - lead)
+        right = x
+        if c.n:
+            c.pn = add_flat(cell, c.n, xa, y_act_n)
+            if c.n_s_rail:
+                sn = c.pn.pins["S"]
+                geom.rect(cell, "Metal1", sn[0], y0 + th / 2, sn[2], sn[3])
+            g = c.pn.pins["G"]
+            c.gate_n = (g[0], g[1], g[2], ch2) if c.n_gate_up else g
+            geom.rect(cell, "Metal1", *c.gate_n)
+            right = max(right, c.pn.bbox[2])
+        if c.p:
+            y_o = y_dp + pin_box(c.p, "D")[3]
+            c.pp = add_flat(cell, c.p, xa, y_o, mirror_y=True)
+            top_act = max(top_act, y_o)
+            g = c.pp.pins["G"]
+            c.gate_p = (g[0], ch1, g[2], g[3]) if c.p_gate_down else g
+            geom.rect(cell, "Metal1", *c.gate_p)
+            right = max(right, c.pp.bbox[2])
+        if c.join_d:
+            dn, dp = c.pn.pins["D"], c.pp.pins["D"]
+            dx1 = max(dn[0], dp[0])
+            c.out = (dx1, dn[1], dx1 + wire_w(), dp[3])
+            geom.rect(cell, "Metal1", *c.out)
+            right = max(right, c.out[2])
+        x = right + max(R("pSD_b"), m1b, R("Act_b"))
+    bb = bbox_of(cell)
+    xl, xr = grid(bb[0]), up(bb[2])
+    row.x2 = xr
+    row.vss = ptap_strip(cell, xl, xr, y0)
+    y_nt = up(top_act + R("pSD_i") + R("pSD_d"))
+    row.vdd = ntap_strip(cell, xl, xr, y_nt)
+    for c in cols:
+        if c.pp:
+            sp = c.pp.pins["S"]
+            geom.rect(cell, "Metal1", sp[0], sp[1], sp[2], y_nt + th / 2)
+    nw_lo = min(c.pp.pins["B"][1] for c in cols if c.pp)
+    e = R("NW_e")
+    geom.rect(cell, "NWell", xl - e, nw_lo, xr + e, y_nt + th + e)
+    return row
+
+
+def cmfb_ota() -> geom.Primitive:
+    """cmfb_ota.sch: PMOS tail source MPT (gate PB) into the diode MNT, mirrored by MTAIL
+    (m=2) into the pair MIN1 (VCMS) / MIN2 (VREF) with the PMOS mirror load MOL1/MOL2;
+    CC (cmim) from PL to VDD over the devices."""
+    ly = geom.new_layout()
+    cell = ly.create_cell("cmfb_ota")
+    i = 0.3   # mA: sizes the S/D straps to one via landing (routing, not current density)
+    dev = lambda kind, w, l: mos.mos(kind, P(w), P(l), NG(w), i_ma=i, layout=geom.new_layout())
+    mtail = mos.mos("nmos", 2 * P("WTAIL"), P("LTAIL"), 2 * NG("WTAIL"), i_ma=i,
+                    layout=geom.new_layout())            # m=2 drawn as twice the fingers
+    cols = [Column(n=dev("nmos", "WTAIL", "LTAIL"), p=dev("pmos", "WPT", "LP"), join_d=True,
+                   n_gate_up=True),                                          # NT
+            Column(n=mtail, n_gate_up=True),                                # TL, gate NT
+            Column(n=dev("nmos", "WIN", "LIN"), p=dev("pmos", "WOL", "LOL"), join_d=True,
+                   p_gate_down=True, n_s_rail=False),                       # X
+            Column(n=dev("nmos", "WIN", "LIN"), p=dev("pmos", "WOL", "LOL"), join_d=True,
+                   p_gate_down=True, n_s_rail=False)]                       # PL
+    row = column_row(cell, cols)
+    ch1, ch2 = row.chan
+    c0, c1, c2, c3 = cols
+    geom.rect(cell, "Metal1", c0.gate_n[0], ch1, c1.gate_n[2], ch2)          # NT
+    geom.rect(cell, "Metal1", c2.gate_p[0], ch1, c3.gate_p[2], ch2)          # X
+    s2, s3 = c2.pn.pins["S"], c3.pn.pins["S"]                                # TL: pair sources
+    geom.rect(cell, "Metal1", s2[0], s2[1], s3[2], s2[3])
+    d1 = c1.pn.pins["D"]                                                     # TL: tail drain
+    y_d = centre(d1)[1]
+    m2_route(cell, [(grid(d1[2] - wire_w() / 2), y_d), (grid(s2[0] + wire_w() / 2), y_d),
+                    (grid(s2[0] + wire_w() / 2), centre(s2)[1])])
+    # CC: bottom plate (VDD) tapped from the ntap at the left, top plate (PL) through a
+    # TopMetal2 bridge to a stack right of the plate, Metal2 back to the PL connector
+    vdd = row.vdd
+    m = up(R("Mim_c"))
+    side = tech.on_grid(P("WCC"))
+    mim_x1 = up(vdd[0] + m)
+    mim_y2 = vdd[1]
+    mim_y1 = grid(mim_y2 - side)
+    routing.via_stack(cell, "Metal1", "Metal5", mim_x1 - m, vdd[1], mim_x1, vdd[1] + m)
+    add_flat(cell, passives.cap_cmim(side, side), mim_x1, mim_y1)
+    s_tm = routing.stack_min_size("TopMetal1", "TopMetal2")
+    cx, cy = grid(mim_x1 + side / 2), grid(mim_y1 + side / 2)
+    routing.via_stack(cell, "TopMetal1", "TopMetal2", cx - s_tm / 2, cy - s_tm / 2,
+                      cx + s_tm / 2, cy + s_tm / 2)
+    s_out = routing.stack_min_size("Metal2", "TopMetal2")
+    ox1 = up(mim_x1 + side + max(m + R("Mn_b"), R("TM1_b")))   # clear of both plates
+    oy = grid(centre(c3.out)[1])
+    routing.via_stack(cell, "Metal2", "TopMetal2", ox1, grid(oy - s_out / 2), ox1 + s_out,
+                      grid(oy - s_out / 2) + s_out)
+    routing.wire(cell, "TopMetal2", [(cx, cy), (ox1 + s_out / 2, cy), (ox1 + s_out / 2, oy)],
+                 routing.min_width("TopMetal2"))
+    routing.wire(cell, "Metal2", [(centre(c3.out)[0], oy), (ox1 + s_out / 2, oy)], wire_w())
+    via12(cell, centre(c3.out)[0], oy)
+    pins = [geom.pin(cell, "Metal1", "VREF", *c3.gate_n),
+            geom.pin(cell, "Metal1", "VCMS", *c2.gate_n),
+            geom.pin(cell, "Metal1", "PB", *c0.gate_p),
+            geom.pin(cell, "Metal1", "PL", *c3.out),
+            geom.pin(cell, "Metal1", "VDD", *row.vdd),
+            geom.pin(cell, "Metal1", "VSS", *row.vss)]
+    return _finish(ly, cell, "cmfb_ota", pins)
