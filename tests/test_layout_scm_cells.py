@@ -81,3 +81,15 @@ def test_lvs_catches_wrong_size(cells):
     r = verify.run_lvs(gds, bad, "inv", f"{RUN}/lvs_inv_wrong_w")
     print("\nplanted W fault: " + r.summary())
     assert not r.match
+
+
+def test_reference_netlist_is_numeric():
+    """Every symbolic size is replaced by its scm_design value; expressions are evaluated."""
+    from chirmix.layout import lvs_netlist
+    p = lvs_netlist.params()
+    assert lvs_netlist.evaluate("{WU/2}") == pytest.approx(p["WU"] / 2)
+    text = lvs_netlist.reference("lo_buffer", OUT / "ref").read_text()
+    assert "WI3P" not in text and "expr_eng" not in text and "$" not in text
+    assert f"w={p['WI3P']:g}u" in text and f"l={p['RFBL']:g}u" in text
+    with pytest.raises(KeyError):
+        lvs_netlist.evaluate("NOSUCHPARAM*2")

@@ -213,12 +213,6 @@ def inverter_row(cell: db.Cell, stages: list[Stage], x0: float = 0.0, y0: float 
     return row
 
 
-def _wf(prim: geom.Primitive) -> float:
-    """Finger width of a MOS primitive (its Activ height)."""
-    b = db.Region(prim.cell.begin_shapes_rec(geom.li(prim.layout, "Activ"))).bbox()
-    return round(b.height() * tech.DBU, 6)
-
-
 # ---------------------------------------------------------------- cells
 
 REF_DIR = Path(ROOT) / "build" / "layout" / "scm_cells" / "ref"
