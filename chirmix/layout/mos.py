@@ -33,8 +33,9 @@ from dataclasses import dataclass
 
 from chirmix.layout import geom, tech
 
-# Metal1 DC current density used to size the S/D straps (mA per um of width).  Design value
-# from the SG13G2 process spec (Metal1, DC, 125 C); not in the kit's DRC/LVS tables.
+# Metal1 DC current density used to size the S/D straps (mA per um of width). Our own design
+# limit, not a kit figure: the open kit's DRC/LVS tables carry no current-density limits, so this
+# is stated here as the layout's assumption (conservative for DC at 1 V, mA-level currents).
 J_M1_MA_PER_UM = 1.0
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
