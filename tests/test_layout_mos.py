@@ -30,6 +30,12 @@ SWEEP = [
     dict(kind="pmos", w=48.0, l=0.13, nf=16, dummies=True, gate_ends="both", i_ma=10.0),
     dict(kind="pmos", w=5.0, l=0.5, nf=5, dummies=True, gate_ends="both"),
     dict(kind="pmos", w=6.0, l=1.0, nf=3),
+    # dogbones: fingers narrower than one Cont's Activ (0.30 um), down to Act_a
+    dict(kind="nmos", w=0.15, l=0.13, nf=1),
+    dict(kind="nmos", w=0.2, l=0.13, nf=1, dummies=True),
+    dict(kind="nmos", w=0.6, l=0.5, nf=3, dummies=True, gate_ends="both"),  # 0.2 um fingers
+    dict(kind="pmos", w=0.15, l=20.0, nf=1),                                 # bias start-up MMSTP
+    dict(kind="pmos", w=0.4, l=0.13, nf=2, dummies=True),
 ]
 FAULT_BASE = dict(kind="nmos", w=2.0, l=0.13, nf=4)
 FAULTS = ("gate_space", "open_gate", "narrow_finger")
@@ -160,11 +166,29 @@ def test_dimensions_come_from_kit_rules():
 
 def test_rejects_what_it_cannot_draw():
     with pytest.raises(ValueError):
-        mos.mos(w=0.2, nf=1)                       # narrower than one Cont in Activ
+        mos.mos(w=0.1, nf=1)                       # narrower than Act_a
+    with pytest.raises(ValueError):
+        mos.mos(w=0.2, nf=1, fault="narrow_finger")  # no notch fault on a dogbone
     with pytest.raises(ValueError):
         mos.mos(w=1.0, nf=3)                       # 0.333 um fingers: off grid
     with pytest.raises(ValueError):
         mos.mos(l=0.1)                             # below Gat_a
+
+
+def test_dogbone_channel_is_the_drawn_width():
+    """Under each gate the Activ is W/nf wide; at the contacts it widens to hold one Cont,
+    and the widening keeps Gat.d from the gate poly."""
+    p = mos.mos(kind="nmos", w=0.4, l=0.13, nf=2)
+    ly = p.layout
+    act = db.Region(p.cell.shapes(geom.li(ly, "Activ"))).merged()
+    poly = db.Region(p.cell.shapes(geom.li(ly, "GatPoly"))).merged()
+    gates = (act & poly).merged()
+    assert gates.count() == 2
+    for g in gates.each():
+        assert g.bbox().height() == tech.to_dbu(0.2)
+    assert act.bbox().height() == tech.to_dbu(mos.contact_activ_width())
+    wide = act - db.Region(db.Box(act.bbox().left, 0, act.bbox().right, tech.to_dbu(0.2)))
+    assert wide.separation_check(poly, tech.to_dbu(tech.rule("Gat_d"))).is_empty()
 
 
 # ---------------------------------------------------------------- harness fails loudly

@@ -66,16 +66,45 @@ class MosGeometry:
     sd_in: float        # Activ between two gates
     col_w: float        # Metal1 column width on each diffusion
     strap_w: float      # S/D strap width
+    w_sd: float = 0.0   # Activ height at the S/D contacts (> w_f for a dogbone); 0 = w_f
+    cnt_gate: float = 0.0  # Cont to gate space used (Cnt_f, more for a dogbone)
+
+    def __post_init__(self):
+        self.w_sd = self.w_sd or self.w_f
+        self.cnt_gate = self.cnt_gate or R("Cnt_f")
+
+    @property
+    def dogbone(self) -> bool:
+        return self.w_sd > self.w_f + 1e-9
 
     @property
     def pitch(self) -> float:
         return self.l + self.sd_in
 
 
+def min_finger_width() -> float:
+    """Narrowest finger: the Activ width rule (a dogbone below one Cont's Activ width)."""
+    return R("Act_a")
+
+
+def contact_activ_width() -> float:
+    """Activ width holding one Cont: below it the finger is drawn as a dogbone."""
+    return round(R("Cnt_a") + 2 * R("Cnt_c"), 6)
+
+
+def dogbone_cnt_gate(l: float) -> float:
+    """Cont-to-gate space in a dogbone: the widened S/D Activ (Cont + Cnt.c) keeps Gat.d from
+    the gate poly, and the notch between two widened pads over a gate keeps Act.b."""
+    c = R("Cnt_c")
+    return _grid_up(max(R("Cnt_f"), R("Gat_d") + c, (R("Act_b") - l) / 2 + c))
+
+
 def geometry(w_f: float, l: float, nf: int, i_ma: float | None) -> MosGeometry:
-    a, c, f = R("Cnt_a"), R("Cnt_c"), R("Cnt_f")
-    if w_f < a + 2 * c - 1e-9:
-        raise ValueError(f"finger width {w_f} um < {a + 2 * c} um (one Cont in Activ, Cnt_a + 2 Cnt_c)")
+    a, c = R("Cnt_a"), R("Cnt_c")
+    if w_f < min_finger_width() - 1e-9:
+        raise ValueError(f"finger width {w_f} um < Act_a {min_finger_width()} um")
+    w_sd = max(w_f, contact_activ_width())
+    f = R("Cnt_f") if w_sd <= w_f + 1e-9 else dogbone_cnt_gate(l)
     if l < R("Gat_a") - 1e-9:
         raise ValueError(f"L {l} um < Gat_a {R('Gat_a')} um")
     # inner columns feed two fingers: 2/nf of the current (all of it for one finger)
@@ -86,8 +115,8 @@ def geometry(w_f: float, l: float, nf: int, i_ma: float | None) -> MosGeometry:
                          space - l,                    # inner column to inner column
                          2 * (space - f - a / 2 - l)),  # end column (Cont at Cnt.f) to first inner
                      2 * R("grid"))
-    return MosGeometry(w_f=w_f, l=l, sd_end=c + a + f, sd_in=sd_in, col_w=col_w,
-                       strap_w=metal1_width_for(i_ma))
+    return MosGeometry(w_f=w_f, l=l, sd_end=round(c + a + f, 6), sd_in=sd_in, col_w=col_w,
+                       strap_w=metal1_width_for(i_ma), w_sd=w_sd, cnt_gate=f)
 
 
 def cell_name(kind, w, l, nf, dummies, gate_ends, fault=None) -> str:
@@ -148,9 +177,11 @@ def mos(kind: str = "nmos", w: float = 1.0, l: float = 0.13, nf: int = 1, dummie
 
     # --- diffusion regions: centre x and net
     # end Conts sit Cnt.f from the outer gates, inner ones centred between two gates
-    centres = ([geo.sd_end - R("Cnt_f") - a / 2]
+    f = geo.cnt_gate
+    centres = ([geo.sd_end - f - a / 2]
                + [x_gate[k - 1] + l + geo.sd_in / 2 for k in range(1, n_all)]
-               + [x_act - geo.sd_end + R("Cnt_f") + a / 2])
+               + [x_act - geo.sd_end + f + a / 2])
+    h = geo.w_sd                                      # Activ height at the contacts
     nets = []
     for k in range(n_all + 1):
         if k < nd or k > nd + nf:
@@ -160,6 +191,8 @@ def mos(kind: str = "nmos", w: float = 1.0, l: float = 0.13, nf: int = 1, dummie
 
     # --- Activ (with the narrow_finger fault: one gate's Activ notched from the top)
     narrow_k = nd + nf // 2
+    if fault == "narrow_finger" and geo.dogbone:
+        raise ValueError("fault 'narrow_finger' needs fingers of at least one Cont's Activ width")
     if fault == "narrow_finger":
         cut = _grid_up(max(w_f * 0.25, 2 * g))
         xg = x_gate[narrow_k]
@@ -168,12 +201,14 @@ def mos(kind: str = "nmos", w: float = 1.0, l: float = 0.13, nf: int = 1, dummie
         geom.rect(cell, "Activ", xg + l, 0, x_act, w_f)
     else:
         geom.rect(cell, "Activ", 0, 0, x_act, w_f)
+        if geo.dogbone:
+            draw_dogbone_pads(cell, x_gate, l, x_act, h, f - c)
 
     # --- S/D contacts and Metal1 columns
-    col_lo, col_hi = c - m1c1, w_f - c + m1c1        # covers every Cont with the M1.c1 end cap
+    col_lo, col_hi = c - m1c1, h - c + m1c1        # covers every Cont with the M1.c1 end cap
     cols = []
     for cx, net in zip(centres, nets):
-        geom.cut_array(cell, "Cont", cx - a / 2 - c, 0, cx + a / 2 + c, w_f, enclosure=c)
+        geom.cut_array(cell, "Cont", cx - a / 2 - c, 0, cx + a / 2 + c, h, enclosure=c)
         x1 = round(cx - geo.col_w / 2, 6)
         cols.append((x1, round(x1 + geo.col_w, 6), net))
 
@@ -181,7 +216,7 @@ def mos(kind: str = "nmos", w: float = 1.0, l: float = 0.13, nf: int = 1, dummie
     pad = a + 2 * d                                   # contacted poly / M1 pad size
     gap_b = _grid_up(max(R("Gat_d"), e - d, m1b - col_lo))           # below Activ: dummy pads
     top_clear = R("Gat_c") + R("Gat_b") if (dummies or fault == "open_gate") else 0.0
-    yt0 = _grid_up(w_f + max(R("Gat_d"), e - d, top_clear))          # poly gate strap bottom
+    yt0 = _grid_up(h + max(R("Gat_d"), e - d, top_clear))          # poly gate strap bottom
     yt1 = round(yt0 + pad, 6)
     s_top = round(col_lo - m1b, 6)                    # S strap clears the D column ends
     s_bot = round(s_top - geo.strap_w, 6)
@@ -246,9 +281,9 @@ def mos(kind: str = "nmos", w: float = 1.0, l: float = 0.13, nf: int = 1, dummie
     # --- implants and well
     if kind == "pmos":
         ps = max(R("pSD_c"), R("pSD_i"))
-        geom.rect(cell, "pSD", -ps, -ps, x_act + ps, w_f + ps)
+        geom.rect(cell, "pSD", -ps, -ps, x_act + ps, h + ps)
         nw = R("NW_c")
-        geom.rect(cell, "NWell", -nw, -nw, x_act + nw, w_f + nw)
+        geom.rect(cell, "NWell", -nw, -nw, x_act + nw, h + nw)
 
     pins = [geom.pin(cell, "Metal1", "D", min(d_x), d_bot, max(d_x), d_top),
             geom.pin(cell, "Metal1", "G", *g_pins[0]),
@@ -257,11 +292,20 @@ def mos(kind: str = "nmos", w: float = 1.0, l: float = 0.13, nf: int = 1, dummie
         nw = R("NW_c")
         t = geom.li(ly, "NWell.text")
         cell.shapes(t).insert(geom.db.Text("B", geom.db.Trans(tech.to_dbu(x_act / 2), tech.to_dbu(-nw / 2))))
-        pins.append(geom.Pin("B", "NWell", (-nw, -nw, x_act + nw, w_f + nw)))
+        pins.append(geom.Pin("B", "NWell", (-nw, -nw, x_act + nw, h + nw)))
 
     right_inner = nets[nd + nf]
     text = netlist(name, kind, w, l, nf, dummies, w_f, right_inner)
     return geom.Primitive(layout=ly, cell=cell, netlist=text, pins=pins)
+
+
+def draw_dogbone_pads(cell, x_gate: list[float], l: float, x_act: float, h: float,
+                      gap: float) -> None:
+    """Widen the Activ to h (one Cont) on every S/D diffusion, `gap` um clear of the gates
+    (>= Gat.d), so the channel keeps the narrow W drawn along the strip."""
+    edges = [0.0] + [v for x in x_gate for v in (round(x - gap, 6), round(x + l + gap, 6))] + [x_act]
+    for x1, x2 in zip(edges[::2], edges[1::2]):
+        geom.rect(cell, "Activ", x1, 0, x2, h)
 
 
 def simple_tap(cell, kind: str, x1: float, x2: float, y_top: float) -> tuple:
