@@ -70,3 +70,14 @@ C {ipin.sym} -400 120 0 0 {name=p51 lab=C2}
 C {opin.sym} -400 140 0 0 {name=p52 lab=OUT}
 C {iopin.sym} -400 160 0 0 {name=p53 lab=VDD}
 C {iopin.sym} -400 180 0 0 {name=p54 lab=VSS}
+T {Layout dummies (inert: every terminal on VSS): one end-dummy unit (MDM2 finger + MDSS switch) and one 24-finger dummy row per mirror, as drawn by chirmix/layout/scm_core.py} 0 500 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MDM2 l=LM w=WU ng=NGWU m=25 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 170 0 0 {name=l55 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 780 200 0 0 {name=l56 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 230 0 0 {name=l57 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 200 0 0 {name=l58 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 350 0 0 {name=MDSS l=LSS w=WSS ng=NGWSS m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 320 0 0 {name=l59 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 780 350 0 0 {name=l60 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 380 0 0 {name=l61 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 350 0 0 {name=l62 sig_type=std_logic lab=VSS}
