@@ -296,7 +296,9 @@ def mos(kind: str = "nmos", w: float = 1.0, l: float = 0.13, nf: int = 1, dummie
 
     right_inner = nets[nd + nf]
     text = netlist(name, kind, w, l, nf, dummies, w_f, right_inner)
-    return geom.Primitive(layout=ly, cell=cell, netlist=text, pins=pins)
+    prim = geom.Primitive(layout=ly, cell=cell, netlist=text, pins=pins)
+    prim.gate_pads = g_pins       # every contacted gate pad (both ends if gate_ends="both")
+    return prim
 
 
 def draw_dogbone_pads(cell, x_gate: list[float], l: float, x_act: float, h: float,
