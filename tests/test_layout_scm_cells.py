@@ -19,6 +19,7 @@ from chirmix.layout import geom, scm_cells, verify
 OUT = Path(ROOT) / "build" / "layout" / "scm_cells"
 RUN = "layout/scm_cells"              # verify.py run dirs, relative to build/
 CELLS = ["inv", "lo_buffer", "cmfb_ota"]  # finished cells: DRC clean and LVS matched
+CELLS += ["bias_gen", "lo_negshift"]    # routed-row cells (M2 stubs / M3 tracks)
 SPACING = 5.0                         # um between cells in the DRC top
 
 

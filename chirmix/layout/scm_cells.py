@@ -463,3 +463,294 @@ def cmfb_ota() -> geom.Primitive:
             geom.pin(cell, "Metal1", "VDD", *row.vdd),
             geom.pin(cell, "Metal1", "VSS", *row.vss)]
     return _finish(ly, cell, "cmfb_ota", pins)
+
+
+# ---------------------------------------------------------------- device rows + net router
+# bias_gen / lo_negshift / offset_dac: devices in plain rows (no channel), every net joined by
+# an M3 track over the cell and one M2 stub per terminal at its own x (stubs never share an x,
+# so they cross any Metal1 and each other's tracks freely).
+
+ROUTE_I_MA = 0.3   # mA: sizes S/D straps to one Metal1-Metal2 via landing (routing, not EM)
+
+
+@dataclass
+class Dev:
+    """A device to place: its primitive and the net of each pin (D, G, S)."""
+    name: str
+    prim: geom.Primitive
+    nets: dict[str, str]
+    placed: Placed | None = None
+    cell: db.Cell | None = None         # the cell it was placed into
+
+
+@dataclass
+class Term:
+    net: str
+    box: tuple          # Metal1 box the stub lands on (or any of `alt`: same net)
+    alt: tuple = ()
+    layer: str = "Metal1"   # "Metal2": the box is already a Metal2 landing (no Via1)
+
+
+def mos_dev(name: str, kind: str, w: float, l: float, nf: int, d: str, g: str, s: str,
+            dummies: bool = False) -> Dev:
+    """Gate pads at both ends: the router lands on whichever pad has a free stub x."""
+    prim = mos.mos(kind, w, l, nf, dummies=dummies, gate_ends="both", i_ma=ROUTE_I_MA,
+                   layout=geom.new_layout())
+    return Dev(name, prim, {"D": d, "G": g, "S": s})
+
+
+def row_gap() -> float:
+    """Between two rows' bboxes: NW.d (NWell to n+ Activ) covers every same-row space too."""
+    return up(max(R("NW_d"), R("Act_b"), R("M1_b"), R("Gat_b"), R("pSD_d")) + 0.1)
+
+
+def tap_gap() -> float:
+    """Tap strip to a device bbox: tap implant edge plus its space to the device's Activ/gate."""
+    return up(R("pSD_c") + max(R("pSD_d"), R("pSD_j")) + 0.05)
+
+
+def place_row(cell: db.Cell, devs: list[Dev], y: float, x0: float = 0.0) -> tuple:
+    """Devices left to right, bbox bottoms at y; returns the row bbox."""
+    x = x0
+    box = None
+    for d in devs:
+        bb = d.prim.cell.dbbox()
+        d.placed = add_flat(cell, d.prim, up(x - bb.left), up(y - bb.bottom))
+        d.cell = cell
+        b = d.placed.bbox
+        box = b if box is None else (min(box[0], b[0]), min(box[1], b[1]), max(box[2], b[2]), max(box[3], b[3]))
+        x = b[2] + max(row_gap(), stub_pitch())   # one stub slot between neighbours' landings
+    return box
+
+
+def stacked_rows(cell: db.Cell, rows: list[tuple[str, list[Dev]]]) -> list[Term]:
+    """Rows bottom to top, kind 'nmos' or 'pmos' (all nmos rows first); a ptap strip (VSS)
+    under every nmos row (LU.b keeps n+ within reach of a tie), an ntap strip (VDD) over the
+    pmos rows, one NWell around the pmos rows and the ntap.  Returns the rail terminals."""
+    boxes = []
+    y = 0.0
+    th = tap_height()
+    tap_rows = []
+    stagger = stub_pitch()             # rows start offset so that gate pads do not line up
+    for i, (kind, devs) in enumerate(rows):
+        if kind == "nmos":
+            tap_rows.append(("ptap", y))
+            y = up(y + th + tap_gap())
+        boxes.append((kind, place_row(cell, devs, y, x0=i * stagger)))
+        y = up(boxes[-1][1][3] + row_gap())
+    xl = grid(min(b[0] for _, b in boxes))
+    xr = up(max(b[2] for _, b in boxes))
+    terms = [Term("VSS", ptap_strip(cell, xl, xr, ty)) for _, ty in tap_rows]
+    p_boxes = [b for k, b in boxes if k == "pmos"]
+    if p_boxes:
+        y_nt = up(p_boxes[-1][3] + R("pSD_d") + 0.15)
+        terms.append(Term("VDD", ntap_strip(cell, xl, xr, y_nt)))
+        e = R("NW_e")
+        nw_lo = min(d.placed.pins["B"][1] for k, devs in rows if k == "pmos" for d in devs)
+        geom.rect(cell, "NWell", xl - e, nw_lo, xr + e, y_nt + th + e)
+    return terms
+
+
+def dev_terms(devs: list[Dev]) -> list[Term]:
+    out = []
+    for d in devs:
+        for p, net in d.nets.items():
+            alt = ()
+            if p == "G":
+                g = d.placed.pins["G"]
+                dx, dy = g[0] - d.prim.gate_pads[0][0], g[1] - d.prim.gate_pads[0][1]
+                alt = tuple((b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy) for b in d.prim.gate_pads[1:])
+            box = d.placed.pins[p]
+            if p in ("S", "D"):        # straps run the device's full width: more stub room
+                box = (d.placed.bbox[0], box[1], d.placed.bbox[2], box[3])
+                geom.rect(d_cell(d), "Metal1", *box)
+            out.append(Term(net, box, alt))
+    return out
+
+
+def d_cell(d: Dev) -> db.Cell:
+    return d.cell
+
+
+def stub_pitch() -> float:
+    s = max(routing.stack_min_size("Metal1", "Metal2"), routing.stack_min_size("Metal2", "Metal3"))
+    return up(s + R("Mn_b"))
+
+
+def route_nets(cell: db.Cell, terms: list[Term], band_y: float) -> dict[str, tuple]:
+    """Join the terminals of each net: Via1 + M2 stub at a free x inside the terminal's Metal1
+    box, down/up to the net's M3 track (tracks stacked from band_y).  Returns net -> track box."""
+    s12 = routing.stack_min_size("Metal1", "Metal2")
+    s23 = routing.stack_min_size("Metal2", "Metal3")
+    s = max(s12, s23)
+    pitch = stub_pitch()
+    by_net: dict[str, list[Term]] = {}
+    for t in terms:
+        by_net.setdefault(t.net, []).append(t)
+    routed = [n for n, ts in by_net.items() if len(ts) > 1]
+    track_y = {n: grid(band_y + i * pitch + s / 2) for i, n in enumerate(sorted(routed))}
+    used: list[tuple[float, float, float, float]] = []   # (x1, x2, y1, y2) of all Metal2
+    stubs: dict[str, list[float]] = {n: [] for n in routed}
+    # narrow terminals (gate pads) first: they have the fewest x choices
+    order = sorted((t for t in terms if t.net in track_y),
+                   key=lambda t: sum(b[2] - b[0] for b in (t.box,) + t.alt))
+    for t in order:
+        ty = track_y[t.net]
+        for k, box in enumerate((t.box,) + t.alt):
+            yc = grid((box[1] + box[3]) / 2)
+            y_lo, y_hi = min(box[1], ty - s), max(box[3], ty + s)
+            near = [u for u in used if u[2] < y_hi + R("Mn_b") and u[3] > y_lo - R("Mn_b")]
+            try:
+                x = free_x(box, s, near)
+                break
+            except ValueError:
+                if k == len(t.alt):
+                    raise
+        x1, x2 = (box[0], box[2]) if t.layer == "Metal2" else (x - s / 2, x + s / 2)
+        used.append((min(x1, x - s / 2), max(x2, x + s / 2), y_lo, y_hi))
+        if t.layer == "Metal1":
+            via12(cell, x, yc)
+        # Mn.d (min area): a stub shorter than one landing runs on past its track
+        y_end = ty if abs(ty - yc) >= s else ty + (s if ty >= yc else -s)
+        routing.wire(cell, "Metal2", [(x, yc), (x, y_end)], s)
+        routing.via_stack(cell, "Metal2", "Metal3", grid(x - s23 / 2), grid(ty - s23 / 2),
+                          grid(x - s23 / 2) + s23, grid(ty - s23 / 2) + s23)
+        stubs[t.net].append(x)
+    tracks = {}
+    for n, xs in stubs.items():
+        ty = track_y[n]
+        routing.wire(cell, "Metal3", [(min(xs), ty), (max(xs), ty)], s23)
+        tracks[n] = (grid(min(xs) - s23 / 2), grid(ty - s23 / 2), grid(max(xs) + s23 / 2), grid(ty + s23 / 2))
+    return tracks
+
+
+def free_x(box: tuple, s: float, used: list[tuple]) -> float:
+    """Leftmost grid x inside box (a landing of side s fits) whose stub keeps Mn.b from every
+    used Metal2 interval."""
+    b = R("Mn_b")
+    x = up(box[0] + s / 2)
+    x_max = box[2] - s / 2 + 1e-9
+    while x <= x_max:
+        clash = [u for u in used if u[0] < x + s / 2 + b - 1e-9 and u[1] > x - s / 2 - b + 1e-9]
+        if not clash:
+            return x
+        x = up(max(u[1] for u in clash) + b + s / 2)
+    raise ValueError(f"no free stub x in Metal1 box {box}")
+
+
+def place_rppd(cell: db.Cell, w: float, l_total: float, max_seg: float, x1: float,
+               y1: float) -> dict:
+    """rppd meander (own ptap ring = its substrate terminal) with its bbox lower left at (x1, y1)."""
+    n = rppd_segments(l_total, max_seg)
+    res = passives.rppd(w, round(l_total / n, 6), n)
+    rb = res.cell.dbbox()
+    return add_flat(cell, res, up(x1 - rb.left), up(y1 - rb.bottom)).pins
+
+
+def label_ports(cell: db.Cell, terms: list[Term], ports: list[str]) -> list[geom.Pin]:
+    """Port labels on each port's first Metal1 terminal."""
+    pins = []
+    for p in ports:
+        t = next(t for t in terms if t.net == p)
+        pins.append(geom.pin(cell, "Metal1", p, *t.box))
+    return pins
+
+
+def bias_gen() -> geom.Primitive:
+    """bias_gen.sch: beta-multiplier.  NMOS MNA (1x) / MNB (m=4) at LBN, each 80 um device
+    folded to 10 um fingers; MNB's source degeneration RB (rppd); PMOS mirror MPA/MPB with
+    their always-on series switches MPAS/MPBS; start-up MST/MSTN/MSTP (MSTP a 0.15 um dogbone)."""
+    ly = geom.new_layout()
+    cell = ly.create_cell("bias_gen")
+    w_bn, l_bn, m_bn = P("WBN"), P("LBN"), 4
+    nf_big = max(1, int(round(w_bn / 10.0)))          # 10 um fingers
+    mnb = [mos_dev(f"MNB{k}", "nmos", w_bn, l_bn, nf_big, "PB", "VNA", "RS") for k in range(m_bn)]
+    mna = mos_dev("MNA", "nmos", w_bn, l_bn, nf_big, "VNA", "VNA", "VSS")
+    mstn = mos_dev("MSTN", "nmos", P("WSTN"), P("LT"), NG("WSTN"), "ST", "VNA", "VSS")
+    mst = mos_dev("MST", "nmos", P("WST0"), P("LT"), NG("WST0"), "PB", "ST", "VNA")
+    pdev = [mos_dev("MPAS", "pmos", P("WPRS"), P("LSS"), NG("WPRS"), "SPA", "VSS", "VDD"),
+            mos_dev("MPA", "pmos", P("WPR"), P("LP"), NG("WPR"), "VNA", "PB", "SPA"),
+            mos_dev("MPB", "pmos", P("WPR"), P("LP"), NG("WPR"), "PB", "PB", "SPB"),
+            mos_dev("MPBS", "pmos", P("WPRS"), P("LSS"), NG("WPRS"), "SPB", "VSS", "VDD"),
+            mos_dev("MSTP", "pmos", P("WSTP"), P("LSTP"), NG("WSTP"), "ST", "VSS", "VDD")]
+    rows = [("nmos", [mnb[0], mna, mnb[1]]), ("nmos", [mnb[2], mnb[3], mstn, mst]), ("pmos", pdev)]
+    terms = stacked_rows(cell, rows)
+    devs = [d for _, ds in rows for d in ds]
+    terms += dev_terms(devs)
+    bb = bbox_of(cell)
+    rp = place_rppd(cell, P("RBW"), P("RBL"), 8.0, up(bb[2] + 1.5), bb[1])
+    terms += [Term("RS", rp["a"]), Term("VSS", rp["b"]), Term("VSS", rp["sub"])]
+    route_nets(cell, terms, grid((bb[1] + bb[3]) / 2))
+    pins = label_ports(cell, terms, ["PB", "VDD", "VSS"])
+    return _finish(ly, cell, "bias_gen", pins)
+
+
+# ---------------------------------------------------------------- MIM capacitors for the router
+
+def mim_for_router(cell: db.Cell, side: float, x1: float, y1: float, bot_net: str,
+                   tab_at_top: bool = True) -> tuple[Term, tuple]:
+    """cap_cmim (MIM lower left at x1, y1); its Metal5 bottom plate gets a Metal2-Metal5 tab
+    left of the plate (top or bottom corner).  Returns (tab Term on Metal2, MIM/TopMetal1 box)."""
+    side = cap_side(side)
+    add_flat(cell, passives.cap_cmim(side, side), x1, y1)
+    enc = up(R("Mim_c"))
+    t = routing.stack_min_size("Metal2", "Metal5")
+    h = max(t, up(R("Mn_d") / t + R("grid")))        # Mn.d: the lone M3/M4 squares need area
+    ty = up(y1 + side + enc - h) if tab_at_top else grid(y1 - enc)
+    box = (grid(x1 - enc - t), ty, grid(x1 - enc), round(ty + h, 6))
+    routing.via_stack(cell, "Metal2", "Metal5", *box)
+    return Term(bot_net, box, layer="Metal2"), (x1, y1, x1 + side, y1 + side)
+
+
+def top_plate_landing(cell: db.Cell, plate: tuple, x: float, y: float, net: str) -> Term:
+    """TopMetal1 plate -> TopVia2 at its centre -> TopMetal2 wire -> Metal2..TopMetal2 stack
+    centred at (x, y), clear of every plate; returns the stack's Metal2 landing as a Term."""
+    s_tm = routing.stack_min_size("TopMetal1", "TopMetal2")
+    cx, cy = centre(plate)
+    routing.via_stack(cell, "TopMetal1", "TopMetal2", cx - s_tm / 2, cy - s_tm / 2,
+                      cx + s_tm / 2, cy + s_tm / 2)
+    s = routing.stack_min_size("Metal2", "TopMetal2")
+    box = (grid(x - s / 2), grid(y - s / 2), grid(x - s / 2) + s, grid(y - s / 2) + s)
+    routing.via_stack(cell, "Metal2", "TopMetal2", *box)
+    routing.wire(cell, "TopMetal2", [(cx, cy), (x, cy), (x, y)], routing.min_width("TopMetal2"))
+    return Term(net, box, layer="Metal2")
+
+
+def lo_negshift() -> geom.Primitive:
+    """lo_negshift.sch: LO/LOB AC-coupled (CCA/CCB) onto LON/LOBN, cross-coupled PMOS clamps
+    MCA/MCB to VCLP; VCLP from the rppd divider RR1 (VDD) / RR2 (VSS), decoupled by CCD.
+    CCD sits over the clamps and resistors; CCA/CCB in a column right of it."""
+    ly = geom.new_layout()
+    cell = ly.create_cell("lo_negshift")
+    w, l = P("WCL"), P("LT")
+    nf = NG("WCL")
+    devs = [mos_dev("MCA", "pmos", w, l, nf, "LON", "LOBN", "VCLP"),
+            mos_dev("MCB", "pmos", w, l, nf, "LOBN", "LON", "VCLP")]
+    terms = stacked_rows(cell, [("pmos", devs)]) + dev_terms(devs)
+    bb = bbox_of(cell)
+    gap = 1.5
+    r1 = place_rppd(cell, P("RDW"), P("RD1L"), 16.0, up(bb[2] + gap), bb[1])
+    bb = bbox_of(cell)
+    r2 = place_rppd(cell, P("RDW"), P("RD2L"), 16.0, up(bb[2] + gap), bb[1])
+    terms += [Term("VDD", r1["a"]), Term("VCLP", r1["b"]), Term("VSS", r1["sub"]),
+              Term("VCLP", r2["a"]), Term("VSS", r2["b"]), Term("VSS", r2["sub"])]
+    bb = bbox_of(cell)
+    enc = up(R("Mim_c"))
+    t25 = routing.stack_min_size("Metal2", "Metal5")
+    x_d = up(bb[0] - 0.5 + enc)                # CCD tab left of every device stub
+    tab_d, plate_d = mim_for_router(cell, P("WCD"), x_d, up(bb[1] + enc), "VSS")
+    # CCA / CCB column right of CCD, clear of its plates and of the landing stacks between
+    s_top = routing.stack_min_size("Metal2", "TopMetal2")
+    x_land = up(plate_d[2] + enc + R("TM1_b") + s_top / 2)
+    x_ab = up(x_land + s_top / 2 + R("TM1_b") + enc + t25 + 0.5)
+    tab_a, plate_a = mim_for_router(cell, P("WCB"), x_ab, plate_d[1], "LON", tab_at_top=False)
+    # CCB one stub pitch right of CCA: its tab's stub passes beside CCA's tab
+    tab_b, plate_b = mim_for_router(cell, P("WCB"), up(x_ab + stub_pitch() + 0.1), up(plate_a[3] + 2 * enc + R("Mim_b") + 1.0),
+                                    "LOBN")
+    land_d = top_plate_landing(cell, plate_d, x_land, grid(plate_d[3] - s_top / 2 - 1.0), "VCLP")
+    terms += [tab_d, tab_a, tab_b, land_d]
+    band = up(bb[1] - 1.0 - 6 * stub_pitch())
+    route_nets(cell, terms, band)
+    pins = [geom.pin(cell, "TopMetal1", "LO", *plate_a), geom.pin(cell, "TopMetal1", "LOB", *plate_b)]
+    pins += label_ports(cell, terms, ["LON", "LOBN", "VDD", "VSS"])
+    return _finish(ly, cell, "lo_negshift", pins)
