@@ -551,3 +551,23 @@ def write(core: Core, out_dir=OUT) -> tuple[Path, Path]:
     core.prim.write_gds(gds)
     core.prim.write_netlist(net)
     return gds, net
+
+
+def dummy_count(core: Core) -> dict[str, int]:
+    """Drawn dummy gates by size, counted from the geometry (GatPoly over Activ of WU / WSS
+    width that is not a unit of the rows): compare with the schematic's MDM2/MDSS m."""
+    cell = core.prim.cell
+    gates = (layout_check._flat(cell, "GatPoly") & layout_check._flat(cell, "Activ")).merged()
+    D = Dims()
+    real = {tuple(round(v, 3) for v in p.unit_xy[rc]) for p in core.placements.values() for rc in p.unit_xy}
+    out = {"WU": 0, "WSS": 0}
+    for poly in gates.each():
+        b = poly.bbox()
+        w = b.height() * tech.DBU
+        c = (round((b.left + b.right) / 2 * tech.DBU, 3), round((b.bottom + b.top) / 2 * tech.DBU, 3))
+        if abs(w - D.wm) < 1e-6 and c not in real:
+            out["WU"] += 1
+        elif abs(w - D.h) < 1e-6:
+            out["WSS"] += 1
+    out["WSS"] -= sum(sum(p.counts) for p in core.placements.values())   # the units' switches
+    return out
