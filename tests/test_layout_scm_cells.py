@@ -19,7 +19,7 @@ from chirmix.layout import geom, scm_cells, verify
 OUT = Path(ROOT) / "build" / "layout" / "scm_cells"
 RUN = "layout/scm_cells"              # verify.py run dirs, relative to build/
 CELLS = ["inv", "lo_buffer", "cmfb_ota"]  # finished cells: DRC clean and LVS matched
-CELLS += ["bias_gen", "lo_negshift"]    # routed-row cells (M2 stubs / M3 tracks)
+CELLS += ["bias_gen", "lo_negshift", "offset_dac"]  # routed-row cells (M2 stubs / M3 tracks)
 SPACING = 5.0                         # um between cells in the DRC top
 
 
@@ -82,6 +82,16 @@ def test_lvs_catches_wrong_size(cells):
     r = verify.run_lvs(gds, bad, "inv", f"{RUN}/lvs_inv_wrong_w")
     print("\nplanted W fault: " + r.summary())
     assert not r.match
+
+
+def test_offset_dac_units_common_centroid():
+    """Binary units in one row: every bit's unit positions are centred on the row centre."""
+    order = scm_cells.binary_centroid_order(4)
+    assert [order.count(k) for k in range(4)] == [1, 2, 4, 8]
+    mid = (len(order) - 1) / 2
+    for k in range(4):
+        pos = [i for i, b in enumerate(order) if b == k]
+        assert sum(pos) / len(pos) == pytest.approx(mid)
 
 
 def test_reference_netlist_is_numeric():

@@ -588,7 +588,10 @@ def route_nets(cell: db.Cell, terms: list[Term], band_y: float) -> dict[str, tup
     for t in terms:
         by_net.setdefault(t.net, []).append(t)
     routed = [n for n, ts in by_net.items() if len(ts) > 1]
-    track_y = {n: grid(band_y + i * pitch + s / 2) for i, n in enumerate(sorted(routed))}
+    # nets reaching lower rows get lower tracks: shorter stubs, fewer crossings
+    low = {n: min(t.box[1] for t in by_net[n]) for n in routed}
+    track_y = {n: grid(band_y + i * pitch + s / 2)
+               for i, n in enumerate(sorted(routed, key=lambda n: (low[n], n)))}
     used: list[tuple[float, float, float, float]] = []   # (x1, x2, y1, y2) of all Metal2
     stubs: dict[str, list[float]] = {n: [] for n in routed}
     # narrow terminals (gate pads) first: they have the fewest x choices
@@ -754,3 +757,90 @@ def lo_negshift() -> geom.Primitive:
     pins = [geom.pin(cell, "TopMetal1", "LO", *plate_a), geom.pin(cell, "TopMetal1", "LOB", *plate_b)]
     pins += label_ports(cell, terms, ["LON", "LOBN", "VDD", "VSS"])
     return _finish(ly, cell, "lo_negshift", pins)
+
+
+def vss_to_tap(cell: db.Cell, devs: list[Dev]) -> list[tuple]:
+    """NMOS sources on VSS: full-width Metal1 from the S strap down to the ptap under the row
+    (stacked_rows puts one under every nmos row), instead of a routed stub.  Returns those
+    S strap boxes as dev_terms gives them, so that they get no stub."""
+    boxes = []
+    for d in devs:
+        if d.nets["S"] == "VSS":
+            s = d.placed.pins["S"]
+            box = (d.placed.bbox[0], s[1], d.placed.bbox[2], s[3])
+            geom.rect(cell, "Metal1", box[0], grid(s[1] - tap_gap() - tap_height() / 2), box[2], s[3])
+            boxes.append(box)
+    return boxes
+
+
+def poly_gate_chain(cell: db.Cell, devs: list[Dev]) -> None:
+    """Join the gates of a row of identical devices with GatPoly between each right gate pad
+    and the next device's left pad (a DC gate net: no current in the poly)."""
+    for a, b in zip(devs, devs[1:]):
+        ra = a.placed.pins["G"]
+        dx = ra[0] - a.prim.gate_pads[0][0]
+        right = a.prim.gate_pads[-1]
+        lb = b.placed.pins["G"]
+        geom.rect(cell, "GatPoly", right[2] + dx, lb[1], lb[0], lb[3])
+
+
+def on_grid_fingers(w: float, ng: int) -> int:
+    """Fewest fingers >= ng whose width w/nf is on the grid (LVS compares total W, not ng)."""
+    g = R("grid")
+    for nf in range(max(1, ng), 4 * max(1, ng) + 8):
+        if abs((w / nf) / g - round(w / nf / g)) < 1e-6:
+            return nf
+    raise ValueError(f"no on-grid finger split of W={w}")
+
+
+def binary_centroid_order(bits: int) -> list[int]:
+    """1-D common-centroid order of binary-weighted units (bit k has 2**k units): unit i
+    (1-based) belongs to bit (bits-1) - trailing_zeros(i); the order is symmetric about the
+    middle unit, so every bit's centroid is the row centre."""
+    n = 2 ** bits - 1
+    out = []
+    for i in range(1, n + 1):
+        tz = (i & -i).bit_length() - 1
+        out.append(bits - 1 - tz)
+    return out
+
+
+def offset_dac() -> geom.Primitive:
+    """offset_dac.sch: PMOS source MPN (+ always-on MPNS) into the diode MNB (4 units, +MNBS);
+    binary units MU0..3 (1, 2, 4, 8 units of MNB's size) each through its switch MSk, steered
+    to IFP / IFN by MPk / MMk (DS, DSB from the inverter XI).
+    The 15 MU units plus MNB's 4 sit in one row in a 1-D common-centroid order (MNB split
+    2 + 2 at the ends).  placer.unit_array is not used: it shares S among the groups, while
+    each MUk has its own source net Sk (its switch)."""
+    ly = geom.new_layout()
+    cell = ly.create_cell("offset_dac")
+    wu, lu, lss, lt = P("WDU"), P("LDU"), P("LSS"), P("LT")
+    nfu = NG("WDU")
+    unit = lambda name, d, s: mos_dev(name, "nmos", wu, lu, nfu, d, "NB", s)
+    order = binary_centroid_order(4)
+    units = ([unit("MNB_a", "NB", "SNB"), unit("MNB_b", "NB", "SNB")]
+             + [unit(f"MU{k}_{i}", f"N{k}", f"S{k}") for i, k in enumerate(order)]
+             + [unit("MNB_c", "NB", "SNB"), unit("MNB_d", "NB", "SNB")])
+    wds, wstr = P("WDS"), P("WSTR")
+    sw = lambda name, m, d, g, s: mos_dev(name, "nmos", m * wds, lss, m * NG("WDS"), d, g, s)
+    row1 = [sw("MNBS", 4, "SNB", "VDD", "VSS")]
+    row1 += [sw(f"MS{k}", 2 ** k, f"S{k}", f"D{k}", "VSS") for k in range(4)]
+    row1 += [mos_dev(f"M{pm}{k}", "nmos", wstr, lt, NG("WSTR"), out, g, f"N{k}")
+             for k in range(4) for pm, out, g in (("P", "IFP", "DS"), ("M", "IFN", "DSB"))]
+    row1.append(mos_dev("XI_MN", "nmos", P("WINVN"), lt, NG("WINVN"), "DSB", "DS", "VSS"))
+    wpss = P("WPSS")
+    prow = [mos_dev("MPNS", "pmos", wpss, lss, on_grid_fingers(wpss, NG("WPSS")), "SPN", "VSS", "VDD"),
+            mos_dev("MPN", "pmos", P("WPDAC"), P("LP"), on_grid_fingers(P("WPDAC"), NG("WPDAC")),
+                    "NB", "PB", "SPN"),
+            mos_dev("XI_MP", "pmos", P("WINVP"), lt, NG("WINVP"), "DSB", "DS", "VDD")]
+    rows = [("nmos", units), ("nmos", row1), ("pmos", prow)]
+    terms = stacked_rows(cell, rows)
+    poly_gate_chain(cell, units)
+    on_tap = vss_to_tap(cell, [d for _, ds in rows[:2] for d in ds])
+    chained = [d.placed.pins["G"] for d in units[1:]]    # one stub serves the whole chain
+    terms += [t for t in dev_terms([d for _, ds in rows for d in ds])
+              if t.box not in on_tap and t.box not in chained]
+    # tracks between the unit row and the switch row: unit stubs run up, the others down
+    route_nets(cell, terms, up(max(d.placed.bbox[3] for d in units) + 0.5))
+    ports = ["PB", "DS", "D0", "D1", "D2", "D3", "IFP", "IFN", "VDD", "VSS"]
+    return _finish(ly, cell, "offset_dac", label_ports(cell, terms, ports))
