@@ -19,8 +19,8 @@ Layer names are mapped explicitly to the kit GDS layer names used by chirmix.lay
     via1..via4   Via1..Via4     Via1..Via4
     via5, via6   TopVia1/2      TopVia1, TopVia2
 
-Sidewall model (magic, capiche-fitted): coupling per unit length between parallel edges at
-separation s is  c(s) = value / (s + offset)  [aF/um with s in um].
+Sidewall model (magic, capiche-fitted): coupling per unit length between two parallel lines
+at separation s is  c(s) = value / (s + offset) / 2  [aF/um, s in um]; see coupling_per_um.
 """
 from __future__ import annotations
 
@@ -68,11 +68,16 @@ class Tables:
     sidewall: dict[str, tuple[float, float]]  # conductor -> (F/um * um, offset um)
     overlap_f: dict[tuple[str, str], float] = field(default_factory=dict)      # (upper, lower) F/um^2
     sideoverlap_f: dict[tuple[str, str], float] = field(default_factory=dict)  # (edge layer, other) F/um
+    sidehalo_um: float = 0.0                  # magic's reach of sidewall coupling
 
-    def sidewall_per_um(self, layer: str, spacing_um: float) -> float:
-        """Coupling per um of facing edge length between two lines `spacing_um` apart [F/um]."""
+    def coupling_per_um(self, layer: str, spacing_um: float) -> float:
+        """Coupling per um of facing edge length between two lines `spacing_um` apart [F/um].
+
+        Magic (>= 8.3.679) applies value / (s + offset) to each of the two facing edges as
+        half of the field-solver value the tech file states, so the net-to-net coupling is
+        value / (s + offset) / 2 (klayout-pex reads the table the same way)."""
         value, offset = self.sidewall[layer]
-        return value / (spacing_um + offset)
+        return value / (spacing_um + offset) / 2.0
 
 
 def read_itf(path: Path | None = None) -> tuple[dict, dict, dict]:
@@ -142,7 +147,11 @@ def read_magic_caps(path: Path | None = None) -> dict:
     missing = [m for m in METALS if m not in area or m not in fringe or m not in side]
     if missing:
         raise RuntimeError(f"{path or magic_tech_path()}: no area/perimeter/sidewall cap for {missing}")
-    return dict(area_f=area, fringe_f=fringe, sidewall=side, overlap_f=ov, sideoverlap_f=sov)
+    halo = re.search(r"^\s*sidehalo\s+([\d.]+)", text, re.M)
+    if not halo:
+        raise RuntimeError("magic extract section has no sidehalo")
+    return dict(area_f=area, fringe_f=fringe, sidewall=side, overlap_f=ov, sideoverlap_f=sov,
+                sidehalo_um=float(halo.group(1)))
 
 
 @functools.lru_cache(maxsize=None)
