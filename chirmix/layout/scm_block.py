@@ -1,0 +1,870 @@
+"""The whole SCM mixer (xschem/scm/scm_mixer.sch) laid out as one flat cell `scm_mixer`.
+
+Floorplan (y up; the two RF sides mirror about the core's centre line):
+
+    [ lo_buffer XLO ] [   lo_negshift XNS   ] [ lo_buffer XLOB ]          LON / LOP (top)
+    [ CCB (P)       ] [        core         ] [ CCB (N)        ]
+    [ MPB/MPS (P)   ]                         [ MPB/MPS (N)    ]    RFP (left)  RFN (right)
+    [ IF loads + VCM replica ] [ CCIF ] [ cmfb_ota ] [ bias_gen ] [ offset_dac ]   IF, codes (bottom)
+    VSS ring (outer) and VDD ring (inner) around everything
+
+Leaf cells come from scm_cells / scm_core (flat copies); the devices of scm_mixer.sch itself
+and the scm_input parts outside the core (CCB, MPB, MPS) are drawn here with scm_cells' row
+builder.  Block-level nets run on a Metal3/Metal4 grid router (`Router`): every node is a
+square landing, pitch = landing + Mn.b, so neighbouring nodes of different nets are legal;
+cell geometry blocks nodes with the wide-metal space.  Each terminal is reached by a checked
+via stack from its own metal up to Metal3 and a short Metal3 jog to the nearest node.
+The LO/LOB/LON_S/LOBN_S feeds enter the core's shared Metal2 tracks at the core's centre line,
+so the LO path from the feed to the switches of IF+ and IF- is the mirror image of itself.
+
+LVS reference: scm_mixer's xschem LVS netlist flattened completely (`reference()`), inert
+all-one-net dummies dropped (the kit purges them on the layout side, see scm_core).
+"""
+from __future__ import annotations
+
+import heapq
+import json
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+import numpy as np
+
+from chirmix import ROOT
+from chirmix.layout import geom, lvs_netlist, passives, routing, scm_cells, scm_core, tech
+from chirmix.layout.scm_cells import Term, grid, mos_dev, up, P, NG
+
+OUT = Path(ROOT) / "build" / "layout" / "scm_block"
+TOP = "scm_mixer"
+PORTS = ["RFP", "RFN", "LOP", "LON", "C0", "C1", "C2", "DS", "D0", "D1", "D2", "D3",
+         "IFP", "IFN", "VDD", "VSS"]
+R = tech.rule
+
+
+# ---------------------------------------------------------------- reference netlist
+
+def reference(out_dir=OUT / "ref") -> Path:
+    """scm_mixer.ref.spice: the xschem LVS netlist of scm_mixer flattened to devices (internal
+    nets named net_inst), inert dummies (all terminals on one net) listed as comments only."""
+    out_dir = Path(out_dir)
+    subs = scm_core._subckts(lvs_netlist.reference(TOP, out_dir).read_text())
+    ports = subs[TOP][0]
+    lines, dummies = [], []
+
+    def expand(body, net, path):
+        for ln in body:
+            tok = ln.split()
+            if tok[0][0] in "Xx":
+                sub = tok[-1]
+                formal, inner = subs[sub]
+                actual = [net(n) for n in tok[1:-1]]
+                m = dict(zip(formal, actual))
+                p = f"{path}_{tok[0]}" if path else tok[0]
+                expand(inner, lambda n, m=m, p=p: m.get(n, f"{n}_{p}"), p)
+                continue
+            k = 4 if tok[0][0] in "Mm" else 3 if tok[0][0] in "Rr" else 2
+            nodes = [net(n) for n in tok[1:1 + k]]
+            name = f"{tok[0]}_{path}" if path else tok[0]
+            text = " ".join([name] + nodes + tok[1 + k:])
+            (dummies if len(set(nodes)) == 1 else lines).append(text)
+
+    expand(subs[TOP][1], lambda n: n, "")
+    path = out_dir / f"{TOP}.ref.spice"
+    path.write_text(f"* {TOP}: xschem LVS netlist flattened; sizes from chirmix.scm_design\n"
+                    + "".join(f"* inert dummy, not compared: {d}\n" for d in dummies)
+                    + f".subckt {TOP} {' '.join(ports)}\n" + "\n".join(lines) + f"\n.ends {TOP}\n")
+    return path
+
+
+# ---------------------------------------------------------------- grid router
+
+FREE, BLOCK = -1, -2
+LAYERS = ("Metal3", "Metal4")
+CHECKED = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")
+
+
+def node_w() -> float:
+    """Node landing side: lands a Via2/Via3, holds Mn.d alone, stays below the wide-metal width."""
+    w = up(max(routing.stack_min_size("Metal2", "Metal4"), R("Mn_d") ** 0.5 + R("grid")))
+    assert w <= R("Mn_e_w"), w
+    return w
+
+
+def keep_out(layer: str) -> float:
+    """Space kept from foreign shapes: the wide-metal space (shapes may be wide) plus margin."""
+    if layer.startswith("Via"):
+        return R("Vn_b") + 0.03
+    return max(R("Mn_e"), R("M1_e")) + 0.02
+
+
+@dataclass
+class Access:
+    net: str
+    node: tuple          # (layer index, i, j)
+
+
+class Router:
+    """Metal3 (horizontal preferred) / Metal4 (vertical preferred) grid over `box`."""
+
+    def __init__(self, cell: db.Cell, box: tuple):
+        self.cell, self.ly = cell, cell.layout()
+        self.w = node_w()
+        self.p = up(self.w + R("Mn_b"))
+        self.x0, self.y0 = up(box[0] + self.w / 2), up(box[1] + self.w / 2)
+        self.nx = int((box[2] - self.w / 2 - self.x0) / self.p) + 1
+        self.ny = int((box[3] - self.w / 2 - self.y0) / self.p) + 1
+        self.owner = np.full((2, self.nx, self.ny), FREE, dtype=np.int32)
+        self.nets: list[str] = []
+        self.drawn: dict[str, set] = {}          # net -> nodes
+        self.edges: dict[str, set] = {}          # net -> {(node_a, node_b)}
+
+    # -- coordinates
+    def xy(self, i: int, j: int) -> tuple[float, float]:
+        return round(self.x0 + i * self.p, 6), round(self.y0 + j * self.p, 6)
+
+    def sq(self, i: int, j: int) -> tuple:
+        x, y = self.xy(i, j)
+        h = self.w / 2
+        return (round(x - h, 6), round(y - h, 6), round(x + h, 6), round(y + h, 6))
+
+    def nearest(self, x: float, y: float) -> tuple[int, int]:
+        i = min(max(int(round((x - self.x0) / self.p)), 0), self.nx - 1)
+        j = min(max(int(round((y - self.y0) / self.p)), 0), self.ny - 1)
+        return i, j
+
+    def net_id(self, net: str) -> int:
+        if net not in self.nets:
+            self.nets.append(net)
+        return self.nets.index(net)
+
+    def _span(self, box, d):
+        """Index ranges of nodes whose square comes closer than d to box."""
+        h = self.w / 2 + d
+        i1 = max(0, int(np.ceil((box[0] - h - self.x0) / self.p - 1e-9)))
+        i2 = min(self.nx - 1, int(np.floor((box[2] + h - self.x0) / self.p + 1e-9)))
+        j1 = max(0, int(np.ceil((box[1] - h - self.y0) / self.p - 1e-9)))
+        j2 = min(self.ny - 1, int(np.floor((box[3] + h - self.y0) / self.p + 1e-9)))
+        return i1, i2, j1, j2
+
+    def mark(self, k: int, box, d: float, value: int, only_free: bool = True):
+        i1, i2, j1, j2 = self._span(box, d - 1e-6)
+        if i1 > i2 or j1 > j2:
+            return
+        sub = self.owner[k, i1:i2 + 1, j1:j2 + 1]
+        if only_free:
+            sub[sub == FREE] = value
+        else:
+            sub[...] = value
+
+    def block_geometry(self):
+        """Every drawn Metal3/Metal4 shape (and the cuts landing on them) blocks nearby nodes."""
+        for k, layer in enumerate(LAYERS):
+            for name, d in ((layer, keep_out(layer)),):
+                it = self.cell.begin_shapes_rec(geom.li(self.ly, name))
+                while not it.at_end():
+                    b = it.shape().bbox().transformed(it.trans())
+                    self.mark(k, (b.left * tech.DBU, b.bottom * tech.DBU, b.right * tech.DBU,
+                                  b.top * tech.DBU), d, BLOCK)
+                    it.next()
+
+    # -- terminal access
+    def _local(self, layer: str, box, d: float) -> db.Region:
+        sb = geom.dbox(box[0] - d - 3, box[1] - d - 3, box[2] + d + 3, box[3] + d + 3)
+        reg = db.Region(self.cell.begin_shapes_rec_touching(geom.li(self.ly, layer), db.DBox(
+            sb.left * tech.DBU, sb.bottom * tech.DBU, sb.right * tech.DBU, sb.top * tech.DBU)))
+        return reg.merged()
+
+    STACK = ("GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")
+
+    def _trace(self, layer: str, box, win: float = 15.0) -> dict[str, db.Region]:
+        """The terminal's own shapes near it per layer (gate poly up to Metal4), flood-filled
+        through the cuts from its polygon: a gate pad's net reaches its Metal2/3 via the poly."""
+        regs = {L: self._local(L, box, win) for L in self.STACK}
+        own = {L: db.Region() for L in self.STACK}
+        own[layer] = regs[layer].interacting(db.Region(geom.dbox(*box)))
+        for _ in range(6):
+            n0 = sum(r.count() for r in own.values())
+            for k in range(0, len(self.STACK) - 2, 2):
+                lo, cut, hi = self.STACK[k:k + 3]
+                c = regs[cut].interacting(own[lo]) + regs[cut].interacting(own[hi])
+                own[cut] = c
+                own[lo] = regs[lo].interacting(c) + own[lo]
+                own[hi] = regs[hi].interacting(c) + own[hi]
+                own[lo].merge()
+                own[hi].merge()
+            if sum(r.count() for r in own.values()) == n0:
+                break
+        return {L: own[L] for L in CHECKED}
+
+    def _clear(self, layer: str, shapes: list[tuple], own: db.Region | None = None) -> bool:
+        d = keep_out(layer)
+        bb = (min(s[0] for s in shapes), min(s[1] for s in shapes),
+              max(s[2] for s in shapes), max(s[3] for s in shapes))
+        local = self._local(layer, bb, d)
+        if own is not None and not own.is_empty():
+            local = local.not_interacting(own)
+        probe = db.Region()
+        for s in shapes:
+            probe.insert(geom.dbox(*s))
+        return local.interacting(probe.sized(tech.to_dbu(d) - 1)).is_empty()
+
+    def _jog(self, x, y, i, j) -> list[tuple]:
+        """Metal3 L from the stack at (x, y) to node (i, j): horizontal at y, then vertical."""
+        nx, ny = self.xy(i, j)
+        h = self.w / 2
+        return [(min(x, nx) - h, y - h, max(x, nx) + h, y + h),
+                (nx - h, min(y, ny) - h, nx + h, max(y, ny) + h)]
+
+    def access(self, t: Term, step: float = 0.1, prefer=None) -> Access:
+        """Cheapest checked way from terminal t onto a node: a via stack from one of the net's
+        own metals near t up to Metal3 (jog to a Metal3 node) or Metal4 (stack on a node column,
+        Metal4 jog along it)."""
+        nid = self.net_id(t.net)
+        cands, owns = [], {}
+        for box in (t.box,) + tuple(t.alt):
+            owns[box] = own = self._trace(t.layer, box)
+            cx, cy = prefer or ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+            for L in ("Metal1", "Metal2", "Metal3"):
+                for poly in own[L].each():
+                    self._sample(cands, poly, L, box, cx, cy, step)
+        cands.sort()
+        for _, x, y, i, j, box, L, k in cands:
+            if self.owner[k, i, j] not in (FREE, BLOCK, nid):
+                continue
+            shapes = self._stack_shapes(L, x, y, "Metal3" if k == 0 else "Metal4")
+            shapes.setdefault(LAYERS[k], []).extend(self._jog(x, y, i, j))
+            if any(self.owner[k, a, b] not in (FREE, BLOCK, nid)
+                   for a, b in self._nodes_near(shapes[LAYERS[k]])):
+                continue
+            if not all(self._clear(M, s, owns[box].get(M)) for M, s in shapes.items()):
+                continue
+            self._draw(shapes)
+            for s_ in shapes[LAYERS[k]]:
+                self.mark(k, s_, R("Mn_b"), nid)
+            self.owner[k, i, j] = nid
+            self._free_own(nid, owns[box], x, y)
+            return Access(t.net, (k, i, j))
+        raise RuntimeError(f"no access for {t.net} at {t.box} ({t.layer})")
+
+    def _free_own(self, nid, own, x, y, reach: float = 4.0):
+        """Nodes blocked only by the net's own Metal3/Metal4 (e.g. a TopMetal2 landing stack)
+        near the access become the net's."""
+        for k, L in enumerate(LAYERS):
+            if own.get(L) is None or own[L].is_empty():
+                continue
+            i1, i2, j1, j2 = self._span((x - reach, y - reach, x + reach, y + reach), 0)
+            for i in range(i1, i2 + 1):
+                for j in range(j1, j2 + 1):
+                    if self.owner[k, i, j] == BLOCK and self._clear(L, [self.sq(i, j)], own[L]):
+                        self.owner[k, i, j] = nid
+
+    def _stack_shapes(self, layer: str, x: float, y: float, top: str = "Metal3") -> dict[str, list]:
+        """A stack from `layer` up to `top` centred at (x, y): the bottom metal at the narrow
+        stack size (it merges with the terminal), the others node-sized (Mn.d), one cut each."""
+        lv, tv = routing.METALS.index(layer), routing.METALS.index(top)
+        out = {}
+        for m in routing.METALS[lv:tv + 1]:
+            h = (routing.stack_min_size("Metal2", "Metal3") if m == layer else self.w) / 2
+            out[m] = [(grid(x - h), grid(y - h), grid(x - h) + 2 * h, grid(y - h) + 2 * h)]
+        for v in routing.VIAS[lv:tv]:
+            c, _ = geom.cut_size_space(v)
+            out[v] = [(grid(x - c / 2), grid(y - c / 2), grid(x - c / 2) + c, grid(y - c / 2) + c)]
+        return out
+
+    def _sample(self, cands, poly, L, box, cx, cy, step):
+        """Stack positions inside one own polygon; cost: far from the preferred point, long jog,
+        and lower metals (a stack from Metal1 crowds the cell more than one from Metal3)."""
+        pb, d = poly.bbox(), tech.DBU
+        pen = {"Metal1": 2.0, "Metal2": 1.0}.get(L, 0.0)
+        xs = np.arange(pb.left * d, pb.right * d + 1e-9, step)
+        i1, i2, _, _ = self._span((pb.left * d, 0, pb.right * d, 0), -self.w / 2)
+        xs = np.concatenate([xs, [self.xy(i, 0)[0] for i in range(i1, i2 + 1)]])
+        ys = np.arange(pb.bottom * d, pb.top * d + 1e-9, step)
+        for x in xs:
+            for y in ys:
+                x_, y_ = grid(x), grid(y)
+                if not poly.inside(db.Point(tech.to_dbu(x_), tech.to_dbu(y_))):
+                    continue
+                i, j = self.nearest(x_, y_)
+                nxy = self.xy(i, j)
+                cost = abs(x_ - cx) + abs(y_ - cy) + 3 * (abs(nxy[0] - x_) + abs(nxy[1] - y_)) + pen
+                cands.append((cost, x_, y_, i, j, box, L, 0))
+                if abs(nxy[0] - x_) < 1e-6:          # on a node column: straight up to Metal4
+                    cands.append((cost + 1.0, x_, y_, i, j, box, L, 1))
+
+    def _nodes_near(self, shapes):
+        out = []
+        for s in shapes:
+            i1, i2, j1, j2 = self._span(s, R("Mn_b") - 1e-6)
+            out += [(a, b) for a in range(i1, i2 + 1) for b in range(j1, j2 + 1)]
+        return out
+
+    def _draw(self, shapes: dict[str, list]):
+        for L, boxes in shapes.items():
+            for b in boxes:
+                geom.rect(self.cell, L, *b)
+
+    def own(self, net: str, k: int, i: int, j: int):
+        """Reserve a node for a net (rings, edge pins)."""
+        self.owner[k, i, j] = self.net_id(net)
+
+    # -- search
+    def route(self, net: str, accesses: list[Access], extra: set | None = None, hfun=None):
+        """Connect the accesses (and any pre-owned `extra` nodes of the net, e.g. its ring,
+        reached with the heuristic hfun) into one tree."""
+        nid = self.net_id(net)
+        tree = set(extra or ())
+        todo = [a.node for a in accesses]
+        grown = [] if tree else [todo.pop(0)]
+        tree.update(grown)
+        edges = self.edges.setdefault(net, set())
+        while todo:
+            src = todo.pop(0)
+            if src in tree:
+                continue
+            path = self._astar(nid, src, tree, grown, hfun)
+            if path is None:
+                raise RuntimeError(f"router: no path for {net} from {self.xy(src[1], src[2])}")
+            for a, b in zip(path, path[1:]):
+                edges.add((a, b))
+            for n in path:
+                self.owner[n] = nid
+                tree.add(n)
+                grown.append(n)
+        self.drawn.setdefault(net, set()).update(tree - set(extra or ()))
+
+    def _astar(self, nid, src, tree, grown, hfun):
+        if grown:
+            tl = np.array([[t[1], t[2]] for t in grown])
+            bx = (tl[:, 0].min(), tl[:, 0].max(), tl[:, 1].min(), tl[:, 1].max())
+        else:
+            bx = None
+
+        def h(n):
+            out = 1e9 if hfun is None else hfun(n)
+            if bx is not None:
+                out = min(out, max(bx[0] - n[1], 0, n[1] - bx[1]) + max(bx[2] - n[2], 0, n[2] - bx[3]))
+            return out
+
+        own = self.owner
+        best = {src: 0}
+        prev = {}
+        q = [(h(src), 0, src)]
+        while q:
+            _, g, n = heapq.heappop(q)
+            if n in tree:
+                path = [n]
+                while path[-1] != src:
+                    path.append(prev[path[-1]])
+                return path[::-1]
+            if g > best.get(n, 1e18):
+                continue
+            k, i, j = n
+            steps = []
+            for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+                a, b = i + di, j + dj
+                if 0 <= a < self.nx and 0 <= b < self.ny:
+                    pref = (dj == 0) if k == 0 else (di == 0)
+                    steps.append(((k, a, b), 1.0 if pref else 4.0))
+            steps.append(((1 - k, i, j), 3.0))
+            for m, c in steps:
+                o = own[m]
+                if o != FREE and o != nid:
+                    continue
+                ng = g + c
+                if ng < best.get(m, 1e18):
+                    best[m] = ng
+                    prev[m] = n
+                    heapq.heappush(q, (ng + h(m), ng, m))
+        return None
+
+    def draw(self):
+        """Wires for every routed edge, a landing per node, Via3 where a net changes layer."""
+        h = self.w / 2
+        for net, nodes in self.drawn.items():
+            for n in nodes:
+                geom.rect(self.cell, LAYERS[n[0]], *self.sq(n[1], n[2]))
+            for a, b in self.edges.get(net, ()):
+                if a[0] != b[0]:
+                    routing.via_stack(self.cell, "Metal3", "Metal4", *self.sq(a[1], a[2]))
+                    continue
+                (xa, ya), (xb, yb) = self.xy(a[1], a[2]), self.xy(b[1], b[2])
+                geom.rect(self.cell, LAYERS[a[0]], min(xa, xb) - h, min(ya, yb) - h,
+                          max(xa, xb) + h, max(ya, yb) + h)
+
+
+# ---------------------------------------------------------------- parts drawn here
+
+@dataclass
+class Part:
+    """A drawn part in its own layout: block-level terminals in its coordinates."""
+    prim: geom.Primitive
+    terms: list[Term]
+
+
+def _port_terms(terms: list[Term], tracks: dict, ports: list[str]) -> list[Term]:
+    """Per port net: its Metal3 track if the cell router made one, else its first terminal."""
+    out = []
+    for p in ports:
+        if p in tracks:
+            out.append(Term(p, tracks[p], layer="Metal3"))
+        else:
+            out += [t for t in terms if t.net == p][:1]
+    return out
+
+
+def _rows_part(name: str, rows, ports: list[str], extra=None) -> Part:
+    """Device rows + optional extra terminals (rppd), joined by scm_cells' stub/track router."""
+    ly = geom.new_layout()
+    cell = ly.create_cell(name)
+    terms = scm_cells.stacked_rows(cell, rows)
+    terms += scm_cells.dev_terms([d for _, ds in rows for d in ds])
+    if extra:
+        terms += extra(cell)
+    bb = scm_cells.bbox_of(cell)
+    tracks = scm_cells.route_nets(cell, terms, grid((bb[1] + bb[3]) / 2))
+    return Part(geom.Primitive(ly, cell, "", []), _port_terms(terms, tracks, ports))
+
+
+def split_dev(name: str, kind: str, w: float, l: float, nf: int, d: str, g: str, s: str) -> list:
+    """One schematic device whose W/nf is off the grid as two parallel devices with on-grid
+    fingers (LVS adds parallel W): nf-k fingers of w_f and k of w_f + grid, total W exact."""
+    g_ = R("grid")
+    w_f = round(int(w / nf / g_ + 1e-9) * g_, 6)
+    k = int(round((w - nf * w_f) / g_))
+    if k == 0:
+        return [mos_dev(name, kind, w, l, nf, d, g, s)]
+    out = [mos_dev(f"{name}b", kind, round(k * (w_f + g_), 6), l, k, d, g, s)]
+    if nf > k:
+        out.insert(0, mos_dev(f"{name}a", kind, round((nf - k) * w_f, 6), l, nf - k, d, g, s))
+    return out
+
+
+def input_bias(tag: str) -> Part:
+    """scm_input's PMOS bias of one RF side: MPB (m=4, gate PB) over MPS (m=4, gate VSS)."""
+    mpb = [d for k in range(4)
+           for d in split_dev(f"MPB{k}", "pmos", P("WPU"), P("LP"), NG("WPU"), "G1", "PB", "SP")]
+    mps = [d for k in range(4)
+           for d in split_dev(f"MPS{k}", "pmos", P("WPSS"), P("LSS"), NG("WPSS"), "SP", "VSS", "VDD")]
+    return _rows_part(f"input_bias_{tag}", [("pmos", mpb + mps)], ["G1", "PB", "VDD", "VSS"])
+
+
+def if_loads() -> Part:
+    """scm_mixer's own devices: IF loads MLP/MLN (gate PL), the VCM replica MVP/MVPS/MVN/MVNS,
+    and the rppd loads RLP/RLN (IF -> VCMS) right of the rows."""
+    n = (split_dev("MVNS", "nmos", P("WSS"), P("LSS"), NG("WSS"), "SVN", "VDD", "VSS")
+         + split_dev("MVN", "nmos", P("WU"), P("LM"), NG("WU"), "VREF", "VREF", "SVN"))
+    p = (split_dev("MLP", "pmos", P("WPL"), P("LP"), NG("WPL"), "IFP", "PL", "VDD")
+         + split_dev("MVPS", "pmos", P("WPSS"), P("LSS"), NG("WPSS"), "SVP", "VSS", "VDD")
+         + split_dev("MVP", "pmos", P("WPU"), P("LP"), NG("WPU"), "VREF", "PB", "SVP")
+         + split_dev("MLN", "pmos", P("WPL"), P("LP"), NG("WPL"), "IFN", "PL", "VDD"))
+
+    def resistors(cell):
+        bb = scm_cells.bbox_of(cell)
+        out = []
+        x = up(bb[2] + 1.5)
+        for net in ("IFP", "IFN"):
+            r = scm_cells.place_rppd(cell, P("RLW"), P("RLL"), 8.0, x, bb[1])
+            out += [Term(net, r["a"]), Term("VCMS", r["b"]), Term("VSS", r["sub"])]
+            x = up(scm_cells.bbox_of(cell)[2] + 1.5)
+        return out
+
+    return _rows_part("if_loads", [("nmos", n), ("pmos", p)],
+                      ["IFP", "IFN", "PL", "PB", "VREF", "VCMS", "VDD", "VSS"], resistors)
+
+
+def leaf(prim: geom.Primitive, rename: dict | None = None) -> Part:
+    rename = rename or {}
+    return Part(prim, [Term(rename.get(p.name, p.name), p.box, layer=p.layer)
+                       for p in prim.pins if p.layer in ("Metal1", "Metal2", "Metal3")])
+
+
+def core_part() -> tuple[Part, scm_core.Core]:
+    """The core; its Metal2 pins widened to the whole track they sit on (one net)."""
+    c = scm_core.build()
+    cell = c.prim.cell
+    m2 = db.Region(cell.begin_shapes_rec(geom.li(c.prim.layout, "Metal2"))).merged()
+    terms = []
+    for p in c.prim.pins:
+        if p.layer != "Metal2":
+            terms.append(Term(p.name, p.box, layer=p.layer))
+            continue
+        poly = m2.interacting(db.Region(geom.dbox(*p.box)))
+        b = poly.bbox()
+        d = tech.DBU
+        terms.append(Term(p.name, (b.left * d, b.bottom * d, b.right * d, b.top * d), layer="Metal2"))
+    return Part(c.prim, terms), c
+
+
+# ---------------------------------------------------------------- MIM plates and TopMetal2
+
+def tm_stack_side() -> float:
+    return up(max(routing.stack_min_size("Metal3", "TopMetal2"), R("TM2_a")))
+
+
+def plate_via(cell, plate: tuple) -> tuple[float, float]:
+    """TopVia2 stack (TopMetal1 -> TopMetal2) at the plate centre; returns the centre."""
+    s = tm_stack_side()
+    cx, cy = grid((plate[0] + plate[2]) / 2), grid((plate[1] + plate[3]) / 2)
+    routing.via_stack(cell, "TopMetal1", "TopMetal2", cx - s / 2, cy - s / 2, cx + s / 2, cy + s / 2)
+    return cx, cy
+
+
+def tm2_wire(cell, points):
+    routing.wire(cell, "TopMetal2", points, tm_stack_side())
+
+
+def tm2_landing(cell, x: float, y: float, net: str) -> Term:
+    """Metal3 .. TopMetal2 stack centred at (x, y): a Metal3 terminal for the grid router."""
+    s = tm_stack_side()
+    box = (grid(x - s / 2), grid(y - s / 2), grid(x - s / 2) + s, grid(y - s / 2) + s)
+    routing.via_stack(cell, "Metal3", "TopMetal2", *box)
+    return Term(net, box, layer="Metal3")
+
+
+def cap(cell, side: float, x: float, y: float, bot_net: str, tab_left: bool = True) -> tuple:
+    """cap_cmim with MIM lower left at (x, y); the Metal5 bottom plate gets a Metal3..Metal5
+    tab (left or right, bottom corner).  Returns (tab Term, MIM box)."""
+    side = tech.on_grid(side)
+    scm_cells.add_flat(cell, passives.cap_cmim(side, side), x, y)
+    enc = up(R("Mim_c"))
+    t = node_w() + 0.1
+    x_t = grid(x - enc - t) if tab_left else grid(x + side + enc)
+    box = (x_t, grid(y - enc), round(x_t + t, 6), round(grid(y - enc) + t, 6))
+    routing.via_stack(cell, "Metal3", "Metal5", *box)
+    return Term(bot_net, box, layer="Metal3"), (x, y, x + side, y + side)
+
+
+# ---------------------------------------------------------------- floorplan and build
+
+GAP = 6.0          # channel between bands (room for the TopMetal2 landings and the grid)
+BAND = 3           # supply ring width in grid nodes
+
+
+@dataclass
+class Block:
+    prim: geom.Primitive
+    core_box: tuple            # core guard ring, inner edge (block coordinates)
+    box: tuple                 # block outline
+    core: scm_core.Core
+    core_offset: tuple
+    seconds: float
+    placed: dict = field(default_factory=dict)     # part name -> bbox
+
+    @property
+    def core_area_mm2(self) -> float:
+        b = self.core_box
+        return (b[2] - b[0]) * (b[3] - b[1]) * 1e-6
+
+    @property
+    def block_area_mm2(self) -> float:
+        b = self.box
+        return (b[2] - b[0]) * (b[3] - b[1]) * 1e-6
+
+
+class Placer:
+    """Flat copies of parts into the top cell; terminals moved along."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.terms: list[Term] = []
+        self.boxes: dict[str, tuple] = {}
+
+    def put(self, name: str, part: Part, x: float, y: float, rename=None) -> tuple:
+        """Part with its bbox lower left at (x, y); returns (dx, dy)."""
+        bb = part.prim.cell.dbbox()
+        dx, dy = up(x - bb.left), up(y - bb.bottom)
+        scm_cells.add_flat(self.cell, part.prim, dx, dy)
+        rename = rename or {}
+        for t in part.terms:
+            mv = lambda b: (round(b[0] + dx, 6), round(b[1] + dy, 6), round(b[2] + dx, 6), round(b[3] + dy, 6))
+            self.terms.append(Term(rename.get(t.net, t.net), mv(t.box), tuple(mv(a) for a in t.alt), t.layer))
+        self.boxes[name] = (round(bb.left + dx, 6), round(bb.bottom + dy, 6),
+                            round(bb.right + dx, 6), round(bb.top + dy, 6))
+        return dx, dy
+
+
+def _size(part: Part) -> tuple[float, float]:
+    b = part.prim.cell.dbbox()
+    return b.width(), b.height()
+
+
+def build(fault: str | None = None) -> Block:
+    """The block.  fault: None | 'if_short' | 'lo_gate_open' (planted faults for the tests)."""
+    t0 = time.monotonic()
+    ly = geom.new_layout()
+    top = ly.create_cell(TOP)
+    pl = Placer(top)
+    core, c = core_part()
+    cw, ch = _size(core)
+    lob = leaf(scm_cells.lo_buffer())
+    ns = leaf(scm_cells.lo_negshift(), {"LON": "LON_S", "LOBN": "LOBN_S"})
+    cmfb, bias, dac = leaf(scm_cells.cmfb_ota()), leaf(scm_cells.bias_gen()), leaf(scm_cells.offset_dac())
+    ib = {t: input_bias(t) for t in "PN"}
+    loads = if_loads()
+    side = tech.on_grid(P("WCRF"))
+    enc = up(R("Mim_c"))
+    col_w = max(_size(ib["P"])[0], side + 2 * enc + node_w() + 0.2)
+    # middle band: core over the DAC, the CCB columns either side
+    dw, dh = _size(dac)
+    mid_h = max(ch + 3.0 + dh, side + 2 * enc)
+    y_mid = 0.0
+    x_core = col_w + GAP
+    pl.put("offset_dac", dac, x_core + (cw - dw) / 2, y_mid)
+    cdx, cdy = pl.put("core", core, x_core, y_mid + mid_h - ch)
+    x_mid = cdx + (c.inner[0] + c.inner[2]) / 2 + 0.0
+    x_mid = round(cdx + scm_core_mid(c), 6)
+    caps = {}
+    for tag, x in (("P", 0.0), ("N", x_core + cw + GAP)):
+        pl.put(f"input_bias_{tag}", ib[tag], x, y_mid, rename={"G1": f"G1{tag}"})
+        cx = up(x + (enc + node_w() + 0.2 if tag == "P" else enc))
+        tab, plate = cap(top, side, cx, up(y_mid + enc), f"G1{tag}", tab_left=(tag == "P"))
+        pl.terms.append(tab)
+        caps[tag] = plate
+    # top band: XLO | XNS | XLOB, centred on the core
+    y_top = up(y_mid + mid_h + GAP)
+    bw, bh = _size(lob)
+    nw_, nh = _size(ns)
+    gap_lob = 10.0                     # room for the LOB TopMetal2 run right of XNS
+    span = bw + GAP + nw_ + gap_lob + bw
+    x0 = up(x_mid - span / 2)
+    dlo = pl.put("XLO", lob, x0, y_top, rename={"IN": "LON", "OUT": "LO"})
+    dns = pl.put("XNS", ns, x0 + bw + GAP, y_top)
+    dlb = pl.put("XLOB", lob, x0 + bw + GAP + nw_ + gap_lob, y_top, rename={"IN": "LOP", "OUT": "LOB"})
+    # bottom band: IF loads | cmfb | bias_gen with CCIF over it
+    lw, lh = _size(loads)
+    fw, fh = _size(cmfb)
+    gw, gh = _size(bias)
+    y_bot = up(y_mid - GAP - max(lh, fh, gh))
+    xb = up(x_mid - (lw + fw + gw + 2 * GAP) / 2)
+    pl.put("if_loads", loads, xb, y_bot)
+    pl.put("cmfb_ota", cmfb, xb + lw + GAP, y_bot)
+    pl.put("bias_gen", bias, xb + lw + fw + 2 * GAP, y_bot)
+    gb = pl.boxes["bias_gen"]
+    wif = tech.on_grid(P("WCIF"))
+    tab_if, plate_if = cap(top, wif, up((gb[0] + gb[2] - wif) / 2), up(gb[1] + enc + 0.5), "IFN")
+    pl.terms.append(tab_if)
+    pl.terms += _tm_landings(top, ns, dns, plate_if, pl.boxes["XNS"], gap_lob)
+    # outline: everything + channel + the two supply bands and their guard rows
+    allb = top.dbbox()
+    p_ = up(node_w() + R("Mn_b"))
+    ring = (2 * BAND + 2) * p_ + GAP / 2
+    box = (grid(allb.left - ring), grid(allb.bottom - ring), up(allb.right + ring), up(allb.top + ring))
+    _tm_edge_pins(top, lob, dlo, dlb, caps, box)
+    rt = Router(top, box)
+    rt.block_geometry()
+    extra = _rings(rt)
+    edge = _edge_ports(rt, pl, box)
+    acc: dict[str, list[Access]] = {}
+    feeds = ("LO", "LOB", "LON_S", "LOBN_S")
+    core_box = pl.boxes["core"]
+    unreached: list[str] = []
+    order = sorted(pl.terms, key=lambda t: (t.layer != "Metal1", t.box[2] - t.box[0]))
+    for t in order:
+        prefer = None
+        if t.net in feeds and t.layer == "Metal2" and _inside(t.box, core_box):
+            prefer = (x_mid, (t.box[1] + t.box[3]) / 2)
+        try:
+            acc.setdefault(t.net, []).append(rt.access(t, prefer=prefer))
+        except RuntimeError as e:          # reported, never hidden: LVS then fails
+            unreached.append(str(e))
+    for net in sorted(acc, key=lambda n: (n in ("VDD", "VSS"), len(acc[n]))):
+        try:
+            rt.route(net, acc[net] + edge.get(net, []), extra.get(net), ring_h(rt, net))
+        except RuntimeError as e:
+            unreached.append(str(e))
+    rt.draw()
+    _ring_shapes(rt, top)
+    _edge_labels(rt, top, edge)
+    inner = (c.inner[0] + cdx, c.inner[1] + cdy, c.inner[2] + cdx, c.inner[3] + cdy)
+    prim = geom.Primitive(ly, top, reference().read_text(), [])
+    blk = Block(prim, inner, box, c, (cdx, cdy), time.monotonic() - t0, pl.boxes)
+    blk.unreached = unreached
+    return blk
+
+
+def scm_core_mid(c: scm_core.Core) -> float:
+    """The core's mirror line (P side and N side mirror about it)."""
+    return round((c.inner[0] + c.inner[2]) / 2, 6)
+
+
+def _inside(b, box) -> bool:
+    return b[0] >= box[0] and b[2] <= box[2] and b[1] >= box[1] and b[3] <= box[3]
+
+
+def _plate(part: Part, name: str, d: tuple) -> tuple:
+    b = next(p.box for p in part.prim.pins if p.name == name and p.layer == "TopMetal1")
+    return (b[0] + d[0], b[1] + d[1], b[2] + d[0], b[3] + d[1])
+
+
+def _tm_landings(top, ns: Part, dns, plate_if, ns_box, gap_lob) -> list[Term]:
+    """XNS's LO / LOB plates and CCIF's top plate down to Metal3 through TopMetal2: LO straight
+    down into the channel under XNS, LOB right then down (past LO's run), IFP right of CCIF."""
+    s = tm_stack_side()
+    y_ch = grid(ns_box[1] - GAP / 2)
+    cx, cy = plate_via(top, _plate(ns, "LO", dns))
+    tm2_wire(top, [(cx, cy), (cx, y_ch)])
+    out = [tm2_landing(top, cx, y_ch, "LO")]
+    bx, by = plate_via(top, _plate(ns, "LOB", dns))
+    xr = grid(ns_box[2] + gap_lob / 2)
+    tm2_wire(top, [(bx, by), (xr, by), (xr, y_ch)])
+    out.append(tm2_landing(top, xr, y_ch, "LOB"))
+    ix, iy = plate_via(top, plate_if)
+    xl = up(plate_if[2] + R("Mim_c") + R("TM1_b") + s / 2 + 0.5)
+    tm2_wire(top, [(ix, iy), (xl, iy)])
+    out.append(tm2_landing(top, xl, iy, "IFP"))
+    return out
+
+
+def _tm_edge_pins(top, lob: Part, dlo, dlb, caps, box):
+    """Ports on MIM top plates: TopMetal2 from the plate centre straight to the block edge."""
+    s = tm_stack_side()
+    for d, net in ((dlo, "LON"), (dlb, "LOP")):
+        x, y = plate_via(top, _plate(lob, "IN", d))
+        tm2_wire(top, [(x, y), (x, box[3] - s / 2)])
+        geom.pin(top, "TopMetal2", net, x - s / 2, box[3] - s, x + s / 2, box[3])
+    for tag, net in (("P", "RFP"), ("N", "RFN")):
+        x, y = plate_via(top, caps[tag])
+        xe = box[0] + s / 2 if tag == "P" else box[2] - s / 2
+        tm2_wire(top, [(x, y), (xe, y)])
+        geom.pin(top, "TopMetal2", net, xe - s / 2, y - s / 2, xe + s / 2, y + s / 2)
+
+
+def _band_nodes(rt: Router, off: int) -> tuple[set, set]:
+    """Ring `off` nodes in from the edge, BAND wide: Metal3 rows (bottom/top) and Metal4
+    columns (left/right); returns (band nodes, guard nodes just inside the band)."""
+    nx, ny = rt.nx, rt.ny
+    lo_i, hi_i, lo_j, hi_j = off, nx - 1 - off, off, ny - 1 - off
+    band, guard = set(), set()
+    for b in range(BAND):
+        for i in range(lo_i, hi_i + 1):
+            band |= {(0, i, lo_j + b), (0, i, hi_j - b)}
+        for j in range(lo_j, hi_j + 1):
+            band |= {(1, lo_i + b, j), (1, hi_i - b, j)}
+    for i in range(lo_i + BAND, hi_i - BAND + 1):
+        guard |= {(0, i, lo_j + BAND), (0, i, hi_j - BAND)}
+    for j in range(lo_j + BAND, hi_j - BAND + 1):
+        guard |= {(1, lo_i + BAND, j), (1, hi_i - BAND, j)}
+    return band, guard
+
+
+RING_OFF = {"VSS": 0, "VDD": BAND + 1}
+
+
+def _rings(rt: Router) -> dict[str, set]:
+    out = {}
+    for net, off in RING_OFF.items():
+        band, guard = _band_nodes(rt, off)
+        for n in guard:
+            if rt.owner[n] == FREE:
+                rt.owner[n] = BLOCK
+        for n in band:
+            rt.own(net, *n)
+        out[net] = band
+    return out
+
+
+def ring_h(rt: Router, net: str):
+    """A* heuristic term for the supply nets: grid distance to their ring band."""
+    if net not in RING_OFF:
+        return None
+    off = RING_OFF[net]
+    nx, ny = rt.nx, rt.ny
+
+    def h(n):
+        _, i, j = n
+        return max(0, min(i - off - BAND + 1, nx - off - BAND - i, j - off - BAND + 1, ny - off - BAND - j))
+    return h
+
+
+def _ring_shapes(rt: Router, top):
+    """The supply bands as solid Metal3 rows / Metal4 columns, Via3 fields in the corners."""
+    for net, off in RING_OFF.items():
+        a, b = off, off + BAND - 1
+        nx, ny = rt.nx - 1 - off, rt.ny - 1 - off
+        box = lambda i1, j1, i2, j2: (rt.sq(i1, j1)[0], rt.sq(i1, j1)[1], rt.sq(i2, j2)[2], rt.sq(i2, j2)[3])
+        geom.rect(top, "Metal3", *box(a, a, nx, b))
+        geom.rect(top, "Metal3", *box(a, ny - BAND + 1, nx, ny))
+        geom.rect(top, "Metal4", *box(a, a, b, ny))
+        geom.rect(top, "Metal4", *box(nx - BAND + 1, a, nx, ny))
+        for i, j in ((a, a), (a, ny - BAND + 1), (nx - BAND + 1, a), (nx - BAND + 1, ny - BAND + 1)):
+            routing.via_stack(top, "Metal3", "Metal4", *box(i, j, i + BAND - 1, j + BAND - 1))
+        if net == "VSS":
+            geom.pin(top, "Metal3", "VSS", *box(rt.nx // 2, 0, rt.nx // 2 + 2, BAND - 1))
+
+
+EDGE_PORTS = ["IFP", "IFN", "C0", "C1", "C2", "DS", "D0", "D1", "D2", "D3", "VDD"]
+
+
+def _edge_ports(rt: Router, pl: Placer, box) -> dict[str, list[Access]]:
+    """Bottom-edge ports: a Metal4 run from the edge across both supply bands (they are Metal3
+    there), owned by the port's net; the router picks it up at its inner end."""
+    n = len(EDGE_PORTS)
+    i1, i2 = int(rt.nx * 0.2), int(rt.nx * 0.8)
+    j_top = 2 * BAND + 2
+    out = {}
+    for k, net in enumerate(EDGE_PORTS):
+        i = i1 + (i2 - i1) * k // (n - 1)
+        chain = [(1, i, j) for j in range(j_top + 1)]
+        for c in chain:
+            rt.own(net, *c)
+        rt.edges.setdefault(net, set()).update(zip(chain, chain[1:]))
+        rt.drawn.setdefault(net, set()).update(chain)
+        out[net] = [Access(net, chain[-1])]
+    rt.edge_pins = {net: (1, i1 + (i2 - i1) * k // (n - 1), 0) for k, net in enumerate(EDGE_PORTS)}
+    return out
+
+
+def _edge_labels(rt: Router, top, edge):
+    for net, (k, i, j) in rt.edge_pins.items():
+        geom.pin(top, "Metal4", net, *rt.sq(i, j))
+
+
+# ---------------------------------------------------------------- outputs
+
+def write(blk: Block, out_dir=OUT) -> tuple[Path, Path]:
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    gds, net = out_dir / f"{TOP}.gds", out_dir / f"{TOP}.ref.spice"
+    blk.prim.write_gds(gds)
+    blk.prim.write_netlist(net)
+    return gds, net
+
+
+def summary(blk: Block, drc=None, lvs=None, out_dir=OUT) -> Path:
+    """summary.json for the datasheet: DRC errors, LVS match, core and block area, run times."""
+    data = {"drc_errors": None if drc is None else drc.total,
+            "drc_density_checked": False,
+            "lvs_match": None if lvs is None else lvs.match,
+            "lvs_reasons": [] if lvs is None else lvs.reasons[:20],
+            "unreached_terminals": blk.unreached,
+            "core_area_mm2": round(blk.core_area_mm2, 6),
+            "core_area_limit_mm2": 0.02,
+            "block_area_mm2": round(blk.block_area_mm2, 6),
+            "block_box_um": [round(v, 3) for v in blk.box],
+            "seconds": {"build": round(blk.seconds, 1),
+                        "drc": None if drc is None else round(drc.seconds, 1),
+                        "lvs": None if lvs is None else round(lvs.seconds, 1)}}
+    path = Path(out_dir) / "summary.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=2) + "\n")
+    return path
+
+
+def main() -> int:
+    """Build, write, run the kit DRC (--no_density) and LVS, write summary.json and the PNG."""
+    from chirmix.layout import picture, verify
+    blk = build()
+    gds, net = write(blk)
+    drc = verify.run_drc(gds, TOP, "layout/scm_block/drc")
+    lvs = verify.run_lvs(gds, net, TOP, "layout/scm_block/lvs")
+    print(drc.summary())
+    print(lvs.summary() if hasattr(lvs, "summary") else lvs)
+    print(summary(blk, drc, lvs).read_text())
+    picture.save_png(blk.prim.layout, TOP, Path(ROOT) / "reports" / "scm" / "layout.png")
+    return 0 if drc.clean and lvs.match else 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
