@@ -86,7 +86,9 @@ CHECKED = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")
 
 def node_w() -> float:
     """Node landing side: lands a Via2/Via3, holds Mn.d alone, stays below the wide-metal width."""
-    w = up(max(routing.stack_min_size("Metal2", "Metal4"), R("Mn_d") ** 0.5 + R("grid")))
+    g2 = 2 * R("grid")                       # even: the node edges stay on the grid
+    w = max(routing.stack_min_size("Metal2", "Metal4"), R("Mn_d") ** 0.5)
+    w = round(-(-round(w / g2, 6) // 1) * g2, 6)
     assert w <= R("Mn_e_w"), w
     return w
 
@@ -207,7 +209,15 @@ class Router:
         probe = db.Region()
         for s in shapes:
             probe.insert(geom.dbox(*s))
-        return local.interacting(probe.sized(tech.to_dbu(d) - 1)).is_empty()
+        near = local.interacting(probe.sized(tech.to_dbu(d) - 1))
+        if layer.startswith("Via") or near.is_empty():
+            return near.is_empty()
+        # only wide shapes need the wide space; narrow ones the plain space (+ margin)
+        plain = R("M1_b") if layer == "Metal1" else R("Mn_b")
+        if not near.interacting(probe.sized(tech.to_dbu(plain + 0.005) - 1)).is_empty():
+            return False
+        wide = tech.to_dbu(R("Mn_e_w") if layer != "Metal1" else R("M1_e_w"))
+        return all(min(p.bbox().width(), p.bbox().height()) <= wide for p in near.each())
 
     def _jog(self, x, y, i, j) -> list[tuple]:
         """Metal3 L from the stack at (x, y) to node (i, j): horizontal at y, then vertical."""
@@ -281,6 +291,9 @@ class Router:
         i1, i2, _, _ = self._span((pb.left * d, 0, pb.right * d, 0), -self.w / 2)
         xs = np.concatenate([xs, [self.xy(i, 0)[0] for i in range(i1, i2 + 1)]])
         ys = np.arange(pb.bottom * d, pb.top * d + 1e-9, step)
+        # the centre lines too: a narrow track only takes a landing centred on it
+        xs = np.concatenate([xs, [(pb.left + pb.right) * d / 2]])
+        ys = np.concatenate([ys, [(pb.bottom + pb.top) * d / 2]])
         for x in xs:
             for y in ys:
                 x_, y_ = grid(x), grid(y)
