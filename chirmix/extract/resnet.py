@@ -161,14 +161,14 @@ def build(g: NetGeometry, net: str, t: Tables) -> NetNetwork:
                     nw.terminal_node[(part.device, part.index, term)] = ideal_node(kind, i, p)
                     break
 
-    # the pin: where the label sits
+    # the pin: where the (first) label sits; every label of the net becomes a node
     for lay, pt in g.labels.get(net, []):
         r = rect_at(lay, pt)
         if r is not None:
             k = node_at(r.clamp(pt))
             r.add(r.clamp(pt), k)
-            nw.port_node = k
-            break
+            if nw.port_node is None:
+                nw.port_node = k
 
     # chain each rectangle's ports along its axis
     for rs in rects.values():
