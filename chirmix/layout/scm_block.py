@@ -80,6 +80,13 @@ def reference(out_dir=OUT / "ref") -> Path:
 # ---------------------------------------------------------------- grid router
 
 FREE, BLOCK = -1, -2
+
+
+def _wide(reg: db.Region, layer: str) -> db.Region:
+    """The parts of reg wider than the wide-metal width (where the wide space applies)."""
+    w = tech.to_dbu(R("Mn_e_w") if layer != "Metal1" else R("M1_e_w"))
+    h = w // 2 + 1
+    return reg.sized(-h).sized(h)
 LAYERS = ("Metal3", "Metal4")
 CHECKED = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")
 
@@ -200,24 +207,33 @@ class Router:
         return {L: own[L] for L in CHECKED}
 
     def _clear(self, layer: str, shapes: list[tuple], own: db.Region | None = None) -> bool:
+        """The shapes may touch (merge with) the net's own shapes on this layer, never a
+        foreign one; what they merge into must keep the plain space from everything else,
+        and the wide-metal space wherever either side is wide (DRC sees no nets)."""
         d = keep_out(layer)
         bb = (min(s[0] for s in shapes), min(s[1] for s in shapes),
               max(s[2] for s in shapes), max(s[3] for s in shapes))
         local = self._local(layer, bb, d)
-        if own is not None and not own.is_empty():
-            local = local.not_interacting(own)
         probe = db.Region()
         for s in shapes:
             probe.insert(geom.dbox(*s))
-        near = local.interacting(probe.sized(tech.to_dbu(d) - 1))
-        if layer.startswith("Via") or near.is_empty():
-            return near.is_empty()
-        # only wide shapes need the wide space; narrow ones the plain space (+ margin)
-        plain = R("M1_b") if layer == "Metal1" else R("Mn_b")
-        if not near.interacting(probe.sized(tech.to_dbu(plain + 0.005) - 1)).is_empty():
+        probe.merge()
+        touched = local.interacting(probe)
+        if layer.startswith("Via"):          # cuts never share: a new cut keeps Vn.b from all
+            return local.interacting(probe.sized(tech.to_dbu(d) - 1)).is_empty()
+        foreign = touched if own is None or own.is_empty() else touched.not_interacting(own)
+        if not foreign.is_empty():
             return False
-        wide = tech.to_dbu(R("Mn_e_w") if layer != "Metal1" else R("M1_e_w"))
-        return all(min(p.bbox().width(), p.bbox().height()) <= wide for p in near.each())
+        rest = local.not_interacting(probe)
+        plain = R("M1_b") if layer == "Metal1" else R("Mn_b")
+        if not rest.interacting(probe.sized(tech.to_dbu(plain + 0.005) - 1)).is_empty():
+            return False
+        # merging into an own narrow track can make it wide: the new wide part keeps Mn.e
+        grown = _wide((probe + touched).merged(), layer) - _wide(touched, layer)
+        if not rest.interacting(grown.sized(tech.to_dbu(d) - 1)).is_empty():
+            return False
+        near = rest.interacting(probe.sized(tech.to_dbu(d) - 1))
+        return near.is_empty() or (_wide(probe, layer).is_empty() and _wide(near, layer).is_empty())
 
     def _jog(self, x, y, i, j) -> list[tuple]:
         """Metal3 L from the stack at (x, y) to node (i, j): horizontal at y, then vertical."""
@@ -259,14 +275,18 @@ class Router:
 
     def _free_own(self, nid, own, x, y, reach: float = 4.0):
         """Nodes blocked only by the net's own Metal3/Metal4 (e.g. a TopMetal2 landing stack)
-        near the access become the net's."""
+        near the access become the net's: a node inside an own shape, or clear of it (a row
+        of nodes half over a narrow own track would make it wide, which no one node shows)."""
         for k, L in enumerate(LAYERS):
             if own.get(L) is None or own[L].is_empty():
                 continue
             i1, i2, j1, j2 = self._span((x - reach, y - reach, x + reach, y + reach), 0)
             for i in range(i1, i2 + 1):
                 for j in range(j1, j2 + 1):
-                    if self.owner[k, i, j] == BLOCK and self._clear(L, [self.sq(i, j)], own[L]):
+                    if self.owner[k, i, j] != BLOCK:
+                        continue
+                    sq = db.Region(geom.dbox(*self.sq(i, j)))
+                    if (sq - own[L]).is_empty() or self._clear(L, [self.sq(i, j)]):
                         self.owner[k, i, j] = nid
 
     def _stack_shapes(self, layer: str, x: float, y: float, top: str = "Metal3") -> dict[str, list]:
@@ -392,6 +412,16 @@ class Router:
                     heapq.heappush(q, (ng + h(m), ng, m))
         return None
 
+    def _layer_change(self, *sq):
+        """Metal3-Metal4 via at a node; a node inside a landing stack already has its cuts
+        (a second, offset array would overlap them)."""
+        cuts = self._local("Via3", sq, 0).interacting(db.Region(geom.dbox(*sq)))
+        if cuts.is_empty():
+            routing.via_stack(self.cell, "Metal3", "Metal4", *sq)
+        else:
+            geom.rect(self.cell, "Metal3", *sq)
+            geom.rect(self.cell, "Metal4", *sq)
+
     def draw(self):
         """Wires for every routed edge, a landing per node, Via3 where a net changes layer."""
         h = self.w / 2
@@ -400,7 +430,7 @@ class Router:
                 geom.rect(self.cell, LAYERS[n[0]], *self.sq(n[1], n[2]))
             for a, b in self.edges.get(net, ()):
                 if a[0] != b[0]:
-                    routing.via_stack(self.cell, "Metal3", "Metal4", *self.sq(a[1], a[2]))
+                    self._layer_change(*self.sq(a[1], a[2]))
                     continue
                 (xa, ya), (xb, yb) = self.xy(a[1], a[2]), self.xy(b[1], b[2])
                 geom.rect(self.cell, LAYERS[a[0]], min(xa, xb) - h, min(ya, yb) - h,
