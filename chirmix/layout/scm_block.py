@@ -226,13 +226,14 @@ class Router:
             return False
         rest = local.not_interacting(probe)
         plain = R("M1_b") if layer == "Metal1" else R("Mn_b")
-        if not rest.interacting(probe.sized(tech.to_dbu(plain + 0.005) - 1)).is_empty():
+        added = probe - touched               # only what the probe adds can come too close
+        if not rest.interacting(added.sized(tech.to_dbu(plain + 0.005) - 1)).is_empty():
             return False
         # merging into an own narrow track can make it wide: the new wide part keeps Mn.e
         grown = _wide((probe + touched).merged(), layer) - _wide(touched, layer)
         if not rest.interacting(grown.sized(tech.to_dbu(d) - 1)).is_empty():
             return False
-        near = rest.interacting(probe.sized(tech.to_dbu(d) - 1))
+        near = rest.interacting(added.sized(tech.to_dbu(d) - 1))
         return near.is_empty() or (_wide(probe, layer).is_empty() and _wide(near, layer).is_empty())
 
     def _jog(self, x, y, i, j) -> list[tuple]:
@@ -258,25 +259,36 @@ class Router:
         for _, x, y, i, j, box, L, k in cands:
             if self.owner[k, i, j] not in (FREE, BLOCK, nid):
                 continue
-            shapes = self._stack_shapes(L, x, y, "Metal3" if k == 0 else "Metal4")
-            shapes.setdefault(LAYERS[k], []).extend(self._jog(x, y, i, j))
-            if any(self.owner[k, a, b] not in (FREE, BLOCK, nid)
-                   for a, b in self._nodes_near(shapes[LAYERS[k]])):
-                continue
-            if not all(self._clear(M, s, owns[box].get(M)) for M, s in shapes.items()):
+            shapes = self._first_clear(L, x, y, k, i, j, nid, owns[box])
+            if shapes is None:
                 continue
             self._draw(shapes)
             for s_ in shapes[LAYERS[k]]:
                 self.mark(k, s_, R("Mn_b"), nid)
+            for s_ in shapes.get(LAYERS[1 - k], []):    # the stack's pass-through landing
+                self.mark(1 - k, s_, keep_out(LAYERS[1 - k]), BLOCK)
             self.owner[k, i, j] = nid
             self._free_own(nid, owns[box], x, y)
             return Access(t.net, (k, i, j))
         raise RuntimeError(f"no access for {t.net} at {t.box} ({t.layer})")
 
+    def _first_clear(self, L, x, y, k, i, j, nid, own) -> dict | None:
+        """The stack + jog at (x, y) in its first shape variant that is clear (None if none)."""
+        for shape in ("square", "tall", "wide"):
+            shapes = self._stack_shapes(L, x, y, "Metal3" if k == 0 else "Metal4", shape)
+            shapes.setdefault(LAYERS[k], []).extend(self._jog(x, y, i, j))
+            if any(self.owner[k, a, b] not in (FREE, BLOCK, nid)
+                   for a, b in self._nodes_near(shapes[LAYERS[k]])):
+                return None
+            if all(self._clear(M, s, own.get(M)) for M, s in shapes.items()):
+                return shapes
+        return None
+
     def _free_own(self, nid, own, x, y, reach: float = 4.0):
         """Nodes blocked only by the net's own Metal3/Metal4 (e.g. a TopMetal2 landing stack)
         near the access become the net's: a node inside an own shape, or clear of it (a row
-        of nodes half over a narrow own track would make it wide, which no one node shows)."""
+        of nodes half over a narrow own track would make it wide, which no one node shows), or
+        one touching an own shape that is wide already (a landing stack)."""
         for k, L in enumerate(LAYERS):
             if own.get(L) is None or own[L].is_empty():
                 continue
@@ -286,17 +298,26 @@ class Router:
                     if self.owner[k, i, j] != BLOCK:
                         continue
                     sq = db.Region(geom.dbox(*self.sq(i, j)))
-                    if (sq - own[L]).is_empty() or self._clear(L, [self.sq(i, j)]):
+                    if (sq - own[L]).is_empty() or self._clear(L, [self.sq(i, j)]) or (
+                            not _wide(own[L].interacting(sq), L).is_empty()
+                            and self._clear(L, [self.sq(i, j)], own[L])):
                         self.owner[k, i, j] = nid
 
-    def _stack_shapes(self, layer: str, x: float, y: float, top: str = "Metal3") -> dict[str, list]:
+    def _stack_shapes(self, layer: str, x: float, y: float, top: str = "Metal3",
+                      shape: str = "square") -> dict[str, list]:
         """A stack from `layer` up to `top` centred at (x, y): the bottom metal at the narrow
-        stack size (it merges with the terminal), the others node-sized (Mn.d), one cut each."""
+        stack size (it merges with the terminal), the others holding Mn.d: node-sized squares
+        ('square') or narrow bars, vertical ('tall') or horizontal ('wide'), that fit between
+        close neighbours; the top metal stays node-sized (the jog is that wide), one cut each."""
         lv, tv = routing.METALS.index(layer), routing.METALS.index(top)
+        n = routing.stack_min_size("Metal2", "Metal3")
+        bar = up(R("Mn_d") / n)
+        size = {"square": (self.w, self.w), "tall": (n, bar), "wide": (bar, n)}[shape]
         out = {}
         for m in routing.METALS[lv:tv + 1]:
-            h = (routing.stack_min_size("Metal2", "Metal3") if m == layer else self.w) / 2
-            out[m] = [(grid(x - h), grid(y - h), grid(x - h) + 2 * h, grid(y - h) + 2 * h)]
+            w, h = (n, n) if m == layer else (self.w, self.w) if m == top else size
+            x1, y1 = grid(x - w / 2), grid(y - h / 2)
+            out[m] = [(x1, y1, round(x1 + w, 6), round(y1 + h, 6))]
         for v in routing.VIAS[lv:tv]:
             c, _ = geom.cut_size_space(v)
             out[v] = [(grid(x - c / 2), grid(y - c / 2), grid(x - c / 2) + c, grid(y - c / 2) + c)]
