@@ -229,8 +229,11 @@ class Router:
         added = probe - touched               # only what the probe adds can come too close
         if not rest.interacting(added.sized(tech.to_dbu(plain + 0.005) - 1)).is_empty():
             return False
+        body = (probe + touched).merged()
+        if not touched.is_empty() and body.notch_check(tech.to_dbu(plain)).count():
+            return False                      # a step between the probe and its own shape
         # merging into an own narrow track can make it wide: the new wide part keeps Mn.e
-        grown = _wide((probe + touched).merged(), layer) - _wide(touched, layer)
+        grown = _wide(body, layer) - _wide(touched, layer)
         if not rest.interacting(grown.sized(tech.to_dbu(d) - 1)).is_empty():
             return False
         near = rest.interacting(added.sized(tech.to_dbu(d) - 1))
@@ -248,16 +251,31 @@ class Router:
         own metals near t up to Metal3 (jog to a Metal3 node) or Metal4 (stack on a node column,
         Metal4 jog along it)."""
         nid = self.net_id(t.net)
-        cands, owns = [], {}
-        for box in (t.box,) + tuple(t.alt):
-            owns[box] = own = self._trace(t.layer, box)
+        owns = {box: self._trace(t.layer, box) for box in (t.box,) + tuple(t.alt)}
+        # first the nearest node of each stack position; failing that, its neighbours too
+        # (a wide own landing blocks every node around the nearest one)
+        for spread in (False, True):
+            got = self._try_access(t, owns, nid, step, prefer, spread)
+            if got is not None:
+                return got
+        raise RuntimeError(f"no access for {t.net} at {t.box} ({t.layer})")
+
+    def _has_exit(self, k, i, j, nid) -> bool:
+        """The node leads somewhere: a neighbour on its layer or the via to the other is open."""
+        steps = [(k, i + 1, j), (k, i - 1, j), (k, i, j + 1), (k, i, j - 1), (1 - k, i, j)]
+        return any(0 <= a < self.nx and 0 <= b < self.ny and self.owner[m, a, b] in (FREE, nid)
+                   for m, a, b in steps)
+
+    def _try_access(self, t: Term, owns, nid, step, prefer, spread) -> Access | None:
+        cands = []
+        for box, own in owns.items():
             cx, cy = prefer or ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
             for L in ("Metal1", "Metal2", "Metal3"):
                 for poly in own[L].each():
-                    self._sample(cands, poly, L, box, cx, cy, step)
+                    self._sample(cands, poly, L, box, cx, cy, step, spread)
         cands.sort()
         for _, x, y, i, j, box, L, k in cands:
-            if self.owner[k, i, j] not in (FREE, BLOCK, nid):
+            if self.owner[k, i, j] not in (FREE, BLOCK, nid) or not self._has_exit(k, i, j, nid):
                 continue
             shapes = self._first_clear(L, x, y, k, i, j, nid, owns[box])
             if shapes is None:
@@ -270,7 +288,7 @@ class Router:
             self.owner[k, i, j] = nid
             self._free_own(nid, owns[box], x, y)
             return Access(t.net, (k, i, j))
-        raise RuntimeError(f"no access for {t.net} at {t.box} ({t.layer})")
+        return None
 
     def _first_clear(self, L, x, y, k, i, j, nid, own) -> dict | None:
         """The stack + jog at (x, y) in its first shape variant that is clear (None if none)."""
@@ -323,7 +341,7 @@ class Router:
             out[v] = [(grid(x - c / 2), grid(y - c / 2), grid(x - c / 2) + c, grid(y - c / 2) + c)]
         return out
 
-    def _sample(self, cands, poly, L, box, cx, cy, step):
+    def _sample(self, cands, poly, L, box, cx, cy, step, spread=False):
         """Stack positions inside one own polygon; cost: far from the preferred point, long jog,
         and lower metals (a stack from Metal1 crowds the cell more than one from Metal3)."""
         pb, d = poly.bbox(), tech.DBU
@@ -340,12 +358,17 @@ class Router:
                 x_, y_ = grid(x), grid(y)
                 if not poly.inside(db.Point(tech.to_dbu(x_), tech.to_dbu(y_))):
                     continue
-                i, j = self.nearest(x_, y_)
-                nxy = self.xy(i, j)
-                cost = abs(x_ - cx) + abs(y_ - cy) + 3 * (abs(nxy[0] - x_) + abs(nxy[1] - y_)) + pen
-                cands.append((cost, x_, y_, i, j, box, L, 0))
-                if abs(nxy[0] - x_) < 1e-6:          # on a node column: straight up to Metal4
-                    cands.append((cost + 1.0, x_, y_, i, j, box, L, 1))
+                i0, j0 = self.nearest(x_, y_)
+                around = ((0, 0), (1, 0), (-1, 0), (0, 1), (0, -1)) if spread else ((0, 0),)
+                for di, dj in around:
+                    i, j = i0 + di, j0 + dj
+                    if not (0 <= i < self.nx and 0 <= j < self.ny):
+                        continue
+                    nxy = self.xy(i, j)
+                    cost = abs(x_ - cx) + abs(y_ - cy) + 3 * (abs(nxy[0] - x_) + abs(nxy[1] - y_)) + pen
+                    cands.append((cost, x_, y_, i, j, box, L, 0))
+                    if abs(nxy[0] - x_) < 1e-6:      # on a node column: straight up to Metal4
+                        cands.append((cost + 1.0, x_, y_, i, j, box, L, 1))
 
     def _nodes_near(self, shapes):
         out = []
