@@ -64,3 +64,33 @@ def test_lvs_catches_if_short(block):
     p = net.with_name("scm_mixer_if_short.ref.spice")
     p.write_text(bad)
     assert not verify.run_lvs(gds, p, scm_block.TOP, f"{RUN}/lvs_if_short").match
+
+
+def test_lvs_catches_open_lo_gate(block):
+    """Planted: one TG gate column loses its Via1 onto the core's LO track (the gate floats)."""
+    blk, _, net = block
+    gds = scm_block.write_cell(scm_block.open_lo_gate(blk), scm_block.OUT / "scm_mixer_lo_open.gds")
+    assert not verify.run_lvs(gds, net, scm_block.TOP, f"{RUN}/lvs_lo_open").match
+
+
+def test_drc_catches_poly_spacing(block):
+    """Planted: a poly finger Gat.b - 50 nm beside a core gate, DRC on a window around it
+    (the good block's full DRC above has no Gat.b marker)."""
+    blk, _, _ = block
+    fault = scm_block.poly_too_close(blk)
+    gds = scm_block.write_cell(fault, scm_block.OUT / "scm_mixer_poly_fault.gds")
+    r = verify.run_drc(gds, fault.cell.name, f"{RUN}/drc_poly_fault")
+    print("\n" + r.summary())
+    assert r.counts.get("Gat.b", 0) > 0, r.summary()
+
+
+def test_guard_ring_closed(block):
+    blk, _, _ = block
+    found = scm_block.guard_ring_findings(blk.prim.cell, blk)
+    assert not found, "\n".join(map(str, found))
+
+
+def test_guard_ring_gap_flagged(block):
+    """Planted: the core's guard ring cut open on its left side: layout_check flags it."""
+    blk, _, _ = block
+    assert scm_block.guard_ring_findings(scm_block.guard_ring_gap(blk).cell, blk)

@@ -768,6 +768,7 @@ def build(fault: str | None = None) -> Block:
     prim = geom.Primitive(ly, top, reference().read_text(), [])
     blk = Block(prim, inner, box, c, (cdx, cdy), time.monotonic() - t0, pl.boxes)
     blk.unreached = unreached
+    blk.terms = pl.terms
     return blk
 
 
@@ -906,6 +907,80 @@ def _edge_ports(rt: Router, pl: Placer, box) -> dict[str, list[Access]]:
 def _edge_labels(rt: Router, top, edge):
     for net, (k, i, j) in rt.edge_pins.items():
         geom.pin(top, "Metal4", net, *rt.sq(i, j))
+
+
+# ---------------------------------------------------------------- planted faults (tests)
+# Each works on a copy of the finished block's layout and returns it as a Primitive (the
+# layout must stay referenced: a bare klayout Cell does not keep its Layout alive).
+
+def _copy_top(blk: Block) -> geom.Primitive:
+    ly = db.Layout()
+    ly.dbu = blk.prim.layout.dbu
+    top = ly.create_cell(TOP)
+    top.copy_tree(blk.prim.cell)
+    return geom.Primitive(ly, top, "", [])
+
+
+def _cut(top: db.Cell, layers, box) -> None:
+    for L in layers:
+        shapes = top.shapes(geom.li(top.layout(), L))
+        reg = db.Region(shapes) - db.Region(geom.dbox(*box))
+        shapes.clear()
+        shapes.insert(reg)
+
+
+def open_lo_gate(blk: Block) -> geom.Primitive:
+    """The leftmost switch gate column on the core's LO track loses its Via1 landing: that
+    TG gate floats (LVS must fail)."""
+    out = _copy_top(blk)
+    top = out.cell
+    core = blk.placed["core"]
+    track = next(t.box for t in blk.terms
+                 if t.net == "LO" and t.layer == "Metal2" and _inside(t.box, core))
+    cuts = db.Region(top.shapes(geom.li(top.layout(), "Via1"))).interacting(db.Region(geom.dbox(*track)))
+    x0 = min(c.bbox().left for c in cuts.each()) * tech.DBU
+    _cut(top, ["Via1"], (x0 - 0.01, track[1] - 0.01, x0 + 0.5, track[3] + 0.01))
+    return out
+
+
+def poly_too_close(blk: Block, window: float = 6.0) -> geom.Primitive:
+    """A window of the core around its first gate finger, with a GatPoly finger added Gat.b
+    - 0.05 right of it (DRC must flag Gat.b).  Returns the window's cell (a smaller DRC)."""
+    row = blk.core.placements["P"].rows[1]
+    dx, dy = blk.core_offset
+    x, y1, y2, l = row.gate_x[1] + dx, row.y0 + dy, row.y0 + row.w_f + dy, row.l
+    out = _copy_top(blk)
+    top = out.cell
+    xn = grid(x + l + R("Gat_b") - 0.05)
+    geom.rect(top, "GatPoly", xn, y1, xn + l, y2)
+    ly = top.layout()
+    clip = ly.cell(ly.clip(top.cell_index(), geom.dbox(x - window, y1 - window, x + window, y2 + window)))
+    clip.name = f"{TOP}_poly_fault"
+    return geom.Primitive(ly, clip, "", [])
+
+
+def guard_ring_gap(blk: Block) -> geom.Primitive:
+    """The core's guard ring (Activ and Metal1) cut open on its left side."""
+    out = _copy_top(blk)
+    top = out.cell
+    x1, y1, x2, y2 = blk.core_box
+    ym = (y1 + y2) / 2
+    _cut(top, ["Activ", "Metal1"], (x1 - 3.0, ym - 0.5, x1, ym + 0.5))
+    return out
+
+
+def guard_ring_findings(cell: db.Cell, blk: Block) -> list:
+    """layout_check's closed-ring test on the core's guard ring (the block's other parts lie
+    outside it by design, so only the ring findings count here)."""
+    from chirmix.layout import layout_check
+    return [f for f in layout_check.check_guard_ring(cell, blk.core_box) if f.check == "guard_ring"]
+
+
+def write_cell(prim: geom.Primitive, path) -> Path:
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    prim.write_gds(path)
+    return path
 
 
 # ---------------------------------------------------------------- outputs
