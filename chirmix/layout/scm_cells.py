@@ -509,8 +509,9 @@ def tap_gap() -> float:
     return up(R("pSD_c") + max(R("pSD_d"), R("pSD_j")) + 0.05)
 
 
-def place_row(cell: db.Cell, devs: list[Dev], y: float, x0: float = 0.0) -> tuple:
-    """Devices left to right, bbox bottoms at y; returns the row bbox."""
+def place_row(cell: db.Cell, devs: list[Dev], y: float, x0: float = 0.0, slots: int = 1) -> tuple:
+    """Devices left to right, bbox bottoms at y, `slots` stub slots between neighbours;
+    returns the row bbox."""
     x = x0
     box = None
     for d in devs:
@@ -519,11 +520,12 @@ def place_row(cell: db.Cell, devs: list[Dev], y: float, x0: float = 0.0) -> tupl
         d.cell = cell
         b = d.placed.bbox
         box = b if box is None else (min(box[0], b[0]), min(box[1], b[1]), max(box[2], b[2]), max(box[3], b[3]))
-        x = b[2] + max(row_gap(), stub_pitch())   # one stub slot between neighbours' landings
+        x = b[2] + max(row_gap(), slots * stub_pitch())   # stub slots between neighbours' landings
     return box
 
 
-def stacked_rows(cell: db.Cell, rows: list[tuple[str, list[Dev]]]) -> list[Term]:
+def stacked_rows(cell: db.Cell, rows: list[tuple[str, list[Dev]]],
+                 slots: list[int] | None = None) -> list[Term]:
     """Rows bottom to top, kind 'nmos' or 'pmos' (all nmos rows first); a ptap strip (VSS)
     under every nmos row (LU.b keeps n+ within reach of a tie), an ntap strip (VDD) over the
     pmos rows, one NWell around the pmos rows and the ntap.  Returns the rail terminals."""
@@ -536,7 +538,7 @@ def stacked_rows(cell: db.Cell, rows: list[tuple[str, list[Dev]]]) -> list[Term]
         if kind == "nmos":
             tap_rows.append(("ptap", y))
             y = up(y + th + tap_gap())
-        boxes.append((kind, place_row(cell, devs, y, x0=i * stagger)))
+        boxes.append((kind, place_row(cell, devs, y, x0=i * stagger, slots=slots[i] if slots else 1)))
         y = up(boxes[-1][1][3] + row_gap())
     xl = grid(min(b[0] for _, b in boxes))
     xr = up(max(b[2] for _, b in boxes))
@@ -577,9 +579,13 @@ def stub_pitch() -> float:
     return up(s + R("Mn_b"))
 
 
-def route_nets(cell: db.Cell, terms: list[Term], band_y: float) -> dict[str, tuple]:
+def route_nets(cell: db.Cell, terms: list[Term], band_y: float,
+               exits: dict[str, float] | None = None) -> dict[str, tuple]:
     """Join the terminals of each net: Via1 + M2 stub at a free x inside the terminal's Metal1
-    box, down/up to the net's M3 track (tracks stacked from band_y).  Returns net -> track box."""
+    box, down/up to the net's M3 track (tracks stacked from band_y).  Returns net -> track box.
+    exits: single-terminal nets (net -> y) whose M2 stub runs on to y, past the track band,
+    where a parent can reach it; their returned box is the M2 landing there (no M3 track)."""
+    exits = exits or {}
     s12 = routing.stack_min_size("Metal1", "Metal2")
     s23 = routing.stack_min_size("Metal2", "Metal3")
     s = max(s12, s23)
@@ -592,6 +598,7 @@ def route_nets(cell: db.Cell, terms: list[Term], band_y: float) -> dict[str, tup
     low = {n: min(t.box[1] for t in by_net[n]) for n in routed}
     track_y = {n: grid(band_y + i * pitch + s / 2)
                for i, n in enumerate(sorted(routed, key=lambda n: (low[n], n)))}
+    track_y.update({n: grid(y) for n, y in exits.items()})
     used: list[tuple[float, float, float, float]] = []   # (x1, x2, y1, y2) of all Metal2
     stubs: dict[str, list[float]] = {n: [] for n in routed}
     # narrow terminals (gate pads) first: they have the fewest x choices
@@ -616,15 +623,24 @@ def route_nets(cell: db.Cell, terms: list[Term], band_y: float) -> dict[str, tup
         # Mn.d (min area): a stub shorter than one landing runs on past its track
         y_end = ty if abs(ty - yc) >= s else ty + (s if ty >= yc else -s)
         routing.wire(cell, "Metal2", [(x, yc), (x, y_end)], s)
+        stubs.setdefault(t.net, []).append(x)
+        if t.net in exits:
+            continue
         routing.via_stack(cell, "Metal2", "Metal3", grid(x - s23 / 2), grid(ty - s23 / 2),
                           grid(x - s23 / 2) + s23, grid(ty - s23 / 2) + s23)
-        stubs[t.net].append(x)
-    tracks = {}
+    tracks = {n: exit_landing(stubs[n][0], track_y[n], s) for n in exits}
     for n, xs in stubs.items():
+        if n in exits:
+            continue
         ty = track_y[n]
         routing.wire(cell, "Metal3", [(min(xs), ty), (max(xs), ty)], s23)
         tracks[n] = (grid(min(xs) - s23 / 2), grid(ty - s23 / 2), grid(max(xs) + s23 / 2), grid(ty + s23 / 2))
     return tracks
+
+
+def exit_landing(x: float, y: float, s: float) -> tuple:
+    """The M2 box an exit stub ends in (its last landing-sized stretch)."""
+    return (grid(x - s / 2), grid(y - s / 2), grid(x - s / 2) + s, grid(y - s / 2) + s)
 
 
 def free_x(box: tuple, s: float, used: list[tuple]) -> float:
@@ -805,6 +821,9 @@ def binary_centroid_order(bits: int) -> list[int]:
     return out
 
 
+DAC_SLOTS = [2, 1, 3, 3]     # stub slots per row (code, units, switches, PMOS): the greedy stub router fits with these
+
+
 def offset_dac() -> geom.Primitive:
     """offset_dac.sch: PMOS source MPN (+ always-on MPNS) into the diode MNB (4 units, +MNBS);
     binary units MU0..3 (1, 2, 4, 8 units of MNB's size) each through its switch MSk, steered
@@ -823,8 +842,11 @@ def offset_dac() -> geom.Primitive:
              + [unit("MNB_c", "NB", "SNB"), unit("MNB_d", "NB", "SNB")])
     wds, wstr = P("WDS"), P("WSTR")
     sw = lambda name, m, d, g, s: mos_dev(name, "nmos", m * wds, lss, m * NG("WDS"), d, g, s)
+    # the code switches MSk in a row of their own under the units: no Metal3 track runs over
+    # them, and their code inputs' exit stubs cross only that short row down to the cell edge
+    codes = [f"D{k}" for k in range(4)]
+    code_row = [sw(f"MS{k}", 2 ** k, f"S{k}", f"D{k}", "VSS") for k in range(4)]
     row1 = [sw("MNBS", 4, "SNB", "VDD", "VSS")]
-    row1 += [sw(f"MS{k}", 2 ** k, f"S{k}", f"D{k}", "VSS") for k in range(4)]
     row1 += [mos_dev(f"M{pm}{k}", "nmos", wstr, lt, NG("WSTR"), out, g, f"N{k}")
              for k in range(4) for pm, out, g in (("P", "IFP", "DS"), ("M", "IFN", "DSB"))]
     row1.append(mos_dev("XI_MN", "nmos", P("WINVN"), lt, NG("WINVN"), "DSB", "DS", "VSS"))
@@ -833,14 +855,42 @@ def offset_dac() -> geom.Primitive:
             mos_dev("MPN", "pmos", P("WPDAC"), P("LP"), on_grid_fingers(P("WPDAC"), NG("WPDAC")),
                     "NB", "PB", "SPN"),
             mos_dev("XI_MP", "pmos", P("WINVP"), lt, NG("WINVP"), "DSB", "DS", "VDD")]
-    rows = [("nmos", units), ("nmos", row1), ("pmos", prow)]
-    terms = stacked_rows(cell, rows)
+    rows = [("nmos", code_row), ("nmos", units), ("nmos", row1), ("pmos", prow)]
+    terms = stacked_rows(cell, rows, slots=DAC_SLOTS)
     poly_gate_chain(cell, units)
-    on_tap = vss_to_tap(cell, [d for _, ds in rows[:2] for d in ds])
+    on_tap = vss_to_tap(cell, [d for k, ds in rows if k == "nmos" for d in ds])
     chained = [d.placed.pins["G"] for d in units[1:]]    # one stub serves the whole chain
     terms += [t for t in dev_terms([d for _, ds in rows for d in ds])
               if t.box not in on_tap and t.box not in chained]
-    # tracks between the unit row and the switch row: unit stubs run up, the others down
-    route_nets(cell, terms, up(max(d.placed.bbox[3] for d in units) + 0.5))
-    ports = ["PB", "DS", "D0", "D1", "D2", "D3", "IFP", "IFN", "VDD", "VSS"]
-    return _finish(ly, cell, "offset_dac", label_ports(cell, terms, ports))
+    terms = straps_past_row_end(cell, terms, prow[-1], 2 * stub_pitch())
+    # tracks between the unit row and the switch row: unit and code-switch stubs run up, the
+    # others down; the code inputs' stubs run down past the VSS strip, where the block
+    # reaches them
+    tracks = route_nets(cell, terms, up(max(d.placed.bbox[3] for d in units) + 0.5),
+                        exits={n: code_exit_y(cell) for n in codes})
+    ports = ["PB", "DS", "IFP", "IFN", "VDD", "VSS"]
+    pins = label_ports(cell, terms, ports)
+    pins += [geom.pin(cell, "Metal2", n, *tracks[n]) for n in codes]
+    return _finish(ly, cell, "offset_dac", pins)
+
+
+def straps_past_row_end(cell: db.Cell, terms: list[Term], d: Dev, dx: float) -> list[Term]:
+    """The S/D straps of a row's last device run on dx to the right, into free Metal1: a narrow
+    device has room for its own stubs only, not for those that pass it as well."""
+    s_d = {d.placed.pins[p] for p in ("S", "D")}
+    out = []
+    for t in terms:
+        b = t.box
+        if (d.placed.bbox[0], b[1], d.placed.bbox[2], b[3]) == b and any(
+                abs(b[1] - q[1]) < 1e-9 and abs(b[3] - q[3]) < 1e-9 for q in s_d):
+            b = (b[0], b[1], up(b[2] + dx), b[3])
+            geom.rect(cell, "Metal1", *b)
+            t = Term(t.net, b, t.alt, t.layer)
+        out.append(t)
+    return out
+
+
+def code_exit_y(cell: db.Cell) -> float:
+    """Below everything drawn so far by the M2 space plus half a landing."""
+    s = stub_pitch() - R("Mn_b")
+    return grid(cell.dbbox().bottom - R("Mn_b") - s / 2)
