@@ -4,8 +4,13 @@ Norton current (for NF) and supply current come from one run.
 
 Timeline: LO only until T_RF_ON (tau_sw is measured on [T_TAU, T_RF_ON]); the RF tones start at
 T_RF_ON; the coherent record starts after settling and lasts one period of the resolution
-frequency (5 MHz with two tones 5 MHz apart, 10 MHz with one tone)."""
+frequency (5 MHz with two tones 5 MHz apart, 10 MHz with one tone).
+
+A block without tau_branches (post-layout, chirmix.blocks_pex: the commutated branches merge
+inside the extracted core) cannot give tau_sw; measure() then takes it as an argument, from the
+schematic run at the same condition and code, so the formula and gain error use that value."""
 import math
+import re
 
 import numpy as np
 
@@ -31,22 +36,25 @@ def job(block: Block, cond: Condition, code=None, p_dbm: float = -20.0, two_tone
     t_end = T_SETTLE + 1 / f_res(two_tone)
     tones = [(c.F_RF1, p_dbm)] + ([(c.F_RF2, p_dbm)] if two_tone else [])
     lines = c.dut_lines(block, net, code) + c.rf_lines(tones, delay=T_RF_ON) + c.lo_lines()
-    a, b = block.tau_exprs()
+    a, b = block.tau_exprs() if block.tau_branches else ("0 * time", "0 * time")
     ctl = (f"tran {T_STEP:g} {t_end:g} 0 {T_STEP:g}\n"
            "let irf = i(vsrfp) - i(vsrfn)\n"
            f"let iif = {block.sense_expr()}\n"
            f"let ita = {a}\nlet itb = {b}\n"
            "let idd = -i(vdd)\nlet vif = v(ifp) - v(ifn)\n"
            "wrdata tr.txt irf iif ita itb idd vif")
+    # the sense vectors the IF expression reads (one per if_branch)
     save = ".save i(vsrfp) i(vsrfn) i(vdd) v(ifp) v(ifn) " + " ".join(
-        f"i(v.xdut.vs{i.lower()})" for i, _, _ in block.if_branches)
+        dict.fromkeys(re.findall(r"i\(v\.xdut\.[^)]+\)", block.sense_expr())))
     name = (f"{'gain2' if two_tone else 'gain1'}_{block.name}" + (f"_c{code}" if code is not None else "")
             + f"_p{p_dbm:g}" + (f"_{fault}" if fault else "") + tag)
     return sim.Job(name, net + "\n" + "\n".join(lines) + "\n" + save, ctl, cond,
                    outputs=("tr.txt",), timeout=3600)
 
 
-def measure(r: sim.Result, block: Block, code, p_dbm: float, two_tone: bool = True) -> dict:
+def measure(r: sim.Result, block: Block, code, p_dbm: float, two_tone: bool = True,
+            tau_sw: float | None = None) -> dict:
+    """tau_sw [s]: only for a block without tau_branches (then required); otherwise measured."""
     t = r.table("tr.txt")
     tt = t["time"]
     res = f_res(two_tone)
@@ -58,8 +66,13 @@ def measure(r: sim.Result, block: Block, code, p_dbm: float, two_tone: bool = Tr
     i_rf = abs(tone(f, irf, c.F_RF1))
     i_if = abs(tone(f, iif, c.F_IF))
     ccg = i_if / i_rf
-    q = (tt >= T_TAU) & (tt < T_RF_ON)
-    tau = c.crossings_tau(tt[q], c.switching_function(t["ita"][q], t["itb"][q]))
+    if block.tau_branches:
+        q = (tt >= T_TAU) & (tt < T_RF_ON)
+        tau = c.crossings_tau(tt[q], c.switching_function(t["ita"][q], t["itb"][q]))
+    elif tau_sw is None:
+        raise ValueError(f"{block.name} has no tau branches: pass tau_sw (the schematic's)")
+    else:
+        tau = tau_sw
     formula = 2 * a / math.pi * sinc(math.pi * c.F_LO * tau)
     band = (f > 0) & (f <= 12.5e6)
     out = {"ccg_db": db20(ccg), "formula_db": db20(formula), "gain_error": db20(ccg) - db20(formula),

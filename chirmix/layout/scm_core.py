@@ -571,3 +571,31 @@ def dummy_count(core: Core) -> dict[str, int]:
             out["WSS"] += 1
     out["WSS"] -= sum(sum(p.counts) for p in core.placements.values())   # the units' switches
     return out
+
+
+# ---------------------------------------------------------------- planted fault (post-layout)
+
+def if_short(core: Core) -> geom.Primitive:
+    """A copy of the core with a Metal2 bar bridging the IFP and IFN tracks (IF+ shorted to
+    IF-, issue 6): LVS must fail and the extracted netlist must lose the differential IF."""
+    ly = db.Layout()
+    ly.dbu = core.prim.layout.dbu
+    top = ly.create_cell(core.prim.cell.name)
+    top.copy_tree(core.prim.cell)
+    m2 = db.Region(top.shapes(geom.li(ly, "Metal2"))).merged()
+    at = {t.text.string: t.text.trans.disp for t in top.shapes(geom.li(ly, "Metal2.text")).each()
+          if t.is_text()}
+    poly = {n: next(p for p in m2.each() if p.inside(db.Point(at[n].x, at[n].y))) for n in ("IFP", "IFN")}
+    track = {n: p.bbox() for n, p in poly.items()}
+    a, b = sorted(track.values(), key=lambda bx: bx.bottom)
+    x1, x2 = max(a.left, b.left), min(a.right, b.right)
+    if x2 <= x1 or b.bottom <= a.top:
+        raise ValueError(f"IFP/IFN tracks do not face each other: {track}")
+    w = a.height()
+    xm = (x1 + x2) // 2
+    bar = db.Box(xm - w // 2, a.top, xm + w // 2, b.bottom)
+    others = m2 - db.Region(poly["IFP"]) - db.Region(poly["IFN"])
+    if not others.interacting(db.Region(bar)).is_empty():
+        raise ValueError("the IF bridge would touch another Metal2 net")
+    top.shapes(geom.li(ly, "Metal2")).insert(bar)
+    return geom.Primitive(ly, top, core.prim.netlist, list(core.prim.pins))

@@ -1,0 +1,192 @@
+"""The SCM mixer post-layout, as a Block the benches run unchanged.
+
+What "post-layout" means here (for now): the EXTRACTED CORE inside the SCHEMATIC of the rest of
+the block.  The core (chirmix.layout.scm_core: M1 units + source switches of XINP/XINN and every
+device of the mirrors XA..XD) carries all RF, LO-switch and IF signal paths; it is laid out,
+checked by the kit LVS and extracted with our own R/C (chirmix.extract.rc).  The rest (input
+DC-block caps and PMOS bias, LO buffers, negative shifter, loads, CMFB, DAC) stays schematic,
+because the whole-block layout (scm_block) is not LVS-matched yet.
+
+    blk = scm_pex_block()                    # own extraction, good layout
+    bad = scm_pex_block(fault="if_short")    # IFP and IFN tracks bridged in Metal2
+
+Netlist: xschem's SCM netlist without XA..XD, scm_input without MM1/MMS1 (a copy, scm_input_rest),
+plus `XCORE <core ports> scm_core` in scm_mixer and the extracted scm_core subckt.  Build
+products under build/pex/<variant>[_<fault>]/; made once per process.
+
+Because the A/B (and C/D) branch currents merge on the core's IFP/IFN wiring, the IF current is
+sensed at the core's two IF pins, and tau_sw cannot be measured: gain.measure takes tau_sw from
+the schematic run at the same condition and code (see chirmix.benches.gain).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+from . import BUILD, netedit
+from .blocks import SCM, Block, _pin_net
+from .extract import rc
+from .layout import scm_core, verify
+
+OUT = BUILD / "pex"
+R_NETS = ("IFP", "IFN", "LO", "LOB", "G1P", "G1N", "LON_S", "LOBN_S")
+CORE_CELL = "scm_core"
+MIRRORS = ("XA", "XB", "XC", "XD")
+INPUTS = ("XINP", "XINN")
+IN_CORE = ("XM1", "XMS1")             # scm_input devices drawn in the core
+FAULTS = ("if_short",)
+
+
+@dataclass
+class CoreExtraction:
+    spice: Path                 # extracted subckt scm_core
+    ports: list[str]            # its port order (the reference's)
+    lvs: verify.LvsResult
+    seconds: float              # extraction only
+
+
+@dataclass
+class PexBlock(Block):
+    """A Block whose netlist text is made here (not by xschem) and whose IF is sensed on two
+    pins of one instance: sense nets/sources are named per (instance, pin)."""
+    text: str = ""
+    core: CoreExtraction | None = None
+
+    def base_netlist(self) -> str:
+        return self.text
+
+    def netlist(self, sense: bool = True, freeze: tuple | None = None, fault: str | None = None) -> str:
+        if fault:
+            raise ValueError("post-layout faults are layouts: use scm_pex_block(fault=...)")
+        text = self.text
+        if sense:
+            extra = []
+            for inst, pin, _ in self.if_branches:
+                tag = _tag(inst, pin)
+                orig = _pin_net(self.text, self.top, inst, pin)
+                text = netedit.rewire(text, self.top, inst, pin, f"SNS_{tag}")
+                extra.append(f"VS{tag} SNS_{tag} {orig} 0")
+            text = netedit.add_lines(text, self.top, extra)
+        # freezing only replaces XLO/XLOB and adds sources: the schematic Block's code does it
+        return Block.netlist(replace(self, text=text, if_branches=()), sense=False, freeze=freeze)
+
+    def sense_expr(self, prefix="xdut") -> str:
+        terms = " ".join(f"{'+' if sg > 0 else '-'} i(v.{prefix}.vs{_tag(i, p).lower()})"
+                         for i, p, sg in self.if_branches)
+        return f"-(0 {terms})"
+
+
+def _tag(inst: str, pin: str) -> str:
+    return f"{inst}_{pin}"
+
+
+# ---------------------------------------------------------------- the extracted core
+
+_CORES: dict = {}
+_BLOCKS: dict = {}
+
+
+def _core_gds(fault: str | None, out: Path) -> tuple[Path, Path]:
+    core = scm_core.build()
+    gds, ref = scm_core.write(core, out)
+    if fault == "if_short":
+        scm_core.if_short(core).write_gds(gds)
+    elif fault:
+        raise ValueError(f"unknown fault {fault!r} (known: {FAULTS})")
+    return gds, ref
+
+
+def extract_core(variant: str = "own", fault: str | None = None) -> CoreExtraction:
+    """Build the core layout (with the fault), run the kit LVS against the flattened schematic
+    reference and extract it.  The good layout must match; the faulted one is extracted from
+    the LVS layout-side netlist even though it does not match (the nets and devices of the
+    drawn layout are what is simulated)."""
+    if variant != "own":
+        raise NotImplementedError(f"variant {variant!r}: only the own extraction is wired so far")
+    key = (variant, fault)
+    if key in _CORES:
+        return _CORES[key]
+    out = OUT / (variant + (f"_{fault}" if fault else ""))
+    gds, ref = _core_gds(fault, out)
+    lvs = verify.run_lvs(gds, ref, CORE_CELL, out / "lvs")
+    if not fault and not lvs.match:
+        raise RuntimeError(f"core layout does not match its schematic:\n{lvs.summary()}")
+    net_of = _layout_net_of(lvs.lvsdb)
+    ex = rc.extract(gds, CORE_CELL, lvs.lvsdb, r_nets=list(dict.fromkeys(net_of[n] for n in R_NETS)))
+    ports = rc.schematic_ports(ref, CORE_CELL)
+    spice = _write_spice(ex, out / f"{CORE_CELL}.pex.spice", ports, net_of)
+    _CORES[key] = CoreExtraction(spice, ports, lvs, ex.seconds)
+    return _CORES[key]
+
+
+def _layout_net_of(lvsdb) -> dict[str, str]:
+    """Label -> layout net.  A net carrying several labels (a short) is named 'IFN,IFP' by the
+    extractor; each label maps to it."""
+    import klayout.db as db
+    l = db.LayoutVsSchematic()
+    l.read(str(lvsdb))
+    out = {}
+    for net in l.netlist().circuit_by_name(CORE_CELL).each_net():
+        name = net.expanded_name()
+        for label in name.split(","):
+            out[label] = name
+    return out
+
+
+def _write_spice(ex: rc.Extraction, path: Path, ports: list[str], net_of: dict) -> Path:
+    """The extracted subckt with the schematic's ports.  A port whose layout net is a merge of
+    several labels (the planted short) is tied to that net through a 0 V source, so the
+    subckt keeps one port per schematic pin."""
+    merged = {p: net_of[p] for p in ports if net_of[p] != p}
+    rc_ports = list(dict.fromkeys(net_of[p] for p in ports))
+    ex.write_spice(path, rc_ports)
+    if not merged:
+        return path
+    lines = path.read_text().splitlines()
+    i = next(k for k, ln in enumerate(lines) if ln.lower().startswith(".subckt"))
+    lines[i] = f".subckt {CORE_CELL} {' '.join(ports)}"
+    ties = [f"VTIE_{p} {p} {rc.spice_name(n)} 0" for p, n in merged.items()]
+    lines[i + 1:i + 1] = [f"* layout nets holding several pins: {sorted(set(merged.values()))}"] + ties
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# ---------------------------------------------------------------- the block
+
+def pex_netlist(core: CoreExtraction) -> str:
+    """SCM schematic netlist with the core's devices taken out and XCORE put in."""
+    text = SCM.base_netlist()
+    top = SCM.top
+    for inst in MIRRORS:
+        text = _drop_instance(text, top, inst)
+    text = netedit.clone_subckt(text, "scm_input", "scm_input_rest")
+    for dev in IN_CORE:
+        text = _drop_instance(text, "scm_input_rest", dev)
+    for inst in INPUTS:
+        text = netedit.retarget(text, top, inst, "scm_input_rest")
+    text = netedit.add_lines(text, top, [f"XCORE {' '.join(core.ports)} {CORE_CELL}"])
+    sub = [ln for ln in core.spice.read_text().splitlines()]
+    return text + "\n\n* ---- extracted core (" + str(core.spice) + ")\n" + "\n".join(sub) + "\n"
+
+
+def _drop_instance(text: str, parent: str, inst: str) -> str:
+    return netedit.replace_instance(text, parent, inst, [])
+
+
+def scm_pex_block(variant: str = "own", fault: str | None = None) -> PexBlock:
+    """SCM post-layout (extracted core in the schematic of the rest; see the module doc)."""
+    key = (variant, fault)
+    if key not in _BLOCKS:
+        core = extract_core(variant, fault)
+        name = f"scm_pex_{variant}" + (f"_{fault}" if fault else "")
+        _BLOCKS[key] = PexBlock(
+            name=name, sch=SCM.sch, top=SCM.top, params=SCM.params, codes=SCM.codes, a_of=SCM.a_of,
+            nominal_code=SCM.nominal_code,
+            # the core sinks the IF current at its pins, like XA..XD's OUT did: same signs
+            if_branches=(("XCORE", "IFP", +1), ("XCORE", "IFN", -1)),
+            tau_branches=(),          # A/B merged inside the core: tau_sw comes from the schematic
+            lo_drivers=SCM.lo_drivers, lo_coupled=SCM.lo_coupled, faults={},
+            code_pins=SCM.code_pins, dac_pins=SCM.dac_pins,
+            saturated=None,           # device paths differ post-layout; dcop not wired yet
+            on_current=SCM.on_current, text=pex_netlist(core), core=core)
+    return _BLOCKS[key]

@@ -1,0 +1,80 @@
+"""Post-layout SCM gain (chirmix.blocks_pex: the extracted core inside the schematic of the rest
+of the block; the whole-block layout is not LVS-matched yet).  At tt, code 2, -30 dBm single
+tone: schematic, good extracted core and the planted IF+/IF- short run together; the good
+layout holds the postlayout_gain_delta row, the short fails LVS and the row.
+
+Run: .venv/bin/python -m pytest -s tests/test_pex_benches.py   (~2-3 min)
+"""
+from __future__ import annotations
+
+import re
+import time
+
+import pytest
+
+from chirmix import ROOT, sim, spec
+from chirmix.blocks import SCM
+from chirmix.blocks_pex import scm_pex_block
+from chirmix.benches import gain
+from chirmix.corners import Condition
+
+ROW = next(r for r in spec.load_table(ROOT / "specs" / "mixer.yaml")["rows"]
+           if r["id"] == "postlayout_gain_delta")
+P_DBM = -30.0
+
+
+def _holds(delta: float) -> bool:
+    return ROW["limit"]["min"] <= delta <= ROW["limit"]["max"]
+
+
+@pytest.fixture(scope="module")
+def blocks():
+    t0 = time.monotonic()
+    good, short = scm_pex_block(), scm_pex_block(fault="if_short")
+    print(f"\nbuild + LVS + extraction of both cores: {time.monotonic() - t0:.0f} s")
+    return good, short
+
+
+@pytest.fixture(scope="module")
+def gains(blocks, tmp_path_factory):
+    good, short = blocks
+    code = SCM.nominal_code
+    jobs = [gain.job(b, Condition(), code, P_DBM, two_tone=False) for b in (SCM, good, short)]
+    t0 = time.monotonic()
+    r_sch, r_good, r_short = sim.run_all(jobs, root=tmp_path_factory.mktemp("pex_gain"))
+    sch = gain.measure(r_sch, SCM, code, P_DBM, two_tone=False)
+    tau = sch["tau_sw_ps"] * 1e-12
+    out = {"sch": sch,
+           "good": gain.measure(r_good, good, code, P_DBM, two_tone=False, tau_sw=tau),
+           "short": gain.measure(r_short, short, code, P_DBM, two_tone=False, tau_sw=tau)}
+    print(f"\ngain runs (3 in parallel) {time.monotonic() - t0:.0f} s; tt code {code} {P_DBM:g} dBm: "
+          + ", ".join(f"CCG {k} {m['ccg_db']:.3f} dB" for k, m in out.items()))
+    return out
+
+
+def test_pex_netlist_has_the_core_instead_of_the_mirrors(blocks):
+    good, _ = blocks
+    text = good.netlist(sense=False)
+    top = re.search(r"^\.subckt scm_mixer .*?^\.ends", text, re.M | re.S).group(0)
+    insts = [ln.split()[0] for ln in top.splitlines()[1:] if ln.strip() and not ln.startswith("*")]
+    assert not {"XA", "XB", "XC", "XD"} & set(insts), insts
+    assert insts.count("XCORE") == 1
+    rest = re.search(r"^\.subckt scm_input_rest .*?^\.ends", text, re.M | re.S).group(0)
+    assert not re.search(r"^XM(1|S1) ", rest, re.M)
+    assert len(re.findall(r"^\.subckt scm_core ", text, re.M)) == 1
+
+
+def test_good_core_matches_lvs_and_holds_the_gain_row(blocks, gains):
+    assert blocks[0].core.lvs.match
+    delta = gains["good"]["ccg_db"] - gains["sch"]["ccg_db"]
+    print(f"\nCCG schematic {gains['sch']['ccg_db']:.3f} dB, pex {gains['good']['ccg_db']:.3f} dB, "
+          f"delta {delta:+.3f} dB (tau_sw {gains['sch']['tau_sw_ps']:.1f} ps from the schematic)")
+    assert _holds(delta), f"post-layout gain off by {delta:+.3f} dB"
+
+
+def test_if_short_fails_lvs_and_the_gain_row(blocks, gains):
+    lvs = blocks[1].core.lvs
+    assert not lvs.match and any("IFN,IFP" in r for r in lvs.reasons), lvs.summary()[:2000]
+    delta = gains["short"]["ccg_db"] - gains["sch"]["ccg_db"]
+    print(f"\nif_short: CCG {gains['short']['ccg_db']:.3f} dB, delta {delta:+.3f} dB")
+    assert not _holds(delta), f"planted IF short not caught: delta {delta:+.3f} dB"
