@@ -866,11 +866,11 @@ def offset_dac() -> geom.Primitive:
     # tracks between the unit row and the switch row: unit and code-switch stubs run up, the
     # others down; the code inputs' stubs run down past the VSS strip, where the block
     # reaches them
-    tracks = route_nets(cell, terms, up(max(d.placed.bbox[3] for d in units) + 0.5),
-                        exits={n: code_exit_y(cell) for n in codes})
-    ports = ["PB", "DS", "IFP", "IFN", "VDD", "VSS"]
-    pins = label_ports(cell, terms, ports)
-    pins += [geom.pin(cell, "Metal2", n, *tracks[n]) for n in codes]
+    # PB (MPN's gate, under the top tracks) likewise leaves up past the VDD strip
+    exits = {n: bottom_exit_y(cell) for n in codes} | {"PB": top_exit_y(cell)}
+    tracks = route_nets(cell, terms, up(max(d.placed.bbox[3] for d in units) + 0.5), exits)
+    pins = label_ports(cell, terms, ["DS", "IFP", "IFN", "VDD", "VSS"])
+    pins += [geom.pin(cell, "Metal2", n, *tracks[n]) for n in exits]
     return _finish(ly, cell, "offset_dac", pins)
 
 
@@ -890,7 +890,13 @@ def straps_past_row_end(cell: db.Cell, terms: list[Term], d: Dev, dx: float) -> 
     return out
 
 
-def code_exit_y(cell: db.Cell) -> float:
+def top_exit_y(cell: db.Cell) -> float:
+    """Above everything drawn so far by the M2 space plus half a landing."""
+    s = stub_pitch() - R("Mn_b")
+    return up(cell.dbbox().top + R("Mn_b") + s / 2)
+
+
+def bottom_exit_y(cell: db.Cell) -> float:
     """Below everything drawn so far by the M2 space plus half a landing."""
     s = stub_pitch() - R("Mn_b")
     return grid(cell.dbbox().bottom - R("Mn_b") - s / 2)
