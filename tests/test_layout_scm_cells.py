@@ -104,3 +104,20 @@ def test_reference_netlist_is_numeric():
     assert f"w={p['WI3P']:g}u" in text and f"l={p['RFBL']:g}u" in text
     with pytest.raises(KeyError):
         lvs_netlist.evaluate("NOSUCHPARAM*2")
+
+
+def test_offset_dac_single_gate_ports_outside_track_band(cells):
+    """D0-D3 and PB (one gate each) are Metal2 pins outside the cell's Metal3 track band and
+    beyond its rails: a parent reaches them with a via stack, without entering the band."""
+    import klayout.db as db
+    from chirmix.layout import tech
+    prim, _, _ = cells["offset_dac"]
+    m3 = db.Region(prim.cell.begin_shapes_rec(geom.li(prim.layout, "Metal3")))
+    pins = {p.name: p for p in prim.pins}
+    rails = (pins["VSS"].box[1], pins["VDD"].box[3])
+    for name in ("D0", "D1", "D2", "D3", "PB"):
+        p = pins[name]
+        assert p.layer == "Metal2", name
+        assert p.box[3] < rails[0] or p.box[1] > rails[1], name
+        probe = db.Region(geom.dbox(*p.box)).sized(tech.to_dbu(1.0))
+        assert (m3 & probe).is_empty(), name
