@@ -55,9 +55,14 @@ bench-ci: check-tools venv
 	$(PY) -m chirmix.signoff --block scm --set ci || test $$? -eq 1
 	$(PY) -m chirmix.gate --block scm --set ci
 
+# Main job. Every stage runs even when an earlier one reports a failing row or a DRC/LVS
+# problem (exit 1); an error (exit 2, a failed run) stops it. The last line fails if anything did.
 signoff: check-tools venv devices hand
 	$(PY) -m chirmix.spec show specs/mixer.yaml
-	$(PY) -m chirmix.signoff --block scm --set signoff
+	@rm -f $(BUILD)/signoff.failed; mkdir -p $(BUILD)
+	$(PY) -m chirmix.layout.scm_block || { test $$? -eq 1 && touch $(BUILD)/signoff.failed; }
+	$(PY) -m chirmix.signoff --block scm --set signoff || { test $$? -eq 1 && touch $(BUILD)/signoff.failed; }
+	@if test -f $(BUILD)/signoff.failed; then echo "signoff: some rows or layout checks FAIL (see reports/*/datasheet.md)"; exit 1; fi
 
 clean:
 	rm -rf $(BUILD)

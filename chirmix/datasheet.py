@@ -23,7 +23,8 @@ def _fmt(v, unit=""):
     return f"{v:.3g} {unit}".strip()
 
 
-def write(block, table, records, results, stats, out: Path):
+def write(block, table, records, results, stats, out: Path, layout: tuple | None = None):
+    """layout: (records of the layout view, the layout summary) when the layout was signed off."""
     out.mkdir(parents=True, exist_ok=True)
     ex = results["extra"]
     tt = process("tt").name
@@ -85,13 +86,38 @@ def write(block, table, records, results, stats, out: Path):
              f"noise reaching IF is {x['source_folding_db']:+.1f} dB above the model's two fundamental "
              "sidebands (folding from the LO harmonics).")
     L.append("")
+    views = [(results["view"], records)]
+    if layout:
+        lrecs, lsum = layout
+        views.append(("layout", lrecs))
+        L += layout_section(lrecs, lsum)
     (out / "datasheet.md").write_text("\n".join(L) + "\n")
-    summary = [{"name": rec["id"], "unit": rec["unit"], "view": results["view"],
+    summary = [{"name": rec["id"], "unit": rec["unit"], "view": view,
                 "brief": rec["brief_figure"], "limit": rec["limit"], "typ": rec["typ"],
                 "min": rec.get("min"), "max": rec.get("max"), "worst_condition": rec["worst_cond"],
-                "pass": rec["pass"]} for rec in records]
+                "pass": rec["pass"]} for view, recs in views for rec in recs]
     (out / "summary.json").write_text(json.dumps(summary, indent=1, default=float))
     plots(block, ex, out)
+
+
+def layout_section(lrecs, lsum) -> list[str]:
+    t = lsum["seconds"]
+    L = ["## Layout (chirmix/layout/scm_block.py; reports/scm/layout.png)\n",
+         "| row | brief | limit | value | margin | pass |", "|---|---|---|---|---|---|"]
+    for rec in lrecs:
+        L.append(f"| {rec['id']} | {_cell(rec['brief_figure'])} | {rec['limit']} {rec['unit']} | "
+                 f"{rec['typ']:.5f} | {_fmt(rec['margin'])} | {'PASS' if rec['pass'] else '**FAIL**'} |")
+    L += ["",
+          f"- DRC, kit full deck (main + extra rules): {lsum['drc_errors']} errors. Density and fill "
+          "are not checked (`--no_density`): they apply to a finished tile, not to a block.",
+          f"- LVS, kit deck in deep mode against the xschem netlist of the block: "
+          f"{'match' if lsum['lvs_match'] else 'MISMATCH: ' + '; '.join(lsum['lvs_reasons'][:5])}.",
+          f"- Core area (M1/M2 arrays, switches and dummies inside the core guard ring, the table's "
+          f"definition): {lsum['core_area_mm2']:.5f} mm2. The whole block (LO buffers, level "
+          f"shift, bias, CMFB, IF loads, offset DAC, DC-block and IF cmim) is "
+          f"{lsum['block_area_mm2']:.4f} mm2, which would exceed 0.02 mm2 if the lab counts it as core.",
+          f"- Run times: build {t['build']:.0f} s, DRC {t['drc']:.0f} s, LVS {t['lvs']:.0f} s.", ""]
+    return L
 
 
 def plots(block, ex, out: Path):

@@ -218,24 +218,62 @@ def main(argv=None):
     ap.add_argument("--block", default="scm", choices=sorted(BLOCKS))
     ap.add_argument("--set", default="ci", choices=("ci", "signoff"))
     ap.add_argument("--out", type=Path, default=None)
+    ap.add_argument("--report-only", action="store_true",
+                    help="rewrite the datasheet from build/results without simulating")
     a = ap.parse_args(argv)
     block = BLOCKS[a.block]
     # the committed datasheet is the signoff one; the CI short form writes under build/
     out = a.out or (ROOT / "reports" if a.set == "signoff" else BUILD / "reports") / block.name
+    res_path = BUILD / "results" / f"{block.name}_schematic_{a.set}.json"
     try:
-        results, stats = run_block(block, a.set)
-        res_path = BUILD / "results" / f"{block.name}_schematic_{a.set}.json"
-        res_path.parent.mkdir(parents=True, exist_ok=True)
-        res_path.write_text(json.dumps(results, indent=1, default=float))
+        if a.report_only:   # datasheet again from the last run's results (no simulation)
+            results = json.loads(res_path.read_text())
+            stats = results["stats"]
+        else:
+            results, stats = run_block(block, a.set)
+            results["stats"] = stats
+            res_path.parent.mkdir(parents=True, exist_ok=True)
+            res_path.write_text(json.dumps(results, indent=1, default=float))
         table = spec.load_table(TABLE)
         records = spec.check(table, {k: results[k] for k in ("block", "view", "set", "rows")}, a.set)
-    except (sim.SimError, spec.SpecError, ValueError) as e:
+    except (sim.SimError, spec.SpecError, ValueError, OSError, KeyError) as e:
         print(f"ERROR: {e}", file=sys.stderr)
         return 2
     from . import datasheet
-    datasheet.write(block, table, records, results, stats, out)
-    print(spec.format_check(records))
-    return 0 if all(rec["pass"] for rec in records) else 1
+    layout = None
+    if a.set == "signoff":
+        try:
+            layout = layout_records(block, table, a.set)
+        except (OSError, KeyError, spec.SpecError) as e:
+            print(f"ERROR: layout results: {e}", file=sys.stderr)
+            return 2
+        records_all = records + layout[0]
+    else:
+        records_all = records
+    datasheet.write(block, table, records, results, stats, out, layout=layout)
+    print(spec.format_check(records_all))
+    return 0 if all(rec["pass"] for rec in records_all) else 1
+
+
+LAYOUT_SUMMARY = BUILD / "layout" / "{block}_block" / "summary.json"
+
+
+def layout_records(block: Block, table: dict, set_name: str) -> tuple[list, dict]:
+    """The layout view of a block: the table rows measured on the layout (core area), held to
+    the table, plus DRC/LVS from the layout sign-off (python -m chirmix.layout.<block>_block).
+    A DRC error or an LVS mismatch fails the sign-off like a failing row."""
+    lsum = json.loads(Path(str(LAYOUT_SUMMARY).format(block=block.name)).read_text())
+    res = {"block": block.name, "view": "layout", "set": set_name,
+           "rows": {"core_area": [{"cond": spec.LAYOUT, "code": None, "value": lsum["core_area_mm2"]}]}}
+    # only the rows measured on the drawn layout itself (the others need a simulation: pex view)
+    drawn = {**table, "rows": [r for r in table["rows"] if r["id"] in res["rows"]]}
+    recs = spec.check(drawn, res, set_name)
+    recs.append({"id": "drc_lvs", "unit": "", "brief_figure": "DRC and LVS clean (kit decks)",
+                 "limit": "0 errors, match", "typ": float(lsum["drc_errors"]),
+                 "worst": float(lsum["drc_errors"]), "worst_cond": "layout", "margin": 0.0,
+                 "pass": lsum["drc_errors"] == 0 and lsum["lvs_match"], "min": None, "max": None,
+                 "failures": []})
+    return recs, lsum
 
 
 if __name__ == "__main__":
