@@ -48,6 +48,6 @@ the bench rows as a CI gate.
 | gain_error | -2.38 dB (ss -40 C, code 0) | ss -40 C every code (-1.08 ... -2.38 dB); ss 27 C code 0; ff -40/27 C code 0 (+1.02); ss/sf/fs/tt 85 C code 7 (-1.09 ... -1.58); one MC run code 7 (-1.13) | ss cold: the TG and the M2 gate node are slow (Vth high), CCG drops while tau_sw is measured on the branch currents; low codes: tau_sw near T_LO/2 (above); code 7 hot: M2 near the edge of saturation at the IF common mode | stronger TG switches and LO drive at ss cold (or a body-biased switch), M2 headroom at the top code |
 | iip3 | -1.48 dBm (ss -40 C; limit 0 dBm) | - | headroom at the slow cold corner: the M1 diode's Vgs rises and the PMOS bias source leaves saturation first | lower M1 gm/Id (less Vgs rise) or a cascode-free bias with more Vds margin |
 | nf_dsb | 25.3 dB (fs 85 C; limit 18 dB) | every corner and temperature (22.6 ... 25.3 dB) | as above | as above |
-| lo_if_feedthrough | -37.8 dBc (MC run 13; limit -40 dBc) | MC runs 21, 22 (-39.0, -38.7 dBc) | mismatch between the four mirrors lets the LO fundamental and its products through the 12 MHz IF pole | lower IF pole (8 MHz costs < 0.5 dB at 10 MHz with the present order) or a second IF pole; larger M2 unit area for matching |
+| lo_if_feedthrough | -37.8 dBc (MC run 13; limit -40 dBc) | MC runs 21, 22 (-39.0, -38.7 dBc) | mismatch between the four mirrors lets the LO fundamental and its products through the 12 MHz IF pole | a second IF pole (the LO is 240 times the IF, so a second-order roll-off adds ~40 dB at f_LO for little loss at 10 MHz); larger M2 and switch area for matching |
 
 The CI gate (`specs/open_rows.yaml`) lists only the CI conditions (tt/ss/ff at 27 C, 8-run MC); the signoff failures above are stated here and in the datasheet, not gated.
