@@ -20,6 +20,7 @@ the schematic run at the same condition and code (see chirmix.benches.gain).
 """
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -190,3 +191,27 @@ def scm_pex_block(variant: str = "own", fault: str | None = None) -> PexBlock:
             saturated=None,           # device paths differ post-layout; dcop not wired yet
             on_current=SCM.on_current, text=pex_netlist(core), core=core)
     return _BLOCKS[key]
+
+
+# ---------------------------------------------------------------- attribution (diagnostics)
+
+def stripped(block: PexBlock, keep_r: bool = False, c_nets: set | None = None) -> PexBlock:
+    """The pex block with parasitics taken out, to see where a gain difference comes from:
+    without R every network node is merged into its net; capacitors are kept only if one end
+    is on a net in `c_nets` (None: all, empty set: none).  Devices only (keep_r=False,
+    c_nets=set()) must reproduce the schematic."""
+    base = lambda node: re.sub(r"__\d+$", "", node)
+    out = []
+    for ln in block.text.splitlines():
+        tok = ln.split()
+        if ln.startswith("RP_") and not keep_r:
+            continue
+        if not keep_r:
+            ln = re.sub(r"__\d+\b", "", ln)
+            tok = ln.split()
+        if ln.startswith("CP") and (tok[1] == tok[2] or (c_nets is not None
+                                                          and not {base(tok[1]), base(tok[2])} & c_nets)):
+            continue
+        out.append(ln)
+    tag = f"r{int(keep_r)}_c{'all' if c_nets is None else '-'.join(sorted(c_nets)) or 'none'}"
+    return replace(block, name=f"{block.name}_{tag}", text="\n".join(out))

@@ -1,9 +1,10 @@
 """Post-layout SCM gain (chirmix.blocks_pex: the extracted core inside the schematic of the rest
 of the block; the whole-block layout is not LVS-matched yet).  At tt, code 2, -30 dBm single
 tone: schematic, good extracted core and the planted IF+/IF- short run together; the good
-layout holds the postlayout_gain_delta row, the short fails LVS and the row.
+layout is held to the postlayout_gain_delta row, the short must fail LVS and the row, and the
+core's extracted devices alone (R and C stripped) must reproduce the schematic.
 
-Run: .venv/bin/python -m pytest -s tests/test_pex_benches.py   (~2-3 min)
+Run: .venv/bin/python -m pytest -s tests/test_pex_benches.py   (~2.5 min)
 """
 from __future__ import annotations
 
@@ -14,7 +15,7 @@ import pytest
 
 from chirmix import ROOT, sim, spec
 from chirmix.blocks import SCM
-from chirmix.blocks_pex import scm_pex_block
+from chirmix.blocks_pex import scm_pex_block, stripped
 from chirmix.benches import gain
 from chirmix.corners import Condition
 
@@ -39,15 +40,17 @@ def blocks():
 def gains(blocks, tmp_path_factory):
     good, short = blocks
     code = SCM.nominal_code
-    jobs = [gain.job(b, Condition(), code, P_DBM, two_tone=False) for b in (SCM, good, short)]
+    bare = stripped(good, keep_r=False, c_nets=set())       # devices only
+    jobs = [gain.job(b, Condition(), code, P_DBM, two_tone=False) for b in (SCM, good, short, bare)]
     t0 = time.monotonic()
-    r_sch, r_good, r_short = sim.run_all(jobs, root=tmp_path_factory.mktemp("pex_gain"))
+    r_sch, r_good, r_short, r_bare = sim.run_all(jobs, root=tmp_path_factory.mktemp("pex_gain"))
     sch = gain.measure(r_sch, SCM, code, P_DBM, two_tone=False)
     tau = sch["tau_sw_ps"] * 1e-12
     out = {"sch": sch,
            "good": gain.measure(r_good, good, code, P_DBM, two_tone=False, tau_sw=tau),
-           "short": gain.measure(r_short, short, code, P_DBM, two_tone=False, tau_sw=tau)}
-    print(f"\ngain runs (3 in parallel) {time.monotonic() - t0:.0f} s; tt code {code} {P_DBM:g} dBm: "
+           "short": gain.measure(r_short, short, code, P_DBM, two_tone=False, tau_sw=tau),
+           "devices_only": gain.measure(r_bare, bare, code, P_DBM, two_tone=False, tau_sw=tau)}
+    print(f"\ngain runs (4 in parallel) {time.monotonic() - t0:.0f} s; tt code {code} {P_DBM:g} dBm: "
           + ", ".join(f"CCG {k} {m['ccg_db']:.3f} dB" for k, m in out.items()))
     return out
 
@@ -62,6 +65,14 @@ def test_pex_netlist_has_the_core_instead_of_the_mirrors(blocks):
     rest = re.search(r"^\.subckt scm_input_rest .*?^\.ends", text, re.M | re.S).group(0)
     assert not re.search(r"^XM(1|S1) ", rest, re.M)
     assert len(re.findall(r"^\.subckt scm_core ", text, re.M)) == 1
+
+
+def test_extracted_devices_alone_reproduce_the_schematic(gains):
+    """The core's extracted devices without R and C: any difference here would be a wiring or
+    device-mapping error of the pex netlist, not a parasitic."""
+    delta = gains["devices_only"]["ccg_db"] - gains["sch"]["ccg_db"]
+    print(f"\ndevices only: delta {delta:+.4f} dB")
+    assert abs(delta) < 0.05, delta
 
 
 def test_good_core_matches_lvs_and_holds_the_gain_row(blocks, gains):
