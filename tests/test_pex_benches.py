@@ -18,6 +18,7 @@ from chirmix.blocks import SCM
 from chirmix.blocks_pex import scm_pex_block, stripped
 from chirmix.benches import gain
 from chirmix.corners import Condition
+from chirmix.gate import judge, load_open
 
 ROW = next(r for r in spec.load_table(ROOT / "specs" / "mixer.yaml")["rows"]
            if r["id"] == "postlayout_gain_delta")
@@ -80,7 +81,14 @@ def test_good_core_matches_lvs_and_holds_the_gain_row(blocks, gains):
     delta = gains["good"]["ccg_db"] - gains["sch"]["ccg_db"]
     print(f"\nCCG schematic {gains['sch']['ccg_db']:.3f} dB, pex {gains['good']['ccg_db']:.3f} dB, "
           f"delta {delta:+.3f} dB (tau_sw {gains['sch']['tau_sw_ps']:.1f} ps from the schematic)")
-    assert _holds(delta), f"post-layout gain off by {delta:+.3f} dB"
+    # held through the gate: an open row of the pex view (specs/open_rows.yaml) must still fail,
+    # anything else must pass
+    rec = {"id": ROW["id"], "pass": _holds(delta), "unit": ROW["unit"], "worst": delta,
+           "worst_cond": "tt_typ_typ_27C_1V",
+           "failures": [] if _holds(delta) else [{"cond": "tt_typ_typ_27C_1V", "value": delta,
+                                                  "code": SCM.nominal_code}]}
+    problems = judge([rec], load_open(block="scm", view="pex"))
+    assert not problems, problems
 
 
 def test_if_short_fails_lvs_and_the_gain_row(blocks, gains):
