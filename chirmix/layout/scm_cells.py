@@ -107,26 +107,26 @@ def tap_height() -> float:
     return up(R("Cnt_a") + 2 * R("Cnt_c"))
 
 
-def ptap_strip(cell, x1, x2, y1) -> tuple:
-    """p+ substrate tie (Activ in pSD) with one Cont row; returns its Metal1 box."""
-    h = tap_height()
-    y2 = y1 + h
+def _tap_strip(cell, x1, x2, y1) -> tuple:
+    """Activ with one Cont row and its Metal1; the implant (or its absence) makes it p+ or n+."""
+    y2 = y1 + tap_height()
     geom.rect(cell, "Activ", x1, y1, x2, y2)
     geom.cut_array(cell, "Cont", x1, y1, x2, y2, enclosure=R("Cnt_c"))
     geom.rect(cell, "Metal1", x1, y1, x2, y2)
-    ps = R("pSD_c")
-    geom.rect(cell, "pSD", x1 - ps, y1 - ps, x2 + ps, y2 + ps)
     return (x1, y1, x2, y2)
+
+
+def ptap_strip(cell, x1, x2, y1) -> tuple:
+    """p+ substrate tie (Activ in pSD) with one Cont row; returns its Metal1 box."""
+    box = _tap_strip(cell, x1, x2, y1)
+    ps = R("pSD_c")
+    geom.rect(cell, "pSD", box[0] - ps, box[1] - ps, box[2] + ps, box[3] + ps)
+    return box
 
 
 def ntap_strip(cell, x1, x2, y1) -> tuple:
     """n+ NWell tie (Activ, no pSD) with one Cont row; the caller draws the NWell."""
-    h = tap_height()
-    y2 = y1 + h
-    geom.rect(cell, "Activ", x1, y1, x2, y2)
-    geom.cut_array(cell, "Cont", x1, y1, x2, y2, enclosure=R("Cnt_c"))
-    geom.rect(cell, "Metal1", x1, y1, x2, y2)
-    return (x1, y1, x2, y2)
+    return _tap_strip(cell, x1, x2, y1)
 
 
 # ---------------------------------------------------------------- inverter row
