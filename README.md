@@ -20,7 +20,8 @@ Each installs what it needs: a Python venv in `.venv` from `pyproject.toml` (num
 matplotlib, PyYAML, klayout, pytest from PyPI). The machine must have ngspice (>= 45 with OSDI),
 xschem and the IHP kit under `$PDK_ROOT/ihp-sg13g2`; the Makefile exports `PDK=ihp-sg13g2` and
 stops with a one-line message naming what is missing. `.ci/run` calls `make test`.
-No package stands in for one named in the brief so far.
+No package stands in for one named in the brief so far; klayout-pex is installed from PyPI into
+its own venv (build/kpex-venv, the machine's Python 3.12) only when the peer comparison runs.
 
 Other targets: `make devices` (device tables), `make hand` (hand analysis),
 `make spec` (print the table), `make check-spec RESULTS=file.json` (hold results to the table),
@@ -36,6 +37,11 @@ What `make test` (CI) holds:
   for them; the limits are unchanged). Open today: DSB NF and the code-0 gain error at ss/ff
   (docs/scm_status.md);
 - the planted faults (half-width M2 finger fails the a = 1 gain row);
+- the SCM block layout (core, leaf cells, whole block): kit DRC clean, kit LVS match against
+  the xschem netlist, core area, and the planted IF short, opened LO gate, poly spacing and
+  guard-ring faults;
+- extraction: closed-form structures, planted table faults, the extracted core in ngspice, and
+  the post-layout gain at tt (held through the gate like the schematic rows);
 - the layout primitives (MOS, rppd, cmim, via stacks, rings, common-centroid placer) swept over
   sizes, DRC-clean on the kit's full deck (`--no_density`: density and fill apply to a finished
   tile, not to cells) and LVS-matched against each generator's own netlist, with planted DRC,
@@ -57,6 +63,10 @@ chirmix/benches/        gain (one/two-tone), noise (frozen LO), offset (MC + DAC
 chirmix/layout/         own layout primitives in klayout.db (tech: kit layers and rules read at run
                         time; geom, mos, passives, routing, rings, placer), verify (kit DRC/LVS
                         harness), layout_check (dummies, guard ring), picture (PNG)
+chirmix/extract/        own R and C extraction in klayout.db from the kit's itf and magic tables
+                        (kit_tables, netgeom, caps, resnet, rc), closed-form validation, and
+                        kpex_peer (klayout-pex in its own Python 3.12 venv under build/)
+chirmix/blocks_pex.py   the SCM block with its extracted core, for the post-layout benches
 specs/open_rows.yaml    rows that fail today, with cause and fix; the CI gate holds them strictly
 reports/scm/            generated, committed: datasheet.md, summary.json, trim/offset/spectrum plots
 reports/devices/        generated, committed: gmid.csv, mismatch.csv, passives.csv, corners.csv, devices.png
