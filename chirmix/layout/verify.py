@@ -121,17 +121,24 @@ def read_lyrdb(path) -> tuple[dict[str, int], dict[str, dict[str, int]]]:
     return counts, by_cell
 
 
+DRC_THREADS = 2
+
+
 def run_drc(gds_path, topcell: str, out_dir) -> DrcResult:
     """Kit DRC (main deck + extra rules, no density) on `topcell`; markers counted per rule.
 
     --mp=1: one KLayout process for the whole deck; splitting per table (--mp>1) costs one
-    layout load per table and was 4x slower on small cells (measured: 14 s vs 56 s)."""
+    layout load per table and was 4x slower on small cells (measured: 14 s vs 56 s).
+    --density_thr sets the deck's `threads` switch for every rule, not only density: KLayout
+    0.30 crashed (exit 11) at start-up of the deep-mode maximal deck with 8 threads on this
+    machine, so the thread count is fixed at DRC_THREADS (the CI machine has 2 cores)."""
     gds = Path(gds_path).resolve()
     if not gds.is_file():
         raise VerifyError(f"GDS not found: {gds}")
     run_dir = _fresh_dir(out_dir)
     cmd = [_python(), str(_script("drc")), f"--path={gds}", f"--topcell={topcell}",
-           f"--run_dir={run_dir}", "--run_mode=deep", "--mp=1", "--no_density"]
+           f"--run_dir={run_dir}", "--run_mode=deep", "--mp=1", "--no_density",
+           f"--density_thr={DRC_THREADS}"]
     proc, dt = _run(cmd, run_dir, "run_drc.out")
     text = proc.stdout + proc.stderr
     reports = sorted(run_dir.glob("*.lyrdb"))
