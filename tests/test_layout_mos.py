@@ -5,7 +5,6 @@ caught -- a Gat.b poly spacing (DRC), an opened gate finger (LVS), a narrower fi
 Budget: all variants are cells of ONE GDS; DRC runs once on a top cell holding all of them
 (markers are attributed per cell), LVS runs per variant wrapper, two at a time."""
 import time
-from concurrent.futures import ThreadPoolExecutor
 
 import klayout.db as db
 import pytest
@@ -81,12 +80,9 @@ def lvs(library):
     gds, wrappers = library
     t0 = time.monotonic()
 
-    def one(tag):
-        tb = wrappers[tag][1]
-        return tag, verify.run_lvs(gds, OUT / f"{tb.cell.name}.cir", tb.cell.name, OUT / f"lvs_{tag}")
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = dict(pool.map(one, wrappers))
+    results = verify.run_lvs_many({
+        tag: (gds, OUT / f"{tb.cell.name}.cir", tb.cell.name, OUT / f"lvs_{tag}")
+        for tag, (_, tb) in wrappers.items()})
     print(f"\nLVS of {len(results)} variants: {time.monotonic() - t0:.1f} s wall, "
           + ", ".join(f"{r.seconds:.1f}" for r in results.values()) + " s each")
     return results

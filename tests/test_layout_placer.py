@@ -12,7 +12,6 @@ from __future__ import annotations
 
 import math
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import klayout.db as db
@@ -67,12 +66,9 @@ def lvs(library):
     gds, built = library
     t0 = time.monotonic()
 
-    def one(tag):
-        prim = built[tag][0]
-        return tag, verify.run_lvs(gds, OUT / f"{prim.cell.name}.cir", prim.cell.name, f"{RUN}/lvs_{tag}")
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = dict(pool.map(one, built))
+    results = verify.run_lvs_many({
+        tag: (gds, OUT / f"{b[0].cell.name}.cir", b[0].cell.name, f"{RUN}/lvs_{tag}")
+        for tag, b in built.items()})
     print(f"\nLVS of {len(results)} arrays: {time.monotonic() - t0:.1f} s wall, "
           + ", ".join(f"{r.seconds:.1f}" for r in results.values()) + " s each")
     return results

@@ -58,11 +58,7 @@ def test_reference_is_flat_and_complete(block):
 def test_lvs_catches_if_short(block):
     """Planted: the reference ties MLN's drain to IFP (IF+ shorted to IF-)."""
     _, gds, net = block
-    text = net.read_text()
-    bad = re.sub(r"^(MMLN) IFN ", r"\1 IFP ", text, flags=re.M)
-    assert bad != text
-    p = net.with_name("scm_mixer_if_short.ref.spice")
-    p.write_text(bad)
+    p = verify.planted_reference(net, r"^(MMLN) IFN ", r"\1 IFP ", "if_short")
     assert not verify.run_lvs(gds, p, scm_block.TOP, f"{RUN}/lvs_if_short").match
 
 

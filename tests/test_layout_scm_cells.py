@@ -8,7 +8,6 @@ Run: .venv/bin/python -m pytest -s tests/test_layout_scm_cells.py  (-s prints ru
 from __future__ import annotations
 
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -55,13 +54,9 @@ def test_drc_all_cells(cells):
     assert r.clean, f"{r.summary()}\nper cell: {r.by_cell}\nreport: {r.report}"
 
 
-def _lvs(name, gds, net):
-    return name, verify.run_lvs(gds, net, name, f"{RUN}/lvs_{name}")
-
-
 def test_lvs_each_cell(cells):
-    with ThreadPoolExecutor(max_workers=4) as ex:
-        results = list(ex.map(lambda kv: _lvs(kv[0], kv[1][1], kv[1][2]), cells.items()))
+    results = verify.run_lvs_many({name: (gds, net, name, f"{RUN}/lvs_{name}")
+                                   for name, (_, gds, net) in cells.items()}, workers=4).items()
     bad = []
     for name, r in results:
         print(f"\n{name}: {r.summary()}")

@@ -46,11 +46,7 @@ def test_lvs_match(core):
 def test_lvs_catches_if_short(core):
     """Planted: the reference ties mirror B's output to IFP (a short of IF+ and IF-)."""
     c, gds, net = core
-    text = net.read_text()
-    bad_text = re.sub(r"^(MM2A_XB) IFN ", r"\1 IFP ", text, flags=re.M)
-    assert bad_text != text
-    bad = net.with_name("scm_core_if_short.ref.spice")
-    bad.write_text(bad_text)
+    bad = verify.planted_reference(net, r"^(MM2A_XB) IFN ", r"\1 IFP ", "if_short")
     r = verify.run_lvs(gds, bad, "scm_core", f"{RUN}/lvs_if_short")
     assert not r.match
 

@@ -10,6 +10,7 @@ A missing kit/tool or a crash of a script raises VerifyError: never a skip, neve
 from __future__ import annotations
 
 import argparse
+import re
 import os
 import shutil
 import subprocess
@@ -303,6 +304,31 @@ def run_lvs(gds_path, netlist_path, topcell: str, out_dir) -> LvsResult:
             reasons.append("log: " + line.split(" : ", 1)[-1].strip())
     return LvsResult(match=said_match and not reasons, reasons=reasons, seconds=dt,
                      lvsdb=lvsdbs[0], log=logs[0] if logs else None, run_dir=run_dir)
+
+
+LVS_WORKERS = 2   # the CI machine has 2 cores
+
+
+def run_lvs_many(jobs: dict, workers: int = LVS_WORKERS) -> dict:
+    """run_lvs on several cells in parallel: {tag: (gds, netlist, topcell, out_dir)} ->
+    {tag: LvsResult}, in the order given."""
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futs = {tag: pool.submit(run_lvs, *args) for tag, args in jobs.items()}
+        return {tag: f.result() for tag, f in futs.items()}
+
+
+def planted_reference(netlist_path, pattern: str, repl: str, tag: str) -> Path:
+    """A copy of a reference netlist with one regex edit (a planted fault); raises if the
+    pattern does not occur, so a fault that plants nothing cannot pass unnoticed."""
+    path = Path(netlist_path)
+    text = path.read_text()
+    bad = re.sub(pattern, repl, text, flags=re.M)
+    if bad == text:
+        raise VerifyError(f"planted fault {tag!r}: {pattern!r} not found in {path.name}")
+    out = path.with_name(f"{path.stem.split('.')[0]}_{tag}.ref.spice")
+    out.write_text(bad)
+    return out
 
 
 def main(argv=None) -> int:
