@@ -10,7 +10,7 @@ BUILD := build
 JOBS ?= $(shell nproc)
 export CHIRMIX_JOBS := $(JOBS)
 
-.PHONY: all test signoff bench-ci check-tools venv devices hand spec check-spec clean
+.PHONY: all test signoff bench-ci kpex check-tools venv devices hand spec check-spec clean
 
 all: test
 
@@ -54,6 +54,13 @@ check-spec: venv
 bench-ci: check-tools venv
 	$(PY) -m chirmix.signoff --block scm --set ci || test $$? -eq 1
 	$(PY) -m chirmix.gate --block scm --set ci
+	$(PY) -m chirmix.signoff --block scm --set ci --view pex || test $$? -eq 1
+	$(PY) -m chirmix.gate --block scm --set ci --view pex
+
+# klayout-pex, the extraction peer, in its own venv of the machine's Python 3.12. Where it does
+# not install, the reason is printed and the kpex column of the datasheet says "unavailable".
+kpex: venv
+	$(PY) -m chirmix.extract.kpex_peer --install
 
 # Main job. Every stage runs even when an earlier one reports a failing row or a DRC/LVS
 # problem (exit 1); an error (exit 2, a failed run) stops it. The last line fails if anything did.
@@ -62,6 +69,10 @@ signoff: check-tools venv devices hand
 	@rm -f $(BUILD)/signoff.failed; mkdir -p $(BUILD)
 	$(PY) -m chirmix.layout.scm_block || { test $$? -eq 1 && touch $(BUILD)/signoff.failed; }
 	$(PY) -m chirmix.signoff --block scm --set signoff || { test $$? -eq 1 && touch $(BUILD)/signoff.failed; }
+	$(PY) -m chirmix.signoff --block scm --set signoff --view pex || { test $$? -eq 1 && touch $(BUILD)/signoff.failed; }
+	$(MAKE) --no-print-directory kpex
+	$(PY) -m chirmix.signoff --block scm --set ci --ref-set signoff --view pex --variant kpex || { test $$? -eq 1 && touch $(BUILD)/signoff.failed; }
+	$(PY) -m chirmix.signoff --block scm --set signoff --report-only
 	@if test -f $(BUILD)/signoff.failed; then echo "signoff: some rows or layout checks FAIL (see reports/*/datasheet.md)"; exit 1; fi
 
 clean:

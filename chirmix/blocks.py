@@ -70,6 +70,10 @@ class Block:
         # sinks current, so the IF current delivered to the load is minus that
         return f"-(0 {terms})"
 
+    def ratio_sense(self) -> str:
+        """Sense source (inside the block) of one mirror's output, for the DC trim ratios."""
+        return f"vs{self.tau_branches[0].lower()}"
+
     def tau_exprs(self, prefix="xdut") -> tuple[str, str]:
         """Currents sunk by the two complementary branches (positive when conducting)."""
         return tuple(f"-i(v.{prefix}.vs{inst.lower()})" for inst in self.tau_branches)

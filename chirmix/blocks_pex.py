@@ -1,13 +1,14 @@
 """The SCM mixer post-layout, as a Block the benches run unchanged.
 
-What "post-layout" means here (for now): the EXTRACTED CORE inside the SCHEMATIC of the rest of
-the block.  The core (chirmix.layout.scm_core: M1 units + source switches of XINP/XINN and every
-device of the mirrors XA..XD) carries all RF, LO-switch and IF signal paths; it is laid out,
-checked by the kit LVS and extracted with our own R/C (chirmix.extract.rc).  The rest (input
-DC-block caps and PMOS bias, LO buffers, negative shifter, loads, CMFB, DAC) stays schematic,
-because the whole-block layout (scm_block) is not LVS-matched yet.
+What "post-layout" means here: the EXTRACTED CORE inside the SCHEMATIC of the rest of the block.
+The core (chirmix.layout.scm_core: M1 units + source switches of XINP/XINN and every device of
+the mirrors XA..XD) carries all RF, LO-switch and IF signal paths; it is laid out, checked by the
+kit LVS and extracted.  The rest (input DC-block caps and PMOS bias, LO buffers, negative
+shifter, loads, CMFB, DAC) stays schematic: the whole block is laid out and LVS-matched
+(chirmix.layout.scm_block), but its extraction is not wired into the benches yet.
 
-    blk = scm_pex_block()                    # own extraction, good layout
+    blk = scm_pex_block()                    # own extraction (chirmix.extract), good layout
+    kp = scm_pex_block("kpex")               # klayout-pex 2.5D (C only) on the same GDS
     bad = scm_pex_block(fault="if_short")    # IFP and IFN tracks bridged in Metal2
 
 Netlist: xschem's SCM netlist without XA..XD, scm_input without MM1/MMS1 (a copy, scm_input_rest),
@@ -16,11 +17,12 @@ products under build/pex/<variant>[_<fault>]/; made once per process.
 
 Because the A/B (and C/D) branch currents merge on the core's IFP/IFN wiring, the IF current is
 sensed at the core's two IF pins, and tau_sw cannot be measured: gain.measure takes tau_sw from
-the schematic run at the same condition and code (see chirmix.benches.gain).
+the schematic run at the same condition and code (chirmix.signoff.Reference).
 """
 from __future__ import annotations
 
 import re
+import time
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -36,6 +38,7 @@ MIRRORS = ("XA", "XB", "XC", "XD")
 INPUTS = ("XINP", "XINN")
 IN_CORE = ("XM1", "XMS1")             # scm_input devices drawn in the core
 FAULTS = ("if_short",)
+VARIANTS = ("own", "kpex")
 
 
 @dataclass
@@ -44,6 +47,8 @@ class CoreExtraction:
     ports: list[str]            # its port order (the reference's)
     lvs: verify.LvsResult
     seconds: float              # extraction only
+    area_mm2: float             # core inside its guard ring (the table's core_area)
+    variant: str = "own"
 
 
 @dataclass
@@ -52,6 +57,12 @@ class PexBlock(Block):
     pins of one instance: sense nets/sources are named per (instance, pin)."""
     text: str = ""
     core: CoreExtraction | None = None
+    base: str = "scm"                   # the block whose table rows these are
+    variant: str = "own"
+
+    def ratio_sense(self) -> str:
+        # LO frozen high: of the four mirrors only XA is on and feeds IF+ (XC's TG is off)
+        return f"vs{_tag('XCORE', 'IFP').lower()}"
 
     def base_netlist(self) -> str:
         return self.text
@@ -87,14 +98,18 @@ _CORES: dict = {}
 _BLOCKS: dict = {}
 
 
-def _core_gds(fault: str | None, out: Path) -> tuple[Path, Path]:
+def _core_gds(fault: str | None, out: Path) -> tuple[Path, Path, float]:
     core = scm_core.build()
     gds, ref = scm_core.write(core, out)
     if fault == "if_short":
         scm_core.if_short(core).write_gds(gds)
     elif fault:
         raise ValueError(f"unknown fault {fault!r} (known: {FAULTS})")
-    return gds, ref
+    return gds, ref, core.area_um2 * 1e-6
+
+
+class KpexUnavailable(RuntimeError):
+    """klayout-pex could not be installed or run here (the reason is the message)."""
 
 
 def extract_core(variant: str = "own", fault: str | None = None) -> CoreExtraction:
@@ -102,22 +117,47 @@ def extract_core(variant: str = "own", fault: str | None = None) -> CoreExtracti
     reference and extract it.  The good layout must match; the faulted one is extracted from
     the LVS layout-side netlist even though it does not match (the nets and devices of the
     drawn layout are what is simulated)."""
-    if variant != "own":
-        raise NotImplementedError(f"variant {variant!r}: only the own extraction is wired so far")
+    if variant not in VARIANTS:
+        raise ValueError(f"unknown extraction variant {variant!r} (known: {VARIANTS})")
     key = (variant, fault)
     if key in _CORES:
         return _CORES[key]
     out = OUT / (variant + (f"_{fault}" if fault else ""))
-    gds, ref = _core_gds(fault, out)
+    gds, ref, area = _core_gds(fault, out)
     lvs = verify.run_lvs(gds, ref, CORE_CELL, out / "lvs")
     if not fault and not lvs.match:
         raise RuntimeError(f"core layout does not match its schematic:\n{lvs.summary()}")
-    net_of = _layout_net_of(lvs.lvsdb)
-    ex = rc.extract(gds, CORE_CELL, lvs.lvsdb, r_nets=list(dict.fromkeys(net_of[n] for n in R_NETS)))
     ports = rc.schematic_ports(ref, CORE_CELL)
-    spice = _write_spice(ex, out / f"{CORE_CELL}.pex.spice", ports, net_of)
-    _CORES[key] = CoreExtraction(spice, ports, lvs, ex.seconds)
+    t0 = time.monotonic()
+    if variant == "own":
+        net_of = _layout_net_of(lvs.lvsdb)
+        ex = rc.extract(gds, CORE_CELL, lvs.lvsdb, r_nets=list(dict.fromkeys(net_of[n] for n in R_NETS)))
+        spice = _write_spice(ex, out / f"{CORE_CELL}.pex.spice", ports, net_of)
+    else:
+        spice = _kpex_spice(gds, ref, ports, out)
+    _CORES[key] = CoreExtraction(spice, ports, lvs, time.monotonic() - t0, area, variant)
     return _CORES[key]
+
+
+def _kpex_spice(gds: Path, ref: Path, ports: list[str], out: Path) -> Path:
+    """klayout-pex 2.5D (capacitance only: ground and coupling C, no wire R) on the same GDS.
+    Its subckt is renamed and wrapped so the ports come in the schematic's order; '$' (kpex's
+    unnamed devices and nets) becomes 'K_' for ngspice."""
+    from .extract import kpex_peer
+    netlist, why = kpex_peer.run_kpex(gds, CORE_CELL, ref, out / "kpex", netlist=True)
+    if netlist is None:
+        raise KpexUnavailable(why)
+    text = re.sub(r"\$", "K_", netlist.read_text())
+    m = re.search(rf"^\.subckt\s+{CORE_CELL}\s+(.*)$", text, re.M | re.I)
+    k_ports = m.group(1).split()
+    if sorted(k_ports) != sorted(ports):
+        raise RuntimeError(f"kpex subckt ports {k_ports} differ from the schematic's {ports}")
+    text = text[:m.start()] + f".subckt {CORE_CELL}_kpex {' '.join(k_ports)}" + text[m.end():]
+    path = out / f"{CORE_CELL}.kpex.spice"
+    path.write_text(f"* scm_core: klayout-pex 2.5D netlist ({netlist}), wrapped to the schematic's ports\n"
+                    f".subckt {CORE_CELL} {' '.join(ports)}\nXK {' '.join(k_ports)} {CORE_CELL}_kpex\n"
+                    f".ends\n{text}\n")
+    return path
 
 
 def _layout_net_of(lvsdb) -> dict[str, str]:
@@ -188,8 +228,10 @@ def scm_pex_block(variant: str = "own", fault: str | None = None) -> PexBlock:
             tau_branches=(),          # A/B merged inside the core: tau_sw comes from the schematic
             lo_drivers=SCM.lo_drivers, lo_coupled=SCM.lo_coupled, faults={},
             code_pins=SCM.code_pins, dac_pins=SCM.dac_pins,
-            saturated=None,           # device paths differ post-layout; dcop not wired yet
-            on_current=SCM.on_current, text=pex_netlist(core), core=core)
+            # the rest of the block keeps its schematic paths; the core's extracted devices
+            # (XCORE.*) are listed in the DC margins but not held (their roles are not named)
+            saturated=SCM.saturated,
+            on_current=SCM.on_current, text=pex_netlist(core), core=core, variant=variant)
     return _BLOCKS[key]
 
 

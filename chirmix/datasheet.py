@@ -23,8 +23,10 @@ def _fmt(v, unit=""):
     return f"{v:.3g} {unit}".strip()
 
 
-def write(block, table, records, results, stats, out: Path, layout: tuple | None = None):
-    """layout: (records of the layout view, the layout summary) when the layout was signed off."""
+def write(block, table, records, results, stats, out: Path, layout: tuple | None = None,
+          pex: dict | None = None):
+    """layout: (records of the layout view, the layout summary) when the layout was signed off;
+    pex: extraction variant -> (records or None, results) of the post-layout view."""
     out.mkdir(parents=True, exist_ok=True)
     ex = results["extra"]
     tt = process("tt").name
@@ -91,6 +93,9 @@ def write(block, table, records, results, stats, out: Path, layout: tuple | None
         lrecs, lsum = layout
         views.append(("layout", lrecs))
         L += layout_section(lrecs, lsum)
+    if pex:
+        L += pex_section(records, pex)
+        views += [(f"pex-{v}", recs) for v, (recs, _) in pex.items() if recs]
     (out / "datasheet.md").write_text("\n".join(L) + "\n")
     summary = [{"name": rec["id"], "unit": rec["unit"], "view": view,
                 "brief": rec["brief_figure"], "limit": rec["limit"], "typ": rec["typ"],
@@ -98,6 +103,67 @@ def write(block, table, records, results, stats, out: Path, layout: tuple | None
                 "pass": rec["pass"]} for view, recs in views for rec in recs]
     (out / "summary.json").write_text(json.dumps(summary, indent=1, default=float))
     plots(block, ex, out)
+
+
+def pex_section(sch_records, pex: dict) -> list[str]:
+    """Schematic | own extraction | kpex on every row (worst value, pass), then the gain per
+    condition and code with the post-layout-to-schematic difference."""
+    L = ["## Post-layout: schematic | own extraction | kpex\n",
+         "Post-layout = the extracted SCM core (M1 units, source switches, the four mirrors' M2 "
+         "fingers, TG switches and pull-downs: every RF, LO-switch and IF path; kit LVS-matched) "
+         "inside the schematic of the rest of the block. Own: chirmix.extract (wire/via R on the "
+         "signal and LO nets, ground and coupling C, from the kit's itf and extraction tables). "
+         "kpex: klayout-pex 2.5D, capacitance only (no wire R). tau_sw for the gain-error row is "
+         "the schematic's at the same condition and code (the core merges the commutated branches).\n"]
+    notes = []
+    for v, (recs, res) in pex.items():
+        if recs is None:
+            notes.append(f"- {v}: unavailable: {res.get('unavailable')}")
+        else:
+            st = res.get("stats", {})
+            notes.append(f"- {v}: {res['set']} set, {st.get('runs', '?')} ngspice runs, wall "
+                         f"{st.get('wall_s', 0) / 60:.1f} min")
+    L += notes + [""]
+    cols = list(pex)
+    L.append("| row | limit | schematic | " + " | ".join(f"{v} extraction" for v in cols) + " |")
+    L.append("|---|---|---|" + "---|" * len(cols))
+    by = {v: {r["id"]: r for r in (recs or [])} for v, (recs, _) in pex.items()}
+    ids = list(dict.fromkeys([r["id"] for r in sch_records]
+                             + [i for v in cols for i in by[v]]))
+    sch = {r["id"]: r for r in sch_records}
+
+    def cell(rec):
+        if rec is None:
+            return "-"
+        return f"{_fmt(rec['worst'])} ({rec['worst_cond']}) {'PASS' if rec['pass'] else '**FAIL**'}"
+    for rid in ids:
+        any_rec = sch.get(rid) or next(by[v][rid] for v in cols if rid in by[v])
+        L.append(f"| {rid} | {any_rec['limit']} {any_rec['unit']} | {cell(sch.get(rid))} | "
+                 + " | ".join(cell(by[v].get(rid)) for v in cols) + " |")
+    L.append("\nGain per condition and code (CCG in dB; delta = post-layout - schematic, limit +-0.5 dB):\n")
+    L.append("| condition | code | schematic | " + " | ".join(f"{v} | delta {v}" for v in cols) + " |")
+    L.append("|---|---|---|" + "---|---|" * len(cols))
+    keys = []
+    for v, (recs, res) in pex.items():
+        if recs is None:
+            continue
+        for cond, per in res["extra"]["per_code"].items():
+            for code in per:
+                if (cond, code) not in keys:
+                    keys.append((cond, code))
+    for cond, code in keys:
+        ref = None
+        vals = []
+        for v in cols:
+            m = (pex[v][1].get("extra", {}).get("per_code", {}).get(cond, {}).get(code)
+                 if pex[v][0] is not None else None)
+            if m is None:
+                vals.append("- | -")
+                continue
+            ref = m["ccg_schematic_db"]
+            vals.append(f"{m['ccg_db']:.2f} | {m['delta_db']:+.2f}")
+        L.append(f"| {cond} | {code} | {_fmt(ref)} | " + " | ".join(vals) + " |")
+    return L + [""]
 
 
 def layout_section(lrecs, lsum) -> list[str]:

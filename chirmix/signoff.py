@@ -30,21 +30,24 @@ SUPPLY_SWEEP_CI = (0.9, 1.0)
 P_COMPRESSION_CI = (-30.0, 0.0)
 
 
-def codes_at(block: Block, cd: Condition, full: bool) -> list[int]:
+def codes_at(block: Block, cd: Condition, full: bool, pex: bool = False) -> list[int]:
     """Trim codes with a transient gain run. CI short form: every code at typical; the two end
     codes and the nominal one at the extreme corners, where monotonicity comes from the DC
-    mirror ratios instead (one op per code)."""
+    mirror ratios instead (one op per code). Post-layout CI short form: the end and nominal
+    codes at typical, the nominal code at the extreme corners (ratios at every corner)."""
     codes = list(block.codes)
-    if full or cd.mos == "tt":
+    ends = sorted({codes[0], block.nominal_code, codes[-1]})
+    if full:
         return codes
-    return sorted({codes[0], block.nominal_code, codes[-1]})
+    if pex:
+        return ends if cd.mos == "tt" else [block.nominal_code]
+    return codes if cd.mos == "tt" else ends
 
 
-def conditions(set_name: str) -> tuple[list[Condition], int]:
+def conditions(set_name: str, view: str = "schematic") -> tuple[list[Condition], int]:
     sets = load_sets(ROOT / "specs" / "conditions.yaml")
     table = spec.load_table(TABLE)
-    runs = table["conditions"]["mc_runs_ci" if set_name == "ci" else "mc_runs_signoff"]
-    return sets[set_name], runs
+    return sets[set_name], spec.mc_runs_needed(table, set_name, view)
 
 
 class Plan:
@@ -64,8 +67,34 @@ class Plan:
         return dict(zip(self.keys, res))
 
 
-def run_block(block: Block, set_name: str) -> tuple[dict, dict]:
-    conds, mc_runs = conditions(set_name)
+class Reference:
+    """The schematic results of the same set, for a post-layout run: tau_sw per (condition,
+    code) (the extracted core merges the commutated branches, so tau_sw cannot be measured on
+    it) and the schematic CCG that the post-layout gain is compared with. A missing entry is an
+    error: the schematic set must have run the same condition and code."""
+
+    def __init__(self, results: dict):
+        self.ex = results["extra"]
+
+    def gain(self, kind: str, cond: str, code=None, point=None) -> dict:
+        try:
+            if kind == "one":
+                return self.ex["per_code"][cond][str(code)]
+            if kind == "two":
+                return self.ex["two_tone"][cond]
+            return self.ex[kind][str(float(point))]          # supply / compression
+        except KeyError:
+            raise KeyError(f"schematic results have no {kind} run at {cond} code {code} "
+                           f"{point if point is not None else ''}: run the schematic set first") from None
+
+    def tau(self, *a, **k) -> float:
+        return self.gain(*a, **k)["tau_sw_ps"] * 1e-12
+
+
+def run_block(block: Block, set_name: str, ref: Reference | None = None) -> tuple[dict, dict]:
+    """ref: the schematic results when `block` is a post-layout view (chirmix.blocks_pex)."""
+    pex = ref is not None
+    conds, mc_runs = conditions(set_name, "pex" if pex else "schematic")
     nom = block.nominal_code
     codes = list(block.codes)
     seeds = list(range(1, mc_runs + 1))
@@ -75,9 +104,9 @@ def run_block(block: Block, set_name: str) -> tuple[dict, dict]:
     p = Plan()
     for cd in conds:
         p.add(("two", cd), gain.job(block, cd, nom, P_TWO_TONE, two_tone=True))
-        for code in codes_at(block, cd, full):
+        for code in codes_at(block, cd, full, pex):
             p.add(("one", cd, code), gain.job(block, cd, code, P_SMALL, two_tone=False))
-        if not full and cd.mos != "tt":
+        if not full and (pex or cd.mos != "tt"):
             p.add(("ratio", cd), dcop.ratio_job(block, cd))
         for j in noise.jobs(block, cd, nom):
             p.add(("noise", cd, j.name), j)
@@ -96,15 +125,18 @@ def run_block(block: Block, set_name: str) -> tuple[dict, dict]:
             p.add(("ratio_mc", s), dcop.ratio_job(block, mc))
         p.add(("off0", tt, s), offset.tran_job(block, mc, nom, 0))
         p.add(("dac", tt, s), offset.dac_sweep_job(block, mc, nom))
-    # CI short form: one noise seed (the cross-check's spread grows; signoff pools all seeds)
-    for j in noise.trnoise_jobs(block, tt, nom, noise.TRN_SEEDS if full else noise.TRN_SEEDS[:1]):
-        p.add(("trn", j.name), j)
-    for v in (SUPPLY_SWEEP if full else SUPPLY_SWEEP_CI):
-        if v != 1.0:
-            p.add(("supply", v), gain.job(block, tt.with_(vdd=v), nom, P_SMALL, two_tone=False))
-    for pin in (P_COMPRESSION if full else P_COMPRESSION_CI):
-        if pin != P_SMALL:
-            p.add(("comp", pin), gain.job(block, tt, nom, pin, two_tone=False))
+    # CI short form: one noise seed (the cross-check's spread grows; signoff pools all seeds).
+    # The trnoise cross-check validates the noise method, so it runs on the schematic only.
+    if not pex:
+        for j in noise.trnoise_jobs(block, tt, nom, noise.TRN_SEEDS if full else noise.TRN_SEEDS[:1]):
+            p.add(("trn", j.name), j)
+    if full or not pex:
+        for v in (SUPPLY_SWEEP if full else SUPPLY_SWEEP_CI):
+            if v != 1.0:
+                p.add(("supply", v), gain.job(block, tt.with_(vdd=v), nom, P_SMALL, two_tone=False))
+        for pin in (P_COMPRESSION if full else P_COMPRESSION_CI):
+            if pin != P_SMALL:
+                p.add(("comp", pin), gain.job(block, tt, nom, pin, two_tone=False))
     t0 = time.time()
     r = p.run(f"{block.name} {set_name} benches")
 
@@ -122,30 +154,45 @@ def run_block(block: Block, set_name: str) -> tuple[dict, dict]:
     for k, res in r2.items():
         cal[k]["vos_cal_mv"] = offset.tran_measure(res)["vos_mv"]
     wall = time.time() - t0
-    return collect(block, set_name, r, cal, conds, seeds), {"wall_s": wall, "runs": len(p.jobs) + len(p2.jobs)}
+    return collect(block, set_name, r, cal, conds, seeds, ref), {"wall_s": wall, "runs": len(p.jobs) + len(p2.jobs)}
 
 
-def collect(block, set_name, r, cal, conds, seeds) -> dict:
+def collect(block, set_name, r, cal, conds, seeds, ref: Reference | None = None) -> dict:
     nom = block.nominal_code
+    pex = ref is not None
     rows = {k: [] for k in ("if_frequency", "core_current", "gain_error", "trim_monotonic", "iip3",
-                            "nf_dsb", "lo_if_feedthrough", "offset_cal")}
+                            "nf_dsb", "lo_if_feedthrough", "offset_cal")
+            + (("postlayout_gain_delta", "core_area") if pex else ())}
     extra = {"per_code": {}, "two_tone": {}, "nf": {}, "dcop": {}, "supply": {}, "compression": {},
              "offset": {}, "mc_gain": []}
 
     def add(row, cond, value, code=None):
         rows[row].append({"cond": cond.name, "code": code, "value": float(value)})
 
+    def meas(res, code, p_dbm, two, *ref_key, **ref_kw):
+        """gain.measure; post-layout: tau_sw from the schematic run at the same point."""
+        tau = ref.tau(*ref_key, **ref_kw) if pex else None
+        return gain.measure(res, block, code, p_dbm, two_tone=two, tau_sw=tau)
+
+    def one(cond, code, res):
+        m = meas(res, code, P_SMALL, False, "one", cond.name, code)
+        if pex:
+            m["ccg_schematic_db"] = ref.gain("one", cond.name, code)["ccg_db"]
+            m["delta_db"] = m["ccg_db"] - m["ccg_schematic_db"]
+        return m
+
     for cd in conds:
-        two = gain.measure(r[("two", cd)], block, nom, P_TWO_TONE, two_tone=True)
+        two = meas(r[("two", cd)], nom, P_TWO_TONE, True, "two", cd.name)
         extra["two_tone"][cd.name] = two
         add("if_frequency", cd, two["if_frequency"], nom)
         add("iip3", cd, two["iip3"], nom)
-        per = {code: gain.measure(r[("one", cd, code)], block, code, P_SMALL, two_tone=False)
-               for code in block.codes if ("one", cd, code) in r}
+        per = {code: one(cd, code, r[("one", cd, code)]) for code in block.codes if ("one", cd, code) in r}
         extra["per_code"][cd.name] = per
         for code, m in per.items():
             add("gain_error", cd, m["gain_error"], code)
             add("core_current", cd, m["idd_ma"], code)
+            if pex:
+                add("postlayout_gain_delta", cd, m["delta_db"], code)
         add("lo_if_feedthrough", cd, per[nom]["lo_if_feedthrough"], nom)
         if ("ratio", cd) in r:
             ratios = dcop.ratios(r[("ratio", cd)], block)
@@ -161,8 +208,10 @@ def collect(block, set_name, r, cal, conds, seeds) -> dict:
     tt = process("tt")
     for s in seeds:
         mc = tt.with_(seed=s)
-        m = gain.measure(r[("one_mc", s, nom)], block, nom, P_SMALL, two_tone=False)
+        m = one(mc, nom, r[("one_mc", s, nom)])
         extra["mc_gain"].append(m)
+        # per code under mismatch (no spectra): the post-layout view looks tau_sw up here
+        extra["per_code"][mc.name] = {nom: _lean(m)}
         add("gain_error", mc, m["gain_error"], nom)
         add("lo_if_feedthrough", mc, m["lo_if_feedthrough"], nom)
         if ("ratio_mc", s) in r:
@@ -171,31 +220,40 @@ def collect(block, set_name, r, cal, conds, seeds) -> dict:
         else:
             ccg = []
             for code in block.codes:
-                mm = m if code == nom else gain.measure(r[("one_mc", s, code)], block, code, P_SMALL, two_tone=False)
+                mm = m if code == nom else one(mc, code, r[("one_mc", s, code)])
                 if code != nom:
                     add("gain_error", mc, mm["gain_error"], code)
+                    extra["per_code"][mc.name][code] = _lean(mm)
                 ccg.append(mm["ccg_db"])
             add("trim_monotonic", mc, min_step_db(ccg))
-    # trnoise cross-check of the noise model at the nominal condition
-    n_tr = noise.trnoise_psd([r[k] for k in r if k[0] == "trn"])
-    pc, nf0 = extra["per_code"][tt.name][nom], extra["nf"][tt.name]
-    n_src = noise.n_src_dsb(pc["v_if_per_in"])
-    extra["nf_cross"] = {"cond": tt.name, "nf_frozen_db": nf0["nf_db"],
-                         "nf_tran_db": noise.nf_tran(nf0["n_out"], n_tr, pc["v_if_per_in"]),
-                         "source_folding_db": 10 * math.log10(n_tr / n_src)}
+    if not pex:   # trnoise cross-check of the noise model at the nominal condition
+        n_tr = noise.trnoise_psd([r[k] for k in r if k[0] == "trn"])
+        pc, nf0 = extra["per_code"][tt.name][nom], extra["nf"][tt.name]
+        n_src = noise.n_src_dsb(pc["v_if_per_in"])
+        extra["nf_cross"] = {"cond": tt.name, "nf_frozen_db": nf0["nf_db"],
+                             "nf_tran_db": noise.nf_tran(nf0["n_out"], n_tr, pc["v_if_per_in"]),
+                             "source_folding_db": 10 * math.log10(n_tr / n_src)}
     for (cd, s), c in cal.items():
         cond = cd.with_(seed=s) if s else cd
         extra["offset"][cond.name] = c
         add("offset_cal", cond, abs(c["vos_cal_mv"]) / c["lsb_mv"], nom)
     for key in r:
         if key[0] == "supply":
-            extra["supply"][key[1]] = gain.measure(r[key], block, nom, P_SMALL, two_tone=False)
+            extra["supply"][key[1]] = meas(r[key], nom, P_SMALL, False, "supply", None, point=key[1])
         if key[0] == "comp":
-            extra["compression"][key[1]] = gain.measure(r[key], block, nom, key[1], two_tone=False)
+            extra["compression"][key[1]] = meas(r[key], nom, key[1], False, "compression", None, point=key[1])
     extra["supply"][1.0] = extra["per_code"][tt.name][nom]
     extra["compression"][P_SMALL] = extra["per_code"][tt.name][nom]
-    extra["p1db_dbm"] = p1db(extra["compression"])
-    return {"block": block.name, "view": "schematic", "set": set_name, "rows": rows, "extra": extra}
+    extra["p1db_dbm"] = p1db(extra["compression"]) if len(extra["compression"]) > 1 else None
+    if pex:
+        add("core_area", tt, block.core.area_mm2)
+        rows["core_area"][-1]["cond"] = spec.LAYOUT
+    return {"block": getattr(block, "base", block.name), "view": "pex" if pex else "schematic",
+            "variant": getattr(block, "variant", None), "set": set_name, "rows": rows, "extra": extra}
+
+
+def _lean(m: dict) -> dict:
+    return {k: v for k, v in m.items() if k != "spectrum"}
 
 
 def min_step_db(ccg_db: list[float]) -> float:
@@ -213,46 +271,99 @@ def p1db(comp: dict) -> float | None:
     return None
 
 
+def results_path(block: str, view: str, set_name: str, variant: str = "own") -> Path:
+    tag = view if view == "schematic" or variant == "own" else f"{view}-{variant}"
+    return BUILD / "results" / f"{block}_{tag}_{set_name}.json"
+
+
+PEX_VARIANTS = ("own", "kpex")
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--block", default="scm", choices=sorted(BLOCKS))
     ap.add_argument("--set", default="ci", choices=("ci", "signoff"))
+    ap.add_argument("--view", default="schematic", choices=("schematic", "pex"),
+                    help="pex: the extracted netlist (needs the schematic results of the same set)")
+    ap.add_argument("--variant", default="own", choices=PEX_VARIANTS,
+                    help="post-layout extraction: own (chirmix.extract) or kpex (klayout-pex 2.5D)")
+    ap.add_argument("--ref-set", default=None, choices=("ci", "signoff"),
+                    help="pex: schematic results to compare with (default: the same set); the "
+                         "signoff set holds every condition and code of the ci set")
     ap.add_argument("--out", type=Path, default=None)
     ap.add_argument("--report-only", action="store_true",
                     help="rewrite the datasheet from build/results without simulating")
     a = ap.parse_args(argv)
     block = BLOCKS[a.block]
     # the committed datasheet is the signoff one; the CI short form writes under build/
-    out = a.out or (ROOT / "reports" if a.set == "signoff" else BUILD / "reports") / block.name
-    res_path = BUILD / "results" / f"{block.name}_schematic_{a.set}.json"
+    # the datasheet is that of the schematic set the run compares with (a peer run on the short
+    # set against the signoff results updates the signoff datasheet)
+    ds_set = a.ref_set or a.set
+    out = a.out or (ROOT / "reports" if ds_set == "signoff" else BUILD / "reports") / block.name
+    res_path = results_path(block.name, a.view, a.set, a.variant)
     try:
         if a.report_only:   # datasheet again from the last run's results (no simulation)
             results = json.loads(res_path.read_text())
-            stats = results["stats"]
+            if "unavailable" in results:
+                print(f"{res_path.name}: unavailable: {results['unavailable']}")
+                return 0
         else:
-            results, stats = run_block(block, a.set)
+            if a.view == "pex":
+                from .blocks_pex import scm_pex_block, KpexUnavailable
+                if a.block != "scm":
+                    raise ValueError(f"no post-layout view of {a.block} yet")
+                sch = results_path(block.name, "schematic", a.ref_set or a.set)
+                if not sch.is_file():
+                    raise OSError(f"{sch} missing: run the schematic {a.set} set first")
+                ref = Reference(json.loads(sch.read_text()))
+                try:
+                    pblock = scm_pex_block(a.variant)
+                except KpexUnavailable as e:       # a peer that does not install is reported
+                    print(f"kpex unavailable: {e}: the kpex column says so")
+                    res_path.parent.mkdir(parents=True, exist_ok=True)
+                    res_path.write_text(json.dumps({"unavailable": str(e)}))
+                    table = spec.load_table(TABLE)
+                    report(block, table, ds_set, out, layout_records(block, table, ds_set)
+                           if ds_set == "signoff" else None)
+                    return 0
+                results, stats = run_block(pblock, a.set, ref)
+            else:
+                results, stats = run_block(block, a.set)
             results["stats"] = stats
             res_path.parent.mkdir(parents=True, exist_ok=True)
             res_path.write_text(json.dumps(results, indent=1, default=float))
         table = spec.load_table(TABLE)
-        records = spec.check(table, {k: results[k] for k in ("block", "view", "set", "rows")}, a.set)
-    except (sim.SimError, spec.SpecError, ValueError, OSError, KeyError) as e:
+        records = _check(table, results, a.set)
+        layout = layout_records(block, table, ds_set) if ds_set == "signoff" else None
+        report(block, table, ds_set, out, layout)
+    except (sim.SimError, spec.SpecError, ValueError, OSError, KeyError, RuntimeError) as e:
         print(f"ERROR: {e}", file=sys.stderr)
         return 2
-    from . import datasheet
-    layout = None
-    if a.set == "signoff":
-        try:
-            layout = layout_records(block, table, a.set)
-        except (OSError, KeyError, spec.SpecError) as e:
-            print(f"ERROR: layout results: {e}", file=sys.stderr)
-            return 2
-        records_all = records + layout[0]
-    else:
-        records_all = records
-    datasheet.write(block, table, records, results, stats, out, layout=layout)
+    records_all = records + (layout[0] if layout and a.view == "schematic" else [])
+    print(f"{block.name} {a.view}" + (f" ({a.variant})" if a.view == "pex" else "") + f" {a.set}:")
     print(spec.format_check(records_all))
     return 0 if all(rec["pass"] for rec in records_all) else 1
+
+
+def _check(table, results, set_name):
+    return spec.check(table, {k: results[k] for k in ("block", "view", "set", "rows")}, set_name)
+
+
+def report(block: Block, table: dict, set_name: str, out: Path, layout=None):
+    """The datasheet from the schematic results of the set, with a post-layout section for
+    every extraction variant whose results exist (schematic | own | kpex)."""
+    from . import datasheet
+    results = json.loads(results_path(block.name, "schematic", set_name).read_text())
+    records = _check(table, results, set_name)
+    pex = {}
+    for variant in PEX_VARIANTS:
+        path = results_path(block.name, "pex", set_name, variant)
+        if not path.is_file() and set_name == "signoff":     # a peer run on the short set
+            path = results_path(block.name, "pex", "ci", variant)
+        if path.is_file():
+            res = json.loads(path.read_text())
+            pex[variant] = (None if "unavailable" in res else _check(table, res, res["set"]), res)
+    datasheet.write(block, table, records, results, results["stats"], out, layout=layout, pex=pex)
 
 
 LAYOUT_SUMMARY = BUILD / "layout" / "{block}_block" / "summary.json"

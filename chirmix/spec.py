@@ -136,6 +136,13 @@ def load_table(path) -> dict:
     for k in ("mc_runs_signoff", "mc_runs_ci"):
         if not isinstance(c[k], int) or isinstance(c[k], bool) or c[k] < 1:
             raise SpecError(f"{path}: conditions.{k} must be a positive integer")
+    # optional: a smaller Monte Carlo count for the post-layout view of the CI set, with its reason
+    if "mc_runs_ci_pex" in c:
+        k = c["mc_runs_ci_pex"]
+        if not isinstance(k, int) or isinstance(k, bool) or k < 0:
+            raise SpecError(f"{path}: conditions.mc_runs_ci_pex must be an integer >= 0")
+        if not str(c.get("mc_runs_ci_pex_reason") or "").strip():
+            raise SpecError(f"{path}: conditions.mc_runs_ci_pex needs mc_runs_ci_pex_reason")
     if not isinstance(t["rows"], list) or not t["rows"]:
         raise SpecError(f"{path}: rows must be a non-empty list")
     seen = set()
@@ -242,7 +249,16 @@ def _where(e: dict) -> str:
     return e["cond"] + (f" code {e['code']}" if e.get("code") is not None else "")
 
 
-def _validate_row(table: dict, row: dict, entries: list, set_name: str) -> None:
+def mc_runs_needed(table: dict, set_name: str, view: str = "schematic") -> int:
+    conds = table["conditions"]
+    if set_name == "signoff":
+        return conds["mc_runs_signoff"]
+    if view == "pex" and "mc_runs_ci_pex" in conds:
+        return conds["mc_runs_ci_pex"]
+    return conds["mc_runs_ci"]
+
+
+def _validate_row(table: dict, row: dict, entries: list, set_name: str, view: str = "schematic") -> None:
     """Entry values, condition names, supply and coverage of one row; raises SpecError."""
     rid, over, conds = row["id"], row["over"], table["conditions"]
     if not entries:
@@ -280,7 +296,7 @@ def _validate_row(table: dict, row: dict, entries: list, set_name: str) -> None:
         if missing:
             raise SpecError(f"row {rid!r}: signoff needs all corners; missing {', '.join(missing)}")
     if over["mc"]:
-        need = conds["mc_runs_signoff" if set_name == "signoff" else "mc_runs_ci"]
+        need = mc_runs_needed(table, set_name, view)
         if len(seeds) < need:
             raise SpecError(f"row {rid!r}: {len(seeds)} Monte Carlo seed(s), set {set_name} "
                             f"needs at least {need}")
@@ -311,7 +327,7 @@ def check(table: dict, results: dict, set_name: str = "ci") -> list[dict]:
         if row["id"] not in applies:
             continue
         entries = results["rows"][row["id"]]
-        _validate_row(table, row, entries, set_name)
+        _validate_row(table, row, entries, set_name, view)
         lim = row["limit"]
         scored = [(e, *_margin(lim, e["value"])) for e in entries]
         worst, margin, _ = min(scored, key=lambda s: s[1])

@@ -1,8 +1,9 @@
-"""Post-layout SCM gain (chirmix.blocks_pex: the extracted core inside the schematic of the rest
-of the block; the whole-block layout is not LVS-matched yet).  At tt, code 2, -30 dBm single
-tone: schematic, good extracted core and the planted IF+/IF- short run together; the good
-layout is held to the postlayout_gain_delta row, the short must fail LVS and the row, and the
-core's extracted devices alone (R and C stripped) must reproduce the schematic.
+"""Post-layout SCM netlist (chirmix.blocks_pex: the extracted core inside the schematic of the
+rest of the block).  At tt, code 2, -30 dBm single tone: schematic, the planted IF+/IF- short and
+the good core's extracted devices alone (R and C stripped) run together; the short must fail LVS
+and the postlayout_gain_delta row, the devices alone must reproduce the schematic.  The good
+extracted core is held to every row (postlayout_gain_delta included) at tt/ss/ff by the
+post-layout CI benches (tests/test_scm_ci_benches.py, through the gate).
 
 Run: .venv/bin/python -m pytest -s tests/test_pex_benches.py   (~2.5 min)
 """
@@ -18,7 +19,6 @@ from chirmix.blocks import SCM
 from chirmix.blocks_pex import scm_pex_block, stripped
 from chirmix.benches import gain
 from chirmix.corners import Condition
-from chirmix.gate import judge, load_open
 
 ROW = next(r for r in spec.load_table(ROOT / "specs" / "mixer.yaml")["rows"]
            if r["id"] == "postlayout_gain_delta")
@@ -42,16 +42,15 @@ def gains(blocks, tmp_path_factory):
     good, short = blocks
     code = SCM.nominal_code
     bare = stripped(good, keep_r=False, c_nets=set())       # devices only
-    jobs = [gain.job(b, Condition(), code, P_DBM, two_tone=False) for b in (SCM, good, short, bare)]
+    jobs = [gain.job(b, Condition(), code, P_DBM, two_tone=False) for b in (SCM, short, bare)]
     t0 = time.monotonic()
-    r_sch, r_good, r_short, r_bare = sim.run_all(jobs, root=tmp_path_factory.mktemp("pex_gain"))
+    r_sch, r_short, r_bare = sim.run_all(jobs, root=tmp_path_factory.mktemp("pex_gain"))
     sch = gain.measure(r_sch, SCM, code, P_DBM, two_tone=False)
     tau = sch["tau_sw_ps"] * 1e-12
     out = {"sch": sch,
-           "good": gain.measure(r_good, good, code, P_DBM, two_tone=False, tau_sw=tau),
            "short": gain.measure(r_short, short, code, P_DBM, two_tone=False, tau_sw=tau),
            "devices_only": gain.measure(r_bare, bare, code, P_DBM, two_tone=False, tau_sw=tau)}
-    print(f"\ngain runs (4 in parallel) {time.monotonic() - t0:.0f} s; tt code {code} {P_DBM:g} dBm: "
+    print(f"\ngain runs (3 in parallel) {time.monotonic() - t0:.0f} s; tt code {code} {P_DBM:g} dBm: "
           + ", ".join(f"CCG {k} {m['ccg_db']:.3f} dB" for k, m in out.items()))
     return out
 
@@ -76,19 +75,9 @@ def test_extracted_devices_alone_reproduce_the_schematic(gains):
     assert abs(delta) < 0.05, delta
 
 
-def test_good_core_matches_lvs_and_holds_the_gain_row(blocks, gains):
-    assert blocks[0].core.lvs.match
-    delta = gains["good"]["ccg_db"] - gains["sch"]["ccg_db"]
-    print(f"\nCCG schematic {gains['sch']['ccg_db']:.3f} dB, pex {gains['good']['ccg_db']:.3f} dB, "
-          f"delta {delta:+.3f} dB (tau_sw {gains['sch']['tau_sw_ps']:.1f} ps from the schematic)")
-    # held through the gate: an open row of the pex view (specs/open_rows.yaml) must still fail,
-    # anything else must pass
-    rec = {"id": ROW["id"], "pass": _holds(delta), "unit": ROW["unit"], "worst": delta,
-           "worst_cond": "tt_typ_typ_27C_1V",
-           "failures": [] if _holds(delta) else [{"cond": "tt_typ_typ_27C_1V", "value": delta,
-                                                  "code": SCM.nominal_code}]}
-    problems = judge([rec], load_open(block="scm", view="pex"))
-    assert not problems, problems
+def test_good_core_matches_lvs(blocks):
+    assert blocks[0].core.lvs.match, blocks[0].core.lvs.summary()[:2000]
+    assert 0 < blocks[0].core.area_mm2 < 0.01
 
 
 def test_if_short_fails_lvs_and_the_gain_row(blocks, gains):

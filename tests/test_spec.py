@@ -118,3 +118,29 @@ def test_rows_follow_the_view(tmp_path, table):
         del res["rows"][rid]
     records = spec.check(table, res, "ci")
     assert {r["id"] for r in records} == {r["id"] for r in table["rows"]} - {"core_area", "postlayout_gain_delta"}
+
+
+def test_pex_view_in_ci_needs_no_monte_carlo_but_the_schematic_does(table):
+    """conditions.mc_runs_ci_pex (0, with its reason in the table) applies to the pex view of the
+    CI set only: the schematic CI view and every signoff view keep their Monte Carlo counts."""
+    import json
+    res = json.loads((CASES / "good_ci.json").read_text())
+    for rows in res["rows"].values():
+        rows[:] = [e for e in rows if "_mc" not in e["cond"]]
+    assert table["conditions"]["mc_runs_ci_pex"] == 0 and table["conditions"]["mc_runs_ci_pex_reason"]
+    assert spec.check(table, {**res, "view": "pex"}, "ci")
+    sch = {**res, "view": "schematic",
+           "rows": {k: v for k, v in res["rows"].items() if k not in ("core_area", "postlayout_gain_delta")}}
+    with pytest.raises(spec.SpecError, match="0 Monte Carlo seed"):
+        spec.check(table, sch, "ci")
+    assert spec.mc_runs_needed(table, "signoff", "pex") == table["conditions"]["mc_runs_signoff"]
+
+
+def test_mc_runs_ci_pex_without_reason_rejected(tmp_path):
+    import yaml
+    t = yaml.safe_load(TABLE.read_text())
+    del t["conditions"]["mc_runs_ci_pex_reason"]
+    bad = tmp_path / "t.yaml"
+    bad.write_text(yaml.safe_dump(t, sort_keys=False))
+    with pytest.raises(spec.SpecError, match="mc_runs_ci_pex_reason"):
+        spec.load_table(bad)

@@ -43,15 +43,16 @@ def measure(r: sim.Result, block: Block) -> list[dict]:
 
 def ratio_job(block: Block, cond: Condition) -> sim.Job:
     """Short-form trim check under mismatch: with the LO frozen (LO high), the DC current of the
-    on mirror A per code over that of its input branch: a(code) as built, one op per code."""
+    on mirror A per code (post-layout: the core's IF+ pin, which only A feeds with LO high):
+    a(code) as built, one op per code."""
     net = block.netlist(sense=True, freeze=(1.0, 0.0))
     lines = c.dut_lines(block, net, block.codes[0], 0) + c.quiet_ports()
-    inst = block.tau_branches[0].lower()
+    vs = block.ratio_sense()
     steps = []
     for code in block.codes:
         alters = "\n".join(f"alter v{pin.lower()} dc = {(code >> k) & 1}"
                            for k, pin in enumerate(block.code_pins))
-        steps.append(f"{alters}\nop\nlet ia = -i(v.xdut.vs{inst})\necho RATIO {code} $&ia")
+        steps.append(f"{alters}\nop\nlet ia = -i(v.xdut.{vs})\necho RATIO {code} $&ia")
     return sim.Job(f"ratio_{block.name}", net + "\n" + "\n".join(lines), "\n".join(steps), cond)
 
 

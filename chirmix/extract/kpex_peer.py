@@ -78,7 +78,9 @@ def ensure_kpex() -> tuple[Path | None, str | None]:
     return (exe, None) if exe.is_file() else (None, "pip installed klayout-pex but no kpex executable")
 
 
-def run_kpex(gds, cell: str, schematic, out_dir: Path) -> tuple[dict[str, float] | None, str | None]:
+def run_kpex(gds, cell: str, schematic, out_dir: Path, netlist: bool = False):
+    """(total C per net [fF], None), or with netlist=True (kpex's SPICE netlist path, None);
+    (None, reason) when kpex is unavailable or fails."""
     exe, why = ensure_kpex()
     if exe is None:
         return None, why
@@ -95,6 +97,9 @@ def run_kpex(gds, cell: str, schematic, out_dir: Path) -> tuple[dict[str, float]
     csvs = sorted(out_dir.rglob("*_k25d_pex_netlist.csv"))
     if p.returncode != 0 or not csvs:
         return None, f"kpex run failed (rc={p.returncode}), see {out_dir}/kpex_run.log: {p.stderr.strip()[-300:]}"
+    if netlist:
+        spice = sorted(out_dir.rglob("*_k25d_pex_netlist.spice"))
+        return (spice[0], None) if spice else (None, f"kpex wrote no SPICE netlist in {out_dir}")
     return read_kpex_csv(csvs[0]), None
 
 
@@ -132,11 +137,18 @@ def compare(gds, cell: str, lvsdb, schematic=None, out_dir=None) -> PeerResult:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m chirmix.extract.kpex_peer", description=__doc__.split("\n")[0])
-    ap.add_argument("gds")
-    ap.add_argument("cell")
-    ap.add_argument("--lvsdb", required=True, help="kit LVS result for our extraction")
+    ap.add_argument("gds", nargs="?")
+    ap.add_argument("cell", nargs="?")
+    ap.add_argument("--lvsdb", help="kit LVS result for our extraction")
     ap.add_argument("--schematic", help="reference SPICE for kpex's LVS (net names)")
+    ap.add_argument("--install", action="store_true", help="only install kpex (or say why not)")
     a = ap.parse_args(argv)
+    if a.install:
+        exe, why = ensure_kpex()
+        print(f"kpex: {exe}" if exe else f"kpex unavailable: {why}")
+        return 0   # kpex missing is reported, not a failure (issue 6)
+    if not (a.gds and a.cell and a.lvsdb):
+        ap.error("GDS, CELL and --lvsdb are needed for the comparison")
     res = compare(a.gds, a.cell, a.lvsdb, a.schematic)
     print(res.table())
     print(f"run time: ours {res.seconds['ours']:.1f} s, kpex {res.seconds['kpex']:.1f} s")
