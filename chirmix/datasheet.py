@@ -114,7 +114,9 @@ def pex_section(sch_records, pex: dict) -> list[str]:
          "inside the schematic of the rest of the block. Own: chirmix.extract (wire/via R on the "
          "signal and LO nets, ground and coupling C, from the kit's itf and extraction tables). "
          "kpex: klayout-pex 2.5D, capacitance only (no wire R). tau_sw for the gain-error row is "
-         "the schematic's at the same condition and code (the core merges the commutated branches).\n"]
+         "the schematic's at the same condition and code (the core merges the commutated branches). "
+         "Each column's worst value is over the conditions and codes that view ran (the CI short "
+         "form of the post-layout view runs tt codes 0, 2, 7 and ss/ff code 2, without Monte Carlo).\n"]
     notes = []
     for v, (recs, res) in pex.items():
         if recs is None:

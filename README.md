@@ -13,7 +13,8 @@ The customer's brief is `../shared/BRIEF.md`; the papers behind it are in `../sh
 
 ```
 make test      # CI: installs the venv, prints the spec table, runs the test suite
-make signoff   # main job: device tables, hand analysis, every SCM bench over the signoff set, datasheet
+make signoff   # main job: device tables, hand analysis, block layout (DRC/LVS), every SCM bench over
+               # the signoff set on the schematic and on the extracted netlist, kpex peer, datasheet
 ```
 
 Each installs what it needs: a Python venv in `.venv` from `pyproject.toml` (numpy, scipy,
@@ -21,11 +22,14 @@ matplotlib, PyYAML, klayout, pytest from PyPI). The machine must have ngspice (>
 xschem and the IHP kit under `$PDK_ROOT/ihp-sg13g2`; the Makefile exports `PDK=ihp-sg13g2` and
 stops with a one-line message naming what is missing. `.ci/run` calls `make test`.
 No package stands in for one named in the brief so far; klayout-pex is installed from PyPI into
-its own venv (build/kpex-venv, the machine's Python 3.12) only when the peer comparison runs.
+its own venv (build/kpex-venv, the machine's Python 3.12) by `make kpex` (part of `make signoff`);
+where it does not install, the reason is printed, the datasheet's kpex column says
+"unavailable" and the run goes on.
 
 Other targets: `make devices` (device tables), `make hand` (hand analysis),
 `make spec` (print the table), `make check-spec RESULTS=file.json` (hold results to the table),
-`make bench-ci` (the SCM benches' CI short form, then the gate; writes build/reports/scm/).
+`make bench-ci` (the SCM benches' CI short form on the schematic and on the extracted netlist,
+each followed by its gate; writes build/reports/scm/), `make kpex` (install the extraction peer).
 
 What `make test` (CI) holds:
 - unit tests of the simulation core, corners, spec checker and gate;
@@ -40,8 +44,14 @@ What `make test` (CI) holds:
 - the SCM block layout (core, leaf cells, whole block): kit DRC clean, kit LVS match against
   the xschem netlist, core area, and the planted IF short, opened LO gate, poly spacing and
   guard-ring faults;
-- extraction: closed-form structures, planted table faults, the extracted core in ngspice, and
-  the post-layout gain at tt (held through the gate like the schematic rows);
+- extraction: closed-form structures, planted table faults, the extracted core in ngspice, the
+  extracted devices alone reproducing the schematic, and the planted IF+/IF- short failing LVS
+  and the post-layout gain row;
+- the post-layout CI short form (`signoff --view pex --set ci`): every bench on the extracted
+  core inside the schematic rest of the block at tt (codes 0, 2, 7), ss and ff (code 2), with
+  DC trim ratios at each corner and no Monte Carlo (the table's `mc_runs_ci_pex`, with its
+  reason), held by `python -m chirmix.gate --view pex` against the pex entries of
+  `specs/open_rows.yaml` (docs/scm_status.md, "Post-layout");
 - the layout primitives (MOS, rppd, cmim, via stacks, rings, common-centroid placer) swept over
   sizes, DRC-clean on the kit's full deck (`--no_density`: density and fill apply to a finished
   tile, not to cells) and LVS-matched against each generator's own netlist, with planted DRC,

@@ -51,3 +51,60 @@ the bench rows as a CI gate.
 | lo_if_feedthrough | -37.8 dBc (MC run 13; limit -40 dBc) | MC runs 21, 22 (-39.0, -38.7 dBc) | mismatch between the four mirrors lets the LO fundamental and its products through the 12 MHz IF pole | a second IF pole (the LO is 240 times the IF, so a second-order roll-off adds ~40 dB at f_LO for little loss at 10 MHz); larger M2 and switch area for matching |
 
 The CI gate (`specs/open_rows.yaml`) lists only the CI conditions (tt/ss/ff at 27 C, 8-run MC); the signoff failures above are stated here and in the datasheet, not gated.
+
+## Post-layout (issue 6): the extracted core inside the schematic rest of the block
+
+Reproduce: `make bench-ci` (schematic CI set, its gate, then
+`python -m chirmix.signoff --block scm --set ci --view pex` and `python -m chirmix.gate --block scm
+--set ci --view pex`); the kpex column with
+`python -m chirmix.signoff --block scm --set ci --view pex --variant kpex` (after `make kpex`).
+The datasheet (build/reports/scm/datasheet.md for the CI set, reports/scm/datasheet.md for the
+signoff set) gains the section "Post-layout: schematic | own extraction | kpex".
+
+What runs: every bench (two-tone, per-code gain, DC trim ratios, frozen-LO noise, DC margins,
+offset and its calibration) on `chirmix.blocks_pex.scm_pex_block(variant)`: the laid-out core
+(M1 units and source switches, the four mirrors' M2 fingers, TGs and pull-downs, LVS-matched)
+extracted and put in place of XA..XD and M1/MS1 in the xschem netlist. CI short form: tt codes
+0, 2, 7 and ss/ff code 2, no Monte Carlo (the table's `mc_runs_ci_pex: 0` and its reason);
+35 runs, 6.3 min on 8 cores. `make signoff` runs the own extraction over the whole signoff set
+(every corner, temperature, code and the 40-run MC; the schematic results of the same set supply
+tau_sw and the reference CCG per condition and code) and kpex over the CI conditions against the
+signoff schematic results.
+
+CI short form, measured 2026-12-16 (own | kpex 2.5D; schematic in brackets):
+
+| row | own | kpex | schematic | limit |
+|---|---|---|---|---|
+| CCG delta tt code 0 / 2 / 7 | -1.31 / -1.25 / -1.18 dB | -1.45 / -1.37 / -1.29 dB | 0 | +-0.5 dB |
+| CCG delta ss / ff code 2 | -2.11 / -0.88 dB | -2.84 / -1.00 dB | 0 | +-0.5 dB |
+| IIP3 tt / ss / ff | -1.71 / -4.42 / -0.73 dBm | -1.70 / -3.95 / -0.73 dBm | +0.85 / +0.28 / +1.45 dBm | >= 0 dBm |
+| LO-IF feedthrough, worst | -42.0 dBc | -43.4 dBc | -86.9 dBc typ | <= -40 dBc |
+| offset after calibration, worst | 2.07 LSB (ss) | 2.47 LSB (ss) | 0.47 LSB | <= 1 LSB |
+| DSB NF tt | 24.8 dB | 24.9 dB | 24.3 dB | <= 18 dB |
+| core current (worst run) | 1.54 mA | 1.55 mA | 1.24 mA typ | <= 2 mA |
+| trim monotonic, smallest step | 1.02 dB | 1.02 dB | 0.79 dB | > 0 |
+
+The two extractions agree on every row's verdict; kpex (C only, with the layout's S/D areas)
+loses 0.1 dB more gain at tt and 0.7 dB more at ss than our R+C. Total C per named net agrees
+within 16 % (most within 8 %; `python -m chirmix.extract.kpex_peer`). The post-layout failures
+are open rows of the pex view in `specs/open_rows.yaml`, with causes and fixes; the CI gate
+holds them strictly.
+
+Attribution at tt code 2 (`chirmix.blocks_pex.stripped`, extracted devices with a chosen part of
+the parasitics): devices alone CCG -8.175 dB, IIP3 +0.85 dBm, feedthrough -79 dBc (the
+schematic, to 0.000 dB); wire R alone +0.05 dB / +0.04 dB / -67 dBc; the extracted C alone
+-9.51 dB / -1.75 dBm / -43.8 dBc, i.e. all of the loss. C on G1P/G1N alone costs 0.63 dB, C on
+the mirror-internal nodes (switched M2 gates, source-switch nodes) alone 0.75 dB.
+
+Layout experiments that did not help enough (not committed):
+- one empty track slot either side of G1 and between the two G2 tracks: G1 16.1 -> 11.5 fF,
+  G2 14.2 -> 11.5 fF, CCG delta -1.25 -> -1.10 dB at tt code 2 (core 0.00185 -> 0.00203 mm2).
+  The loss is in the switched gate edges (tau_sw is already near T_LO/2 in the schematic), not
+  in a static pole, so track spacing alone cannot bring the delta inside 0.5 dB;
+- two empty slots between the IF- track and the M1 source track (S1, which carries the RF
+  current): IFN 25.7 -> 21.2 fF (IFP 20.2 fF), but IIP3 (-1.71 dBm) and feedthrough (-43.7 dBc)
+  unchanged.
+
+The offset: the extracted core adds -31 ... -40 mV of systematic IF offset with the LO running
+(schematic below 0.1 mV); the DAC code picked from the frozen-LO DC sweep over-corrects it at
+ss (the DAC step with the LO running is ~12 mV against the 9-10 mV the DC sweep measures).
