@@ -151,7 +151,12 @@ class Dims:
         return round(self.x_gs + self.ls / 2, 6)
 
 
-UPPER = ["LO", "LOB", "LOBN_S", "LON_S", "G2X", "G2Y", "G1", "VDD", "C0", "C1", "C2"]
+# Upper track band, from the devices up. None is an empty slot. VDD (with a slot either side)
+# shields the switched mirror gates G2X/G2Y from the LO tracks, and G2X, G2Y and G1 sit one slot
+# apart: measured post-layout at tt, code 2 (docs/scm_status.md), this raised IIP3 from -1.7 to
+# +0.2 dBm and cut LO-IF feedthrough from -43 to -58 dBc for 0.0002 mm2 of core area.
+UPPER = ["LO", "LOB", "LOBN_S", "LON_S", None, "VDD", None, "G2X", None, "G2Y", None, "G1", None,
+         "C0", "C1", "C2"]
 LOWER = ["OUTX", "OUTY", "S1", "SAX", "SB1X", "SB2X", "SAY", "SB1Y", "SB2Y"]
 
 # one side's row, left to right: (group, mirror) per unit; pairs (k, 21-k) share a group so that
@@ -191,7 +196,7 @@ def slot_nets(s: SideNets) -> tuple[dict, dict]:
     lo_map = {"OUTX": s.out[s.x], "OUTY": s.out[s.y], "S1": f"S1_{'XINP' if s.g1 == 'G1P' else 'XINN'}",
               "SAX": f"SA_{s.x}", "SB1X": f"SB1_{s.x}", "SB2X": f"SB2_{s.x}",
               "SAY": f"SA_{s.y}", "SB1Y": f"SB1_{s.y}", "SB2Y": f"SB2_{s.y}"}
-    return ({up_map.get(k, k): i for i, k in enumerate(UPPER)},
+    return ({up_map.get(k, k): i for i, k in enumerate(UPPER) if k is not None},
             {lo_map[k]: i for i, k in enumerate(LOWER)})
 
 
