@@ -116,7 +116,7 @@ def pex_section(sch_records, pex: dict) -> list[str]:
          "kpex: klayout-pex 2.5D, capacitance only (no wire R). tau_sw for the gain-error row is "
          "the schematic's at the same condition and code (the core merges the commutated branches). "
          "Each column's worst value is over the conditions and codes that view ran (the CI short "
-         "form of the post-layout view runs tt codes 0, 2, 7 and ss/ff code 2, without Monte Carlo).\n"]
+         "form of the post-layout view runs the nominal code at tt/ss/ff, without Monte Carlo).\n"]
     notes = []
     for v, (recs, res) in pex.items():
         if recs is None:

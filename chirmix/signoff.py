@@ -33,14 +33,14 @@ P_COMPRESSION_CI = (-30.0, 0.0)
 def codes_at(block: Block, cd: Condition, full: bool, pex: bool = False) -> list[int]:
     """Trim codes with a transient gain run. CI short form: every code at typical; the two end
     codes and the nominal one at the extreme corners, where monotonicity comes from the DC
-    mirror ratios instead (one op per code). Post-layout CI short form: the end and nominal
-    codes at typical, the nominal code at the extreme corners (ratios at every corner)."""
+    mirror ratios instead (one op per code). Post-layout CI short form (CI time on two cores):
+    the nominal code at every corner, with the DC ratios for monotonicity; signoff runs all."""
     codes = list(block.codes)
     ends = sorted({codes[0], block.nominal_code, codes[-1]})
     if full:
         return codes
     if pex:
-        return ends if cd.mos == "tt" else [block.nominal_code]
+        return [block.nominal_code]
     return codes if cd.mos == "tt" else ends
 
 
@@ -50,6 +50,9 @@ def conditions(set_name: str, view: str = "schematic") -> tuple[list[Condition],
     return sets[set_name], spec.mc_runs_needed(table, set_name, view)
 
 
+LONG = ("trn", "two")   # plan keys of the longest runs (trnoise, two-tone)
+
+
 class Plan:
     """Jobs keyed by what they measure, so results can be looked up after a parallel run."""
 
@@ -57,9 +60,11 @@ class Plan:
         self.jobs: list[sim.Job] = []
         self.keys: list[tuple] = []
 
-    def add(self, key: tuple, job: sim.Job):
-        self.keys.append(key)
-        self.jobs.append(job)
+    def add(self, key: tuple, job: sim.Job, first: bool = False):
+        """first: a long job, queued ahead so it does not run alone at the end on few cores."""
+        i = sum(1 for k in self.keys if k[0] in LONG) if first else len(self.keys)
+        self.keys.insert(i, key)
+        self.jobs.insert(i, job)
 
     def run(self, label: str) -> dict:
         print(f"== {label}: {len(self.jobs)} ngspice runs on {sim.default_jobs()} cores", flush=True)
@@ -103,7 +108,7 @@ def run_block(block: Block, set_name: str, ref: Reference | None = None) -> tupl
 
     p = Plan()
     for cd in conds:
-        p.add(("two", cd), gain.job(block, cd, nom, P_TWO_TONE, two_tone=True))
+        p.add(("two", cd), gain.job(block, cd, nom, P_TWO_TONE, two_tone=True), first=True)
         for code in codes_at(block, cd, full, pex):
             p.add(("one", cd, code), gain.job(block, cd, code, P_SMALL, two_tone=False))
         if not full and (pex or cd.mos != "tt"):
@@ -129,7 +134,7 @@ def run_block(block: Block, set_name: str, ref: Reference | None = None) -> tupl
     # The trnoise cross-check validates the noise method, so it runs on the schematic only.
     if not pex:
         for j in noise.trnoise_jobs(block, tt, nom, noise.TRN_SEEDS if full else noise.TRN_SEEDS[:1]):
-            p.add(("trn", j.name), j)
+            p.add(("trn", j.name), j, first=True)
     if full or not pex:
         for v in (SUPPLY_SWEEP if full else SUPPLY_SWEEP_CI):
             if v != 1.0:

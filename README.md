@@ -48,7 +48,7 @@ What `make test` (CI) holds:
   extracted devices alone reproducing the schematic, and the planted IF+/IF- short failing LVS
   and the post-layout gain row;
 - the post-layout CI short form (`signoff --view pex --set ci`): every bench on the extracted
-  core inside the schematic rest of the block at tt (codes 0, 2, 7), ss and ff (code 2), with
+  core inside the schematic rest of the block at tt, ss and ff (nominal code), with
   DC trim ratios at each corner and no Monte Carlo (the table's `mc_runs_ci_pex`, with its
   reason), held by `python -m chirmix.gate --view pex` against the pex entries of
   `specs/open_rows.yaml` (docs/scm_status.md, "Post-layout");

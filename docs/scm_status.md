@@ -54,57 +54,67 @@ The CI gate (`specs/open_rows.yaml`) lists only the CI conditions (tt/ss/ff at 2
 
 ## Post-layout (issue 6): the extracted core inside the schematic rest of the block
 
-Reproduce: `make bench-ci` (schematic CI set, its gate, then
-`python -m chirmix.signoff --block scm --set ci --view pex` and `python -m chirmix.gate --block scm
---set ci --view pex`); the kpex column with
-`python -m chirmix.signoff --block scm --set ci --view pex --variant kpex` (after `make kpex`).
+Reproduce: `make bench-ci` (schematic CI set and its gate, then
+`python -m chirmix.signoff --block scm --set ci --view pex` and
+`python -m chirmix.gate --block scm --set ci --view pex`); the kpex column with
+`make kpex` and `python -m chirmix.signoff --block scm --set ci --view pex --variant kpex`.
 The datasheet (build/reports/scm/datasheet.md for the CI set, reports/scm/datasheet.md for the
 signoff set) gains the section "Post-layout: schematic | own extraction | kpex".
 
-What runs: every bench (two-tone, per-code gain, DC trim ratios, frozen-LO noise, DC margins,
-offset and its calibration) on `chirmix.blocks_pex.scm_pex_block(variant)`: the laid-out core
-(M1 units and source switches, the four mirrors' M2 fingers, TGs and pull-downs, LVS-matched)
-extracted and put in place of XA..XD and M1/MS1 in the xschem netlist. CI short form: tt codes
-0, 2, 7 and ss/ff code 2, no Monte Carlo (the table's `mc_runs_ci_pex: 0` and its reason);
-35 runs, 6.3 min on 8 cores. `make signoff` runs the own extraction over the whole signoff set
-(every corner, temperature, code and the 40-run MC; the schematic results of the same set supply
+What runs: every bench (two-tone, gain, DC trim ratios, frozen-LO noise, DC margins, offset and
+its calibration) on `chirmix.blocks_pex.scm_pex_block(variant)`: the laid-out core (M1 units and
+source switches, the four mirrors' M2 fingers, TGs and pull-downs; kit LVS-matched) extracted and
+put in place of XA..XD and M1/MS1 in the xschem netlist. CI short form: tt/ss/ff at the nominal
+code, DC ratios for the trim, no Monte Carlo (the table's `mc_runs_ci_pex: 0` and its reason);
+33 runs, ~5 min on 6 cores. `make signoff` runs the own extraction over the whole signoff set
+(every corner, temperature, code and the 40-run MC; the schematic results of the same set give
 tau_sw and the reference CCG per condition and code) and kpex over the CI conditions against the
-signoff schematic results.
+signoff schematic results. Not run yet in this form: the signoff set post-layout (about 1.6
+times the schematic's 70 min on 8 cores), and the committed reports/scm/datasheet.md predates
+the post-layout section and the track change below (core 0.00185 mm2 there, 0.00208 mm2 now).
 
-CI short form, measured 2026-12-16 (own | kpex 2.5D; schematic in brackets):
+### Track change in the core (committed)
+The first extraction (issue 6, before this change) failed IIP3 at every CI corner (-1.71 dBm
+tt, -4.42 ss), the calibrated offset at ss (2.07 LSB) and came within 2 dB of the feedthrough
+limit (-42 dBc). Attribution at tt code 2 with `chirmix.blocks_pex.stripped` (the extracted
+devices with only a chosen part of the parasitics): devices alone reproduce the schematic
+(CCG -8.175 dB, IIP3 +0.85 dBm, feedthrough -79 dBc); wire R alone +0.05 dB / +0.04 dB; the
+extracted C alone -9.51 dB / -1.75 dBm / -43.8 dBc. C per net group alone (two-tone,
+-20 dBm): on the LO nets IIP3 -0.59 dBm, feedthrough -41.1 dBc, supply +0.13 mA; on the
+mirror-internal nodes (G2, source-switch nodes) IIP3 -1.86 dBm, CCG -0.82 dB; on G1P/G1N CCG
+-0.70 dB; IF, VDD, VSS nets each < 0.35 dB. The LON_S track lay next to G2X and the two G2
+tracks next to each other, so the LO coupled straight into the switched mirror gates. The upper
+track band now reads LO, LOB, LOBN_S, LON_S, -, VDD, -, G2X, -, G2Y, -, G1, -, C0..C2 (- an empty
+slot): VDD shields the gates from the LO tracks. Core 0.00185 -> 0.00208 mm2, block 0.0264 ->
+0.0269 mm2; DRC 0, LVS match; core, block and extraction tests pass.
+
+CI short form after the change, own | kpex 2.5D (schematic in brackets):
 
 | row | own | kpex | schematic | limit |
 |---|---|---|---|---|
-| CCG delta tt code 0 / 2 / 7 | -1.31 / -1.25 / -1.18 dB | -1.45 / -1.37 / -1.29 dB | 0 | +-0.5 dB |
-| CCG delta ss / ff code 2 | -2.11 / -0.88 dB | -2.84 / -1.00 dB | 0 | +-0.5 dB |
-| IIP3 tt / ss / ff | -1.71 / -4.42 / -0.73 dBm | -1.70 / -3.95 / -0.73 dBm | +0.85 / +0.28 / +1.45 dBm | >= 0 dBm |
-| LO-IF feedthrough, worst | -42.0 dBc | -43.4 dBc | -86.9 dBc typ | <= -40 dBc |
-| offset after calibration, worst | 2.07 LSB (ss) | 2.47 LSB (ss) | 0.47 LSB | <= 1 LSB |
-| DSB NF tt | 24.8 dB | 24.9 dB | 24.3 dB | <= 18 dB |
-| core current (worst run) | 1.54 mA | 1.55 mA | 1.24 mA typ | <= 2 mA |
-| trim monotonic, smallest step | 1.02 dB | 1.02 dB | 0.79 dB | > 0 |
+| CCG delta tt / ss / ff (code 2) | -1.17 / -1.87 / -0.83 dB | -1.31 / -2.08 / -0.96 dB | 0 | +-0.5 dB |
+| IIP3 tt / ss / ff | +0.24 / -2.45 / +1.23 dBm | +0.28 / -3.24 / +1.19 dBm | +0.85 / +0.28 / +1.45 dBm | >= 0 dBm |
+| LO-IF feedthrough, worst | -58.3 dBc | -58.6 dBc | -86.9 dBc typ (-40.4 worst MC) | <= -40 dBc |
+| offset after calibration, worst | 0.62 LSB | 0.66 LSB | 0.47 LSB | <= 1 LSB |
+| gain error, worst | -2.59 dB (ss) | -2.79 dB (ss) | -1.13 dB (ss code 0) | +-1 dB |
+| DSB NF tt | 24.7 dB | 24.9 dB | 24.3 dB | <= 18 dB |
+| core current, worst run | 1.55 mA | 1.55 mA | 1.92 mA (ff code 7) | <= 2 mA |
 
-The two extractions agree on every row's verdict; kpex (C only, with the layout's S/D areas)
-loses 0.1 dB more gain at tt and 0.7 dB more at ss than our R+C. Total C per named net agrees
-within 16 % (most within 8 %; `python -m chirmix.extract.kpex_peer`). The post-layout failures
-are open rows of the pex view in `specs/open_rows.yaml`, with causes and fixes; the CI gate
-holds them strictly.
+Before the change (same benches, own | kpex): CCG delta tt -1.25 | -1.37 dB, ss -2.11 | -2.84 dB;
+IIP3 tt -1.71 | -1.70 dBm; feedthrough -42.0 | -43.4 dBc; calibrated offset 2.07 | 2.47 LSB.
+The two extractions agree on every row's verdict before and after; kpex (C only, with the
+layout's S/D areas) loses 0.1-0.2 dB more gain than our R+C. Total C per named net agrees within
+16 % (most within 8 %; `python -m chirmix.extract.kpex_peer`).
 
-Attribution at tt code 2 (`chirmix.blocks_pex.stripped`, extracted devices with a chosen part of
-the parasitics): devices alone CCG -8.175 dB, IIP3 +0.85 dBm, feedthrough -79 dBc (the
-schematic, to 0.000 dB); wire R alone +0.05 dB / +0.04 dB / -67 dBc; the extracted C alone
--9.51 dB / -1.75 dBm / -43.8 dBc, i.e. all of the loss. C on G1P/G1N alone costs 0.63 dB, C on
-the mirror-internal nodes (switched M2 gates, source-switch nodes) alone 0.75 dB.
-
-Layout experiments that did not help enough (not committed):
-- one empty track slot either side of G1 and between the two G2 tracks: G1 16.1 -> 11.5 fF,
-  G2 14.2 -> 11.5 fF, CCG delta -1.25 -> -1.10 dB at tt code 2 (core 0.00185 -> 0.00203 mm2).
-  The loss is in the switched gate edges (tau_sw is already near T_LO/2 in the schematic), not
-  in a static pole, so track spacing alone cannot bring the delta inside 0.5 dB;
-- two empty slots between the IF- track and the M1 source track (S1, which carries the RF
-  current): IFN 25.7 -> 21.2 fF (IFP 20.2 fF), but IIP3 (-1.71 dBm) and feedthrough (-43.7 dBc)
-  unchanged.
-
-The offset: the extracted core adds -31 ... -40 mV of systematic IF offset with the LO running
-(schematic below 0.1 mV); the DAC code picked from the frozen-LO DC sweep over-corrects it at
-ss (the DAC step with the LO running is ~12 mV against the 9-10 mV the DC sweep measures).
+### Still open (specs/open_rows.yaml, pex view; the CI gate holds them strictly)
+- postlayout_gain_delta: -1.17 dB at tt (-0.83 ff, -1.87 ss). The loss is in the switched
+  gate edges, not a static pole: spacing the tracks cut G1 from 16.1 to ~11.5 fF and the G2
+  nodes from 14.2 to ~11 fF but recovered only 0.08-0.14 dB. tau_sw is already near T_LO/2 in
+  the schematic (the schematic's own gain-error row says the same), so the fix is in the
+  circuit: faster M2 gate edges (smaller M2 unit gate area or a stronger TG), then a shorter G1
+  bus (TGs at the row centre). Tried and not committed: two empty slots between the IF- track
+  and the M1 source track balanced IFP/IFN C (25.7 -> 21.2 fF against 20.2 fF) but changed
+  neither IIP3 nor feedthrough.
+- gain_error at ss (-2.59 dB): the same loss against the formula with the schematic's tau_sw.
+- iip3 at ss (-2.45 dBm): the remaining LO coupling on top of the schematic's small ss margin.
+- nf_dsb: the schematic's cause, ~0.4 dB worse with the post-layout gain.
