@@ -56,7 +56,8 @@ What `make test` (CI) holds:
   sizes, DRC-clean on the kit's full deck (`--no_density`: density and fill apply to a finished
   tile, not to cells) and LVS-matched against each generator's own netlist, with planted DRC,
   LVS and layout-check faults.
-`JOBS=N` sets the number of parallel ngspice jobs (default: all cores).
+kpex is not part of `make test` (its install and its bench set add ~10 min); `make signoff`
+runs it. `JOBS=N` sets the number of parallel ngspice jobs (default: all cores).
 
 ## Layout of the repository
 
