@@ -127,3 +127,5 @@ SCM = Block(
 )
 
 BLOCKS = {"scm": SCM}
+# post-layout extractions of a block (chirmix.blocks_pex): ours and klayout-pex
+PEX_VARIANTS = ("own", "kpex")

@@ -27,7 +27,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import BUILD, netedit
-from .blocks import SCM, Block, _pin_net
+from .blocks import PEX_VARIANTS as VARIANTS, SCM, Block, _pin_net
 from .extract import rc
 from .layout import scm_core, verify
 
@@ -38,7 +38,6 @@ MIRRORS = ("XA", "XB", "XC", "XD")
 INPUTS = ("XINP", "XINN")
 IN_CORE = ("XM1", "XMS1")             # scm_input devices drawn in the core
 FAULTS = ("if_short",)
-VARIANTS = ("own", "kpex")
 
 
 @dataclass
@@ -48,7 +47,6 @@ class CoreExtraction:
     lvs: verify.LvsResult
     seconds: float              # extraction only
     area_mm2: float             # core inside its guard ring (the table's core_area)
-    variant: str = "own"
 
 
 @dataclass
@@ -135,7 +133,7 @@ def extract_core(variant: str = "own", fault: str | None = None) -> CoreExtracti
         spice = _write_spice(ex, out / f"{CORE_CELL}.pex.spice", ports, net_of)
     else:
         spice = _kpex_spice(gds, ref, ports, out)
-    _CORES[key] = CoreExtraction(spice, ports, lvs, time.monotonic() - t0, area, variant)
+    _CORES[key] = CoreExtraction(spice, ports, lvs, time.monotonic() - t0, area)
     return _CORES[key]
 
 

@@ -10,7 +10,8 @@ from pathlib import Path
 
 import yaml
 
-from . import ROOT, BUILD, spec
+from . import ROOT, spec
+from .signoff import results_path
 
 OPEN_ROWS = ROOT / "specs" / "open_rows.yaml"
 
@@ -56,7 +57,7 @@ def main(argv=None) -> int:
     ap.add_argument("--set", default="ci", choices=("ci", "signoff"))
     ap.add_argument("--view", default="schematic")
     a = ap.parse_args(argv)
-    path = BUILD / "results" / f"{a.block}_{a.view}_{a.set}.json"
+    path = results_path(a.block, a.view, a.set)
     results = json.loads(path.read_text())
     table = spec.load_table(ROOT / "specs" / "mixer.yaml")
     records = spec.check(table, {k: results[k] for k in ("block", "view", "set", "rows")}, a.set)

@@ -15,7 +15,7 @@ from pathlib import Path
 
 
 from . import ROOT, BUILD, sim, spec
-from .blocks import BLOCKS, Block
+from .blocks import BLOCKS, PEX_VARIANTS, Block
 from .corners import Condition, process, load_sets
 from .benches import gain, noise, offset, dcop
 from .measure import db20
@@ -249,10 +249,9 @@ def collect(block, set_name, r, cal, conds, seeds, ref: Reference | None = None)
             extra["compression"][key[1]] = meas(r[key], nom, key[1], False, "compression", None, point=key[1])
     extra["supply"][1.0] = extra["per_code"][tt.name][nom]
     extra["compression"][P_SMALL] = extra["per_code"][tt.name][nom]
-    extra["p1db_dbm"] = p1db(extra["compression"]) if len(extra["compression"]) > 1 else None
+    extra["p1db_dbm"] = p1db(extra["compression"])
     if pex:
-        add("core_area", tt, block.core.area_mm2)
-        rows["core_area"][-1]["cond"] = spec.LAYOUT
+        rows["core_area"].append({"cond": spec.LAYOUT, "code": None, "value": block.core.area_mm2})
     return {"block": getattr(block, "base", block.name), "view": "pex" if pex else "schematic",
             "variant": getattr(block, "variant", None), "set": set_name, "rows": rows, "extra": extra}
 
@@ -279,9 +278,6 @@ def p1db(comp: dict) -> float | None:
 def results_path(block: str, view: str, set_name: str, variant: str = "own") -> Path:
     tag = view if view == "schematic" or variant == "own" else f"{view}-{variant}"
     return BUILD / "results" / f"{block}_{tag}_{set_name}.json"
-
-
-PEX_VARIANTS = ("own", "kpex")
 
 
 def main(argv=None):
@@ -319,27 +315,25 @@ def main(argv=None):
                     raise ValueError(f"no post-layout view of {a.block} yet")
                 sch = results_path(block.name, "schematic", a.ref_set or a.set)
                 if not sch.is_file():
-                    raise OSError(f"{sch} missing: run the schematic {a.set} set first")
+                    raise OSError(f"{sch} missing: run the schematic {a.ref_set or a.set} set first")
                 ref = Reference(json.loads(sch.read_text()))
                 try:
-                    pblock = scm_pex_block(a.variant)
+                    results, stats = run_block(scm_pex_block(a.variant), a.set, ref)
                 except KpexUnavailable as e:       # a peer that does not install is reported
                     print(f"kpex unavailable: {e}: the kpex column says so")
-                    res_path.parent.mkdir(parents=True, exist_ok=True)
-                    res_path.write_text(json.dumps({"unavailable": str(e)}))
-                    table = spec.load_table(TABLE)
-                    report(block, table, ds_set, out, layout_records(block, table, ds_set)
-                           if ds_set == "signoff" else None)
-                    return 0
-                results, stats = run_block(pblock, a.set, ref)
+                    results, stats = {"unavailable": str(e)}, None
             else:
                 results, stats = run_block(block, a.set)
-            results["stats"] = stats
+            if stats:
+                results["stats"] = stats
             res_path.parent.mkdir(parents=True, exist_ok=True)
             res_path.write_text(json.dumps(results, indent=1, default=float))
         table = spec.load_table(TABLE)
-        records = _check(table, results, a.set)
         layout = layout_records(block, table, ds_set) if ds_set == "signoff" else None
+        if "unavailable" in results:
+            report(block, table, ds_set, out, layout)
+            return 0
+        records = _check(table, results, a.set)
         report(block, table, ds_set, out, layout)
     except (sim.SimError, spec.SpecError, ValueError, OSError, KeyError, RuntimeError) as e:
         print(f"ERROR: {e}", file=sys.stderr)
