@@ -56,6 +56,8 @@ bench-ci: check-tools venv
 	$(PY) -m chirmix.gate --block scm --set ci
 	$(PY) -m chirmix.signoff --block scm --set ci --view pex || test $$? -eq 1
 	$(PY) -m chirmix.gate --block scm --set ci --view pex
+	$(PY) -m chirmix.signoff --block gilbert --set ci || test $$? -eq 1
+	$(PY) -m chirmix.gate --block gilbert --set ci
 
 # klayout-pex, the extraction peer, in its own venv of the machine's Python 3.12. Where it does
 # not install, the reason is printed and the kpex column of the datasheet says "unavailable".
@@ -73,6 +75,7 @@ signoff: check-tools venv devices hand
 	$(MAKE) --no-print-directory kpex
 	$(PY) -m chirmix.signoff --block scm --set ci --ref-set signoff --view pex --variant kpex || { test $$? -eq 1 && touch $(BUILD)/signoff.failed; }
 	$(PY) -m chirmix.signoff --block scm --set signoff --report-only
+	$(PY) -m chirmix.signoff --block gilbert --set signoff || { test $$? -eq 1 && touch $(BUILD)/signoff.failed; }
 	@if test -f $(BUILD)/signoff.failed; then echo "signoff: some rows or layout checks FAIL (see reports/*/datasheet.md)"; exit 1; fi
 
 clean:

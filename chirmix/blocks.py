@@ -22,10 +22,17 @@ class Block:
     # two complementary commutated branches fed from one input (for tau_sw): instances whose
     # sense sources carry them; s(t) = i1/(i1+i2) is the switching function, free of the RF
     tau_branches: tuple = ()
+    # (instance, pin, sign) whose currents sum to the differential RF current the CCG row divides
+    # by; empty: the bench's RF pin current (SCM). Gilbert: the quad's tail currents (ports.md)
+    rf_branches: tuple = ()
     lo_drivers: dict = field(default_factory=dict)   # net -> instance that drives it (frozen LO)
     # nets AC-coupled from an LO net (no DC path from it): frozen at the level the running LO
     # gives them, as a function of the LO net's frozen level
     lo_coupled: dict = field(default_factory=dict)    # net -> (LO net, level function)
+    # frozen LO: level 0..1 (low..high) -> volts against freeze_ref (SCM: logic levels on VSS;
+    # Gilbert: the LO sine's peaks around its common-mode net)
+    lo_level: Callable = lambda v: v
+    freeze_ref: str = "VSS"
     faults: dict = field(default_factory=dict)       # name -> edit(text) -> text
     code_pins: tuple = ()
     dac_pins: tuple = ()
@@ -47,39 +54,60 @@ class Block:
             text = self.faults[fault](text)
         if sense:
             extra = []
-            for inst, pin, _ in self.if_branches:
-                net = f"SNS_{inst}"
-                text = netedit.rewire(text, self.top, inst, pin, net)
+            for inst, pin, _ in self.if_branches + self.rf_branches:
+                tag = _tag(inst, pin)
+                text = netedit.rewire(text, self.top, inst, pin, f"SNS_{tag}")
                 orig = _pin_net(self.base_netlist(), self.top, inst, pin)
-                extra.append(f"VS{inst} {net} {orig} 0")
+                extra.append(f"VS{tag} SNS_{tag} {orig} 0")
             text = netedit.add_lines(text, self.top, extra)
         if freeze:
             levels = dict(zip(self.lo_drivers, freeze))
             for net, level in levels.items():
-                text = netedit.replace_instance(text, self.top, self.lo_drivers[net],
-                                                [f"VFRZ_{net} {net} VSS {level:g}"])
+                text = netedit.replace_instance(text, self.top, self.lo_drivers[net], [
+                    f"VFRZ_{net} {net} {self.freeze_ref} {self.lo_level(level):g}"])
             text = netedit.add_lines(text, self.top, [
                 f"VFRZ_{net} {net} VSS {fn(levels[src]):g}" for net, (src, fn) in self.lo_coupled.items()])
         return self.params() + text
 
     def sense_expr(self, prefix="xdut") -> str:
         """ngspice expression of the differential IF current (into the mixing core's outputs)."""
-        terms = " ".join(f"{'+' if sg > 0 else '-'} i(v.{prefix}.vs{inst.lower()})"
-                         for inst, _, sg in self.if_branches)
+        terms = " ".join(f"{'+' if sg > 0 else '-'} i(v.{prefix}.vs{_tag(inst, pin).lower()})"
+                         for inst, pin, sg in self.if_branches)
         # the sense source current flows from the core output node into the load net; the core
         # sinks current, so the IF current delivered to the load is minus that
         return f"-(0 {terms})"
 
+    def rf_expr(self, prefix="xdut") -> str:
+        """ngspice expression of the differential RF current the CCG row divides by."""
+        if not self.rf_branches:
+            return "i(vsrfp) - i(vsrfn)"
+        return "0 " + " ".join(f"{'+' if sg > 0 else '-'} i(v.{prefix}.vs{_tag(inst, pin).lower()})"
+                               for inst, pin, sg in self.rf_branches)
+
+    def sense_vectors(self, prefix="xdut") -> list[str]:
+        """The sense-source currents the IF and RF expressions read (for .save)."""
+        return [f"i(v.{prefix}.vs{_tag(i, p).lower()})" for i, p, _ in self.if_branches + self.rf_branches]
+
+    def _if_pin(self, inst: str) -> str:
+        return next(p for i, p, _ in self.if_branches if i == inst)
+
     def ratio_sense(self) -> str:
         """Sense source (inside the block) of one mirror's output, for the DC trim ratios."""
-        return f"vs{self.tau_branches[0].lower()}"
+        inst = self.tau_branches[0]
+        return f"vs{_tag(inst, self._if_pin(inst)).lower()}"
 
     def tau_exprs(self, prefix="xdut") -> tuple[str, str]:
         """Currents sunk by the two complementary branches (positive when conducting)."""
-        return tuple(f"-i(v.{prefix}.vs{inst.lower()})" for inst in self.tau_branches)
+        return tuple(f"-i(v.{prefix}.vs{_tag(inst, self._if_pin(inst)).lower()})"
+                     for inst in self.tau_branches)
 
 
 _NETLISTS: dict = {}
+
+
+def _tag(inst: str, pin: str) -> str:
+    """Name of a sense point: one per (instance, pin), so two pins of one cell can be sensed."""
+    return f"{inst}_{pin}"
 
 
 def _pin_net(text, parent, inst, pin):
@@ -126,6 +154,39 @@ SCM = Block(
                          r"|XCMFB\.XM(PT|NT|TAIL|IN1|IN2|OL1|OL2)|XDAC\.XM(PN|NB|U\d))$"),
 )
 
-BLOCKS = {"scm": SCM}
+# ---------------------------------------------------------------- Gilbert cell
+
+def _gilbert_params() -> str:
+    from . import gilbert_design
+    return gilbert_design.write_params().read_text()
+
+
+def _gilbert_half_gm(text: str) -> str:
+    """Planted fault: the IF+/RF+ transconductor (NMOS) drawn at half width."""
+    return netedit.set_param(text, "gilbert_mixer", "XMGNP", "w", "{WGN/2}")
+
+
+LO_PEAK_V = 0.447     # the LO port's open-circuit peak per side (0 dBm from 50 ohm, docs/ports.md)
+
+GILBERT = Block(
+    name="gilbert",
+    sch=ROOT / "xschem" / "gilbert" / "gilbert_mixer.sch",
+    top="gilbert_mixer",
+    params=_gilbert_params,
+    # no mirror ratio: a = 1 and no trim code (the milestone-1 mapping, docs/hand_analysis.md)
+    if_branches=(("XS1", "D", +1), ("XS3", "D", +1), ("XS2", "D", -1), ("XS4", "D", -1)),
+    tau_branches=("XS1", "XS2"),            # the two switches fed from the tail node XP
+    rf_branches=(("XS1", "S", +1), ("XS2", "S", +1), ("XS3", "S", -1), ("XS4", "S", -1)),
+    # frozen LO: the coupling caps replaced by the sine's peak levels around the LO common mode
+    lo_drivers={"LGP": "XCLOP", "LGN": "XCLON"},
+    lo_level=lambda v: (2 * v - 1) * LO_PEAK_V,
+    freeze_ref="VLOCM",
+    faults={"gm_half": _gilbert_half_gm},
+    dac_pins=("DS", "D0", "D1", "D2", "D3"),
+    saturated=re.compile(r"^(XMGN[PN]|XMRU[PN]|XMBL[PN]|XMR(N|PN|SP|SB|P|B|PL)|XBIAS\.XM(PA|PB|NA|NB)"
+                         r"|XDAC\.XM(PN|NB|U\d))$"),
+)
+
+BLOCKS = {"scm": SCM, "gilbert": GILBERT}
 # post-layout extractions of a block (chirmix.blocks_pex): ours and klayout-pex
 PEX_VARIANTS = ("own", "kpex")

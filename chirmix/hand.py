@@ -395,6 +395,10 @@ def gilbert(dt: DeviceTables, d: dict) -> dict:
            + 2 * i_bl / bl["id_per_um"] * d["bleed"]["l_um"] + 4 * w_sw * d["switch"]["l_um"])
     core = (caps * 1e-12 / cdens * 1.2 + dev * 12 + (2 * rl + 60e3) / dt.rsh() * 1.5) * 1.3
     r["area"] = {"caps_pf": caps, "core_um2": core}
+    # device sizes the schematic takes (chirmix.gilbert_design): widths at the chosen gm/Id
+    r["sizes"] = {"wn_um": wn, "wp_um": wp, "w_bleed_um": i_bl / bl["id_per_um"], "w_switch_um": w_sw,
+                  "r_load_ohm": rl, "c_if_pf": c_d * 1e12, "v_x": full["vx"], "v_lo_dc": full["v_lo_dc"],
+                  "i_sw_ua": full["i_sw_ua"]}
     return r
 
 

@@ -111,7 +111,7 @@ def run_block(block: Block, set_name: str, ref: Reference | None = None) -> tupl
         p.add(("two", cd), gain.job(block, cd, nom, P_TWO_TONE, two_tone=True), first=True)
         for code in codes_at(block, cd, full, pex):
             p.add(("one", cd, code), gain.job(block, cd, code, P_SMALL, two_tone=False))
-        if not full and (pex or cd.mos != "tt"):
+        if block.code_pins and not full and (pex or cd.mos != "tt"):
             p.add(("ratio", cd), dcop.ratio_job(block, cd))
         for j in noise.jobs(block, cd, nom):
             p.add(("noise", cd, j.name), j)
@@ -126,7 +126,7 @@ def run_block(block: Block, set_name: str, ref: Reference | None = None) -> tupl
             for code in codes:
                 if code != nom:
                     p.add(("one_mc", s, code), gain.job(block, mc, code, P_SMALL, two_tone=False))
-        else:
+        elif block.code_pins:
             p.add(("ratio_mc", s), dcop.ratio_job(block, mc))
         p.add(("off0", tt, s), offset.tran_job(block, mc, nom, 0))
         p.add(("dac", tt, s), offset.dac_sweep_job(block, mc, nom))
@@ -165,8 +165,10 @@ def run_block(block: Block, set_name: str, ref: Reference | None = None) -> tupl
 def collect(block, set_name, r, cal, conds, seeds, ref: Reference | None = None) -> dict:
     nom = block.nominal_code
     pex = ref is not None
-    rows = {k: [] for k in ("if_frequency", "core_current", "gain_error", "trim_monotonic", "iip3",
+    trim = bool(block.code_pins)      # the trim row is the SCM's only (specs/mixer.yaml blocks)
+    rows = {k: [] for k in ("if_frequency", "core_current", "gain_error", "iip3",
                             "nf_dsb", "lo_if_feedthrough", "offset_cal")
+            + (("trim_monotonic",) if trim else ())
             + (("postlayout_gain_delta", "core_area") if pex else ())}
     extra = {"per_code": {}, "two_tone": {}, "nf": {}, "dcop": {}, "supply": {}, "compression": {},
              "offset": {}, "mc_gain": []}
@@ -202,7 +204,7 @@ def collect(block, set_name, r, cal, conds, seeds, ref: Reference | None = None)
         if ("ratio", cd) in r:
             ratios = dcop.ratios(r[("ratio", cd)], block)
             add("trim_monotonic", cd, min_step_db([db20(x) for x in ratios]))
-        else:
+        elif trim:
             add("trim_monotonic", cd, min_step_db([per[c]["ccg_db"] for c in block.codes]))
         nres = [r[k] for k in r if k[0] == "noise" and k[1] == cd]
         n_out = noise.output_psd(nres, per[nom]["tau_sw_ps"] * 1e-12)
@@ -222,7 +224,7 @@ def collect(block, set_name, r, cal, conds, seeds, ref: Reference | None = None)
         if ("ratio_mc", s) in r:
             ratios = dcop.ratios(r[("ratio_mc", s)], block)
             add("trim_monotonic", mc, min_step_db([db20(x) for x in ratios]))
-        else:
+        elif trim:
             ccg = []
             for code in block.codes:
                 mm = m if code == nom else one(mc, code, r[("one_mc", s, code)])
@@ -329,7 +331,7 @@ def main(argv=None):
             res_path.parent.mkdir(parents=True, exist_ok=True)
             res_path.write_text(json.dumps(results, indent=1, default=float))
         table = spec.load_table(TABLE)
-        layout = layout_records(block, table, ds_set) if ds_set == "signoff" else None
+        layout = layout_records(block, table, ds_set) if ds_set == "signoff" and block.name in LAID_OUT else None
         if "unavailable" in results:
             report(block, table, ds_set, out, layout)
             return 0
@@ -366,6 +368,7 @@ def report(block: Block, table: dict, set_name: str, out: Path, layout=None):
 
 
 LAYOUT_SUMMARY = BUILD / "layout" / "{block}_block" / "summary.json"
+LAID_OUT = ("scm",)       # blocks with a layout sign-off (chirmix.layout.<block>_block)
 
 
 def layout_records(block: Block, table: dict, set_name: str) -> tuple[list, dict]:

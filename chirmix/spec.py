@@ -88,6 +88,13 @@ def _check_row(i: int, row) -> None:
     if not isinstance(views, list) or not views or any(v not in VIEWS for v in views):
         raise SpecError(f"{where}: views must be a non-empty list drawn from {', '.join(VIEWS)}")
 
+    if "blocks" in row:    # a row that only some blocks can have (the trim row: the SCM's code)
+        b = row["blocks"]
+        if not isinstance(b, list) or not b or any(not isinstance(x, str) or not x for x in b):
+            raise SpecError(f"{where}: blocks must be a non-empty list of block names")
+        if not str(row.get("blocks_reason") or "").strip():
+            raise SpecError(f"{where}: blocks needs blocks_reason (why the other blocks lack the row)")
+
     over = row["over"]
     if not isinstance(over, dict):
         raise SpecError(f"{where}: over must be a mapping")
@@ -302,6 +309,11 @@ def _validate_row(table: dict, row: dict, entries: list, set_name: str, view: st
                             f"needs at least {need}")
 
 
+def row_applies(row: dict, block: str | None) -> bool:
+    """A row without `blocks` holds for every block; results without a block name get all rows."""
+    return "blocks" not in row or block is None or block in row["blocks"]
+
+
 def check(table: dict, results: dict, set_name: str = "ci") -> list[dict]:
     """One record per table row; raises SpecError if the results are malformed or incomplete."""
     if set_name not in SETS:
@@ -313,10 +325,12 @@ def check(table: dict, results: dict, set_name: str = "ci") -> list[dict]:
     view = results.get("view", "schematic")
     if view not in VIEWS:
         raise SpecError(f"unknown view {view!r} (known: {', '.join(VIEWS)})")
-    applies = {r["id"] for r in table["rows"] if view in r.get("views", VIEWS)}
+    applies = {r["id"] for r in table["rows"] if view in r.get("views", VIEWS)
+               and row_applies(r, results.get("block"))}
     foreign = [rid for rid in results["rows"] if rid not in applies]
     if foreign:
-        raise SpecError(f"row(s) {', '.join(foreign)} are not measured in the {view} view")
+        raise SpecError(f"row(s) {', '.join(foreign)} are not measured in the {view} view"
+                        + (f" of {results['block']}" if results.get("block") else ""))
     missing = [rid for rid in ids if rid in applies and rid not in results["rows"]]
     if missing:
         raise SpecError(f"missing result for row(s): {', '.join(missing)}")

@@ -144,3 +144,32 @@ def test_mc_runs_ci_pex_without_reason_rejected(tmp_path):
     bad.write_text(yaml.safe_dump(t, sort_keys=False))
     with pytest.raises(spec.SpecError, match="mc_runs_ci_pex_reason"):
         spec.load_table(bad)
+
+
+def test_trim_row_is_the_scms_only(table):
+    """The trim row names its block (blocks: [scm]) with a reason: Gilbert results without it
+    pass the completeness check, Gilbert results with it are an error, SCM results need it."""
+    import json
+    res = json.loads((CASES / "good_ci.json").read_text())
+    res = {**res, "view": "schematic",
+           "rows": {k: v for k, v in res["rows"].items() if k not in ("core_area", "postlayout_gain_delta")}}
+    trim = next(r for r in table["rows"] if r["id"] == "trim_monotonic")
+    assert trim["blocks"] == ["scm"] and trim["blocks_reason"].strip()
+    with pytest.raises(spec.SpecError, match="not measured in the schematic view of gilbert"):
+        spec.check(table, {**res, "block": "gilbert"}, "ci")
+    without = {k: v for k, v in res["rows"].items() if k != "trim_monotonic"}
+    ids = {r["id"] for r in spec.check(table, {**res, "block": "gilbert", "rows": without}, "ci")}
+    assert "trim_monotonic" not in ids
+    with pytest.raises(spec.SpecError, match="trim_monotonic"):
+        spec.check(table, {**res, "block": "scm", "rows": without}, "ci")
+
+
+def test_blocks_without_reason_rejected(tmp_path):
+    import yaml
+    t = yaml.safe_load(TABLE.read_text())
+    row = next(r for r in t["rows"] if r["id"] == "trim_monotonic")
+    del row["blocks_reason"]
+    bad = tmp_path / "t.yaml"
+    bad.write_text(yaml.safe_dump(t, sort_keys=False))
+    with pytest.raises(spec.SpecError, match="blocks_reason"):
+        spec.load_table(bad)

@@ -38,14 +38,14 @@ def job(block: Block, cond: Condition, code=None, p_dbm: float = -20.0, two_tone
     lines = c.dut_lines(block, net, code) + c.rf_lines(tones, delay=T_RF_ON) + c.lo_lines()
     a, b = block.tau_exprs() if block.tau_branches else ("0 * time", "0 * time")
     ctl = (f"tran {T_STEP:g} {t_end:g} 0 {T_STEP:g}\n"
-           "let irf = i(vsrfp) - i(vsrfn)\n"
+           f"let irf = {block.rf_expr()}\n"
            f"let iif = {block.sense_expr()}\n"
            f"let ita = {a}\nlet itb = {b}\n"
            "let idd = -i(vdd)\nlet vif = v(ifp) - v(ifn)\n"
            "wrdata tr.txt irf iif ita itb idd vif")
     # the sense vectors the IF expression reads (one per if_branch)
     save = ".save i(vsrfp) i(vsrfn) i(vdd) v(ifp) v(ifn) " + " ".join(
-        dict.fromkeys(re.findall(r"i\(v\.xdut\.[^)]+\)", block.sense_expr())))
+        dict.fromkeys(re.findall(r"i\(v\.xdut\.[^)]+\)", block.sense_expr() + block.rf_expr())))
     name = (f"{'gain2' if two_tone else 'gain1'}_{block.name}" + (f"_c{code}" if code is not None else "")
             + f"_p{p_dbm:g}" + (f"_{fault}" if fault else "") + tag)
     return sim.Job(name, net + "\n" + "\n".join(lines) + "\n" + save, ctl, cond,

@@ -1,0 +1,53 @@
+"""Gilbert cell benches at schematic level, run by the SCM's harness with the block as a
+parameter: the planted transconductor fault is caught by the table, the harness edits leave the
+DC state intact, and the CI short form meets the table or is a listed open row."""
+import subprocess
+import sys
+
+from chirmix import sim, spec, ROOT
+from chirmix.blocks import GILBERT
+from chirmix.benches import gain, dcop
+from chirmix.corners import Condition
+
+TABLE = spec.load_table(ROOT / "specs" / "mixer.yaml")
+ROW = {r["id"]: r for r in TABLE["rows"]}
+
+
+def test_planted_fault_edits_only_one_transconductor():
+    good = GILBERT.netlist(sense=False)
+    bad = GILBERT.netlist(sense=False, fault="gm_half")
+    diff = [(a, b) for a, b in zip(good.splitlines(), bad.splitlines()) if a != b]
+    assert len(diff) == 1 and diff[0][0].startswith("XMGNP ") and "w={WGN/2}" in diff[0][1]
+
+
+def test_half_width_transconductor_fails_the_table(tmp_path):
+    """CCG is the IF current over the quad's tail current (docs/ports.md), so a weak
+    transconductor lowers both and the gain row cannot see it; the unbalanced tails let the LO
+    through, which the feedthrough row catches. Both figures are printed."""
+    jobs = [gain.job(GILBERT, Condition(), None, -30.0, two_tone=False, fault=f) for f in (None, "gm_half")]
+    good, bad = (gain.measure(r, GILBERT, None, -30.0, two_tone=False)
+                 for r in sim.run_all(jobs, root=tmp_path))
+    print(f"\ngood: gain error {good['gain_error']:+.2f} dB, feedthrough {good['lo_if_feedthrough']:.1f} dBc; "
+          f"gm_half: gain error {bad['gain_error']:+.2f} dB, feedthrough {bad['lo_if_feedthrough']:.1f} dBc")
+    lim = ROW["lo_if_feedthrough"]["limit"]["max"]
+    assert good["lo_if_feedthrough"] <= lim
+    assert bad["lo_if_feedthrough"] > lim, "planted transconductor fault not caught"
+
+
+def test_every_device_meant_to_be_saturated_is_saturated_at_tt(tmp_path):
+    (r,) = sim.run_all([dcop.job(GILBERT, Condition(), None, "lo_high")], root=tmp_path)
+    held = [d for d in dcop.measure(r, GILBERT) if d["held"]]
+    assert len(held) >= 12
+    bad = [(d["device"], round(d["margin"], 3)) for d in held if d["margin"] < 0]
+    assert not bad, f"devices out of saturation: {bad}"
+
+
+def test_gilbert_ci_benches_meet_the_table_or_are_listed_open():
+    run = subprocess.run([sys.executable, "-m", "chirmix.signoff", "--block", "gilbert", "--set", "ci"],
+                         cwd=ROOT, text=True, capture_output=True)
+    print(run.stdout[-5000:], run.stderr[-2000:])
+    assert run.returncode in (0, 1), f"bench error (not a row failure): {run.stderr[-2000:]}"
+    gate = subprocess.run([sys.executable, "-m", "chirmix.gate", "--block", "gilbert", "--set", "ci"],
+                          cwd=ROOT, text=True, capture_output=True)
+    print(gate.stdout)
+    assert gate.returncode == 0, gate.stdout
