@@ -14,7 +14,8 @@ The customer's brief is `../shared/BRIEF.md`; the papers behind it are in `../sh
 ```
 make test      # CI: installs the venv, prints the spec table, runs the test suite
 make signoff   # main job: device tables, hand analysis, block layout (DRC/LVS), every SCM bench over
-               # the signoff set on the schematic and on the extracted netlist, kpex peer, datasheet
+               # the signoff set on the schematic and on the extracted netlist, kpex peer, datasheet;
+               # the Gilbert cell over the signoff set; the comparison with its supply sweep
 ```
 
 Each installs what it needs: a Python venv in `.venv` from `pyproject.toml` (numpy, scipy,
@@ -29,7 +30,9 @@ where it does not install, the reason is printed, the datasheet's kpex column sa
 Other targets: `make devices` (device tables), `make hand` (hand analysis),
 `make spec` (print the table), `make check-spec RESULTS=file.json` (hold results to the table),
 `make bench-ci` (the SCM benches' CI short form on the schematic and on the extracted netlist,
-each followed by its gate; writes build/reports/scm/), `make kpex` (install the extraction peer).
+then the Gilbert cell's, each followed by its gate; writes build/reports/<block>/),
+`make kpex` (install the extraction peer), `python -m chirmix.compare` (both blocks side by side
+and the supply sweep 1.2 -> 0.9 V: reports/comparison.md).
 
 What `make test` (CI) holds:
 - unit tests of the simulation core, corners, spec checker and gate;
@@ -40,7 +43,12 @@ What `make test` (CI) holds:
   measured value, cause and fix, and every listed row must still fail (the datasheet prints FAIL
   for them; the limits are unchanged). Open today: DSB NF and the code-0 gain error at ss/ff
   (docs/scm_status.md);
-- the planted faults (half-width M2 finger fails the a = 1 gain row);
+- the planted faults (half-width M2 finger fails the a = 1 gain row; the Gilbert cell's
+  half-width transconductor fails the table: its feedthrough row, since its CCG is normalised by
+  the quad's tail current and cannot see it, reports/comparison.md);
+- the Gilbert cell's CI short form by the same harness (tt/ss/ff, 8-seed Monte Carlo, its own
+  open rows in `specs/open_rows.yaml`); the trim row is the SCM's only (`blocks:` in the table,
+  with its reason; the Gilbert datasheet says n/a);
 - the SCM block layout (core, leaf cells, whole block): kit DRC clean, kit LVS match against
   the xschem netlist, core area, and the planted IF short, opened LO gate, poly spacing and
   guard-ring faults;
@@ -69,7 +77,8 @@ docs/ports.md           port and measurement definitions
 docs/hand_analysis.md   generated: hand analysis of both blocks (make hand)
 chirmix/                pdk (kit paths), corners, sim (parallel ngspice), measure, xschem,
                         devices (characterisation), devtables, hand, spec (table checker)
-xschem/                 project xschemrc; devices/ (characterisation DUTs), scm/ (the SCM mixer, hierarchical)
+xschem/                 project xschemrc; devices/ (characterisation DUTs), scm/ (the SCM mixer, hierarchical),
+                        gilbert/ (the Gilbert cell; it reuses the SCM's bias, CMFB and DAC cells)
 chirmix/benches/        gain (one/two-tone), noise (frozen LO), offset (MC + DAC calibration), dcop
 chirmix/layout/         own layout primitives in klayout.db (tech: kit layers and rules read at run
                         time; geom, mos, passives, routing, rings, placer), verify (kit DRC/LVS
@@ -80,6 +89,9 @@ chirmix/extract/        own R and C extraction in klayout.db from the kit's itf 
 chirmix/blocks_pex.py   the SCM block with its extracted core, for the post-layout benches
 specs/open_rows.yaml    rows that fail today, with cause and fix; the CI gate holds them strictly
 reports/scm/            generated, committed: datasheet.md, summary.json, trim/offset/spectrum plots
+reports/gilbert/        generated, committed: the Gilbert cell's datasheet.md and summary.json
+reports/comparison.md   generated (chirmix.compare): both blocks on every row, supply sweep, papers;
+                        reports/comparison_notes.md is its hand-written reasoning, appended
 reports/devices/        generated, committed: gmid.csv, mismatch.csv, passives.csv, corners.csv, devices.png
 tests/cases/            test inputs written by the project; tests/fixtures/ for files from elsewhere
 build/                  git-ignored: netlists, run folders (one per job, with the kit's .spiceinit)
