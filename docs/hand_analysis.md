@@ -103,23 +103,23 @@ Topology (WiMAX paper Fig. 3): NMOS transconductors M1/M2 (RF+/RF-) sink I_n; RF
 
 | variant | I_sw/side (uA) | V_X min | V_IF min | LO DC | R_L max (ohm) | PMOS margin (V) | G (mS) | voltage gain (dB) |
 |---|---|---|---|---|---|---|---|---|
-| plain Gilbert | 600 | 0.242 | 0.459 | 0.786 | 735 | - | 6.00 | 9.0 |
-| + current reuse | 420 | 0.242 | 0.459 | 0.786 | 1050 | 0.432 | 7.80 | 14.3 |
-| + reuse + bleeding | 240 | 0.242 | 0.459 | 0.786 | 1838 | 0.432 | 7.80 | 19.2 |
+| plain Gilbert | 600 | 0.302 | 0.580 | 0.966 | 533 | - | 4.20 | 3.1 |
+| + current reuse | 420 | 0.302 | 0.580 | 0.966 | 762 | 0.372 | 5.46 | 8.5 |
+| + reuse + bleeding | 240 | 0.302 | 0.580 | 0.966 | 1333 | 0.372 | 5.46 | 13.3 |
 
-The stack needs Vdsat(gm) + Vdsat(switch) + 2 x 50 mV + 100 mV of IF swing = 0.559 V before the load takes any drop; with 0.2 V across R_L the plain cell needs VDD >= 0.76 V. At 1.0 V the plain cell must trade load drop (gain) against switch headroom; bleeding removes current from the loads so the same drop buys a larger R_L, and reuse adds gm without adding load current. Neither removes the stack: below about the VDD above, the Gilbert cell has no margin left, whereas the SCM branches are two devices high.
+The stack needs Vdsat(gm) + Vdsat(switch) + 2 x 50 mV + 100 mV of IF swing = 0.680 V before the load takes any drop; with 0.2 V across R_L the plain cell needs VDD >= 0.88 V. At 1.0 V the plain cell must trade load drop (gain) against switch headroom; bleeding removes current from the loads so the same drop buys a larger R_L, and reuse adds gm without adding load current. Neither removes the stack: below about the VDD above, the Gilbert cell has no margin left, whereas the SCM branches are two devices high.
 
 ### Rows for the Gilbert cell
 
 Mapping onto the current-conversion-gain row: the Gilbert cell has no mirror ratio, so a = 1: CCG = |I_IF,diff| / |I_RF,diff| with I_RF,diff the differential small-signal current of the transconductor (NMOS + reuse PMOS) at f_RF, I_IF,diff the differential IF current into the loads. Ideal commutation gives 2/pi (-3.9 dB) times sinc(pi f_LO tau_sw). The trim row does not apply (no code); it is reported as not applicable, not passed.
 
-- tau_sw from the LO sine (0.89 V diff peak): 35.2 ps; formula -4.02 dB; X-node loss -0.28 dB -> CCG -4.30 dB.
-- IIP3, NMOS only: gate IIP3 amplitude 555 mV -> 1.9 dBm.
-- IIP3, NMOS + reuse PMOS: gate IIP3 amplitude 679 mV -> 3.6 dBm.
-- DSB NF (paper eq. 5, gamma = 1, 50 ohm per side): 8.2 dB (SSB 11.2 dB).
-- LO feedthrough from tail-current mismatch: 1 sigma -54.6 dBc, 3 sigma -45.0 dBc.
-- IF offset (load mismatch x switch current): sigma 0.98 uA; the same DAC scheme gives LSB 0.33 uA.
-- core current 1.26 mA; core area ~ 10170 um^2.
+- tau_sw from the LO sine (0.89 V diff peak): 48.0 ps; formula -4.11 dB; X-node loss -0.09 dB -> CCG -4.20 dB.
+- IIP3, NMOS only: gate IIP3 amplitude 1318 mV -> 9.4 dBm.
+- IIP3, NMOS + reuse PMOS: gate IIP3 amplitude 1377 mV -> 9.8 dBm.
+- DSB NF (paper eq. 5, gamma = 1, 50 ohm per side): 9.8 dB (SSB 12.8 dB).
+- LO feedthrough from tail-current mismatch: 1 sigma -50.6 dBc, 3 sigma -41.1 dBc.
+- IF offset (load mismatch x switch current): sigma 1.15 uA; the same DAC scheme gives LSB 0.38 uA.
+- core current 1.27 mA; core area ~ 10690 um^2.
 
 ## NF of the SCM inside the current row
 
