@@ -11,6 +11,7 @@ API:  reference(sch, out_dir) -> Path of <cell>.ref.spice;  params() -> {name: v
 from __future__ import annotations
 
 import ast
+import contextlib
 import functools
 import operator
 import re
@@ -22,13 +23,41 @@ from chirmix.layout import passives
 SCM_DIR = Path(ROOT) / "xschem" / "scm"
 
 
-@functools.lru_cache(maxsize=None)
+_ACTIVE = ["scm"]          # the design whose parameters params() returns (see design())
+
+
 def params() -> dict[str, float]:
-    """Every .param of scm_params.spice: sizes in um (WPL, LP, ...) and finger counts NG<W>."""
-    p, _ = scm_design.sizes()
+    """Every .param of the active design's parameter file (scm_params.spice by default): sizes
+    in um (WPL, LP, ...) and finger counts NG<W>."""
+    return _params(_ACTIVE[-1])
+
+
+@functools.lru_cache(maxsize=None)
+def _params(name: str) -> dict[str, float]:
+    if name == "scm":
+        p, _ = scm_design.sizes()
+    elif name == "gilbert":
+        from chirmix import gilbert_design
+        p, _ = gilbert_design.sizes()
+    else:
+        raise ValueError(f"unknown design {name!r} (scm, gilbert)")
     out = dict(p)
     out.update({f"NG{k}": float(scm_design.fingers(v)) for k, v in p.items() if k.startswith("W")})
     return out
+
+
+params.cache_clear = _params.cache_clear
+
+
+@contextlib.contextmanager
+def design(name: str):
+    """Within the block, params() (and so every layout generator and LVS reference) reads the
+    named design's sizes: the Gilbert layout reuses the SCM's leaf cells with its own values."""
+    _ACTIVE.append(name)
+    try:
+        yield
+    finally:
+        _ACTIVE.pop()
 
 
 _OPS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul,
@@ -150,6 +179,6 @@ def reference(sch, out_dir) -> Path:
     out_dir = Path(out_dir)
     raw = xschem.netlist(sch, out_dir, lvs=True)
     out = out_dir / f"{sch.stem}.ref.spice"
-    out.write_text(f"* {sch.stem}: xschem LVS netlist, sizes from chirmix.scm_design\n"
+    out.write_text(f"* {sch.stem}: xschem LVS netlist, sizes from the {_ACTIVE[-1]} design\n"
                    + convert(raw.read_text()))
     return out

@@ -49,6 +49,12 @@ def reference(out_dir=OUT / "ref") -> Path:
     nets named net_inst), inert dummies (all terminals on one net) listed as comments only."""
     out_dir = Path(out_dir)
     subs = scm_core._subckts(lvs_netlist.reference(TOP, out_dir).read_text())
+    return flatten_reference(subs, TOP, out_dir)
+
+
+def flatten_reference(subs: dict, top: str, out_dir: Path) -> Path:
+    """<top>.ref.spice from the parsed xschem LVS netlist: every instance expanded to devices."""
+    TOP = top
     ports = subs[TOP][0]
     lines, dummies = [], []
 
@@ -71,7 +77,7 @@ def reference(out_dir=OUT / "ref") -> Path:
 
     expand(subs[TOP][1], lambda n: n, "")
     path = out_dir / f"{TOP}.ref.spice"
-    path.write_text(f"* {TOP}: xschem LVS netlist flattened; sizes from chirmix.scm_design\n"
+    path.write_text(f"* {TOP}: xschem LVS netlist flattened; sizes from the design's parameters\n"
                     + "".join(f"* inert dummy, not compared: {d}\n" for d in dummies)
                     + f".subckt {TOP} {' '.join(ports)}\n" + "\n".join(lines) + f"\n.ends {TOP}\n")
     return path
@@ -885,14 +891,15 @@ def _ring_shapes(rt: Router, top):
 EDGE_PORTS = ["IFP", "IFN", "C0", "C1", "C2", "DS", "D0", "D1", "D2", "D3", "VDD"]
 
 
-def _edge_ports(rt: Router, pl: Placer, box) -> dict[str, list[Access]]:
+def _edge_ports(rt: Router, pl: Placer, box, ports=None) -> dict[str, list[Access]]:
     """Bottom-edge ports: a Metal4 run from the edge across both supply bands (they are Metal3
     there), owned by the port's net; the router picks it up at its inner end."""
-    n = len(EDGE_PORTS)
+    EDGE_PORTS_ = ports or EDGE_PORTS
+    n = len(EDGE_PORTS_)
     i1, i2 = int(rt.nx * 0.2), int(rt.nx * 0.8)
     j_top = 2 * BAND + 2
     out = {}
-    for k, net in enumerate(EDGE_PORTS):
+    for k, net in enumerate(EDGE_PORTS_):
         i = i1 + (i2 - i1) * k // (n - 1)
         chain = [(1, i, j) for j in range(j_top + 1)]
         for c in chain:
@@ -900,7 +907,7 @@ def _edge_ports(rt: Router, pl: Placer, box) -> dict[str, list[Access]]:
         rt.edges.setdefault(net, set()).update(zip(chain, chain[1:]))
         rt.drawn.setdefault(net, set()).update(chain)
         out[net] = [Access(net, chain[-1])]
-    rt.edge_pins = {net: (1, i1 + (i2 - i1) * k // (n - 1), 0) for k, net in enumerate(EDGE_PORTS)}
+    rt.edge_pins = {net: (1, i1 + (i2 - i1) * k // (n - 1), 0) for k, net in enumerate(EDGE_PORTS_)}
     return out
 
 
