@@ -106,7 +106,7 @@ def write(block, table, records, results, stats, out: Path, layout: tuple | None
     if layout:
         lrecs, lsum = layout
         views.append(("layout", lrecs))
-        L += layout_section(lrecs, lsum)
+        L += layout_section(lrecs, lsum, block.name)
     if pex:
         L += pex_section(records, pex)
         views += [(f"pex-{v}", recs) for v, (recs, _) in pex.items() if recs]
@@ -182,9 +182,16 @@ def pex_section(sch_records, pex: dict) -> list[str]:
     return L + [""]
 
 
-def layout_section(lrecs, lsum) -> list[str]:
+CORE_TEXT = {"scm": ("M1/M2 arrays, switches and dummies", "LO buffers, level shift, bias, CMFB, IF "
+                                                             "loads, offset DAC, DC-block and IF cmim"),
+             "gilbert": ("transconductors, quad, reuse and bleeder PMOS", "bias generator and replicas, "
+                         "CMFB, rppd bank, offset DAC, RF/LO coupling, LO common-mode and IF cmim")}
+
+
+def layout_section(lrecs, lsum, name: str = "scm") -> list[str]:
     t = lsum["seconds"]
-    L = ["## Layout (chirmix/layout/scm_block.py; reports/scm/layout.png)\n",
+    inside, rest = CORE_TEXT[name]
+    L = [f"## Layout (chirmix/layout/{name}_block.py; reports/{name}/layout.png)\n",
          "| row | brief | limit | value | margin | pass |", "|---|---|---|---|---|---|"]
     for rec in lrecs:
         L.append(f"| {rec['id']} | {_cell(rec['brief_figure'])} | {rec['limit']} {rec['unit']} | "
@@ -194,9 +201,8 @@ def layout_section(lrecs, lsum) -> list[str]:
           "are not checked (`--no_density`): they apply to a finished tile, not to a block.",
           f"- LVS, kit deck in deep mode against the xschem netlist of the block: "
           f"{'match' if lsum['lvs_match'] else 'MISMATCH: ' + '; '.join(lsum['lvs_reasons'][:5])}.",
-          f"- Core area (M1/M2 arrays, switches and dummies inside the core guard ring, the table's "
-          f"definition): {lsum['core_area_mm2']:.5f} mm2. The whole block (LO buffers, level "
-          f"shift, bias, CMFB, IF loads, offset DAC, DC-block and IF cmim) is "
+          f"- Core area ({inside} inside the core guard ring, the table's "
+          f"definition): {lsum['core_area_mm2']:.5f} mm2. The whole block ({rest}) is "
           f"{lsum['block_area_mm2']:.4f} mm2, which would exceed 0.02 mm2 if the lab counts it as core.",
           f"- Run times: build {t['build']:.0f} s, DRC {t['drc']:.0f} s, LVS {t['lvs']:.0f} s.", ""]
     return L

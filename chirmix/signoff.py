@@ -368,7 +368,7 @@ def report(block: Block, table: dict, set_name: str, out: Path, layout=None):
 
 
 LAYOUT_SUMMARY = BUILD / "layout" / "{block}_block" / "summary.json"
-LAID_OUT = ("scm",)       # blocks with a layout sign-off (chirmix.layout.<block>_block)
+LAID_OUT = ("scm", "gilbert")       # blocks with a layout sign-off (chirmix.layout.<block>_block)
 
 
 def layout_records(block: Block, table: dict, set_name: str) -> tuple[list, dict]:

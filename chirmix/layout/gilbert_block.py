@@ -157,7 +157,7 @@ def _build() -> scm_block.Block:
              up(max(b[2] for b in rb) + ring_m), up(max(b[3] for b in rb) + ring_m))
     gring = rings.tap_ring(top, inner, "ptap")
     pl.terms.append(Term("VSS", (gring.activ[0], gring.activ[1], gring.activ[2], gring.inner[1])))
-    core_ring = gring.activ
+    core_ring = gring.inner          # the core box: inside the guard ring (as the SCM core)
     cdx, cdy = 0.0, 0.0
     x_mid = round((core_ring[0] + core_ring[2]) / 2, 6)
     cw = core_ring[2] - core_ring[0]
