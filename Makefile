@@ -32,7 +32,7 @@ venv: $(VENV)/.stamp
 
 test: check-tools venv
 	$(PY) -m chirmix.spec show specs/mixer.yaml
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q -n 2 --dist loadfile tests
 
 # Device tables from the kit's models (committed CSV + plot).
 devices: check-tools venv
@@ -58,6 +58,8 @@ bench-ci: check-tools venv
 	$(PY) -m chirmix.gate --block scm --set ci --view pex
 	$(PY) -m chirmix.signoff --block gilbert --set ci || test $$? -eq 1
 	$(PY) -m chirmix.gate --block gilbert --set ci
+	$(PY) -m chirmix.signoff --block gilbert --set ci --view pex || test $$? -eq 1
+	$(PY) -m chirmix.gate --block gilbert --set ci --view pex
 
 # klayout-pex, the extraction peer, in its own venv of the machine's Python 3.12. Where it does
 # not install, the reason is printed and the kpex column of the datasheet says "unavailable".
@@ -77,6 +79,8 @@ signoff: check-tools venv devices hand
 	$(PY) -m chirmix.signoff --block scm --set signoff --report-only
 	$(PY) -m chirmix.layout.gilbert_block || { test $$? -eq 1 && touch $(BUILD)/signoff.failed; }
 	$(PY) -m chirmix.signoff --block gilbert --set signoff || { test $$? -eq 1 && touch $(BUILD)/signoff.failed; }
+	$(PY) -m chirmix.signoff --block gilbert --set signoff --view pex || { test $$? -eq 1 && touch $(BUILD)/signoff.failed; }
+	$(PY) -m chirmix.signoff --block gilbert --set signoff --report-only
 	$(PY) -m chirmix.compare
 	@if test -f $(BUILD)/signoff.failed; then echo "signoff: some rows or layout checks FAIL (see reports/*/datasheet.md)"; exit 1; fi
 

@@ -68,22 +68,8 @@ class PexBlock(Block):
     def netlist(self, sense: bool = True, freeze: tuple | None = None, fault: str | None = None) -> str:
         if fault:
             raise ValueError("post-layout faults are layouts: use scm_pex_block(fault=...)")
-        text = self.text
-        if sense:
-            extra = []
-            for inst, pin, _ in self.if_branches:
-                tag = _tag(inst, pin)
-                orig = _pin_net(self.text, self.top, inst, pin)
-                text = netedit.rewire(text, self.top, inst, pin, f"SNS_{tag}")
-                extra.append(f"VS{tag} SNS_{tag} {orig} 0")
-            text = netedit.add_lines(text, self.top, extra)
-        # freezing only replaces XLO/XLOB and adds sources: the schematic Block's code does it
-        return Block.netlist(replace(self, text=text, if_branches=()), sense=False, freeze=freeze)
-
-    def sense_expr(self, prefix="xdut") -> str:
-        terms = " ".join(f"{'+' if sg > 0 else '-'} i(v.{prefix}.vs{_tag(i, p).lower()})"
-                         for i, p, sg in self.if_branches)
-        return f"-(0 {terms})"
+        # Block senses each (instance, pin) of if_branches and rf_branches on this text
+        return Block.netlist(self, sense=sense, freeze=freeze)
 
 
 def _tag(inst: str, pin: str) -> str:
@@ -172,7 +158,7 @@ def _layout_net_of(lvsdb) -> dict[str, str]:
     return out
 
 
-def _write_spice(ex: rc.Extraction, path: Path, ports: list[str], net_of: dict) -> Path:
+def _write_spice(ex: rc.Extraction, path: Path, ports: list[str], net_of: dict, cell: str = CORE_CELL) -> Path:
     """The extracted subckt with the schematic's ports.  A port whose layout net is a merge of
     several labels (the planted short) is tied to that net through a 0 V source, so the
     subckt keeps one port per schematic pin."""
@@ -183,7 +169,7 @@ def _write_spice(ex: rc.Extraction, path: Path, ports: list[str], net_of: dict) 
         return path
     lines = path.read_text().splitlines()
     i = next(k for k, ln in enumerate(lines) if ln.lower().startswith(".subckt"))
-    lines[i] = f".subckt {CORE_CELL} {' '.join(ports)}"
+    lines[i] = f".subckt {cell} {' '.join(ports)}"
     ties = [f"VTIE_{p} {p} {rc.spice_name(n)} 0" for p, n in merged.items()]
     lines[i + 1:i + 1] = [f"* layout nets holding several pins: {sorted(set(merged.values()))}"] + ties
     path.write_text("\n".join(lines) + "\n")
@@ -210,6 +196,16 @@ def pex_netlist(core: CoreExtraction) -> str:
 
 def _drop_instance(text: str, parent: str, inst: str) -> str:
     return netedit.replace_instance(text, parent, inst, [])
+
+
+def pex_block(block: str, variant: str = "own") -> "PexBlock":
+    """The post-layout view of a block by name (signoff --view pex)."""
+    if block == "scm":
+        return scm_pex_block(variant)
+    if block == "gilbert":
+        from .blocks_pex_gilbert import gilbert_pex_block
+        return gilbert_pex_block(variant)
+    raise ValueError(f"no post-layout view of {block!r}")
 
 
 def scm_pex_block(variant: str = "own", fault: str | None = None) -> PexBlock:

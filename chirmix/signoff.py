@@ -31,17 +31,17 @@ P_COMPRESSION_CI = (-30.0, 0.0)
 
 
 def codes_at(block: Block, cd: Condition, full: bool, pex: bool = False) -> list[int]:
-    """Trim codes with a transient gain run. CI short form: every code at typical; the two end
-    codes and the nominal one at the extreme corners, where monotonicity comes from the DC
-    mirror ratios instead (one op per code). Post-layout CI short form (CI time on two cores):
-    the nominal code at every corner, with the DC ratios for monotonicity; signoff runs all."""
+    """Trim codes with a transient gain run. CI short form (CI time on two cores): the two end
+    codes and the nominal one at every corner, monotonicity from the DC mirror ratios (one op
+    per code, every code); post-layout CI short form: the nominal code, with the DC ratios.
+    Signoff runs every code in transient."""
     codes = list(block.codes)
-    ends = sorted({codes[0], block.nominal_code, codes[-1]})
+    ends = sorted({codes[0], block.nominal_code, codes[-1]}, key=lambda c: (c is None, c))
     if full:
         return codes
     if pex:
         return [block.nominal_code]
-    return codes if cd.mos == "tt" else ends
+    return ends
 
 
 def conditions(set_name: str, view: str = "schematic") -> tuple[list[Condition], int]:
@@ -83,8 +83,8 @@ class Reference:
 
     def gain(self, kind: str, cond: str, code=None, point=None) -> dict:
         try:
-            if kind == "one":
-                return self.ex["per_code"][cond][str(code)]
+            if kind == "one":       # JSON keys: a code's number, or "null" for no code (Gilbert)
+                return self.ex["per_code"][cond]["null" if code is None else str(code)]
             if kind == "two":
                 return self.ex["two_tone"][cond]
             return self.ex[kind][str(float(point))]          # supply / compression
@@ -111,7 +111,7 @@ def run_block(block: Block, set_name: str, ref: Reference | None = None) -> tupl
         p.add(("two", cd), gain.job(block, cd, nom, P_TWO_TONE, two_tone=True), first=True)
         for code in codes_at(block, cd, full, pex):
             p.add(("one", cd, code), gain.job(block, cd, code, P_SMALL, two_tone=False))
-        if block.code_pins and not full and (pex or cd.mos != "tt"):
+        if block.code_pins and not full:
             p.add(("ratio", cd), dcop.ratio_job(block, cd))
         for j in noise.jobs(block, cd, nom):
             p.add(("noise", cd, j.name), j)
@@ -312,15 +312,13 @@ def main(argv=None):
                 return 0
         else:
             if a.view == "pex":
-                from .blocks_pex import scm_pex_block, KpexUnavailable
-                if a.block != "scm":
-                    raise ValueError(f"no post-layout view of {a.block} yet")
+                from .blocks_pex import pex_block, KpexUnavailable
                 sch = results_path(block.name, "schematic", a.ref_set or a.set)
                 if not sch.is_file():
                     raise OSError(f"{sch} missing: run the schematic {a.ref_set or a.set} set first")
                 ref = Reference(json.loads(sch.read_text()))
                 try:
-                    results, stats = run_block(scm_pex_block(a.variant), a.set, ref)
+                    results, stats = run_block(pex_block(a.block, a.variant), a.set, ref)
                 except KpexUnavailable as e:       # a peer that does not install is reported
                     print(f"kpex unavailable: {e}: the kpex column says so")
                     results, stats = {"unavailable": str(e)}, None

@@ -1,5 +1,8 @@
 """Netlist xschem schematics in batch with the project xschemrc (which sources the kit's)."""
+import os
+import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 from . import BUILD, ROOT, pdk
@@ -18,6 +21,9 @@ def netlist(sch: Path, out_dir: Path | None = None, lvs: bool = False, subckt: b
     out_dir = Path(out_dir or BUILD / "netlists").resolve()
     out_dir.mkdir(parents=True, exist_ok=True)
     name = sch.stem + (".lvs.spice" if lvs else ".spice")
+    # xschem writes into a private folder, the result is renamed into place: test processes
+    # running in parallel never read a half-written netlist of the same schematic
+    final_dir, out_dir = out_dir, Path(tempfile.mkdtemp(prefix=".xschem-", dir=out_dir))
     tcl = []
     if subckt:
         tcl.append("set top_is_subckt 1")
@@ -36,7 +42,10 @@ def netlist(sch: Path, out_dir: Path | None = None, lvs: bool = False, subckt: b
     text = out.read_text()
     if "** sch_path" not in text:
         raise NetlistError(f"xschem wrote no netlist for {sch}")
-    return out
+    final = final_dir / name
+    os.replace(out, final)
+    shutil.rmtree(out_dir, ignore_errors=True)
+    return final
 
 
 def subckt_text(netlist_path: Path) -> str:

@@ -42,12 +42,37 @@ def test_every_device_meant_to_be_saturated_is_saturated_at_tt(tmp_path):
     assert not bad, f"devices out of saturation: {bad}"
 
 
-def test_gilbert_ci_benches_meet_the_table_or_are_listed_open():
-    run = subprocess.run([sys.executable, "-m", "chirmix.signoff", "--block", "gilbert", "--set", "ci"],
-                         cwd=ROOT, text=True, capture_output=True)
+def _bench_then_gate(view: str):
+    args = ["--block", "gilbert", "--set", "ci", "--view", view]
+    run = subprocess.run([sys.executable, "-m", "chirmix.signoff", *args], cwd=ROOT, text=True,
+                         capture_output=True)
     print(run.stdout[-5000:], run.stderr[-2000:])
     assert run.returncode in (0, 1), f"bench error (not a row failure): {run.stderr[-2000:]}"
-    gate = subprocess.run([sys.executable, "-m", "chirmix.gate", "--block", "gilbert", "--set", "ci"],
-                          cwd=ROOT, text=True, capture_output=True)
+    gate = subprocess.run([sys.executable, "-m", "chirmix.gate", *args], cwd=ROOT, text=True,
+                          capture_output=True)
     print(gate.stdout)
     assert gate.returncode == 0, gate.stdout
+
+
+def test_gilbert_ci_benches_meet_the_table_or_are_listed_open():
+    _bench_then_gate("schematic")
+
+
+def test_gilbert_postlayout_ci_benches_meet_the_table_or_are_listed_open():
+    """The extracted core rows inside the schematic rest (chirmix.blocks_pex_gilbert), against
+    the schematic results of the test above; postlayout_gain_delta is held here."""
+    _bench_then_gate("pex")
+
+
+def test_extracted_rows_alone_reproduce_the_schematic(tmp_path):
+    """The three extracted core rows without their R and C: any difference would be a wiring or
+    device-mapping error of the post-layout netlist, not a parasitic."""
+    from chirmix.blocks_pex import stripped
+    from chirmix.blocks_pex_gilbert import gilbert_pex_block
+    bare = stripped(gilbert_pex_block(), keep_r=False, c_nets=set())
+    jobs = [gain.job(b, Condition(), None, -30.0, two_tone=False) for b in (GILBERT, bare)]
+    sch, dev = sim.run_all(jobs, root=tmp_path)
+    s = gain.measure(sch, GILBERT, None, -30.0, two_tone=False)
+    d = gain.measure(dev, bare, None, -30.0, two_tone=False, tau_sw=s["tau_sw_ps"] * 1e-12)
+    print(f"\nschematic CCG {s['ccg_db']:.3f} dB, extracted devices alone {d['ccg_db']:.3f} dB")
+    assert abs(d["ccg_db"] - s["ccg_db"]) < 0.05

@@ -36,7 +36,7 @@ def test_postlayout_short_form_runs_the_nominal_code_and_signoff_every_code():
     for corner in ("tt", "ss", "ff"):
         assert codes_at(SCM, process(corner), full=False, pex=True) == [SCM.nominal_code]
         assert codes_at(SCM, process(corner), full=True, pex=True) == list(SCM.codes)
-    assert codes_at(SCM, process("tt"), full=False) == list(SCM.codes)
+    assert codes_at(SCM, process("tt"), full=False) == [0, SCM.nominal_code, 7]
     assert codes_at(SCM, process("ss"), full=False) == [0, SCM.nominal_code, 7]
 
 

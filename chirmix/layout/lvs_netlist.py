@@ -36,14 +36,14 @@ def params() -> dict[str, float]:
 def _params(name: str) -> dict[str, float]:
     if name == "scm":
         p, _ = scm_design.sizes()
+        ng = {f"NG{k}": scm_design.fingers(v) for k, v in p.items() if k.startswith("W")}
     elif name == "gilbert":
         from chirmix import gilbert_design
         p, _ = gilbert_design.sizes()
+        ng = gilbert_design.finger_counts(p)
     else:
         raise ValueError(f"unknown design {name!r} (scm, gilbert)")
-    out = dict(p)
-    out.update({f"NG{k}": float(scm_design.fingers(v)) for k, v in p.items() if k.startswith("W")})
-    return out
+    return {**p, **{k: float(n) for k, n in ng.items()}}
 
 
 params.cache_clear = _params.cache_clear

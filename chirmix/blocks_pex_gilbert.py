@@ -1,0 +1,128 @@
+"""The Gilbert cell post-layout, as a Block the benches run unchanged (the counterpart of
+chirmix.blocks_pex for the SCM mixer).
+
+What "post-layout" means here: the three EXTRACTED CORE ROWS (chirmix.layout.gilbert_block:
+transconductors, quad, reuse/bleeder PMOS; each row cell LVS-matched on its own and extracted
+with its wiring) inside the SCHEMATIC of the rest of the block (bias, replicas, CMFB, DAC,
+rppd, cmim). The block-level wires between the rows (the router's Metal3/Metal4) are not in
+the extraction, as the SCM's block routing is not.
+
+Keeping the quad a cell of its own is what lets the benches measure the Gilbert cell's CCG
+post-layout as they do on the schematic: its XP/XN pins carry the tail currents (the RF current
+of the gain row, docs/ports.md) and its IFP/IFN pins the IF current. tau_sw cannot be measured
+(the two switches of a pair merge inside the row), so it comes from the schematic run at the
+same condition, as for the SCM (chirmix.signoff.Reference).
+"""
+from __future__ import annotations
+
+import re
+import time
+from dataclasses import replace
+from pathlib import Path
+
+from . import BUILD, netedit
+from .blocks import GILBERT
+from .blocks_pex import CoreExtraction, PexBlock, _layout_net_of, _write_spice, KpexUnavailable
+from .extract import rc
+from .layout import geom, gilbert_block, lvs_netlist, verify
+
+OUT = BUILD / "pex"
+# row part -> (cell, reference device prefixes in the flat reference, schematic instances, instance)
+ROWS = {"transconductors": ("gm_row", ("MMGNP", "MMGNN"), ("XMGNP", "XMGNN"), "XGM"),
+        "quad": ("quad_row", ("MMS_XS1", "MMS_XS2", "MMS_XS3", "MMS_XS4"), ("XS1", "XS2", "XS3", "XS4"), "XQUAD"),
+        "pmos": ("pmos_row", ("MMRUP", "MMRUN", "MMBLP", "MMBLN"), ("XMRUP", "XMRUN", "XMBLP", "XMBLN"), "XPR")}
+R_NETS = ("XP", "XN", "IFP", "IFN", "LGP", "LGN")
+_BLOCKS: dict = {}
+
+
+def _row_reference(flat: Path, prefixes: tuple, cell: str, out: Path) -> tuple[Path, list[str]]:
+    lines = [ln for ln in flat.read_text().splitlines() if ln.split() and ln.split()[0] in prefixes]
+    if len(lines) != len(prefixes):
+        raise RuntimeError(f"{cell}: reference devices {prefixes} not all in {flat}")
+    ports = sorted({n for ln in lines for n in ln.split()[1:5]})
+    path = out / f"{cell}.ref.spice"
+    path.write_text(f"* {cell}: the {', '.join(prefixes)} lines of {flat.name}\n"
+                    f".subckt {cell} {' '.join(ports)}\n" + "\n".join(lines) + f"\n.ends {cell}\n")
+    return path, ports
+
+
+def _labelled_gds(part, ports: list[str], path: Path) -> Path:
+    """The row cell with a pin label on one terminal of each port net (the kit LVS names nets
+    from labels)."""
+    cell = part.prim.cell
+    done = set()
+    for t in part.terms:
+        if t.net in ports and t.net not in done:
+            geom.pin(cell, t.layer, t.net, *t.box)
+            done.add(t.net)
+    part.prim.write_gds(path)
+    return path
+
+
+def extract_rows(variant: str = "own") -> tuple[dict, float]:
+    """LVS and extract each core row; returns ({row: CoreExtraction}, core area in mm2)."""
+    if variant != "own":
+        raise KpexUnavailable("klayout-pex is run on the SCM core only so far")
+    out = OUT / "gilbert_own"
+    out.mkdir(parents=True, exist_ok=True)
+    with lvs_netlist.design("gilbert"):
+        blk = gilbert_block.build()                   # the core area, and the flat reference
+        flat = gilbert_block.reference(out / "ref")
+        parts = dict(gilbert_block.core_rows())
+        res = {}
+        for name, (cell, prefixes, _, _) in ROWS.items():
+            ref, ports = _row_reference(flat, prefixes, cell, out)
+            gds = _labelled_gds(parts[name], ports, out / f"{cell}.gds")
+            lvs = verify.run_lvs(gds, ref, cell, out / f"lvs_{cell}")
+            if not lvs.match:
+                raise RuntimeError(f"{cell} does not match its reference:\n{lvs.summary()}")
+            t0 = time.monotonic()
+            net_of = _layout_net_of_cell(lvs.lvsdb, cell)
+            r_nets = [net_of[n] for n in R_NETS if n in net_of]
+            ex = rc.extract(gds, cell, lvs.lvsdb, r_nets=list(dict.fromkeys(r_nets)))
+            spice = _write_spice(ex, out / f"{cell}.pex.spice", ports, net_of, cell)
+            res[name] = CoreExtraction(spice, ports, lvs, time.monotonic() - t0, blk.core_area_mm2)
+    return res, blk.core_area_mm2
+
+
+def _layout_net_of_cell(lvsdb, cell: str) -> dict[str, str]:
+    import klayout.db as db
+    l = db.LayoutVsSchematic()
+    l.read(str(lvsdb))
+    out = {}
+    for net in l.netlist().circuit_by_name(cell).each_net():
+        for label in net.expanded_name().split(","):
+            out[label] = net.expanded_name()
+    return out
+
+
+def pex_netlist(rows: dict) -> str:
+    """Gilbert schematic netlist with the core devices taken out and the extracted rows put in."""
+    text = GILBERT.base_netlist()
+    top = GILBERT.top
+    add = []
+    for name, (cell, _, insts, inst) in ROWS.items():
+        for i in insts:
+            text = netedit.replace_instance(text, top, i, [])
+        add.append(f"{inst} {' '.join(rows[name].ports)} {cell}")
+    text = netedit.add_lines(text, top, add)
+    subs = "\n".join(f"* ---- extracted {rows[n].spice}\n{rows[n].spice.read_text()}" for n in ROWS)
+    return text + "\n\n" + subs + "\n"
+
+
+def gilbert_pex_block(variant: str = "own") -> PexBlock:
+    if variant not in _BLOCKS:
+        rows, area = extract_rows(variant)
+        core = replace(next(iter(rows.values())), area_mm2=area)
+        _BLOCKS[variant] = PexBlock(
+            name=f"gilbert_pex_{variant}", sch=GILBERT.sch, top=GILBERT.top, params=GILBERT.params,
+            codes=GILBERT.codes, a_of=GILBERT.a_of, nominal_code=GILBERT.nominal_code,
+            # the quad row's pins: IF currents out of its drains, tail currents into its sources
+            if_branches=(("XQUAD", "IFP", +1), ("XQUAD", "IFN", -1)),
+            rf_branches=(("XQUAD", "XP", +1), ("XQUAD", "XN", -1)),
+            tau_branches=(), lo_drivers=GILBERT.lo_drivers, lo_level=GILBERT.lo_level,
+            freeze_ref=GILBERT.freeze_ref, faults={}, dac_pins=GILBERT.dac_pins,
+            # the rest keeps its schematic paths; the rows' extracted devices are listed, not held
+            saturated=GILBERT.saturated, text=pex_netlist(rows), core=core, base="gilbert",
+            variant=variant)
+    return _BLOCKS[variant]

@@ -19,7 +19,7 @@ make signoff   # main job: device tables, hand analysis, block layout (DRC/LVS),
 ```
 
 Each installs what it needs: a Python venv in `.venv` from `pyproject.toml` (numpy, scipy,
-matplotlib, PyYAML, klayout, pytest from PyPI). The machine must have ngspice (>= 45 with OSDI),
+matplotlib, PyYAML, klayout, pytest, pytest-xdist from PyPI). The machine must have ngspice (>= 45 with OSDI),
 xschem and the IHP kit under `$PDK_ROOT/ihp-sg13g2`; the Makefile exports `PDK=ihp-sg13g2` and
 stops with a one-line message naming what is missing. `.ci/run` calls `make test`.
 No package stands in for one named in the brief so far; klayout-pex is installed from PyPI into
@@ -36,8 +36,9 @@ and the supply sweep 1.2 -> 0.9 V: reports/comparison.md).
 
 What `make test` (CI) holds:
 - unit tests of the simulation core, corners, spec checker and gate;
-- the CI short form of every SCM bench (tt/ss/ff at 27 C and 1.0 V: all eight codes at tt, the
-  end and nominal codes at ss/ff with the DC mirror ratios for monotonicity, an 8-seed Monte
+- the CI short form of every SCM bench (tt/ss/ff at 27 C and 1.0 V: the end and nominal codes
+  in transient at each corner with the DC mirror ratios of all eight codes for monotonicity (make
+  signoff runs every code in transient), an 8-seed Monte
   Carlo, one trnoise seed, the 0.9 V point and the 0 dBm compression point), held to the table by
   `python -m chirmix.gate`: every failing row must be listed in `specs/open_rows.yaml` with its
   measured value, cause and fix, and every listed row must still fail (the datasheet prints FAIL
@@ -64,6 +65,9 @@ What `make test` (CI) holds:
   sizes, DRC-clean on the kit's full deck (`--no_density`: density and fill apply to a finished
   tile, not to cells) and LVS-matched against each generator's own netlist, with planted DRC,
   LVS and layout-check faults.
+The tests run in two processes (pytest-xdist, `-n 2 --dist loadfile`: one test module per
+process at a time), so the single-threaded layout, DRC/LVS and extraction stages overlap the
+ngspice benches; the run ends with the wall time of each stage (test module) and the total.
 kpex is not part of `make test` (its install and its bench set add ~10 min); `make signoff`
 runs it. `JOBS=N` sets the number of parallel ngspice jobs (default: all cores).
 
