@@ -38,6 +38,9 @@ SCH = Path(ROOT) / "xschem" / "gilbert" / f"{TOP}.sch"
 R = tech.rule
 EDGE_PORTS = ["IFP", "IFN", "DS", "D0", "D1", "D2", "D3", "VDD"]
 SLOTS = 3          # stub slots between neighbouring core devices (every device reaches 2-3 nets)
+# tail and IF nets keep their plain row tracks (no exit run: every um of wire on them costs gain);
+# the gate and bias nets get exits (chirmix.layout.gilbert_block._track_exits)
+SIGNAL = ("XP", "XN", "IFP", "IFN")
 
 
 def reference(out_dir=OUT / "ref") -> Path:
@@ -60,7 +63,7 @@ def _abba(name_a, name_b, kind, w, l, ng, nets_a, nets_b) -> list:
     return a1 + b1 + b2 + a2
 
 
-def _row_part(name: str, kind: str, devs: list, ports: list[str]) -> Part:
+def _row_part(name: str, kind: str, devs: list, ports: list[str], exits: bool = True) -> Part:
     """One device row with its tap strip(s); its nets joined on the row's own Metal3 tracks."""
     ly = geom.new_layout()
     cell = ly.create_cell(name)
@@ -72,7 +75,24 @@ def _row_part(name: str, kind: str, devs: list, ports: list[str]) -> Part:
     # signal tracks can be walled in)
     sig = [p for p in ports if p not in ("VDD", "VSS")]
     return Part(geom.Primitive(ly, cell, "", []),
-                _port_terms(terms, tracks, sig) + [t for t in rails if t.net in ports])
+                (_port_terms(terms, tracks, [p for p in sig if p in SIGNAL or not exits])
+                 + (_track_exits(cell, tracks, [p for p in sig if p not in SIGNAL]) if exits else []))
+                + [t for t in rails if t.net in ports])
+
+
+def _track_exits(cell, tracks: dict, ports: list[str]) -> list[Term]:
+    """Each port's Metal3 track run on past the row's right end, the lowest track ending first:
+    the end of every track then has free space below it for the block router's via, where the
+    stacked band itself can wall a short track in. Returns the end boxes as Metal3 terminals."""
+    right = max(b[2] for b in tracks.values())
+    out = []
+    order = sorted((n for n in ports if n in tracks), key=lambda n: tracks[n][1])
+    for k, n in enumerate(order):
+        b = tracks[n]
+        x_end = up(right + 1.5 + 1.5 * k)
+        geom.rect(cell, "Metal3", b[0], b[1], x_end, b[3])
+        out.append(Term(n, (round(x_end - 1.0, 6), b[1], x_end, b[3]), layer="Metal3"))
+    return out
 
 
 def core_rows() -> list[tuple[str, Part]]:
@@ -99,8 +119,8 @@ def replicas() -> list[tuple[str, Part]]:
          + split_dev("MRSW", "nmos", P("WGRSW"), P("LSW"), NG("WGRSW"), "VLOCM", "VLOCM", "SX"))
     p = (split_dev("MRPN", "pmos", P("WGRPN"), P("LP"), NG("WGRPN"), "VBN", "PB", "VDD")
          + split_dev("MRP", "pmos", P("WGRP"), P("LGP"), NG("WGRP"), "VBP", "VBP", "VDD"))
-    return [("replicas_n", _row_part("replicas_n", "nmos", n, ["VBN", "VBP", "VLOCM", "SX", "VSS"])),
-            ("replicas_p", _row_part("replicas_p", "pmos", p, ["VBN", "VBP", "PB", "VDD"]))]
+    return [("replicas_n", _row_part("replicas_n", "nmos", n, ["VBN", "VBP", "VLOCM", "SX", "VSS"], exits=False)),
+            ("replicas_p", _row_part("replicas_p", "pmos", p, ["VBN", "VBP", "PB", "VDD"], exits=False))]
 
 
 # (name, a, b, w, l): every rppd of gilbert_mixer.sch (a = the symbol's first pin)

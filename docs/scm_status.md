@@ -115,6 +115,13 @@ layout's S/D areas) loses 0.1-0.2 dB more gain than our R+C. Total C per named n
   bus (TGs at the row centre). Tried and not committed: two empty slots between the IF- track
   and the M1 source track balanced IFP/IFN C (25.7 -> 21.2 fF against 20.2 fF) but changed
   neither IIP3 nor feedthrough.
+  Measured requirement (issue 6, after the track change): scaling the extracted capacitance of
+  the gate nets alone in the post-layout netlist (tt, code 2; every other parasitic kept) gives
+  a CCG delta of -0.75 dB with G1 x0.3, -0.54 dB with the four G2 nodes x0.3, -0.49 dB with
+  G1 and G2 x0.5 and -0.26 dB with both x0.3. The loss is the RF-input pole of the M1 diode
+  (1/gm1 ~ 800 ohm) against the G1 node and the switched-in G2 node, whose device C the wiring
+  about doubles; the row must lose about half of its gate wiring on both nets (two rows per side,
+  M1 and the switches at the row centre), a core floorplan change left open here.
 - gain_error at ss (-2.59 dB): the same loss against the formula with the schematic's tau_sw.
 - iip3 at ss (-2.45 dBm): the remaining LO coupling on top of the schematic's small ss margin.
 - nf_dsb: the schematic's cause, ~0.4 dB worse with the post-layout gain.
