@@ -30,11 +30,13 @@ def _holds(delta: float) -> bool:
 
 
 @pytest.fixture(scope="module")
-def blocks(tmp_path_factory):
-    # its own extraction folder: the CI bench's post-layout run (another test process under
-    # pytest-xdist) extracts the same core into build/pex/
+def blocks():
+    # its own extraction folder (under build/, where the kit runs may write): the CI bench's
+    # post-layout run, another test process under pytest-xdist, extracts the same core into
+    # build/pex/
     import chirmix.blocks_pex as bp
-    bp.OUT = tmp_path_factory.mktemp("pex")
+    from chirmix import BUILD
+    bp.OUT = BUILD / "pex_test"
     t0 = time.monotonic()
     good, short = scm_pex_block(), scm_pex_block(fault="if_short")
     print(f"\nbuild + LVS + extraction of both cores: {time.monotonic() - t0:.0f} s")
