@@ -1,10 +1,10 @@
-"""CI stage times: every test module is a stage; the end of the run prints the wall time each
-took (setup, call and teardown of its tests, module fixtures included) and the total, so the
+"""CI stage times: every test module is a stage; the end of the run prints the time each took
+(setup, call and teardown of its tests, module fixtures included; under pytest-xdist the two
+processes overlap, so the stages add up to more than the wall total) and the wall total, so the
 60-minute CI budget can be read off the log."""
 import time
 from collections import defaultdict
 
-_STAGES: dict = defaultdict(float)
 _T0 = [time.monotonic()]
 
 
@@ -12,13 +12,18 @@ def pytest_sessionstart(session):
     _T0[0] = time.monotonic()
 
 
-def pytest_runtest_logreport(report):
-    _STAGES[report.nodeid.split("::")[0]] += report.duration
-
-
 def pytest_terminal_summary(terminalreporter):
     tr = terminalreporter
-    tr.section("CI stage times (wall, per test module)")
-    for stage, sec in sorted(_STAGES.items(), key=lambda kv: -kv[1]):
+    stages: dict = defaultdict(float)
+    seen = set()
+    for reports in tr.stats.values():         # every test report the run kept, by outcome
+        for r in reports:
+            key = (getattr(r, "nodeid", None), getattr(r, "when", None))
+            if key[0] is None or not hasattr(r, "duration") or key in seen:
+                continue
+            seen.add(key)
+            stages[key[0].split("::")[0]] += r.duration
+    tr.section("CI stage times (per test module)")
+    for stage, sec in sorted(stages.items(), key=lambda kv: -kv[1]):
         tr.write_line(f"{sec / 60:7.2f} min  {stage}")
-    tr.write_line(f"{(time.monotonic() - _T0[0]) / 60:7.2f} min  total")
+    tr.write_line(f"{(time.monotonic() - _T0[0]) / 60:7.2f} min  wall total")

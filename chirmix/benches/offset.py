@@ -11,8 +11,12 @@ from ..corners import Condition
 from . import common as c
 
 T_SETTLE = 80e-9
-N_PERIODS = 100
-T_STEP = 10e-12
+# The offset is a DC average, so the LO edges need less time resolution than the gain bench's
+# tau_sw: at tt, MC seeds 1 and 3, 20 ps / 50 LO periods moves the running-LO offset from the
+# 10 ps / 100-period figures by 0.14 mV of 15-20 mV (SCM, LSB ~10 mV) and by 0.005 mV
+# (Gilbert, LSB ~1.2 mV), at half the CI time.
+N_PERIODS = 50
+T_STEP = 20e-12
 DAC_CODES = list(range(-15, 16))
 
 
