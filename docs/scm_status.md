@@ -38,9 +38,9 @@ frozen-LO model.
 Not yet done for issue 3: temperatures -40/85 C and sf/fs (the signoff set) have not been run;
 the bench rows as a CI gate.
 
-## Signoff set (`make signoff`: 5 MOS corners with their res/cap pairs x -40/27/85 C at 1.0 V, 40-run Monte Carlo at tt over every code; 705 ngspice runs, 69.8 min wall on 8 cores shared with layout jobs)
+## Signoff set (`make signoff`: 5 MOS corners with their res/cap pairs x -40/27/85 C at 1.0 V, 40-run Monte Carlo at tt over every code; 705 ngspice runs; rerun in issue 6 on the committed design: 116.9 min wall on 5 cores shared with CI rehearsals)
 
-3 of 8 schematic rows pass (IF frequency, trim monotonic: smallest step 0.80 dB over all 40 MC runs, calibrated offset: 0.81 LSB worst of 40). The layout view passes (core area 0.00185 mm2, DRC 0, LVS match). Failing, with the fix expected for each:
+2 of 8 schematic rows pass in the issue-6 rerun (IF frequency; trim monotonic: smallest step 0.80 dB over all 40 MC runs). The calibrated offset now fails in one run of 40: 1.03 LSB (MC run 9; the next worst 0.78), where the earlier signoff run had 0.81 LSB worst: the residual after the best DAC code sits near half an LSB plus the DAC step's own mismatch, so a 40-run set can land just over 1 LSB; the fix is a DAC with a finer step at the top of the range (or one more bit). The layout view passes (core area 0.00208 mm2, DRC 0, LVS match). Failing, with the fix expected for each:
 
 | row | worst (condition) | other failing conditions | cause | fix to try |
 |---|---|---|---|---|
@@ -48,7 +48,7 @@ the bench rows as a CI gate.
 | gain_error | -2.38 dB (ss -40 C, code 0) | ss -40 C every code (-1.08 ... -2.38 dB); ss 27 C code 0; ff -40/27 C code 0 (+1.02); ss/sf/fs/tt 85 C code 7 (-1.09 ... -1.58); one MC run code 7 (-1.13) | ss cold: the TG and the M2 gate node are slow (Vth high), CCG drops while tau_sw is measured on the branch currents; low codes: tau_sw near T_LO/2 (above); code 7 hot: M2 near the edge of saturation at the IF common mode | stronger TG switches and LO drive at ss cold (or a body-biased switch), M2 headroom at the top code |
 | iip3 | -1.48 dBm (ss -40 C; limit 0 dBm) | - | headroom at the slow cold corner: the M1 diode's Vgs rises and the PMOS bias source leaves saturation first | lower M1 gm/Id (less Vgs rise) or a cascode-free bias with more Vds margin |
 | nf_dsb | 25.3 dB (fs 85 C; limit 18 dB) | every corner and temperature (22.6 ... 25.3 dB) | as above | as above |
-| lo_if_feedthrough | -37.8 dBc (MC run 13; limit -40 dBc) | MC runs 21, 22 (-39.0, -38.7 dBc) | mismatch between the four mirrors lets the LO fundamental and its products through the 12 MHz IF pole | a second IF pole (the LO is 240 times the IF, so a second-order roll-off adds ~40 dB at f_LO for little loss at 10 MHz); larger M2 and switch area for matching |
+| lo_if_feedthrough | -38.0 dBc (MC run 17; limit -40 dBc; issue-6 rerun) | none other (next worst -40.4 dBc, run 1) | mismatch between the four mirrors lets the LO fundamental and its products through the 12 MHz IF pole | a second IF pole (the LO is 240 times the IF, so a second-order roll-off adds ~40 dB at f_LO for little loss at 10 MHz); larger M2 and switch area for matching |
 
 The CI gate (`specs/open_rows.yaml`) lists only the CI conditions (tt/ss/ff at 27 C, 8-run MC); the signoff failures above are stated here and in the datasheet, not gated.
 
