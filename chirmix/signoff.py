@@ -158,8 +158,25 @@ def run_block(block: Block, set_name: str, ref: Reference | None = None) -> tupl
     r2 = p2.run(f"{block.name} offset calibration")
     for k, res in r2.items():
         cal[k]["vos_cal_mv"] = offset.tran_measure(res)["vos_mv"]
+    # the sweep's code comes from the frozen LO; where the running-LO residual is over half an
+    # LSB, the neighbour code on the residual's other side is tried with the LO running too and
+    # the smaller residual kept (as a calibration loop on the chip would)
+    p3 = Plan()
+    for k, c in cal.items():
+        if abs(c["vos_cal_mv"]) > 0.5 * c["lsb_mv"]:
+            nxt = offset.neighbour_code(r[("dac", *k)], c["code"], c["vos_cal_mv"])
+            if nxt is not None:
+                cd, s = k
+                p3.add((k, nxt), offset.tran_job(block, cd.with_(seed=s) if s else cd, nom, nxt, tag="_cal2"))
+    if p3.jobs:
+        for (k, nxt), res in p3.run(f"{block.name} offset calibration, neighbour codes").items():
+            v = offset.tran_measure(res)["vos_mv"]
+            cal[k]["tried"] = {"code": nxt, "vos_mv": v}
+            if abs(v) < abs(cal[k]["vos_cal_mv"]):
+                cal[k].update(code=nxt, vos_cal_mv=v)
     wall = time.time() - t0
-    return collect(block, set_name, r, cal, conds, seeds, ref), {"wall_s": wall, "runs": len(p.jobs) + len(p2.jobs)}
+    return collect(block, set_name, r, cal, conds, seeds, ref), {
+        "wall_s": wall, "runs": len(p.jobs) + len(p2.jobs) + len(p3.jobs)}
 
 
 def collect(block, set_name, r, cal, conds, seeds, ref: Reference | None = None) -> dict:

@@ -2,7 +2,9 @@
 DAC at 0: DC of V(IF+) - V(IF-) over an integer number of LO periods, and the supply current;
 (2) a DC sweep of all 31 DAC codes with the LO frozen (the DAC is a DC current into the IF load,
 so its steps add to the offset the same way with the LO running), giving the best code and the
-LSB step at it; (3) a transient at the best code: the residual, in units of that LSB."""
+LSB step at it; (3) a transient at the best code: the residual, in units of that LSB; (4) where
+that residual is over half an LSB, a transient at the neighbour code on its other side, keeping
+the smaller residual (the frozen-LO step can differ from the running-LO one)."""
 import numpy as np
 
 from .. import sim
@@ -75,3 +77,14 @@ def best_code(r: sim.Result, vos0_mv: float) -> tuple[int, float]:
     k = int(np.argmin(np.abs(total)))
     neighbours = [abs(total[j] - total[k]) for j in (k - 1, k + 1) if 0 <= j < len(total)]
     return DAC_CODES[k], float(np.mean(neighbours))
+
+
+def neighbour_code(r: sim.Result, code: int, residual_mv: float) -> int | None:
+    """The adjacent DAC code that moves the offset against a residual (None at the range end)."""
+    v = dac_sweep(r)
+    i = DAC_CODES.index(code)
+    j = i + 1 if i + 1 < len(v) else i - 1
+    slope = (v[max(i, j)] - v[min(i, j)])           # offset change per code step, sign of the DAC
+    step = -1 if residual_mv * slope > 0 else 1
+    k = i + step
+    return DAC_CODES[k] if 0 <= k < len(DAC_CODES) else None

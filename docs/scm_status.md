@@ -40,7 +40,7 @@ the bench rows as a CI gate.
 
 ## Signoff set (`make signoff`: 5 MOS corners with their res/cap pairs x -40/27/85 C at 1.0 V, 40-run Monte Carlo at tt over every code; 705 ngspice runs; rerun in issue 6 on the committed design: 116.9 min wall on 5 cores shared with CI rehearsals)
 
-2 of 8 schematic rows pass in the issue-6 rerun (IF frequency; trim monotonic: smallest step 0.80 dB over all 40 MC runs). The calibrated offset now fails in one run of 40: 1.03 LSB (MC run 9; the next worst 0.78), where the earlier signoff run had 0.81 LSB worst: the residual after the best DAC code sits near half an LSB plus the DAC step's own mismatch, so a 40-run set can land just over 1 LSB; the fix is a DAC with a finer step at the top of the range (or one more bit). The layout view passes (core area 0.00208 mm2, DRC 0, LVS match). Failing, with the fix expected for each:
+2 of 8 schematic rows pass in the issue-6 rerun (IF frequency; trim monotonic: smallest step 0.80 dB over all 40 MC runs). The calibrated offset now fails in one run of 40: 1.03 LSB (MC run 9; the next worst 0.78), where the earlier signoff run had 0.81 LSB worst: the code is chosen from a frozen-LO DC sweep of the DAC, whose step differs from the running-LO one, so the chosen code can miss by one. Fix (committed after this run, in CI and the next signoff): where the running-LO residual is over half an LSB, the neighbour code on its other side is tried with the LO running and the smaller residual kept (chirmix.signoff, offset.neighbour_code). The layout view passes (core area 0.00208 mm2, DRC 0, LVS match). Failing, with the fix expected for each:
 
 | row | worst (condition) | other failing conditions | cause | fix to try |
 |---|---|---|---|---|
