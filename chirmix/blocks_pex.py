@@ -123,23 +123,26 @@ def extract_core(variant: str = "own", fault: str | None = None) -> CoreExtracti
     return _CORES[key]
 
 
-def _kpex_spice(gds: Path, ref: Path, ports: list[str], out: Path) -> Path:
+def _kpex_spice(gds: Path, ref: Path, ports: list[str], out: Path, cell: str = CORE_CELL) -> Path:
     """klayout-pex 2.5D (capacitance only: ground and coupling C, no wire R) on the same GDS.
     Its subckt is renamed and wrapped so the ports come in the schematic's order; '$' (kpex's
     unnamed devices and nets) becomes 'K_' for ngspice."""
     from .extract import kpex_peer
-    netlist, why = kpex_peer.run_kpex(gds, CORE_CELL, ref, out / "kpex", netlist=True)
+    netlist, why = kpex_peer.run_kpex(gds, cell, ref, out / f"kpex_{cell}", netlist=True)
     if netlist is None:
         raise KpexUnavailable(why)
     text = re.sub(r"\$", "K_", netlist.read_text())
-    m = re.search(rf"^\.subckt\s+{CORE_CELL}\s+(.*)$", text, re.M | re.I)
+    m = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.M | re.I)
     k_ports = m.group(1).split()
-    if sorted(k_ports) != sorted(ports):
+    # a cell without its own substrate tie (a PMOS row in its NWell) gets kpex's substrate port:
+    # the p-substrate is the bench's ground node
+    subs = [p for p in k_ports if p.lower() in ("sub!", "vsubs") and p not in ports]
+    if sorted(p for p in k_ports if p not in subs) != sorted(ports):
         raise RuntimeError(f"kpex subckt ports {k_ports} differ from the schematic's {ports}")
-    text = text[:m.start()] + f".subckt {CORE_CELL}_kpex {' '.join(k_ports)}" + text[m.end():]
-    path = out / f"{CORE_CELL}.kpex.spice"
-    path.write_text(f"* scm_core: klayout-pex 2.5D netlist ({netlist}), wrapped to the schematic's ports\n"
-                    f".subckt {CORE_CELL} {' '.join(ports)}\nXK {' '.join(k_ports)} {CORE_CELL}_kpex\n"
+    text = text[:m.start()] + f".subckt {cell}_kpex {' '.join(k_ports)}" + text[m.end():]
+    path = out / f"{cell}.kpex.spice"
+    path.write_text(f"* {cell}: klayout-pex 2.5D netlist ({netlist}), wrapped to the schematic's ports\n"
+                    f".subckt {cell} {' '.join(ports)}\nXK {' '.join('0' if p in subs else p for p in k_ports)} {cell}_kpex\n"
                     f".ends\n{text}\n")
     return path
 

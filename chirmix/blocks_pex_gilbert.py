@@ -12,6 +12,10 @@ post-layout as they do on the schematic: its XP/XN pins carry the tail currents 
 of the gain row, docs/ports.md) and its IFP/IFN pins the IF current. tau_sw cannot be measured
 (the two switches of a pair merge inside the row), so it comes from the schematic run at the
 same condition, as for the SCM (chirmix.signoff.Reference).
+
+Variants: "own" (chirmix.extract: R on the tail, IF and LO nets, ground and coupling C) and
+"kpex" (klayout-pex 2.5D on the same row cells, C only; a row without its own substrate tie gets
+kpex's substrate port tied to ground).
 """
 from __future__ import annotations
 
@@ -22,7 +26,8 @@ from pathlib import Path
 
 from . import BUILD, netedit
 from .blocks import GILBERT
-from .blocks_pex import CoreExtraction, PexBlock, _layout_net_of, _write_spice, KpexUnavailable
+from .blocks import PEX_VARIANTS as VARIANTS
+from .blocks_pex import CoreExtraction, PexBlock, _kpex_spice, _write_spice
 from .extract import rc
 from .layout import geom, gilbert_block, lvs_netlist, verify
 
@@ -61,9 +66,9 @@ def _labelled_gds(part, ports: list[str], path: Path) -> Path:
 
 def extract_rows(variant: str = "own") -> tuple[dict, float]:
     """LVS and extract each core row; returns ({row: CoreExtraction}, core area in mm2)."""
-    if variant != "own":
-        raise KpexUnavailable("klayout-pex is run on the SCM core only so far")
-    out = OUT / "gilbert_own"
+    if variant not in VARIANTS:
+        raise ValueError(f"unknown extraction variant {variant!r} (known: {VARIANTS})")
+    out = OUT / f"gilbert_{variant}"
     out.mkdir(parents=True, exist_ok=True)
     with lvs_netlist.design("gilbert"):
         blk = gilbert_block.build()                   # the core area, and the flat reference
@@ -77,10 +82,13 @@ def extract_rows(variant: str = "own") -> tuple[dict, float]:
             if not lvs.match:
                 raise RuntimeError(f"{cell} does not match its reference:\n{lvs.summary()}")
             t0 = time.monotonic()
-            net_of = _layout_net_of_cell(lvs.lvsdb, cell)
-            r_nets = [net_of[n] for n in R_NETS if n in net_of]
-            ex = rc.extract(gds, cell, lvs.lvsdb, r_nets=list(dict.fromkeys(r_nets)))
-            spice = _write_spice(ex, out / f"{cell}.pex.spice", ports, net_of, cell)
+            if variant == "kpex":          # klayout-pex 2.5D on the same row cell (C only)
+                spice = _kpex_spice(gds, ref, ports, out, cell)
+            else:
+                net_of = _layout_net_of_cell(lvs.lvsdb, cell)
+                r_nets = [net_of[n] for n in R_NETS if n in net_of]
+                ex = rc.extract(gds, cell, lvs.lvsdb, r_nets=list(dict.fromkeys(r_nets)))
+                spice = _write_spice(ex, out / f"{cell}.pex.spice", ports, net_of, cell)
             res[name] = CoreExtraction(spice, ports, lvs, time.monotonic() - t0, blk.core_area_mm2)
     return res, blk.core_area_mm2
 

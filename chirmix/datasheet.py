@@ -108,7 +108,7 @@ def write(block, table, records, results, stats, out: Path, layout: tuple | None
         views.append(("layout", lrecs))
         L += layout_section(lrecs, lsum, block.name)
     if pex:
-        L += pex_section(records, pex)
+        L += pex_section(records, pex, block.name)
         views += [(f"pex-{v}", recs) for v, (recs, _) in pex.items() if recs]
     (out / "datasheet.md").write_text("\n".join(L) + "\n")
     summary = [{"name": rec["id"], "unit": rec["unit"], "view": view,
@@ -119,16 +119,25 @@ def write(block, table, records, results, stats, out: Path, layout: tuple | None
     plots(block, ex, out)
 
 
-def pex_section(sch_records, pex: dict) -> list[str]:
+PEX_WHAT = {
+    "scm": "the extracted SCM core (M1 units, source switches, the four mirrors' M2 fingers, TG "
+           "switches and pull-downs: every RF, LO-switch and IF path; kit LVS-matched)",
+    "gilbert": "the three extracted core rows of the Gilbert cell (transconductors, quad, reuse and "
+               "bleeder PMOS; each row kit LVS-matched on its own; the quad a cell of its own so "
+               "its pins carry the tail and IF currents of the gain row; the block router's wires "
+               "between the rows are not extracted)",
+}
+
+
+def pex_section(sch_records, pex: dict, name: str = "scm") -> list[str]:
     """Schematic | own extraction | kpex on every row (worst value, pass), then the gain per
     condition and code with the post-layout-to-schematic difference."""
     L = ["## Post-layout: schematic | own extraction | kpex\n",
-         "Post-layout = the extracted SCM core (M1 units, source switches, the four mirrors' M2 "
-         "fingers, TG switches and pull-downs: every RF, LO-switch and IF path; kit LVS-matched) "
+         f"Post-layout = {PEX_WHAT[name]} "
          "inside the schematic of the rest of the block. Own: chirmix.extract (wire/via R on the "
          "signal and LO nets, ground and coupling C, from the kit's itf and extraction tables). "
          "kpex: klayout-pex 2.5D, capacitance only (no wire R). tau_sw for the gain-error row is "
-         "the schematic's at the same condition and code (the core merges the commutated branches). "
+         "the schematic's at the same condition and code (the commutated branches merge inside the extraction). "
          "Each column's worst value is over the conditions and codes that view ran (the CI short "
          "form of the post-layout view runs the nominal code at tt/ss/ff, without Monte Carlo).\n"]
     notes = []
