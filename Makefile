@@ -80,6 +80,7 @@ signoff: check-tools venv devices hand
 	$(PY) -m chirmix.layout.gilbert_block || { test $$? -eq 1 && touch $(BUILD)/signoff.failed; }
 	$(PY) -m chirmix.signoff --block gilbert --set signoff || { test $$? -eq 1 && touch $(BUILD)/signoff.failed; }
 	$(PY) -m chirmix.signoff --block gilbert --set signoff --view pex || { test $$? -eq 1 && touch $(BUILD)/signoff.failed; }
+	$(PY) -m chirmix.signoff --block gilbert --set ci --ref-set signoff --view pex --variant kpex || { test $$? -eq 1 && touch $(BUILD)/signoff.failed; }
 	$(PY) -m chirmix.signoff --block gilbert --set signoff --report-only
 	$(PY) -m chirmix.compare
 	@if test -f $(BUILD)/signoff.failed; then echo "signoff: some rows or layout checks FAIL (see reports/*/datasheet.md)"; exit 1; fi
