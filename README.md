@@ -50,6 +50,12 @@ What `make test` (CI) holds:
 - the Gilbert cell's CI short form by the same harness (tt/ss/ff, 8-seed Monte Carlo, its own
   open rows in `specs/open_rows.yaml`); the trim row is the SCM's only (`blocks:` in the table,
   with its reason; the Gilbert datasheet says n/a);
+- the Gilbert block layout (chirmix/layout/gilbert_block.py, from the SCM block's primitives and
+  router): kit DRC clean, kit LVS match, core area, closed guard ring, LVS catching the
+  half-width transconductor; its post-layout CI short form (chirmix/blocks_pex_gilbert.py: the
+  three core rows extracted, the quad a cell of its own so its pins carry the gain row's tail
+  and IF currents) held by the gate, and the extracted rows' devices alone reproducing the
+  schematic;
 - the SCM block layout (core, leaf cells, whole block): kit DRC clean, kit LVS match against
   the xschem netlist, core area, and the planted IF short, opened LO gate, poly spacing and
   guard-ring faults;
@@ -91,6 +97,8 @@ chirmix/extract/        own R and C extraction in klayout.db from the kit's itf 
                         (kit_tables, netgeom, caps, resnet, rc), closed-form validation, and
                         kpex_peer (klayout-pex in its own Python 3.12 venv under build/)
 chirmix/blocks_pex.py   the SCM block with its extracted core, for the post-layout benches
+chirmix/blocks_pex_gilbert.py   the Gilbert cell with its extracted core rows
+chirmix/compare.py      both blocks side by side, supply sweep (reports/comparison.md)
 specs/open_rows.yaml    rows that fail today, with cause and fix; the CI gate holds them strictly
 reports/scm/            generated, committed: datasheet.md, summary.json, trim/offset/spectrum plots
 reports/gilbert/        generated, committed: the Gilbert cell's datasheet.md and summary.json
