@@ -27,3 +27,16 @@ def pytest_terminal_summary(terminalreporter):
     for stage, sec in sorted(stages.items(), key=lambda kv: -kv[1]):
         tr.write_line(f"{sec / 60:7.2f} min  {stage}")
     tr.write_line(f"{(time.monotonic() - _T0[0]) / 60:7.2f} min  wall total")
+
+
+# The longest dependency chains first: under `-n 2 --dist loadfile` each test module runs whole on
+# one process, so the SCM bench chain (schematic CI set, then the post-layout set that needs its
+# results) starts at once instead of behind the short modules, and the rest fills the other
+# process around it.
+FIRST = ("test_scm_ci_benches.py", "test_gilbert_benches.py", "test_pex_benches.py",
+         "test_layout_scm_block.py", "test_layout_gilbert_block.py")
+
+
+def pytest_collection_modifyitems(session, config, items):
+    rank = {name: k for k, name in enumerate(FIRST)}
+    items.sort(key=lambda it: rank.get(it.nodeid.split("::")[0].split("/")[-1], len(FIRST)))
