@@ -29,10 +29,10 @@ def pytest_terminal_summary(terminalreporter):
     tr.write_line(f"{(time.monotonic() - _T0[0]) / 60:7.2f} min  wall total")
 
 
-# The longest dependency chains first: under `-n 2 --dist loadfile` each test module runs whole on
-# one process, so the SCM bench chain (schematic CI set, then the post-layout set that needs its
-# results) starts at once instead of behind the short modules, and the rest fills the other
-# process around it.
+# The longest dependency chains first in the collection order. Under `-n 2 --dist loadfile` each
+# module runs whole on one process and xdist's scheduler hands modules out; in the rehearsal on
+# the commit that added this, the SCM bench chain still started 22 min in, so the order helps
+# a serial run more than the parallel one.
 FIRST = ("test_scm_ci_benches.py", "test_gilbert_benches.py", "test_pex_benches.py",
          "test_layout_scm_block.py", "test_layout_gilbert_block.py")
 
