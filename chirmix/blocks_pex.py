@@ -147,14 +147,14 @@ def _kpex_spice(gds: Path, ref: Path, ports: list[str], out: Path, cell: str = C
     return path
 
 
-def _layout_net_of(lvsdb) -> dict[str, str]:
+def _layout_net_of(lvsdb, cell: str = CORE_CELL) -> dict[str, str]:
     """Label -> layout net.  A net carrying several labels (a short) is named 'IFN,IFP' by the
     extractor; each label maps to it."""
     import klayout.db as db
     l = db.LayoutVsSchematic()
     l.read(str(lvsdb))
     out = {}
-    for net in l.netlist().circuit_by_name(CORE_CELL).each_net():
+    for net in l.netlist().circuit_by_name(cell).each_net():
         name = net.expanded_name()
         for label in name.split(","):
             out[label] = name

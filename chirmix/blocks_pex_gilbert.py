@@ -19,7 +19,6 @@ kpex's substrate port tied to ground).
 """
 from __future__ import annotations
 
-import re
 import time
 from dataclasses import replace
 from pathlib import Path
@@ -27,7 +26,7 @@ from pathlib import Path
 from . import BUILD, netedit
 from .blocks import GILBERT
 from .blocks import PEX_VARIANTS as VARIANTS
-from .blocks_pex import CoreExtraction, PexBlock, _kpex_spice, _write_spice
+from .blocks_pex import CoreExtraction, PexBlock, _kpex_spice, _layout_net_of, _write_spice
 from .extract import rc
 from .layout import geom, gilbert_block, lvs_netlist, verify
 
@@ -85,23 +84,12 @@ def extract_rows(variant: str = "own") -> tuple[dict, float]:
             if variant == "kpex":          # klayout-pex 2.5D on the same row cell (C only)
                 spice = _kpex_spice(gds, ref, ports, out, cell)
             else:
-                net_of = _layout_net_of_cell(lvs.lvsdb, cell)
+                net_of = _layout_net_of(lvs.lvsdb, cell)
                 r_nets = [net_of[n] for n in R_NETS if n in net_of]
                 ex = rc.extract(gds, cell, lvs.lvsdb, r_nets=list(dict.fromkeys(r_nets)))
                 spice = _write_spice(ex, out / f"{cell}.pex.spice", ports, net_of, cell)
             res[name] = CoreExtraction(spice, ports, lvs, time.monotonic() - t0, blk.core_area_mm2)
     return res, blk.core_area_mm2
-
-
-def _layout_net_of_cell(lvsdb, cell: str) -> dict[str, str]:
-    import klayout.db as db
-    l = db.LayoutVsSchematic()
-    l.read(str(lvsdb))
-    out = {}
-    for net in l.netlist().circuit_by_name(cell).each_net():
-        for label in net.expanded_name().split(","):
-            out[label] = net.expanded_name()
-    return out
 
 
 def pex_netlist(rows: dict) -> str:

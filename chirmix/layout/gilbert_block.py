@@ -23,13 +23,12 @@ from __future__ import annotations
 import time
 from pathlib import Path
 
-import klayout.db as db
 
 from chirmix import ROOT
 from chirmix.layout import geom, lvs_netlist, rings, scm_block, scm_cells, scm_core, tech
-from chirmix.layout.scm_block import (Access, Part, Placer, Router, GAP, BAND, cap, leaf, node_w,
-                                      plate_via, split_dev, tm2_landing, tm2_wire, tm_stack_side,
-                                      _rings, ring_h, _ring_shapes, _rows_part, _size, _port_terms)
+from chirmix.layout.scm_block import (Part, Placer, GAP, BAND, cap, leaf, node_w, plate_via,
+                                      split_dev, tm2_landing, tm2_wire, tm_stack_side, _size,
+                                      _port_terms)
 from chirmix.layout.scm_cells import Term, grid, up, P, NG
 
 OUT = Path(ROOT) / "build" / "layout" / "gilbert_block"
@@ -145,10 +144,6 @@ def resistor_bank() -> Part:
     return Part(geom.Primitive(ly, cell, "", []), terms)
 
 
-def _top_plate(top, plate) -> tuple[float, float]:
-    return plate_via(top, plate)
-
-
 def build() -> scm_block.Block:
     with lvs_netlist.design("gilbert"):
         return _build()
@@ -229,25 +224,7 @@ def _build() -> scm_block.Block:
     ring = (2 * BAND + 2) * p_ + GAP / 2
     box = (grid(allb.left - ring), grid(allb.bottom - ring), up(allb.right + ring), up(allb.top + ring))
     _edge_tm_pins(top, plates, {"LOP": p_lop, "LON": p_lon}, box)
-    rt = Router(top, box)
-    rt.block_geometry()
-    extra = _rings(rt)
-    edge = scm_block._edge_ports(rt, pl, box, EDGE_PORTS)
-    acc: dict[str, list[Access]] = {}
-    unreached: list[str] = []
-    for t in sorted(pl.terms, key=lambda t: (t.layer != "Metal1", t.box[2] - t.box[0])):
-        try:
-            acc.setdefault(t.net, []).append(rt.access(t))
-        except RuntimeError as e:          # reported, never hidden: LVS then fails
-            unreached.append(str(e))
-    for net in sorted(acc, key=lambda n: (n in ("VDD", "VSS"), len(acc[n]))):
-        try:
-            rt.route(net, acc[net] + edge.get(net, []), extra.get(net), ring_h(rt, net))
-        except RuntimeError as e:
-            unreached.append(str(e))
-    rt.draw()
-    _ring_shapes(rt, top)
-    scm_block._edge_labels(rt, top, edge)
+    unreached = scm_block.route_block(top, pl, box, EDGE_PORTS)
     prim = geom.Primitive(ly, top, reference().read_text(), [])
     blk = scm_block.Block(prim, tuple(core_ring), box, None, (cdx, cdy), time.monotonic() - t0, pl.boxes)
     blk.unreached = unreached

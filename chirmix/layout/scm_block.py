@@ -745,22 +745,36 @@ def build(fault: str | None = None) -> Block:
     ring = (2 * BAND + 2) * p_ + GAP / 2
     box = (grid(allb.left - ring), grid(allb.bottom - ring), up(allb.right + ring), up(allb.top + ring))
     _tm_edge_pins(top, lob, dlo, dlb, caps, box)
+    feeds = ("LO", "LOB", "LON_S", "LOBN_S")
+    core_box = pl.boxes["core"]
+
+    def prefer(t):
+        if t.net in feeds and t.layer == "Metal2" and _inside(t.box, core_box):
+            return (x_mid, (t.box[1] + t.box[3]) / 2)
+        return None
+    unreached = route_block(top, pl, box, EDGE_PORTS, prefer)
+    inner = (c.inner[0] + cdx, c.inner[1] + cdy, c.inner[2] + cdx, c.inner[3] + cdy)
+    prim = geom.Primitive(ly, top, reference().read_text(), [])
+    blk = Block(prim, inner, box, c, (cdx, cdy), time.monotonic() - t0, pl.boxes)
+    blk.unreached = unreached
+    blk.terms = pl.terms
+    return blk
+
+
+def route_block(top, pl: Placer, box, edge_ports: list[str], prefer=lambda t: None) -> list[str]:
+    """Supply rings, bottom-edge ports and every placed terminal joined on the Metal3/Metal4
+    grid; returns what could not be reached (reported, never hidden: LVS then fails).
+    prefer(t): an (x, y) the terminal's access should be near, or None."""
     rt = Router(top, box)
     rt.block_geometry()
     extra = _rings(rt)
-    edge = _edge_ports(rt, pl, box)
+    edge = _edge_ports(rt, pl, box, edge_ports)
     acc: dict[str, list[Access]] = {}
-    feeds = ("LO", "LOB", "LON_S", "LOBN_S")
-    core_box = pl.boxes["core"]
     unreached: list[str] = []
-    order = sorted(pl.terms, key=lambda t: (t.layer != "Metal1", t.box[2] - t.box[0]))
-    for t in order:
-        prefer = None
-        if t.net in feeds and t.layer == "Metal2" and _inside(t.box, core_box):
-            prefer = (x_mid, (t.box[1] + t.box[3]) / 2)
+    for t in sorted(pl.terms, key=lambda t: (t.layer != "Metal1", t.box[2] - t.box[0])):
         try:
-            acc.setdefault(t.net, []).append(rt.access(t, prefer=prefer))
-        except RuntimeError as e:          # reported, never hidden: LVS then fails
+            acc.setdefault(t.net, []).append(rt.access(t, prefer=prefer(t)))
+        except RuntimeError as e:
             unreached.append(str(e))
     for net in sorted(acc, key=lambda n: (n in ("VDD", "VSS"), len(acc[n]))):
         try:
@@ -770,12 +784,7 @@ def build(fault: str | None = None) -> Block:
     rt.draw()
     _ring_shapes(rt, top)
     _edge_labels(rt, top, edge)
-    inner = (c.inner[0] + cdx, c.inner[1] + cdy, c.inner[2] + cdx, c.inner[3] + cdy)
-    prim = geom.Primitive(ly, top, reference().read_text(), [])
-    blk = Block(prim, inner, box, c, (cdx, cdy), time.monotonic() - t0, pl.boxes)
-    blk.unreached = unreached
-    blk.terms = pl.terms
-    return blk
+    return unreached
 
 
 def scm_core_mid(c: scm_core.Core) -> float:
