@@ -151,12 +151,14 @@ class Dims:
         return round(self.x_gs + self.ls / 2, 6)
 
 
-# Upper track band, from the devices up. None is an empty slot. VDD (with a slot either side)
-# shields the switched mirror gates G2X/G2Y from the LO tracks, and G2X, G2Y and G1 sit one slot
-# apart: measured post-layout at tt, code 2 (docs/scm_status.md), this raised IIP3 from -1.7 to
-# +0.2 dBm and cut LO-IF feedthrough from -43 to -58 dBc for 0.0002 mm2 of core area.
-UPPER = ["LO", "LOB", "LOBN_S", "LON_S", None, "VDD", None, "G2X", None, "G2Y", None, "G1", None,
-         "C0", "C1", "C2"]
+# Upper track band, from the devices up. None is an empty slot. The switched mirror gates and
+# G1 come first so their Metal1 columns are the shortest (their C loads the M1 diode node, the
+# post-layout gain loss); VDD and the static code tracks lie between them and the LO tracks
+# at the top, and G2X, G2Y and G1 sit one slot apart. Measured post-layout at tt code 2
+# (docs/scm_status.md): CCG delta -1.17 -> -0.72 dB, LO-IF feedthrough -58 -> -62 dBc against
+# the earlier order (LO tracks first, VDD, then the gates).
+UPPER = ["G2X", None, "G2Y", None, "G1", None, "VDD", None, "C0", "C1", "C2", None,
+         "LO", "LOB", "LOBN_S", "LON_S"]
 LOWER = ["OUTX", "OUTY", "S1", "SAX", "SB1X", "SB2X", "SAY", "SB1Y", "SB2Y"]
 
 # one side's row, left to right: (group, mirror) per unit; pairs (k, 21-k) share a group so that
@@ -459,7 +461,8 @@ def build(name: str = "scm_core") -> Core:
         for xd, s in side.dummy_units:
             _dummy_sheet(cell, D, xd, s, sheet_lo[3] - D.cw)
         for col in side.cols:
-            _route(cell, D, col, up_slot, lo_slot, upper, lower, sheet_lo[3], landings, tag, TX[tag])
+            _route(cell, D, col, up_slot, lo_slot, upper, lower, sheet_lo[3], landings, tag, TX[tag],
+                   side.cols)
         top.insert(db.DCellInstArray(cell.cell_index(), t))
         placements[tag] = _placement(D, side, TX[tag], y_strip_lo, y_strip_hi)
     top.flatten(-1, True)
@@ -490,7 +493,24 @@ def build(name: str = "scm_core") -> Core:
     return Core(prim, placements, inner, area, side_gap)
 
 
-def _route(cell, D, col: Col, up_slot, lo_slot, upper, lower, vss_y, landings, tag, tx):
+def _landing_x(D, col: Col, y: float, cols: list[Col], up_slot, upper) -> float:
+    """Left edge of col's Via1 landing at track y.  The landing is wider than the column; where
+    another net's column runs past it closer than M1_b (the TG columns to the LO tracks, which
+    lie above the gate tracks), the landing is flush with the column on that side instead."""
+    hw, sp = col.w / 2, R("M1_b")
+    x1 = snap(col.x - D.lw / 2)
+    near = [o for o in cols if o.up and o.net != col.net and o.y_from < y + D.lw
+            and upper[up_slot[o.net]] + D.lw > y]
+    for _ in range(2):
+        clash = [o for o in near if max(o.x - o.w / 2 - (x1 + D.lw), x1 - (o.x + o.w / 2)) < sp - 1e-9]
+        if not clash:
+            return x1
+        o = clash[0]
+        x1 = snap(col.x + hw - D.lw) if o.x > col.x else snap(col.x - hw)
+    raise ValueError(f"no room for the {col.net} landing at x={col.x}: {[o.net for o in clash]}")
+
+
+def _route(cell, D, col: Col, up_slot, lo_slot, upper, lower, vss_y, landings, tag, tx, cols=()):
     """Metal1 column from the device to its track (landing + Via1), or down to the VSS sheet."""
     hw = col.w / 2
     if not col.up and col.net == "VSS":
@@ -504,7 +524,7 @@ def _route(cell, D, col: Col, up_slot, lo_slot, upper, lower, vss_y, landings, t
         slot = lo_slot[col.net]
         y = lower[slot]
         _rect(cell, "Metal1", col.x - hw, y, col.x + hw, col.y_from)
-    x1 = snap(col.x - D.lw / 2)
+    x1 = _landing_x(D, col, y, list(cols), up_slot, upper) if col.up else snap(col.x - D.lw / 2)
     routing.via_stack(cell, "Metal1", "Metal2", x1, y, round(x1 + D.lw, 6), y + D.lw)
     net = col.net
     landings.setdefault(("u" if col.up else "l", slot, net), []).append(tx(x1 + D.lw / 2))

@@ -106,22 +106,43 @@ The two extractions agree on every row's verdict before and after; kpex (C only,
 layout's S/D areas) loses 0.1-0.2 dB more gain than our R+C. Total C per named net agrees within
 16 % (most within 8 %; `python -m chirmix.extract.kpex_peer`).
 
+### Gate tracks next to the devices (committed, issue 6)
+The extracted C of the gate nets was mostly Metal1 column and Metal2 track, not device: G1P
+11.8 fF and each G2 node 10.6 fF, against ~14 fF of M2 gate C per G2 node. The upper band now
+reads, from the devices up, G2X, -, G2Y, -, G1, -, VDD, -, C0, C1, C2, -, LO, LOB, LOBN_S, LON_S:
+the gate columns are the shortest, VDD and the static code tracks still separate the gate
+tracks from the LO tracks. The TG columns to the LO tracks now pass the gate landings, so a
+landing next to another net's column is drawn flush with its own column on that side
+(scm_core._landing_x). Extracted: G1P 10.1 fF, G2 nodes 7.5 fF. Core area unchanged
+(0.00208 mm2); core and block DRC 0, LVS match.
+
+CI short form, own extraction, before -> after (`python -m chirmix.signoff --block scm --set ci
+--view pex`):
+
+| row | before | after | limit |
+|---|---|---|---|
+| CCG delta tt / ss / ff (code 2) | -1.17 / -1.87 / -0.83 dB | -0.72 / -1.27 / -0.51 dB | +-0.5 dB |
+| IIP3 tt / ss / ff | +0.24 / -2.45 / +1.23 dBm | +0.64 / -1.30 / passes dBm | >= 0 dBm |
+| LO-IF feedthrough, worst | -58.3 dBc | -60.0 dBc (typ -62.0) | <= -40 dBc |
+| gain error, worst | -2.59 dB (ss) | -1.98 dB (ss) | +-1 dB |
+| calibrated offset, worst | 0.62 LSB | 0.48 LSB | <= 1 LSB |
+
+Why the gate C costs gain (schematic, tt, code 2, `build/exp`-style edits of the netlist): +7 fF
+on each G2 node -0.52 dB, +10 fF on G1 -0.47 dB, a TG of twice the width -0.90 dB. Each LO half
+period a TG connects a G2 node that its pull-down emptied to G1: C_G2 is a switched-capacitor
+load of about 1 / (C_G2 2 f_LO) on the M1 diode node (1/gm1 ~ 800 ohm), so a stronger TG does
+not help and the only levers are less C on G2/G1 or a smaller G2 swing.
+
 ### Still open (specs/open_rows.yaml, pex view; the CI gate holds them strictly)
-- postlayout_gain_delta: -1.17 dB at tt (-0.83 ff, -1.87 ss). The loss is in the switched
-  gate edges, not a static pole: spacing the tracks cut G1 from 16.1 to ~11.5 fF and the G2
-  nodes from 14.2 to ~11 fF but recovered only 0.08-0.14 dB. tau_sw is already near T_LO/2 in
-  the schematic (the schematic's own gain-error row says the same), so the fix is in the
-  circuit: faster M2 gate edges (smaller M2 unit gate area or a stronger TG), then a shorter G1
-  bus (TGs at the row centre). Tried and not committed: two empty slots between the IF- track
-  and the M1 source track balanced IFP/IFN C (25.7 -> 21.2 fF against 20.2 fF) but changed
-  neither IIP3 nor feedthrough.
-  Measured requirement (issue 6, after the track change): scaling the extracted capacitance of
+- postlayout_gain_delta: -0.72 dB at tt, -1.27 ss, -0.51 ff (after the reorder above). What is
+  left on each G2 node is ~2.5 fF of 45 um Metal2 track, ~2.3 fF of Metal1 columns and ~2 fF
+  inside the unit rows. Next: two unit rows per side facing one shared gate-track band (halves
+  the gate tracks), and a G2 pull-down to just below threshold instead of VSS (less switched
+  charge); the scaling measurement below was taken before the reorder.
+  Earlier measurement (before the reorder): scaling the extracted capacitance of
   the gate nets alone in the post-layout netlist (tt, code 2; every other parasitic kept) gives
   a CCG delta of -0.75 dB with G1 x0.3, -0.54 dB with the four G2 nodes x0.3, -0.49 dB with
-  G1 and G2 x0.5 and -0.26 dB with both x0.3. The loss is the RF-input pole of the M1 diode
-  (1/gm1 ~ 800 ohm) against the G1 node and the switched-in G2 node, whose device C the wiring
-  about doubles; the row must lose about half of its gate wiring on both nets (two rows per side,
-  M1 and the switches at the row centre), a core floorplan change left open here.
-- gain_error at ss (-2.59 dB): the same loss against the formula with the schematic's tau_sw.
-- iip3 at ss (-2.45 dBm): the remaining LO coupling on top of the schematic's small ss margin.
+  G1 and G2 x0.5 and -0.26 dB with both x0.3.
+- gain_error at ss (-1.98 dB; was -2.59): the same loss against the formula with the schematic's tau_sw.
+- iip3 at ss (-1.30 dBm; was -2.45): the remaining LO coupling on top of the schematic's small ss margin.
 - nf_dsb: the schematic's cause, ~0.4 dB worse with the post-layout gain.
