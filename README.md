@@ -74,12 +74,12 @@ What `make test` (CI) holds:
 The tests run in two processes (pytest-xdist, `-n 2 --dist loadfile`: one test module per
 process at a time), so the single-threaded layout, DRC/LVS and extraction stages overlap the
 ngspice benches; the run ends with the wall time of each stage (test module) and the total.
-Measured CI time: `taskset -c 0,1 bash .ci/run` on a fresh clone took 62 and 70.8 min (168
-passed) on this workplace's machine with its other six cores busy; the stage times at the end of
-the log show the SCM CI benches (schematic then post-layout) as the long chain. The landing CI
-of an earlier commit ran in 19 min where the same rehearsal took 50 min. Next cuts if the
-landing CI is over budget: a shorter trnoise record in the CI short form and the duplicated
-SCM core extraction between tests/test_pex_benches.py and the post-layout CI bench.
+Measured CI time: the landing CI of stop 12 (this suite on the two-core CI machine)
+ran in 1295 s (21.6 min), inside the brief's 60 min and the 45 min target; the end of its log
+gives the stage times. The rehearsal `taskset -c 0,1 bash .ci/run` on this workplace's
+eight-core machine with its other six cores busy is slower (62 and 70.8 min) and is not the
+CI figure. Next cuts if the suite grows: a shorter trnoise record in the CI short form and the
+duplicated SCM core extraction between tests/test_pex_benches.py and the post-layout CI bench.
 kpex is not part of `make test` (its install and its bench set add ~10 min); `make signoff`
 runs it. `JOBS=N` sets the number of parallel ngspice jobs (default: all cores).
 

@@ -133,6 +133,22 @@ period a TG connects a G2 node that its pull-down emptied to G1: C_G2 is a switc
 load of about 1 / (C_G2 2 f_LO) on the M1 diode node (1/gm1 ~ 800 ohm), so a stronger TG does
 not help and the only levers are less C on G2/G1 or a smaller G2 swing.
 
+What else was measured this session (tt, code 2, one tone; not committed as design changes):
+- Band order variants after the reorder (G1 first; or two empty slots each side of G1): CCG
+  delta -0.720 / -0.722 dB against -0.718 dB. Which slot a gate track takes no longer matters;
+  what is left is structural (track length, columns, unit rows).
+- Sensitivity is about linear in the added C and does not come from one pole: on the
+  schematic, -20 fF on G1 gives +0.87 dB, +10 fF -0.47 dB (~0.045 dB/fF). A bias PMOS of half
+  the width at L = 0.13 um (less drain C on G1) leaves it at -0.52 dB per 10 fF.
+- G2 pull-down to a bench voltage V_off instead of VSS (an ideal source in the experiment):
+  the G2 sensitivity per 7 fF goes -0.52 (0 V), -0.41 (0.05 V), -0.27 (0.1 V), -0.07 (0.15 V)
+  dB at tt and changes sign at 0.2 V, but CCG rises above the formula: gain error +1.08 dB at
+  0.1 V, +1.43 dB at 0.2 V (limit +-1 dB), and G1's sensitivity is unchanged. Not taken: it
+  trades the post-layout row for the gain-error row.
+- Halving the gate tracks (two unit rows per side around one gate band) is worth ~0.2 dB by
+  these sensitivities (G1 track 4.2 fF, each G2 track 2.5 fF): not enough alone for ss
+  (-1.27 dB), so it was not drawn.
+
 ### Still open (specs/open_rows.yaml, pex view; the CI gate holds them strictly)
 - postlayout_gain_delta: -0.72 dB at tt, -1.27 ss, -0.51 ff (after the reorder above). What is
   left on each G2 node is ~2.5 fF of 45 um Metal2 track, ~2.3 fF of Metal1 columns and ~2 fF
