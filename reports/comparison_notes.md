@@ -34,13 +34,18 @@ is set by the transconductor and its moving tail node, 45 mV per tone on an unde
 and degeneration is the headroom a 1.0 V stack does not have. At 0.9 V both blocks lose the
 shared bias generator's saturation first (-13 mV), not their signal paths.
 
-**The SCM's post-layout loss** is the RF-input pole of its mirror gate nodes: the M1 diode
-(1/gm1 ~ 800 ohm) drives the G1 and switched G2 gate nodes, whose device C the layout about
-doubles (G1 11.8 fF, each G2 ~11 fF of wiring, along a 22-unit common-centroid row with the
-switches at its ends). Scaling the extracted C on those nets alone (tt, code 2): x0.5 on G1 and
-G2 gives -0.49 dB, x0.3 gives -0.26 dB; G1 alone x0.3 only -0.75 dB. The fix is a core floorplan
-with half the gate wiring (two rows per side, switches and M1 at the row centre); post-layout
-the SCM also loses IIP3 at ss (-2.45 dBm, CI set) to the same gate C.
+**The SCM's post-layout loss** comes from the C of its mirror gate nodes: each LO half period
+a TG connects a G2 node that its pull-down emptied to G1, so C on G2 draws charge from the M1
+diode node (1/gm1 ~ 800 ohm), and C on G1 loads that node. Measured on the schematic (tt, code
+2): +7 fF on each G2 node -0.52 dB, +10 fF on G1 -0.47 dB, close to linear. After the tables
+above were made, the SCM core's upper track band was reordered so the gate tracks lie next to
+the devices (G1 11.8 -> 10.1 fF, each G2 node 10.6 -> 7.5 fF; docs/scm_status.md): CI set,
+own extraction, CCG delta -0.72 dB tt, -1.27 dB ss, -0.51 dB ff (was -1.17 / -1.87 / -0.83),
+IIP3 at ss -1.30 dBm (was -2.45), feedthrough -60 dBc worst. The table rows above for the SCM
+post-layout column predate that change (the Gilbert signoff sets behind this page were not
+rerun with it). What is left (~2.5 fF track, ~2.3 fF columns, ~2 fF inside the unit rows per G2
+node) is structural: halving the gate tracks is worth ~0.2 dB by the measured sensitivities,
+so the ss corner needs a circuit change as well (less switched gate charge per LO period).
 
 **Gain definition.** CCG is the IF current over the current each block commutates (SCM: the
 RF pin current into the M1 diode; Gilbert: the quad's tail currents, docs/ports.md). A
@@ -49,12 +54,13 @@ transconductor at half width therefore leaves the Gilbert cell's gain row inside
 (-20.9 dBc against -40 dBc) and by LVS (device size), tests/test_gilbert_benches.py and
 tests/test_layout_gilbert_block.py.
 
-**Recommendation: the SCM mixer**, with its core floorplan redone before tape-out. What decides
+**Recommendation: the SCM mixer**, with its gate-charge loss fixed before tape-out. What decides
 it: at 1.0 V it is the only candidate whose IIP3 holds over the corners (it fails only at ss
 -40 C, by 1.5 dB, where the Gilbert cell misses by about 6 dB at every corner), its signal-path
 headroom does not depend on the rail (+470 mV, flat to 0.9 V, against +160 mV falling 50 mV per
 100 mV), and it has the trim the brief asks for. Its post-layout gain and ss IIP3 failures come
-from gate-node wiring C that a layout change removes (shown by scaling the extracted C), and its
+from gate-node C: the track reorder took back ~0.5 dB, the rest needs a circuit change that
+switches less gate charge per LO period (measured above), and its
 hot-ff current at the top codes by a reference with less ff/hot rise, whereas the Gilbert
 cell's IIP3 shortfall has no fix inside a 1.0 V stack. The Gilbert cell is 3 dB closer to the
 ideal commutation gain, ~5 dB lower in NF and already within the post-layout gain row; if the
