@@ -116,16 +116,19 @@ landing next to another net's column is drawn flush with its own column on that 
 (scm_core._landing_x). Extracted: G1P 10.1 fF, G2 nodes 7.5 fF. Core area unchanged
 (0.00208 mm2); core and block DRC 0, LVS match.
 
-CI short form, own extraction, before -> after (`python -m chirmix.signoff --block scm --set ci
---view pex`):
+CI short form, before -> after (`python -m chirmix.signoff --block scm --set ci --view pex
+[--variant kpex]`); own extraction, kpex 2.5D after the change in the last column:
 
-| row | before | after | limit |
-|---|---|---|---|
-| CCG delta tt / ss / ff (code 2) | -1.17 / -1.87 / -0.83 dB | -0.72 / -1.27 / -0.51 dB | +-0.5 dB |
-| IIP3 tt / ss / ff | +0.24 / -2.45 / +1.23 dBm | +0.64 / -1.30 / passes dBm | >= 0 dBm |
-| LO-IF feedthrough, worst | -58.3 dBc | -60.0 dBc (typ -62.0) | <= -40 dBc |
-| gain error, worst | -2.59 dB (ss) | -1.98 dB (ss) | +-1 dB |
-| calibrated offset, worst | 0.62 LSB | 0.48 LSB | <= 1 LSB |
+| row | own before | own after | kpex after | limit |
+|---|---|---|---|---|
+| CCG delta tt / ss / ff (code 2) | -1.17 / -1.87 / -0.83 dB | -0.72 / -1.27 / -0.51 dB | -0.85 / -1.32 / -0.63 dB | +-0.5 dB |
+| IIP3 tt / ss | +0.24 / -2.45 dBm | +0.64 / -1.30 dBm | +0.55 / -2.81 dBm | >= 0 dBm |
+| LO-IF feedthrough, worst | -58.3 dBc | -60.0 dBc | -69.8 dBc | <= -40 dBc |
+| gain error, worst | -2.59 dB (ss) | -1.98 dB (ss) | -2.04 dB (ss) | +-1 dB |
+| calibrated offset, worst | 0.62 LSB | 0.48 LSB | 0.28 LSB | <= 1 LSB |
+
+The two extractions agree on every row's pass or fail; kpex (C only, with the layout's S/D
+areas) again loses 0.05-0.13 dB more gain than our R+C.
 
 Why the gate C costs gain (schematic, tt, code 2, `build/exp`-style edits of the netlist): +7 fF
 on each G2 node -0.52 dB, +10 fF on G1 -0.47 dB, a TG of twice the width -0.90 dB. Each LO half
