@@ -77,6 +77,7 @@ signoff: check-tools venv devices hand
 	$(MAKE) --no-print-directory kpex
 	$(PY) -m chirmix.signoff --block scm --set ci --ref-set signoff --view pex --variant kpex || { test $$? -eq 1 && touch $(BUILD)/signoff.failed; }
 	$(PY) -m chirmix.signoff --block scm --set signoff --report-only
+	$(PY) -m chirmix.rfpath
 	$(PY) -m chirmix.layout.gilbert_block || { test $$? -eq 1 && touch $(BUILD)/signoff.failed; }
 	$(PY) -m chirmix.signoff --block gilbert --set signoff || { test $$? -eq 1 && touch $(BUILD)/signoff.failed; }
 	$(PY) -m chirmix.signoff --block gilbert --set signoff --view pex || { test $$? -eq 1 && touch $(BUILD)/signoff.failed; }

@@ -92,3 +92,23 @@ def test_if_short_fails_lvs_and_the_gain_row(blocks, gains):
     delta = gains["short"]["ccg_db"] - gains["sch"]["ccg_db"]
     print(f"\nif_short: CCG {gains['short']['ccg_db']:.3f} dB, delta {delta:+.3f} dB")
     assert not _holds(delta), f"planted IF short not caught: delta {delta:+.3f} dB"
+
+
+def test_static_rf_path_loss_is_the_gate_net_c(blocks, tmp_path_factory):
+    """chirmix.rfpath at tt, code 2, LO frozen: the extracted core loses static gain, and the
+    schematic's loss per fF on G1 and G2 times the extracted gate-net C (gate nets named through
+    the LVS cross-reference) accounts for it within 0.2 dB (the cause in specs/open_rows.yaml)."""
+    from chirmix import rfpath
+    from chirmix.benches import rfpath as bench
+    good, _ = blocks
+    caps = rfpath.net_caps_ff(good.core.spice.read_text(), rfpath.extracted_names(good.core.lvs.lvsdb))
+    assert all(caps[n] > 1.0 for n in rfpath.GATE_NETS), caps
+    code, cond = SCM.nominal_code, Condition()
+    jobs = rfpath.sensitivity_jobs(SCM, cond, code) + [bench.job(good, cond, code, tag="_pex")]
+    sch, g1, g2, pex = (bench.measure(r) for r in sim.run_all(jobs, root=tmp_path_factory.mktemp("rfpath")))
+    c_g1, c_g2 = rfpath.gate_c(caps)
+    *_, predicted = rfpath.predicted_db(sch, g1, g2, caps)
+    static = pex["gain_db"] - sch["gain_db"]
+    print(f"\nstatic delta {static:+.3f} dB, predicted from G1 {c_g1:.1f} fF / G2 {c_g2:.1f} fF: {predicted:+.3f} dB")
+    assert static < -0.1 and predicted < -0.1, (static, predicted)
+    assert abs(static - predicted) < 0.2, (static, predicted)

@@ -1,0 +1,162 @@
+"""Where the SCM's post-layout gain goes: the static RF path (chirmix.benches.rfpath) on the
+schematic and on the extracted core at the CI corners and the nominal code, the schematic's
+loss per fF on the gate nets, and the gate-net C the extraction put there.
+
+    python -m chirmix.rfpath              # writes reports/scm/rfpath.md
+
+The running-LO post-layout delta is the CI bench's (python -m chirmix.signoff --view pex); this
+page says how much of it the linear RF path explains and what C the gate nets may carry."""
+from __future__ import annotations
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from . import ROOT, sim
+from .benches import rfpath
+from .blocks import SCM
+from .corners import process
+
+CORNERS = ("tt", "ss", "ff")
+# sensitivity steps on the schematic: both G1 nodes, and every mirror's G2 node
+STEP_G1_FF = 10.0
+STEP_G2_FF = 5.0
+ADD_G1 = {("scm_mixer", "G1P"): STEP_G1_FF, ("scm_mixer", "G1N"): STEP_G1_FF}
+ADD_G2 = {("scm_mirror", "G2"): STEP_G2_FF}
+GATE_NETS = ("G1P", "G1N", "G2_XA", "G2_XB", "G2_XC", "G2_XD")
+LIMIT_DB = 0.5
+
+
+def net_caps_ff(spice_text: str, names: dict[str, str]) -> dict[str, float]:
+    """Total extracted C (fF) per schematic net; names: schematic net -> its node name in the
+    extracted subckt. Every capacitor with an end on the net (its R-network nodes NET__k
+    included) counts once for that net."""
+    base = lambda n: re.sub(r"__\d+$", "", n)
+    node_of = {v.upper(): k for k, v in names.items()}
+    tot = {n: 0.0 for n in names}
+    for ln in spice_text.splitlines():
+        tok = ln.split()
+        if len(tok) < 4 or not tok[0].upper().startswith("C"):
+            continue
+        for n in {node_of.get(base(t).upper()) for t in tok[1:3]} - {None}:
+            tot[n] += _value_f(tok[3]) * 1e15
+    return tot
+
+
+def extracted_names(lvsdb: Path, nets=GATE_NETS, cell: str = "scm_core") -> dict[str, str]:
+    """Schematic net -> node name in the extracted netlist, from the LVS cross-reference (the
+    mirror gate nets carry no label, so the layout names them $n)."""
+    import klayout.db as db
+    from .extract.rc import spice_name
+    lvs = db.LayoutVsSchematic()
+    lvs.read(str(lvsdb))
+    xr = lvs.xref()
+    out = {}
+    for cp in xr.each_circuit_pair():
+        if not cp.first() or cp.first().name != cell:
+            continue
+        for pair in xr.each_net_pair(cp):
+            a, b = pair.first(), pair.second()
+            if a and b and b.expanded_name().upper() in {n.upper() for n in nets}:
+                out[next(n for n in nets if n.upper() == b.expanded_name().upper())] = spice_name(a.expanded_name())
+    missing = [n for n in nets if n not in out]
+    if missing:
+        raise ValueError(f"{lvsdb}: no layout net for {missing}")
+    return out
+
+
+def _value_f(s: str) -> float:
+    m = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", s)
+    if not m:
+        raise ValueError(f"unreadable capacitance {s!r}")
+    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}[m.group(2).lower()[:1]]
+    return float(m.group(1)) * scale
+
+
+def gate_c(caps: dict) -> tuple[float, float]:
+    """Mean extracted C (fF) of the two G1 nodes and of the four G2 nodes."""
+    return (caps["G1P"] + caps["G1N"]) / 2, sum(caps[n] for n in GATE_NETS[2:]) / 4
+
+
+def sensitivity_jobs(block, cond, code, tag: str = "") -> list[sim.Job]:
+    """The schematic at one condition, plain and with the G1 and G2 steps added."""
+    return [rfpath.job(block, cond, code, add, tag=f"{tag}_{k}")
+            for k, add in (("sch", None), ("sch_g1", ADD_G1), ("sch_g2", ADD_G2))]
+
+
+def predicted_db(sch: dict, g1: dict, g2: dict, caps: dict) -> tuple[float, float, float]:
+    """(dB per fF on G1, dB per fF on G2, predicted delta) from the three sensitivity runs and
+    the extracted gate-net C."""
+    per_g1 = (g1["gain_db"] - sch["gain_db"]) / STEP_G1_FF
+    per_g2 = (g2["gain_db"] - sch["gain_db"]) / STEP_G2_FF
+    c_g1, c_g2 = gate_c(caps)
+    return per_g1, per_g2, per_g1 * c_g1 + per_g2 * c_g2
+
+
+def run(pex_variant: str = "own") -> dict:
+    from .blocks_pex import scm_pex_block
+    pex = scm_pex_block(pex_variant)
+    code = SCM.nominal_code
+    jobs, keys = [], []
+    for cn in CORNERS:
+        jobs += sensitivity_jobs(SCM, process(cn), code) + [rfpath.job(pex, process(cn), code, tag="_pex")]
+        keys += [(cn, k) for k in ("sch", "sch_g1", "sch_g2", "pex")]
+    res = sim.run_all(jobs)
+    m = {k: rfpath.measure(r) for k, r in zip(keys, res)}
+    caps = net_caps_ff(pex.core.spice.read_text(), extracted_names(pex.core.lvs.lvsdb))
+    rows = {}
+    for cn in CORNERS:
+        s = m[(cn, "sch")]
+        per_g1, per_g2, pred = predicted_db(s, m[(cn, "sch_g1")], m[(cn, "sch_g2")], caps)
+        rows[cn] = {"sch": s, "pex": m[(cn, "pex")],
+                    "static_delta_db": m[(cn, "pex")]["gain_db"] - s["gain_db"],
+                    "db_per_ff_g1": per_g1, "db_per_ff_g2": per_g2, "predicted_db": pred}
+    return {"code": code, "variant": pex_variant, "caps_ff": caps, "rows": rows}
+
+
+def report(r: dict) -> str:
+    caps = r["caps_ff"]
+    out = [f"# SCM static RF path: schematic | post-layout ({r['variant']} extraction)", "",
+           "Generated by `python -m chirmix.rfpath` (chirmix/benches/rfpath.py): AC at 2.400 GHz "
+           f"with the LO frozen high (mirrors A and D on), code {r['code']}, CI corners at 27 C and "
+           "1.0 V. Static gain = |I_IF,diff / I_RF,diff| at the pins; G1P node = v(G1P) / I_pin as "
+           "an admittance G + jwC. No charge is switched here, so this is the linear part of "
+           "the post-layout loss.", "",
+           "Extracted C on the gate nets (fF, every capacitor with an end on the net): "
+           + ", ".join(f"{n} {caps[n]:.1f}" for n in GATE_NETS), "",
+           "| corner | static gain sch (dB) | static gain pex (dB) | static delta (dB) | "
+           "G1P node sch: G (mS), C (fF), pole (GHz) | pex: C (fF) | dB per fF on G1 | "
+           "dB per fF on every G2 | predicted delta (dB) |",
+           "|---|---|---|---|---|---|---|---|---|"]
+    for cn, x in r["rows"].items():
+        s, p = x["sch"], x["pex"]
+        out.append(f"| {cn} | {s['gain_db']:.2f} | {p['gain_db']:.2f} | {x['static_delta_db']:+.2f} | "
+                   f"{s['g_ms']:.2f}, {s['c_ff']:.1f}, {s['pole_ghz']:.1f} | {p['c_ff']:.1f} | "
+                   f"{x['db_per_ff_g1']:+.4f} | {x['db_per_ff_g2']:+.4f} | {x['predicted_db']:+.2f} |")
+    cn, w = min(r["rows"].items(), key=lambda kv: kv[1]["predicted_db"])
+    scale = LIMIT_DB / -w["predicted_db"] if w["predicted_db"] < 0 else float("inf")
+    c_g1, c_g2 = gate_c(caps)
+    out += ["", "Predicted delta: the schematic's loss per fF (steps of "
+            f"{STEP_G1_FF:g} fF on each G1 node, {STEP_G2_FF:g} fF on every G2 node) times the "
+            f"extracted C (G1 {c_g1:.1f} fF, G2 {c_g2:.1f} fF per node on average). At the worst "
+            f"corner ({cn}) the +-{LIMIT_DB:g} dB row allows {min(scale, 1):.0%} of that C: "
+            f"G1 <= {scale * c_g1:.1f} fF and each G2 <= {scale * c_g2:.1f} fF, for the static "
+            "part alone."]
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--variant", default="own")
+    ap.add_argument("--out", type=Path, default=ROOT / "reports" / "scm" / "rfpath.md")
+    a = ap.parse_args(argv)
+    text = report(run(a.variant))
+    a.out.parent.mkdir(parents=True, exist_ok=True)
+    a.out.write_text(text)
+    print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

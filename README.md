@@ -32,7 +32,9 @@ Other targets: `make devices` (device tables), `make hand` (hand analysis),
 `make bench-ci` (the SCM benches' CI short form on the schematic and on the extracted netlist,
 then the Gilbert cell's, each followed by its gate; writes build/reports/<block>/),
 `make kpex` (install the extraction peer), `python -m chirmix.compare` (both blocks side by side
-and the supply sweep 1.2 -> 0.9 V: reports/comparison.md).
+and the supply sweep 1.2 -> 0.9 V: reports/comparison.md), `python -m chirmix.rfpath` (the SCM's
+static RF path with the LO frozen, schematic against the extracted core, and the loss per fF on
+its gate nets: reports/scm/rfpath.md; part of `make signoff`).
 
 What `make test` (CI) holds:
 - unit tests of the simulation core, corners, spec checker and gate;
@@ -60,8 +62,9 @@ What `make test` (CI) holds:
   the xschem netlist, core area, and the planted IF short, opened LO gate, poly spacing and
   guard-ring faults;
 - extraction: closed-form structures, planted table faults, the extracted core in ngspice, the
-  extracted devices alone reproducing the schematic, and the planted IF+/IF- short failing LVS
-  and the post-layout gain row;
+  extracted devices alone reproducing the schematic, the planted IF+/IF- short failing LVS
+  and the post-layout gain row, and the static RF-path loss of the extracted core accounted
+  for by its gate-net C within 0.2 dB (chirmix.rfpath, tests/test_rfpath.py);
 - the post-layout CI short form (`signoff --view pex --set ci`): every bench on the extracted
   core inside the schematic rest of the block at tt, ss and ff (nominal code), with
   DC trim ratios at each corner and no Monte Carlo (the table's `mc_runs_ci_pex`, with its
@@ -95,7 +98,8 @@ chirmix/                pdk (kit paths), corners, sim (parallel ngspice), measur
                         devices (characterisation), devtables, hand, spec (table checker)
 xschem/                 project xschemrc; devices/ (characterisation DUTs), scm/ (the SCM mixer, hierarchical),
                         gilbert/ (the Gilbert cell; it reuses the SCM's bias, CMFB and DAC cells)
-chirmix/benches/        gain (one/two-tone), noise (frozen LO), offset (MC + DAC calibration), dcop
+chirmix/benches/        gain (one/two-tone), noise (frozen LO), offset (MC + DAC calibration), dcop,
+                        rfpath (static RF path at f_RF with the LO frozen)
 chirmix/layout/         own layout primitives in klayout.db (tech: kit layers and rules read at run
                         time; geom, mos, passives, routing, rings, placer), verify (kit DRC/LVS
                         harness), layout_check (dummies, guard ring), picture (PNG)

@@ -134,7 +134,10 @@ Why the gate C costs gain (schematic, tt, code 2, `build/exp`-style edits of the
 on each G2 node -0.52 dB, +10 fF on G1 -0.47 dB, a TG of twice the width -0.90 dB. Each LO half
 period a TG connects a G2 node that its pull-down emptied to G1: C_G2 is a switched-capacitor
 load of about 1 / (C_G2 2 f_LO) on the M1 diode node (1/gm1 ~ 800 ohm), so a stronger TG does
-not help and the only levers are less C on G2/G1 or a smaller G2 swing.
+not help and the only levers are less C on G2/G1 or a smaller G2 swing. (Superseded by the
+frozen-LO measurement below, "Static RF path": the loss is there without any switched charge;
+the switched-capacitor load, 2 f_LO C_G2 ~ 36 uS per 7.5 fF against ~1.5 mS, is too small to
+give it.)
 
 What else was measured this session (tt, code 2, one tone; not committed as design changes):
 - Band order variants after the reorder (G1 first; or two empty slots each side of G1): CCG
@@ -152,12 +155,44 @@ What else was measured this session (tt, code 2, one tone; not committed as desi
   these sensitivities (G1 track 4.2 fF, each G2 track 2.5 fF): not enough alone for ss
   (-1.27 dB), so it was not drawn.
 
+### Static RF path: the loss is linear, not switched charge (measured, issue 6)
+`python -m chirmix.rfpath` (chirmix/benches/rfpath.py; reports/scm/rfpath.md) runs an AC
+analysis at 2.400 GHz with the LO frozen high, so no gate charge is switched, on the schematic
+and on the extracted core, and the schematic again with C added on the gate nets; the gate nets
+of the extraction are found through the LVS cross-reference (the G2 nodes carry no label).
+
+| corner | static delta pex - sch | predicted from the gate-net C | running-LO delta (CI bench) |
+|---|---|---|---|
+| tt | -0.77 dB | -0.85 dB | -0.72 dB |
+| ss | -0.86 dB | -0.94 dB | -1.27 dB |
+| ff | -0.65 dB | -0.71 dB | -0.51 dB |
+
+So at tt and ff the whole post-layout loss is already there with the LO frozen, and at ss two
+thirds of it: the cause is the RF pole of the M1 diode node, not the charge the TGs switch. The
+G1 node is G ~1.5 mS in parallel with ~66 fF (pole 3.3-4.1 GHz, 1.5 x f_RF; the PMOS bias
+source's drain is about half of that C: 64 -> 32 fF with it replaced by an ideal source, single-
+ended drive at tt), and the on mirror's G2 node hangs on it through the TG. Each fF of wiring
+costs 0.035-0.045 dB on G1 and 0.054-0.073 dB on G2 (more on G2: the TG resistance in series).
+The extraction's gate nets (G1 9.9 fF, G2 6.1-7.5 fF; the largest shares to VSS ~2.6 fF, VDD
+1.9 fF and the other G2 node 1.1-1.8 fF) predict the static delta within 0.1 dB, held by
+tests/test_pex_benches.py. The earlier reading of the loss as switched gate charge (the
+V_off experiment above) explains at most the ss excess.
+
+What the row needs: at ss the static part alone allows 53 % of today's gate-net C (G1 <= 5.3 fF,
+each G2 <= 3.6 fF), and the running LO asks for less. Schematic levers, predicted ss static
+delta with today's C (`build/exp`-style design overrides, same bench): PMOS bias at L = 0.13 um
+(C 66 -> 46 fF but G falls with the current) -0.92 dB; M1 gm/Id 8 -0.88; gm/Id 10 -0.78; gm/Id 10
+with a TG of twice the width -0.69 (but gm/Id 10 takes the running-LO gain error at ss to
+-3.2 dB); a TG of half the width -1.13. None reaches -0.5 dB alone, and halving the gate tracks
+(~0.2 dB) does not either: the fix is a core floorplan whose gate nets do not span the 45 um row
+(each mirror's fingers and its TG close together, G1 short), with the node conductance raised.
+
 ### Still open (specs/open_rows.yaml, pex view; the CI gate holds them strictly)
-- postlayout_gain_delta: -0.72 dB at tt, -1.27 ss, -0.51 ff (after the reorder above). What is
-  left on each G2 node is ~2.5 fF of 45 um Metal2 track, ~2.3 fF of Metal1 columns and ~2 fF
-  inside the unit rows. Next: two unit rows per side facing one shared gate-track band (halves
-  the gate tracks), and a G2 pull-down to just below threshold instead of VSS (less switched
-  charge); the scaling measurement below was taken before the reorder.
+- postlayout_gain_delta: -0.72 dB at tt, -1.27 ss, -0.51 ff (after the reorder above). Cause:
+  the static RF path (section above), not switched charge. What is left on each G2 node is
+  ~2.5 fF of 45 um Metal2 track, ~2.3 fF of Metal1 columns and ~2 fF inside the unit rows; the
+  row allows about half of it. Next: a floorplan with short gate nets and a higher G1 node
+  conductance (section above); the scaling measurement below was taken before the reorder.
   Earlier measurement (before the reorder): scaling the extracted capacitance of
   the gate nets alone in the post-layout netlist (tt, code 2; every other parasitic kept) gives
   a CCG delta of -0.75 dB with G1 x0.3, -0.54 dB with the four G2 nodes x0.3, -0.49 dB with

@@ -34,18 +34,23 @@ is set by the transconductor and its moving tail node, 45 mV per tone on an unde
 and degeneration is the headroom a 1.0 V stack does not have. At 0.9 V both blocks lose the
 shared bias generator's saturation first (-13 mV), not their signal paths.
 
-**The SCM's post-layout loss** comes from the C of its mirror gate nodes: each LO half period
-a TG connects a G2 node that its pull-down emptied to G1, so C on G2 draws charge from the M1
-diode node (1/gm1 ~ 800 ohm), and C on G1 loads that node. Measured on the schematic (tt, code
-2): +7 fF on each G2 node -0.52 dB, +10 fF on G1 -0.47 dB, close to linear. After the tables
-above were made, the SCM core's upper track band was reordered so the gate tracks lie next to
-the devices (G1 11.8 -> 10.1 fF, each G2 node 10.6 -> 7.5 fF; docs/scm_status.md): CI set,
-own extraction, CCG delta -0.72 dB tt, -1.27 dB ss, -0.51 dB ff (was -1.17 / -1.87 / -0.83),
-IIP3 at ss -1.30 dBm (was -2.45), feedthrough -60 dBc worst. The table rows above for the SCM
-post-layout column predate that change (the Gilbert signoff sets behind this page were not
-rerun with it). What is left (~2.5 fF track, ~2.3 fF columns, ~2 fF inside the unit rows per G2
-node) is structural: halving the gate tracks is worth ~0.2 dB by the measured sensitivities,
-so the ss corner needs a circuit change as well (less switched gate charge per LO period).
+**The SCM's post-layout loss** comes from the C of its mirror gate nodes on the RF path. The
+M1 diode node G1 is ~1.5 mS in parallel with ~66 fF on the schematic (pole 3.3-4.1 GHz, 1.5
+times f_RF), and the on mirror's gate G2 hangs on it through its TG, so every fF of wiring
+there moves the pole: 0.035-0.045 dB per fF on G1, 0.054-0.073 dB per fF on G2. With the LO
+frozen, so that no gate charge is switched (`python -m chirmix.rfpath`, reports/scm/rfpath.md),
+the extracted core already loses -0.77 dB tt, -0.86 dB ss and -0.65 dB ff of static gain, and
+the extracted gate-net C (G1 9.9 fF, G2 6.1-7.5 fF) predicts that within 0.1 dB. The running-LO
+delta of the CI set is -0.72 dB tt, -1.27 dB ss, -0.51 dB ff: switching adds only at ss. The
+track reorder already took G1 from 11.8 to 10.1 fF and each G2 node from 10.6 to 7.5 fF
+(docs/scm_status.md; was -1.17 / -1.87 / -0.83 dB), IIP3 at ss -1.30 dBm (was -2.45),
+feedthrough -60 dBc worst. The table rows above for the SCM post-layout column predate that
+change (the Gilbert signoff sets behind this page were not rerun with it). At ss the row allows
+about half of today's gate-net C for the static part alone (G1 <= 5.3 fF, each G2 <= 3.6 fF):
+halving the gate tracks (~0.2 dB) does not get there, and no schematic lever tried does alone
+(M1 at gm/Id 10 with a wider TG, the best, -0.69 dB at ss with today's C). It takes a core
+floorplan whose gate nets do not span the 45 um row, together with a higher G1 node
+conductance.
 
 **Gain definition.** CCG is the IF current over the current each block commutates (SCM: the
 RF pin current into the M1 diode; Gilbert: the quad's tail currents, docs/ports.md). A
@@ -54,13 +59,13 @@ transconductor at half width therefore leaves the Gilbert cell's gain row inside
 (-20.9 dBc against -40 dBc) and by LVS (device size), tests/test_gilbert_benches.py and
 tests/test_layout_gilbert_block.py.
 
-**Recommendation: the SCM mixer**, with its gate-charge loss fixed before tape-out. What decides
+**Recommendation: the SCM mixer**, with its gate-node loss fixed before tape-out. What decides
 it: at 1.0 V it is the only candidate whose IIP3 holds over the corners (it fails only at ss
 -40 C, by 1.5 dB, where the Gilbert cell misses by about 6 dB at every corner), its signal-path
 headroom does not depend on the rail (+470 mV, flat to 0.9 V, against +160 mV falling 50 mV per
 100 mV), and it has the trim the brief asks for. Its post-layout gain and ss IIP3 failures come
-from gate-node C: the track reorder took back ~0.5 dB, the rest needs a circuit change that
-switches less gate charge per LO period (measured above), and its
+from gate-node C on the RF path: the track reorder took back ~0.5 dB, the rest needs a core
+floorplan with about half the gate-net C and a higher G1 node conductance (measured above), and its
 hot-ff current at the top codes by a reference with less ff/hot rise, whereas the Gilbert
 cell's IIP3 shortfall has no fix inside a 1.0 V stack. The Gilbert cell is 3 dB closer to the
 ideal commutation gain, ~5 dB lower in NF and already within the post-layout gain row; if the
