@@ -616,6 +616,30 @@ def tm2_landing(cell, x: float, y: float, net: str) -> Term:
     return Term(net, box, layer="Metal3")
 
 
+def rf_block(cell, side: float, x: float, y: float) -> tuple[tuple, tuple]:
+    """The RF DC block of one side: cap_cmim with MIM lower left at (x, y), its top plate on
+    G1 (TopVia2 at the plate centre; the caller runs TopMetal2 from there to a landing) and
+    its Metal5 bottom plate on the RF pin (rf_pin, once the block edge is known). The bottom
+    plate's ~20 fF to substrate then loads the 50 ohm source instead of the M1 diode node,
+    where every fF costs gain (reports/scm/rfpath.md). Returns (MIM box, plate centre)."""
+    side = tech.on_grid(side)
+    scm_cells.add_flat(cell, passives.cap_cmim(side, side), x, y)
+    plate = (x, y, x + side, y + side)
+    return plate, plate_via(cell, plate)
+
+
+def rf_pin(cell, plate: tuple, net: str, edge_x: float):
+    """Metal5 strip from the bottom plate (under the MIM's middle) out to `edge_x`, stacked up
+    to a TopMetal2 pin at the edge."""
+    s = tm_stack_side()
+    ym = grid((plate[1] + plate[3]) / 2)
+    inner = grid((plate[0] + plate[2]) / 2)
+    xe = grid(edge_x + s / 2) if edge_x < plate[0] else grid(edge_x - s / 2)
+    routing.wire(cell, "Metal5", [(inner, ym), (xe, ym)], s)
+    routing.via_stack(cell, "Metal5", "TopMetal2", xe - s / 2, ym - s / 2, xe + s / 2, ym + s / 2)
+    geom.pin(cell, "TopMetal2", net, xe - s / 2, ym - s / 2, xe + s / 2, ym + s / 2)
+
+
 def cap(cell, side: float, x: float, y: float, bot_net: str, tab_left: bool = True) -> tuple:
     """cap_cmim with MIM lower left at (x, y); the Metal5 bottom plate gets a Metal3..Metal5
     tab (left or right, bottom corner).  Returns (tab Term, MIM box)."""
@@ -712,9 +736,11 @@ def build(fault: str | None = None) -> Block:
     for tag, x in (("P", 0.0), ("N", x_core + cw + GAP)):
         pl.put(f"input_bias_{tag}", ib[tag], x, y_mid, rename={"G1": f"G1{tag}"})
         cx = up(x + (enc + node_w() + 0.2 if tag == "P" else enc))
-        tab, plate = cap(top, side, cx, up(y_mid + enc), f"G1{tag}", tab_left=(tag == "P"))
-        pl.terms.append(tab)
-        caps[tag] = plate
+        caps[tag], (px, py) = rf_block(top, side, cx, up(y_mid + enc))
+        # G1 from the top plate: TopMetal2 to a landing in the channel next to the core
+        xl = up(x_core - GAP / 2) if tag == "P" else up(x_core + cw + GAP / 2)
+        tm2_wire(top, [(px, py), (xl, py)])
+        pl.terms.append(tm2_landing(top, xl, py, f"G1{tag}"))
     # top band: XLO | XNS | XLOB, centred on the core
     y_top = up(y_mid + mid_h + GAP)
     bw, bh = _size(lob)
@@ -744,7 +770,9 @@ def build(fault: str | None = None) -> Block:
     p_ = up(node_w() + R("Mn_b"))
     ring = (2 * BAND + 2) * p_ + GAP / 2
     box = (grid(allb.left - ring), grid(allb.bottom - ring), up(allb.right + ring), up(allb.top + ring))
-    _tm_edge_pins(top, lob, dlo, dlb, caps, box)
+    for tag, plate in caps.items():
+        rf_pin(top, plate, f"RF{tag}", box[0] if tag == "P" else box[2])
+    _tm_edge_pins(top, lob, dlo, dlb, box)
     feeds = ("LO", "LOB", "LON_S", "LOBN_S")
     core_box = pl.boxes["core"]
 
@@ -820,18 +848,14 @@ def _tm_landings(top, ns: Part, dns, plate_if, ns_box, gap_lob) -> list[Term]:
     return out
 
 
-def _tm_edge_pins(top, lob: Part, dlo, dlb, caps, box):
-    """Ports on MIM top plates: TopMetal2 from the plate centre straight to the block edge."""
+def _tm_edge_pins(top, lob: Part, dlo, dlb, box):
+    """LO ports on the LO buffers' input MIM top plates: TopMetal2 from the plate centre
+    straight to the block's top edge (the RF ports: rf_block)."""
     s = tm_stack_side()
     for d, net in ((dlo, "LON"), (dlb, "LOP")):
         x, y = plate_via(top, _plate(lob, "IN", d))
         tm2_wire(top, [(x, y), (x, box[3] - s / 2)])
         geom.pin(top, "TopMetal2", net, x - s / 2, box[3] - s, x + s / 2, box[3])
-    for tag, net in (("P", "RFP"), ("N", "RFN")):
-        x, y = plate_via(top, caps[tag])
-        xe = box[0] + s / 2 if tag == "P" else box[2] - s / 2
-        tm2_wire(top, [(x, y), (xe, y)])
-        geom.pin(top, "TopMetal2", net, xe - s / 2, y - s / 2, xe + s / 2, y + s / 2)
 
 
 def _band_nodes(rt: Router, off: int) -> tuple[set, set]:

@@ -6,8 +6,8 @@ S {}
 E {}
 T {Mixer input: cmim DC block, diode M1 (4 units), PMOS bias source (4 units), matched source switches} 0 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CB model=cap_cmim w=WCRF l=WCRF m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=RF}
-C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=RF}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M1 l=LM w=WU ng=NGWU m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l3 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 180 200 0 0 {name=l4 sig_type=std_logic lab=G1}
