@@ -1,19 +1,26 @@
 """The SCM mixer post-layout, as a Block the benches run unchanged.
 
-What "post-layout" means here: the EXTRACTED CORE inside the SCHEMATIC of the rest of the block.
-The core (chirmix.layout.scm_core: M1 units + source switches of XINP/XINN and every device of
-the mirrors XA..XD) carries all RF, LO-switch and IF signal paths; it is laid out, checked by the
-kit LVS and extracted.  The rest (input DC-block caps and PMOS bias, LO buffers, negative
-shifter, loads, CMFB, DAC) stays schematic: the whole block is laid out and LVS-matched
-(chirmix.layout.scm_block), but its extraction is not wired into the benches yet.
+What "post-layout" means here: the EXTRACTED CORE inside the SCHEMATIC of the rest of the block,
+optionally (wiring=True) with the block's WIRING outside the core. The core (chirmix.layout.scm_core: M1 units + source
+switches of XINP/XINN and every device of the mirrors XA..XD) carries all RF, LO-switch and IF
+signal paths; it is laid out, checked by the kit LVS and extracted. The rest (input DC-block
+caps and PMOS bias, LO buffers, negative shifter, loads, CMFB, DAC) keeps its schematic devices;
+the whole block is laid out, LVS-matched and extracted too, and the capacitance its wiring
+adds outside the core (block minus core, per pair of top-level nets: chirmix.block_wiring) is
+put on the top-level nets, so the G1 route from the DC block and the bias source to the core,
+the DC block's plates, the LO routes from the buffers and the IF routes to the loads load the
+benches as drawn. The CI and signoff benches still run the core alone (wiring=False); the
+static RF path of both views is in reports/scm/rfpath.md (chirmix.rfpath).
 
     blk = scm_pex_block()                    # own extraction (chirmix.extract), good layout
     kp = scm_pex_block("kpex")               # klayout-pex 2.5D (C only) on the same GDS
     bad = scm_pex_block(fault="if_short")    # IFP and IFN tracks bridged in Metal2
+    whole = scm_pex_block(wiring=True)       # plus the block's wiring outside the core
 
 Netlist: xschem's SCM netlist without XA..XD, scm_input without MM1/MMS1 (a copy, scm_input_rest),
-plus `XCORE <core ports> scm_core` in scm_mixer and the extracted scm_core subckt.  Build
-products under build/pex/<variant>[_<fault>]/; made once per process.
+plus `XCORE <core ports> scm_core` and the block wiring capacitors (CPBW*) in scm_mixer and the
+extracted scm_core subckt.  Build products under build/pex/<variant>[_<fault>]/ and
+build/pex/block/; made once per process.
 
 Because the A/B (and C/D) branch currents merge on the core's IFP/IFN wiring, the IF current is
 sensed at the core's two IF pins, and tau_sw cannot be measured: gain.measure takes tau_sw from
@@ -27,6 +34,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import BUILD, netedit
+from . import block_wiring as block_wiring_mod
 from .blocks import PEX_VARIANTS as VARIANTS, SCM, Block, _pin_net
 from .extract import rc
 from .layout import scm_core, verify
@@ -47,6 +55,7 @@ class CoreExtraction:
     lvs: verify.LvsResult
     seconds: float              # extraction only
     area_mm2: float             # core inside its guard ring (the table's core_area)
+    gds: Path | None = None
 
 
 @dataclass
@@ -57,6 +66,7 @@ class PexBlock(Block):
     core: CoreExtraction | None = None
     base: str = "scm"                   # the block whose table rows these are
     variant: str = "own"
+    wiring: object = None               # chirmix.block_wiring.Wiring (SCM)
 
     def ratio_sense(self) -> str:
         # LO frozen high: of the four mirrors only XA is on and feeds IF+ (XC's TG is off)
@@ -80,6 +90,7 @@ def _tag(inst: str, pin: str) -> str:
 
 _CORES: dict = {}
 _BLOCKS: dict = {}
+_WIRING: dict = {}
 
 
 def _core_gds(fault: str | None, out: Path) -> tuple[Path, Path, float]:
@@ -119,7 +130,7 @@ def extract_core(variant: str = "own", fault: str | None = None) -> CoreExtracti
         spice = _write_spice(ex, out / f"{CORE_CELL}.pex.spice", ports, net_of)
     else:
         spice = _kpex_spice(gds, ref, ports, out)
-    _CORES[key] = CoreExtraction(spice, ports, lvs, time.monotonic() - t0, area)
+    _CORES[key] = CoreExtraction(spice, ports, lvs, time.monotonic() - t0, area, gds)
     return _CORES[key]
 
 
@@ -181,8 +192,9 @@ def _write_spice(ex: rc.Extraction, path: Path, ports: list[str], net_of: dict, 
 
 # ---------------------------------------------------------------- the block
 
-def pex_netlist(core: CoreExtraction) -> str:
-    """SCM schematic netlist with the core's devices taken out and XCORE put in."""
+def pex_netlist(core: CoreExtraction, wiring_lines: list[str] = ()) -> str:
+    """SCM schematic netlist with the core's devices taken out, XCORE put in, and the block's
+    wiring outside the core (chirmix.block_wiring) on the top-level nets."""
     text = SCM.base_netlist()
     top = SCM.top
     for inst in MIRRORS:
@@ -192,7 +204,8 @@ def pex_netlist(core: CoreExtraction) -> str:
         text = _drop_instance(text, "scm_input_rest", dev)
     for inst in INPUTS:
         text = netedit.retarget(text, top, inst, "scm_input_rest")
-    text = netedit.add_lines(text, top, [f"XCORE {' '.join(core.ports)} {CORE_CELL}"])
+    wires = ["* block wiring outside the core (chirmix.block_wiring)", *wiring_lines] if wiring_lines else []
+    text = netedit.add_lines(text, top, [f"XCORE {' '.join(core.ports)} {CORE_CELL}"] + wires)
     sub = [ln for ln in core.spice.read_text().splitlines()]
     return text + "\n\n* ---- extracted core (" + str(core.spice) + ")\n" + "\n".join(sub) + "\n"
 
@@ -211,12 +224,25 @@ def pex_block(block: str, variant: str = "own") -> "PexBlock":
     raise ValueError(f"no post-layout view of {block!r}")
 
 
-def scm_pex_block(variant: str = "own", fault: str | None = None) -> PexBlock:
-    """SCM post-layout (extracted core in the schematic of the rest; see the module doc)."""
-    key = (variant, fault)
+def block_wiring() -> "block_wiring_mod.Wiring":
+    """The block's wiring C outside the core (own extraction of the good block and core),
+    made once per process."""
+    if "w" not in _WIRING:
+        good = extract_core("own")
+        _WIRING["w"] = block_wiring_mod.extract_wiring(good.gds, good.lvs.lvsdb, CORE_CELL,
+                                                       pex_netlist(good), SCM.top, OUT / "block")
+    return _WIRING["w"]
+
+
+def scm_pex_block(variant: str = "own", fault: str | None = None, wiring: bool = False) -> PexBlock:
+    """SCM post-layout: the extracted core in the schematic of the rest, with the block's wiring
+    outside the core when `wiring` (see the module doc; the CI and signoff benches run without
+    it so far, chirmix.rfpath with both)."""
+    key = (variant, fault, wiring)
     if key not in _BLOCKS:
         core = extract_core(variant, fault)
-        name = f"scm_pex_{variant}" + (f"_{fault}" if fault else "")
+        wires = block_wiring() if wiring else None
+        name = f"scm_pex_{variant}" + (f"_{fault}" if fault else "") + ("_bw" if wiring else "")
         _BLOCKS[key] = PexBlock(
             name=name, sch=SCM.sch, top=SCM.top, params=SCM.params, codes=SCM.codes, a_of=SCM.a_of,
             nominal_code=SCM.nominal_code,
@@ -228,7 +254,8 @@ def scm_pex_block(variant: str = "own", fault: str | None = None) -> PexBlock:
             # the rest of the block keeps its schematic paths; the core's extracted devices
             # (XCORE.*) are listed in the DC margins but not held (their roles are not named)
             saturated=SCM.saturated,
-            on_current=SCM.on_current, text=pex_netlist(core), core=core, variant=variant)
+            on_current=SCM.on_current, text=pex_netlist(core, wires.lines() if wires else ()),
+            core=core, variant=variant, wiring=wires)
     return _BLOCKS[key]
 
 

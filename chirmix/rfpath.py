@@ -74,6 +74,19 @@ def _value_f(s: str) -> float:
     return float(m.group(1)) * scale
 
 
+def pex_gate_caps(pex) -> dict:
+    """Gate-net C of a post-layout view (fF): the extracted core's, and with the block wiring
+    (blocks_pex wiring=True) what the wiring adds to the RF input node: G1 and the RF pin are
+    one node at 2.4 GHz (the 2 pF DC block is 33 ohm there), so the wiring on G1 and on the RF
+    pin counts, except the pair G1-RF itself, which is in parallel with the DC block."""
+    caps = net_caps_ff(pex.core.spice.read_text(), extracted_names(pex.core.lvs.lvsdb))
+    if pex.wiring is not None:
+        for g1, rf in (("G1P", "RFP"), ("G1N", "RFN")):
+            caps[g1] += (pex.wiring.total_ff(g1, exclude=("RFP", "RFN"))
+                         + pex.wiring.total_ff(rf, exclude=("G1P", "G1N")))
+    return caps
+
+
 def gate_c(caps: dict) -> tuple[float, float]:
     """Mean extracted C (fF) of the two G1 nodes and of the four G2 nodes."""
     return (caps["G1P"] + caps["G1N"]) / 2, sum(caps[n] for n in GATE_NETS[2:]) / 4
@@ -94,24 +107,31 @@ def predicted_db(sch: dict, g1: dict, g2: dict, caps: dict) -> tuple[float, floa
     return per_g1, per_g2, per_g1 * c_g1 + per_g2 * c_g2
 
 
+VIEWS = {"core": False, "block": True}     # post-layout views: core alone, core + block wiring
+
+
 def run(pex_variant: str = "own") -> dict:
     from .blocks_pex import scm_pex_block
-    pex = scm_pex_block(pex_variant)
+    pex = {v: scm_pex_block(pex_variant, wiring=w) for v, w in VIEWS.items()}
     code = SCM.nominal_code
     jobs, keys = [], []
     for cn in CORNERS:
-        jobs += sensitivity_jobs(SCM, process(cn), code) + [rfpath.job(pex, process(cn), code, tag="_pex")]
-        keys += [(cn, k) for k in ("sch", "sch_g1", "sch_g2", "pex")]
-    res = sim.run_all(jobs)
-    m = {k: rfpath.measure(r) for k, r in zip(keys, res)}
-    caps = net_caps_ff(pex.core.spice.read_text(), extracted_names(pex.core.lvs.lvsdb))
+        jobs += sensitivity_jobs(SCM, process(cn), code)
+        keys += [(cn, k) for k in ("sch", "sch_g1", "sch_g2")]
+        for v, blk in pex.items():
+            jobs.append(rfpath.job(blk, process(cn), code, tag=f"_{v}"))
+            keys.append((cn, v))
+    m = {k: rfpath.measure(r) for k, r in zip(keys, sim.run_all(jobs))}
+    caps = {v: pex_gate_caps(blk) for v, blk in pex.items()}
     rows = {}
     for cn in CORNERS:
         s = m[(cn, "sch")]
-        per_g1, per_g2, pred = predicted_db(s, m[(cn, "sch_g1")], m[(cn, "sch_g2")], caps)
-        rows[cn] = {"sch": s, "pex": m[(cn, "pex")],
-                    "static_delta_db": m[(cn, "pex")]["gain_db"] - s["gain_db"],
-                    "db_per_ff_g1": per_g1, "db_per_ff_g2": per_g2, "predicted_db": pred}
+        rows[cn] = {"sch": s}
+        for v in VIEWS:
+            per_g1, per_g2, pred = predicted_db(s, m[(cn, "sch_g1")], m[(cn, "sch_g2")], caps[v])
+            rows[cn][v] = {"pex": m[(cn, v)], "static_delta_db": m[(cn, v)]["gain_db"] - s["gain_db"],
+                           "predicted_db": pred}
+            rows[cn].update(db_per_ff_g1=per_g1, db_per_ff_g2=per_g2)
     return {"code": code, "variant": pex_variant, "caps_ff": caps, "rows": rows}
 
 
@@ -122,27 +142,36 @@ def report(r: dict) -> str:
            f"with the LO frozen high (mirrors A and D on), code {r['code']}, CI corners at 27 C and "
            "1.0 V. Static gain = |I_IF,diff / I_RF,diff| at the pins; G1P node = v(G1P) / I_pin as "
            "an admittance G + jwC. No charge is switched here, so this is the linear part of "
-           "the post-layout loss.", "",
-           "Extracted C on the gate nets (fF, every capacitor with an end on the net): "
-           + ", ".join(f"{n} {caps[n]:.1f}" for n in GATE_NETS), "",
-           "| corner | static gain sch (dB) | static gain pex (dB) | static delta (dB) | "
-           "G1P node sch: G (mS), C (fF), pole (GHz) | pex: C (fF) | dB per fF on G1 | "
-           "dB per fF on every G2 | predicted delta (dB) |",
-           "|---|---|---|---|---|---|---|---|---|"]
+           "the post-layout loss. Two post-layout views: **core** = the extracted core in the "
+           "schematic of the rest (what the CI and signoff benches run); **block** = the same plus "
+           "the block's wiring outside the core (chirmix.block_wiring: whole-block extraction "
+           "minus core extraction, per pair of top-level nets).", "",
+           "Extracted gate-net C (fF; G1 in the block view with the wiring on G1 and on the RF pin, "
+           "one node at 2.4 GHz, less the G1-RF pair that is in parallel with the DC block): "
+           + "; ".join(f"{v}: " + ", ".join(f"{n} {caps[v][n]:.1f}" for n in GATE_NETS) for v in VIEWS), "",
+           "| corner | static gain sch (dB) | G1P node sch: G (mS), C (fF), pole (GHz) | "
+           "dB per fF on G1 | dB per fF on every G2 | "
+           + " | ".join(f"{v}: static gain (dB), node C (fF) | {v}: static delta (dB) | "
+                        f"{v}: predicted (dB)" for v in VIEWS) + " |",
+           "|---|---|---|---|---|" + "---|---|---|" * len(VIEWS)]
     for cn, x in r["rows"].items():
-        s, p = x["sch"], x["pex"]
-        out.append(f"| {cn} | {s['gain_db']:.2f} | {p['gain_db']:.2f} | {x['static_delta_db']:+.2f} | "
-                   f"{s['g_ms']:.2f}, {s['c_ff']:.1f}, {s['pole_ghz']:.1f} | {p['c_ff']:.1f} | "
-                   f"{x['db_per_ff_g1']:+.4f} | {x['db_per_ff_g2']:+.4f} | {x['predicted_db']:+.2f} |")
-    cn, w = min(r["rows"].items(), key=lambda kv: kv[1]["predicted_db"])
-    scale = LIMIT_DB / -w["predicted_db"] if w["predicted_db"] < 0 else float("inf")
-    c_g1, c_g2 = gate_c(caps)
+        s = x["sch"]
+        out.append(f"| {cn} | {s['gain_db']:.2f} | {s['g_ms']:.2f}, {s['c_ff']:.1f}, {s['pole_ghz']:.1f} | "
+                   f"{x['db_per_ff_g1']:+.4f} | {x['db_per_ff_g2']:+.4f} | "
+                   + " | ".join(f"{x[v]['pex']['gain_db']:.2f}, {x[v]['pex']['c_ff']:.1f} | "
+                                f"{x[v]['static_delta_db']:+.2f} | {x[v]['predicted_db']:+.2f}" for v in VIEWS)
+                   + " |")
     out += ["", "Predicted delta: the schematic's loss per fF (steps of "
             f"{STEP_G1_FF:g} fF on each G1 node, {STEP_G2_FF:g} fF on every G2 node) times the "
-            f"extracted C (G1 {c_g1:.1f} fF, G2 {c_g2:.1f} fF per node on average). At the worst "
-            f"corner ({cn}) the +-{LIMIT_DB:g} dB row allows {min(scale, 1):.0%} of that C: "
-            f"G1 <= {scale * c_g1:.1f} fF and each G2 <= {scale * c_g2:.1f} fF, for the static "
-            "part alone."]
+            "extracted gate-net C of the view."]
+    for v in VIEWS:
+        cn, w = min(r["rows"].items(), key=lambda kv: kv[1][v]["predicted_db"])
+        pred = w[v]["predicted_db"]
+        scale = LIMIT_DB / -pred if pred < 0 else float("inf")
+        c_g1, c_g2 = gate_c(caps[v])
+        out.append(f"- {v}: at the worst corner ({cn}) the +-{LIMIT_DB:g} dB row allows "
+                   f"{min(scale, 1):.0%} of that C for the static part alone: G1 <= "
+                   f"{scale * c_g1:.1f} fF and each G2 <= {scale * c_g2:.1f} fF.")
     return "\n".join(out) + "\n"
 
 

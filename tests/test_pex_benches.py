@@ -95,20 +95,25 @@ def test_if_short_fails_lvs_and_the_gain_row(blocks, gains):
 
 
 def test_static_rf_path_loss_is_the_gate_net_c(blocks, tmp_path_factory):
-    """chirmix.rfpath at tt, code 2, LO frozen: the extracted core loses static gain, and the
-    schematic's loss per fF on G1 and G2 times the extracted gate-net C (gate nets named through
-    the LVS cross-reference) accounts for it within 0.2 dB (the cause in specs/open_rows.yaml)."""
+    """chirmix.rfpath at tt, code 2, LO frozen, on the extracted core alone and with the block's
+    wiring outside the core: both lose static gain, and the schematic's loss per fF on G1 and G2
+    times each view's gate-net C (gate nets named through the LVS cross-reference) accounts for
+    the core view within 0.2 dB (the cause in specs/open_rows.yaml); the wiring adds C on G1."""
     from chirmix import rfpath
     from chirmix.benches import rfpath as bench
-    good, _ = blocks
-    caps = rfpath.net_caps_ff(good.core.spice.read_text(), rfpath.extracted_names(good.core.lvs.lvsdb))
+    good, whole = blocks[0], scm_pex_block(wiring=True)
+    caps, caps_w = rfpath.pex_gate_caps(good), rfpath.pex_gate_caps(whole)
     assert all(caps[n] > 1.0 for n in rfpath.GATE_NETS), caps
+    assert caps_w["G1P"] > caps["G1P"] + 1.0 and caps_w["G2_XA"] == caps["G2_XA"], (caps, caps_w)
     code, cond = SCM.nominal_code, Condition()
-    jobs = rfpath.sensitivity_jobs(SCM, cond, code) + [bench.job(good, cond, code, tag="_pex")]
-    sch, g1, g2, pex = (bench.measure(r) for r in sim.run_all(jobs, root=tmp_path_factory.mktemp("rfpath")))
-    c_g1, c_g2 = rfpath.gate_c(caps)
+    jobs = rfpath.sensitivity_jobs(SCM, cond, code) + [bench.job(b, cond, code, tag=f"_{k}")
+                                                        for k, b in (("core", good), ("block", whole))]
+    sch, g1, g2, core, block = (bench.measure(r) for r in
+                                sim.run_all(jobs, root=tmp_path_factory.mktemp("rfpath")))
     *_, predicted = rfpath.predicted_db(sch, g1, g2, caps)
-    static = pex["gain_db"] - sch["gain_db"]
-    print(f"\nstatic delta {static:+.3f} dB, predicted from G1 {c_g1:.1f} fF / G2 {c_g2:.1f} fF: {predicted:+.3f} dB")
+    static, static_w = core["gain_db"] - sch["gain_db"], block["gain_db"] - sch["gain_db"]
+    print(f"\nstatic delta core {static:+.3f} dB (predicted {predicted:+.3f}), with the block "
+          f"wiring {static_w:+.3f} dB")
     assert static < -0.1 and predicted < -0.1, (static, predicted)
     assert abs(static - predicted) < 0.2, (static, predicted)
+    assert static_w < static - 0.1, (static_w, static)

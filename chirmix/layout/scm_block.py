@@ -619,9 +619,11 @@ def tm2_landing(cell, x: float, y: float, net: str) -> Term:
 def rf_block(cell, side: float, x: float, y: float) -> tuple[tuple, tuple]:
     """The RF DC block of one side: cap_cmim with MIM lower left at (x, y), its top plate on
     G1 (TopVia2 at the plate centre; the caller runs TopMetal2 from there to a landing) and
-    its Metal5 bottom plate on the RF pin (rf_pin, once the block edge is known). The bottom
-    plate's ~20 fF to substrate then loads the 50 ohm source instead of the M1 diode node,
-    where every fF costs gain (reports/scm/rfpath.md). Returns (MIM box, plate centre)."""
+    its Metal5 bottom plate on the RF pin (rf_pin, once the block edge is known): the plate's
+    substrate C then couples substrate noise into the 50 ohm-driven pin, not into the
+    ~550 ohm M1 diode node. For the gain it changes nothing: the 2 pF block is 33 ohm at
+    2.4 GHz, so both plates are one node there (reports/scm/rfpath.md, block view: the input
+    node carries the plate C either way). Returns (MIM box, plate centre)."""
     side = tech.on_grid(side)
     scm_cells.add_flat(cell, passives.cap_cmim(side, side), x, y)
     plate = (x, y, x + side, y + side)

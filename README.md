@@ -64,7 +64,8 @@ What `make test` (CI) holds:
 - extraction: closed-form structures, planted table faults, the extracted core in ngspice, the
   extracted devices alone reproducing the schematic, the planted IF+/IF- short failing LVS
   and the post-layout gain row, and the static RF-path loss of the extracted core accounted
-  for by its gate-net C within 0.2 dB (chirmix.rfpath, tests/test_rfpath.py);
+  for by its gate-net C within 0.2 dB, with the block's wiring outside the core adding to it
+  (chirmix.rfpath, chirmix.block_wiring, tests/test_rfpath.py);
 - the post-layout CI short form (`signoff --view pex --set ci`): every bench on the extracted
   core inside the schematic rest of the block at tt, ss and ff (nominal code), with
   DC trim ratios at each corner and no Monte Carlo (the table's `mc_runs_ci_pex`, with its
@@ -107,6 +108,8 @@ chirmix/extract/        own R and C extraction in klayout.db from the kit's itf 
                         (kit_tables, netgeom, caps, resnet, rc), closed-form validation, and
                         kpex_peer (klayout-pex in its own Python 3.12 venv under build/)
 chirmix/blocks_pex.py   the SCM block with its extracted core, for the post-layout benches
+chirmix/block_wiring.py the block's wiring outside the core (whole-block minus core extraction)
+chirmix/rfpath.py       static RF path, schematic against both post-layout views (reports/scm/rfpath.md)
 chirmix/blocks_pex_gilbert.py   the Gilbert cell with its extracted core rows
 chirmix/compare.py      both blocks side by side, supply sweep (reports/comparison.md)
 specs/open_rows.yaml    rows that fail today, with cause and fix; the CI gate holds them strictly

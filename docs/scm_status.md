@@ -187,12 +187,36 @@ with a TG of twice the width -0.69 (but gm/Id 10 takes the running-LO gain error
 (~0.2 dB) does not either: the fix is a core floorplan whose gate nets do not span the 45 um row
 (each mirror's fingers and its TG close together, G1 short), with the node conductance raised.
 
+### The block's wiring outside the core (measured, issue 6)
+The post-layout benches run the extracted core inside the schematic of the rest of the block;
+the nets that leave the core (G1 from the DC block and the bias source, LO from the buffers, IF
+to the loads) ran as ideal wires there. `chirmix.block_wiring` now extracts the whole laid-out
+block (kit LVS matched; 29 s) and the core alone with our own extraction and puts the
+difference, per pair of top-level nets, on those nets (`scm_pex_block(wiring=True)`; a net
+inside another subcircuit goes to VSS, pairs with a core-internal net stay the core's). It adds
+~47 fF to each RF input node: the 2 pF DC block's plates ~31 fF (to substrate and to VDD and
+the bias source node of the input-bias cell drawn under the cap) and the G1 route ~16 fF.
+Static delta with it (reports/scm/rfpath.md, block view): -2.87 dB tt, -3.10 ss, -2.54 ff,
+predicted from the C within 0.2 dB. So the CI figures above (core alone) understate the
+block's post-layout loss by about 2 dB; the block view is not yet what the CI and signoff
+benches run (next step, with the Gilbert cell's rows treated the same way for the comparison).
+
+The DC blocks were redrawn with their Metal5 bottom plate on the RF pin and the top plate on
+G1 (schematic XCB flipped to match; block DRC 0, LVS match): that moves the plate's substrate C
+from G1 (56.3 -> 26.2 fF on G1P besides the plate overlap) to the 50 ohm-driven pin, which keeps
+substrate noise off the diode node, but the gain does not change: at 2.4 GHz the 2 pF block is
+33 ohm and its two plates are one node. What would help the input node: a smaller DC block (1 pF
+is still 66 ohm against the ~550 ohm node), no metal under its plates, and the DC block and the
+bias source placed against the core's G1 pins.
+
 ### Still open (specs/open_rows.yaml, pex view; the CI gate holds them strictly)
 - postlayout_gain_delta: -0.72 dB at tt, -1.27 ss, -0.51 ff (after the reorder above). Cause:
   the static RF path (section above), not switched charge. What is left on each G2 node is
   ~2.5 fF of 45 um Metal2 track, ~2.3 fF of Metal1 columns and ~2 fF inside the unit rows; the
   row allows about half of it. Next: a floorplan with short gate nets and a higher G1 node
-  conductance (section above); the scaling measurement below was taken before the reorder.
+  conductance (section above), the input node's wiring in the block (section above: with it
+  the static delta is -2.9 dB tt), and the block view in the benches; the scaling measurement
+  below was taken before the reorder.
   Earlier measurement (before the reorder): scaling the extracted capacitance of
   the gate nets alone in the post-layout netlist (tt, code 2; every other parasitic kept) gives
   a CCG delta of -0.75 dB with G1 x0.3, -0.54 dB with the four G2 nodes x0.3, -0.49 dB with

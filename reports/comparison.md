@@ -103,7 +103,12 @@ about half of today's gate-net C for the static part alone (G1 <= 5.3 fF, each G
 halving the gate tracks (~0.2 dB) does not get there, and no schematic lever tried does alone
 (M1 at gm/Id 10 with a wider TG, the best, -0.69 dB at ss with today's C). It takes a core
 floorplan whose gate nets do not span the 45 um row, together with a higher G1 node
-conductance.
+conductance. These SCM post-layout figures are the extracted core alone in the schematic rest;
+with the block's own wiring outside the core (whole-block extraction, chirmix.block_wiring) each
+RF input node carries ~47 fF more (the 2 pF DC block's plates ~31 fF, the G1 route ~16 fF) and
+the static delta grows to -2.9 dB tt, -3.1 dB ss: the input node's wiring (a smaller DC block,
+nothing under its plates, DC block and bias source against the core) is part of the fix. The
+Gilbert rows are likewise extracted without their block wiring.
 
 **Gain definition.** CCG is the IF current over the current each block commutates (SCM: the
 RF pin current into the M1 diode; Gilbert: the quad's tail currents, docs/ports.md). A
