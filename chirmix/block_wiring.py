@@ -1,4 +1,4 @@
-"""The SCM block's wiring outside its core, as capacitors on the schematic's top-level nets.
+"""A block's wiring outside its extracted core, as capacitors on the schematic's top-level nets.
 
 The post-layout view (chirmix.blocks_pex) puts the extracted core into the schematic of the rest
 of the block. The nets that leave the core also run through the block: G1 from the RF DC block's
@@ -16,6 +16,7 @@ source-switch nodes) are the core extraction's alone and are left out. A pair wh
 is below its core total (the block's surroundings shield the core's edges) adds nothing.
 Resistance outside the core is not added: wire R changed CCG by +0.05 dB inside the core.
 
+The same for the Gilbert cell, whose core is three row cells (chirmix.blocks_pex_gilbert).
 Only capacitance from our own extraction: the kpex variant gets the same wiring lines."""
 from __future__ import annotations
 
@@ -106,24 +107,28 @@ def wiring(block_pairs: dict, core_pairs: dict, top: set[str], core_only: set[st
     return {k: v for k, v in out.items() if v >= MIN_FF}
 
 
-def extract_wiring(core_gds: Path, core_lvsdb: Path, core_cell: str, netlist: str, top: str,
+def extract_wiring(layout_mod, cores: list[tuple[Path, Path, str]], netlist: str, top: str,
                    out: Path = OUT) -> Wiring:
-    """Build the block, LVS-match it, extract it and the core, and take the difference."""
+    """Build the block with `layout_mod` (scm_block or gilbert_block: build, write, TOP),
+    LVS-match it, extract it and each core cell (gds, lvsdb, cell), and take the difference."""
     import time
     from .extract import rc
-    from .layout import scm_block, verify
+    from .layout import verify
     t0 = time.monotonic()
-    blk = scm_block.build()
-    if blk.unreached:
+    blk = layout_mod.build()
+    if getattr(blk, "unreached", None):
         raise RuntimeError(f"block routing left terminals unreached: {blk.unreached}")
-    gds, ref = scm_block.write(blk, out)
-    lvs = verify.run_lvs(gds, ref, scm_block.TOP, Path(out) / "lvs")
+    gds, ref = layout_mod.write(blk, out)
+    lvs = verify.run_lvs(gds, ref, layout_mod.TOP, Path(out) / "lvs")
     if not lvs.match:
         raise RuntimeError(f"block layout does not match its schematic:\n{lvs.summary()}")
-    bnames = net_names(lvs.lvsdb, scm_block.TOP)
-    block_pairs = pair_totals(rc.extract(gds, scm_block.TOP, lvs.lvsdb), bnames)
-    cnames = net_names(core_lvsdb, core_cell)
-    core_pairs = pair_totals(rc.extract(core_gds, core_cell, core_lvsdb), cnames)
+    block_pairs = pair_totals(rc.extract(gds, layout_mod.TOP, lvs.lvsdb), net_names(lvs.lvsdb, layout_mod.TOP))
     top_set = top_nets(netlist, top)
-    core_only = {n for n in cnames.values() if n not in top_set}
+    core_pairs: dict[frozenset, float] = defaultdict(float)
+    core_only: set[str] = set()
+    for c_gds, c_lvsdb, cell in cores:
+        names = net_names(c_lvsdb, cell)
+        for pair, ff in pair_totals(rc.extract(c_gds, cell, c_lvsdb), names).items():
+            core_pairs[pair] += ff
+        core_only |= {n for n in names.values() if n not in top_set}
     return Wiring(wiring(block_pairs, core_pairs, top_set, core_only), lvs.match, time.monotonic() - t0)

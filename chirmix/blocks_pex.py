@@ -1,7 +1,7 @@
 """The SCM mixer post-layout, as a Block the benches run unchanged.
 
-What "post-layout" means here: the EXTRACTED CORE inside the SCHEMATIC of the rest of the block,
-optionally (wiring=True) with the block's WIRING outside the core. The core (chirmix.layout.scm_core: M1 units + source
+What "post-layout" means here: the EXTRACTED CORE and the block's WIRING outside the core, inside
+the SCHEMATIC devices of the rest of the block. The core (chirmix.layout.scm_core: M1 units + source
 switches of XINP/XINN and every device of the mirrors XA..XD) carries all RF, LO-switch and IF
 signal paths; it is laid out, checked by the kit LVS and extracted. The rest (input DC-block
 caps and PMOS bias, LO buffers, negative shifter, loads, CMFB, DAC) keeps its schematic devices;
@@ -9,13 +9,13 @@ the whole block is laid out, LVS-matched and extracted too, and the capacitance 
 adds outside the core (block minus core, per pair of top-level nets: chirmix.block_wiring) is
 put on the top-level nets, so the G1 route from the DC block and the bias source to the core,
 the DC block's plates, the LO routes from the buffers and the IF routes to the loads load the
-benches as drawn. The CI and signoff benches still run the core alone (wiring=False); the
-static RF path of both views is in reports/scm/rfpath.md (chirmix.rfpath).
+benches as drawn. wiring=False gives the core alone (the view before the block wiring; the
+static RF path of both views is in reports/scm/rfpath.md, chirmix.rfpath).
 
     blk = scm_pex_block()                    # own extraction (chirmix.extract), good layout
     kp = scm_pex_block("kpex")               # klayout-pex 2.5D (C only) on the same GDS
     bad = scm_pex_block(fault="if_short")    # IFP and IFN tracks bridged in Metal2
-    whole = scm_pex_block(wiring=True)       # plus the block's wiring outside the core
+    core = scm_pex_block(wiring=False)       # the core alone, without the block's wiring
 
 Netlist: xschem's SCM netlist without XA..XD, scm_input without MM1/MMS1 (a copy, scm_input_rest),
 plus `XCORE <core ports> scm_core` and the block wiring capacitors (CPBW*) in scm_mixer and the
@@ -229,20 +229,21 @@ def block_wiring() -> "block_wiring_mod.Wiring":
     made once per process."""
     if "w" not in _WIRING:
         good = extract_core("own")
-        _WIRING["w"] = block_wiring_mod.extract_wiring(good.gds, good.lvs.lvsdb, CORE_CELL,
+        from .layout import scm_block
+        _WIRING["w"] = block_wiring_mod.extract_wiring(scm_block, [(good.gds, good.lvs.lvsdb, CORE_CELL)],
                                                        pex_netlist(good), SCM.top, OUT / "block")
     return _WIRING["w"]
 
 
-def scm_pex_block(variant: str = "own", fault: str | None = None, wiring: bool = False) -> PexBlock:
-    """SCM post-layout: the extracted core in the schematic of the rest, with the block's wiring
-    outside the core when `wiring` (see the module doc; the CI and signoff benches run without
-    it so far, chirmix.rfpath with both)."""
+def scm_pex_block(variant: str = "own", fault: str | None = None, wiring: bool = True) -> PexBlock:
+    """SCM post-layout: the extracted core and the block's wiring outside it in the schematic
+    of the rest (see the module doc); wiring=False: the core alone (chirmix.rfpath compares
+    the two)."""
     key = (variant, fault, wiring)
     if key not in _BLOCKS:
         core = extract_core(variant, fault)
         wires = block_wiring() if wiring else None
-        name = f"scm_pex_{variant}" + (f"_{fault}" if fault else "") + ("_bw" if wiring else "")
+        name = f"scm_pex_{variant}" + (f"_{fault}" if fault else "") + ("" if wiring else "_core")
         _BLOCKS[key] = PexBlock(
             name=name, sch=SCM.sch, top=SCM.top, params=SCM.params, codes=SCM.codes, a_of=SCM.a_of,
             nominal_code=SCM.nominal_code,

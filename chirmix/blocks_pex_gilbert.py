@@ -4,8 +4,9 @@ chirmix.blocks_pex for the SCM mixer).
 What "post-layout" means here: the three EXTRACTED CORE ROWS (chirmix.layout.gilbert_block:
 transconductors, quad, reuse/bleeder PMOS; each row cell LVS-matched on its own and extracted
 with its wiring) inside the SCHEMATIC of the rest of the block (bias, replicas, CMFB, DAC,
-rppd, cmim). The block-level wires between the rows (the router's Metal3/Metal4) are not in
-the extraction, as the SCM's block routing is not.
+rppd, cmim), with the block's wiring outside the rows (the router's Metal3/Metal4 between
+them, the DC blocks' plates, the routes to the loads) as capacitors on the top-level nets:
+whole-block extraction minus the rows' (chirmix.block_wiring), as for the SCM.
 
 Keeping the quad a cell of its own is what lets the benches measure the Gilbert cell's CCG
 post-layout as they do on the schematic: its XP/XN pins carry the tail currents (the RF current
@@ -24,6 +25,7 @@ from dataclasses import replace
 from pathlib import Path
 
 from . import BUILD, netedit
+from . import block_wiring as block_wiring_mod
 from .blocks import GILBERT
 from .blocks import PEX_VARIANTS as VARIANTS
 from .blocks_pex import CoreExtraction, PexBlock, _kpex_spice, _layout_net_of, _write_spice
@@ -37,6 +39,8 @@ ROWS = {"transconductors": ("gm_row", ("MMGNP", "MMGNN"), ("XMGNP", "XMGNN"), "X
         "pmos": ("pmos_row", ("MMRUP", "MMRUN", "MMBLP", "MMBLN"), ("XMRUP", "XMRUN", "XMBLP", "XMBLN"), "XPR")}
 R_NETS = ("XP", "XN", "IFP", "IFN", "LGP", "LGN")
 _BLOCKS: dict = {}
+_WIRING: dict = {}
+_ROWS: dict = {}
 
 
 def _row_reference(flat: Path, prefixes: tuple, cell: str, out: Path) -> tuple[Path, list[str]]:
@@ -64,9 +68,16 @@ def _labelled_gds(part, ports: list[str], path: Path) -> Path:
 
 
 def extract_rows(variant: str = "own") -> tuple[dict, float]:
-    """LVS and extract each core row; returns ({row: CoreExtraction}, core area in mm2)."""
+    """LVS and extract each core row; returns ({row: CoreExtraction}, core area in mm2), once
+    per process and variant."""
     if variant not in VARIANTS:
         raise ValueError(f"unknown extraction variant {variant!r} (known: {VARIANTS})")
+    if variant not in _ROWS:
+        _ROWS[variant] = _extract_rows(variant)
+    return _ROWS[variant]
+
+
+def _extract_rows(variant: str) -> tuple[dict, float]:
     out = OUT / f"gilbert_{variant}"
     out.mkdir(parents=True, exist_ok=True)
     with lvs_netlist.design("gilbert"):
@@ -88,12 +99,13 @@ def extract_rows(variant: str = "own") -> tuple[dict, float]:
                 r_nets = [net_of[n] for n in R_NETS if n in net_of]
                 ex = rc.extract(gds, cell, lvs.lvsdb, r_nets=list(dict.fromkeys(r_nets)))
                 spice = _write_spice(ex, out / f"{cell}.pex.spice", ports, net_of, cell)
-            res[name] = CoreExtraction(spice, ports, lvs, time.monotonic() - t0, blk.core_area_mm2)
+            res[name] = CoreExtraction(spice, ports, lvs, time.monotonic() - t0, blk.core_area_mm2, gds)
     return res, blk.core_area_mm2
 
 
-def pex_netlist(rows: dict) -> str:
-    """Gilbert schematic netlist with the core devices taken out and the extracted rows put in."""
+def pex_netlist(rows: dict, wiring_lines: list[str] = ()) -> str:
+    """Gilbert schematic netlist with the core devices taken out, the extracted rows put in and
+    the block's wiring outside the rows (chirmix.block_wiring) on the top-level nets."""
     text = GILBERT.base_netlist()
     top = GILBERT.top
     add = []
@@ -101,17 +113,34 @@ def pex_netlist(rows: dict) -> str:
         for i in insts:
             text = netedit.replace_instance(text, top, i, [])
         add.append(f"{inst} {' '.join(rows[name].ports)} {cell}")
+    if wiring_lines:
+        add += ["* block wiring outside the core rows (chirmix.block_wiring)", *wiring_lines]
     text = netedit.add_lines(text, top, add)
     subs = "\n".join(f"* ---- extracted {rows[n].spice}\n{rows[n].spice.read_text()}" for n in ROWS)
     return text + "\n\n" + subs + "\n"
 
 
-def gilbert_pex_block(variant: str = "own") -> PexBlock:
-    if variant not in _BLOCKS:
+def block_wiring():
+    """The Gilbert block's wiring C outside its three core rows (own extraction), once per
+    process."""
+    if "w" not in _WIRING:
+        rows, _ = extract_rows("own")
+        cores = [(rows[n].gds, rows[n].lvs.lvsdb, cell) for n, (cell, *_) in ROWS.items()]
+        _WIRING["w"] = block_wiring_mod.extract_wiring(gilbert_block, cores, pex_netlist(rows),
+                                                       GILBERT.top, OUT / "gilbert_block")
+    return _WIRING["w"]
+
+
+def gilbert_pex_block(variant: str = "own", wiring: bool = True) -> PexBlock:
+    """The Gilbert cell post-layout: extracted rows and (wiring) the block's wiring outside
+    them in the schematic of the rest."""
+    key = (variant, wiring)
+    if key not in _BLOCKS:
         rows, area = extract_rows(variant)
+        wires = block_wiring() if wiring else None
         core = replace(next(iter(rows.values())), area_mm2=area)
-        _BLOCKS[variant] = PexBlock(
-            name=f"gilbert_pex_{variant}", sch=GILBERT.sch, top=GILBERT.top, params=GILBERT.params,
+        _BLOCKS[key] = PexBlock(
+            name=f"gilbert_pex_{variant}" + ("" if wiring else "_rows"), sch=GILBERT.sch, top=GILBERT.top, params=GILBERT.params,
             codes=GILBERT.codes, a_of=GILBERT.a_of, nominal_code=GILBERT.nominal_code,
             # the quad row's pins: IF currents out of its drains, tail currents into its sources
             if_branches=(("XQUAD", "IFP", +1), ("XQUAD", "IFN", -1)),
@@ -119,6 +148,6 @@ def gilbert_pex_block(variant: str = "own") -> PexBlock:
             tau_branches=(), lo_drivers=GILBERT.lo_drivers, lo_level=GILBERT.lo_level,
             freeze_ref=GILBERT.freeze_ref, faults={}, dac_pins=GILBERT.dac_pins,
             # the rest keeps its schematic paths; the rows' extracted devices are listed, not held
-            saturated=GILBERT.saturated, text=pex_netlist(rows), core=core, base="gilbert",
-            variant=variant)
-    return _BLOCKS[variant]
+            saturated=GILBERT.saturated, text=pex_netlist(rows, wires.lines() if wires else ()),
+            core=core, base="gilbert", variant=variant, wiring=wires)
+    return _BLOCKS[key]

@@ -121,11 +121,15 @@ def write(block, table, records, results, stats, out: Path, layout: tuple | None
 
 PEX_WHAT = {
     "scm": "the extracted SCM core (M1 units, source switches, the four mirrors' M2 fingers, TG "
-           "switches and pull-downs: every RF, LO-switch and IF path; kit LVS-matched)",
+           "switches and pull-downs: every RF, LO-switch and IF path; kit LVS-matched) and the "
+           "block's wiring outside it (DC-block plates, the G1, LO and IF routes: whole-block "
+           "own extraction minus the core's, as capacitors on the top-level nets; "
+           "chirmix.block_wiring)",
     "gilbert": "the three extracted core rows of the Gilbert cell (transconductors, quad, reuse and "
                "bleeder PMOS; each row kit LVS-matched on its own; the quad a cell of its own so "
-               "its pins carry the tail and IF currents of the gain row; the block router's wires "
-               "between the rows are not extracted)",
+               "its pins carry the tail and IF currents of the gain row) and the block's wiring "
+               "outside them (the router's wires between the rows, DC-block plates, routes to the "
+               "loads: whole-block own extraction minus the rows', chirmix.block_wiring)",
 }
 
 
@@ -134,7 +138,7 @@ def pex_section(sch_records, pex: dict, name: str = "scm") -> list[str]:
     condition and code with the post-layout-to-schematic difference."""
     L = ["## Post-layout: schematic | own extraction | kpex\n",
          f"Post-layout = {PEX_WHAT[name]} "
-         "inside the schematic of the rest of the block. Own: chirmix.extract (wire/via R on the "
+         "inside the schematic devices of the rest of the block. Own: chirmix.extract (wire/via R on the "
          "signal and LO nets, ground and coupling C, from the kit's itf and extraction tables). "
          "kpex: klayout-pex 2.5D, capacitance only (no wire R). tau_sw for the gain-error row is "
          "the schematic's at the same condition and code (the commutated branches merge inside the extraction). "

@@ -143,8 +143,8 @@ def report(r: dict) -> str:
            "1.0 V. Static gain = |I_IF,diff / I_RF,diff| at the pins; G1P node = v(G1P) / I_pin as "
            "an admittance G + jwC. No charge is switched here, so this is the linear part of "
            "the post-layout loss. Two post-layout views: **core** = the extracted core in the "
-           "schematic of the rest (what the CI and signoff benches run); **block** = the same plus "
-           "the block's wiring outside the core (chirmix.block_wiring: whole-block extraction "
+           "schematic of the rest; **block** = the same plus the block's wiring outside the core "
+           "(what the CI and signoff benches run; chirmix.block_wiring: whole-block extraction "
            "minus core extraction, per pair of top-level nets).", "",
            "Extracted gate-net C (fF; G1 in the block view with the wiring on G1 and on the RF pin, "
            "one node at 2.4 GHz, less the G1-RF pair that is in parallel with the DC block): "

@@ -1,5 +1,5 @@
-"""Post-layout SCM netlist (chirmix.blocks_pex: the extracted core inside the schematic of the
-rest of the block).  At tt, code 2, -30 dBm single tone: schematic, the planted IF+/IF- short and
+"""Post-layout SCM netlist (chirmix.blocks_pex: the extracted core and the block's wiring
+outside it, inside the schematic of the rest of the block).  At tt, code 2, -30 dBm single tone: schematic, the planted IF+/IF- short and
 the good core's extracted devices alone (R and C stripped) run together; the short must fail LVS
 and the postlayout_gain_delta row, the devices alone must reproduce the schematic.  The good
 extracted core is held to every row (postlayout_gain_delta included) at tt/ss/ff by the
@@ -101,7 +101,7 @@ def test_static_rf_path_loss_is_the_gate_net_c(blocks, tmp_path_factory):
     the core view within 0.2 dB (the cause in specs/open_rows.yaml); the wiring adds C on G1."""
     from chirmix import rfpath
     from chirmix.benches import rfpath as bench
-    good, whole = blocks[0], scm_pex_block(wiring=True)
+    whole, good = blocks[0], scm_pex_block(wiring=False)
     caps, caps_w = rfpath.pex_gate_caps(good), rfpath.pex_gate_caps(whole)
     assert all(caps[n] > 1.0 for n in rfpath.GATE_NETS), caps
     assert caps_w["G1P"] > caps["G1P"] + 1.0 and caps_w["G2_XA"] == caps["G2_XA"], (caps, caps_w)

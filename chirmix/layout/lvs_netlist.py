@@ -18,6 +18,7 @@ import re
 from pathlib import Path
 
 from chirmix import ROOT, scm_design, xschem
+from chirmix.scm_design import write_atomic
 from chirmix.layout import passives
 
 SCM_DIR = Path(ROOT) / "xschem" / "scm"
@@ -179,6 +180,6 @@ def reference(sch, out_dir) -> Path:
     out_dir = Path(out_dir)
     raw = xschem.netlist(sch, out_dir, lvs=True)
     out = out_dir / f"{sch.stem}.ref.spice"
-    out.write_text(f"* {sch.stem}: xschem LVS netlist, sizes from the {_ACTIVE[-1]} design\n"
-                   + convert(raw.read_text()))
-    return out
+    # atomic: test processes build the same reference at once (pytest-xdist)
+    return write_atomic(out, f"* {sch.stem}: xschem LVS netlist, sizes from the {_ACTIVE[-1]} design\n"
+                        + convert(raw.read_text()))

@@ -32,6 +32,7 @@ import klayout.db as db
 import numpy as np
 
 from chirmix import ROOT
+from chirmix.scm_design import write_atomic
 from chirmix.layout import geom, lvs_netlist, passives, routing, scm_cells, scm_core, tech
 from chirmix.layout.scm_cells import Term, grid, mos_dev, up, P, NG
 
@@ -77,10 +78,10 @@ def flatten_reference(subs: dict, top: str, out_dir: Path) -> Path:
 
     expand(subs[TOP][1], lambda n: n, "")
     path = out_dir / f"{TOP}.ref.spice"
-    path.write_text(f"* {TOP}: xschem LVS netlist flattened; sizes from the design's parameters\n"
-                    + "".join(f"* inert dummy, not compared: {d}\n" for d in dummies)
-                    + f".subckt {TOP} {' '.join(ports)}\n" + "\n".join(lines) + f"\n.ends {TOP}\n")
-    return path
+    # atomic: test processes build the same reference at once (pytest-xdist)
+    return write_atomic(path, f"* {TOP}: xschem LVS netlist flattened; sizes from the design's parameters\n"
+                        + "".join(f"* inert dummy, not compared: {d}\n" for d in dummies)
+                        + f".subckt {TOP} {' '.join(ports)}\n" + "\n".join(lines) + f"\n.ends {TOP}\n")
 
 
 # ---------------------------------------------------------------- grid router

@@ -35,6 +35,7 @@ from pathlib import Path
 import klayout.db as db
 
 from chirmix import ROOT
+from chirmix.scm_design import write_atomic
 from chirmix.layout import geom, layout_check, lvs_netlist, mos, placer, rings, routing, tech
 
 OUT = Path(ROOT) / "build" / "layout" / "scm_core"
@@ -101,11 +102,11 @@ def reference(out_dir=OUT / "ref") -> Path:
             lines.append(" ".join([f"{d[0]}_{tok[0]}"] + nodes + d[5:]))
     ports = list(dict.fromkeys(ports))
     path = out_dir / "scm_core.ref.spice"
-    path.write_text("* scm_core: XINP/XINN (M1, MS1) and XA..XD of scm_mixer's xschem LVS netlist, "
-                    "flattened; sizes from chirmix.scm_design\n"
-                    + "".join(f"* inert dummy, not compared: {d}\n" for d in dummies)
-                    + f".subckt scm_core {' '.join(ports)}\n" + "\n".join(lines) + "\n.ends scm_core\n")
-    return path
+    # atomic: test processes build the same reference at once (pytest-xdist)
+    return write_atomic(path, "* scm_core: XINP/XINN (M1, MS1) and XA..XD of scm_mixer's xschem LVS netlist, "
+                        "flattened; sizes from chirmix.scm_design\n"
+                        + "".join(f"* inert dummy, not compared: {d}\n" for d in dummies)
+                        + f".subckt scm_core {' '.join(ports)}\n" + "\n".join(lines) + "\n.ends scm_core\n")
 
 
 # ---------------------------------------------------------------- dimensions

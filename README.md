@@ -56,7 +56,8 @@ What `make test` (CI) holds:
   router): kit DRC clean, kit LVS match, core area, closed guard ring, LVS catching the
   half-width transconductor; its post-layout CI short form (chirmix/blocks_pex_gilbert.py: the
   three core rows extracted, the quad a cell of its own so its pins carry the gain row's tail
-  and IF currents) held by the gate, and the extracted rows' devices alone reproducing the
+  and IF currents, and the block's wiring outside the rows from the whole-block extraction)
+  held by the gate, and the extracted rows' devices alone reproducing the
   schematic;
 - the SCM block layout (core, leaf cells, whole block): kit DRC clean, kit LVS match against
   the xschem netlist, core area, and the planted IF short, opened LO gate, poly spacing and
@@ -67,7 +68,8 @@ What `make test` (CI) holds:
   for by its gate-net C within 0.2 dB, with the block's wiring outside the core adding to it
   (chirmix.rfpath, chirmix.block_wiring, tests/test_rfpath.py);
 - the post-layout CI short form (`signoff --view pex --set ci`): every bench on the extracted
-  core inside the schematic rest of the block at tt, ss and ff (nominal code), with
+  core and the block's wiring outside it (whole-block extraction minus the core's,
+  chirmix.block_wiring) inside the schematic rest of the block at tt, ss and ff (nominal code), with
   DC trim ratios at each corner and no Monte Carlo (the table's `mc_runs_ci_pex`, with its
   reason), held by `python -m chirmix.gate --view pex` against the pex entries of
   `specs/open_rows.yaml` (docs/scm_status.md, "Post-layout");

@@ -188,18 +188,26 @@ with a TG of twice the width -0.69 (but gm/Id 10 takes the running-LO gain error
 (each mirror's fingers and its TG close together, G1 short), with the node conductance raised.
 
 ### The block's wiring outside the core (measured, issue 6)
-The post-layout benches run the extracted core inside the schematic of the rest of the block;
-the nets that leave the core (G1 from the DC block and the bias source, LO from the buffers, IF
-to the loads) ran as ideal wires there. `chirmix.block_wiring` now extracts the whole laid-out
-block (kit LVS matched; 29 s) and the core alone with our own extraction and puts the
-difference, per pair of top-level nets, on those nets (`scm_pex_block(wiring=True)`; a net
-inside another subcircuit goes to VSS, pairs with a core-internal net stay the core's). It adds
-~47 fF to each RF input node: the 2 pF DC block's plates ~31 fF (to substrate and to VDD and
-the bias source node of the input-bias cell drawn under the cap) and the G1 route ~16 fF.
-Static delta with it (reports/scm/rfpath.md, block view): -2.87 dB tt, -3.10 ss, -2.54 ff,
-predicted from the C within 0.2 dB. So the CI figures above (core alone) understate the
-block's post-layout loss by about 2 dB; the block view is not yet what the CI and signoff
-benches run (next step, with the Gilbert cell's rows treated the same way for the comparison).
+Until this change the post-layout benches ran the extracted core inside the schematic of the
+rest of the block, so the nets that leave the core (G1 from the DC block and the bias source, the
+LO nets from the buffers and the negative shifter, IF to the loads) were ideal wires.
+`chirmix.block_wiring` extracts the whole laid-out block (kit LVS matched) and the core alone
+with our own extraction and puts the difference, per pair of top-level nets, on those nets (a net
+inside another subcircuit goes to VSS, pairs with a core-internal net stay the core's); this is
+now the post-layout view of the CI and signoff benches (`scm_pex_block()`; the core alone with
+`wiring=False`). The Gilbert cell gets the same (its three rows' extraction subtracted).
+
+What it adds to the SCM: ~47 fF on each RF input node (the 2 pF DC block's plates ~31 fF, to
+substrate and to VDD and the bias source node of the input-bias cell drawn under the cap; the G1
+route ~16 fF) and 13-18 fF on each LO net. Split at ss, code 2, -20 dBm one tone, CCG against the
+schematic's -8.31 dB (`build/exp`-style runs of the same gain bench with only part of the
+wiring): core alone -9.58, plus the input-node wiring -12.21, plus the LO-net wiring -13.19, all
+of it -15.68 dB. The LO part is the negative shifter: LON_S/LOBN_S are driven below ground
+through an 80 fF cmim each, and ~18 fF of routing on them divided the swing that turns the TGs'
+PMOS on. Coupling C 80 -> 160 -> 240 fF: post-layout delta at ss -7.36 -> -3.89 -> -3.53 dB,
+schematic CCG unchanged (-8.31 / -8.32 / -8.33 dB). Taken: 160 fF (design/scm.yaml; block DRC 0,
+LVS match). The static RF path of both views is in reports/scm/rfpath.md: -2.87 dB tt with the
+block wiring against -0.77 dB for the core alone, predicted from the gate-net C within 0.2 dB.
 
 The DC blocks were redrawn with their Metal5 bottom plate on the RF pin and the top plate on
 G1 (schematic XCB flipped to match; block DRC 0, LVS match): that moves the plate's substrate C
@@ -210,17 +218,24 @@ is still 66 ohm against the ~550 ohm node), no metal under its plates, and the D
 bias source placed against the core's G1 pins.
 
 ### Still open (specs/open_rows.yaml, pex view; the CI gate holds them strictly)
-- postlayout_gain_delta: -0.72 dB at tt, -1.27 ss, -0.51 ff (after the reorder above). Cause:
-  the static RF path (section above), not switched charge. What is left on each G2 node is
-  ~2.5 fF of 45 um Metal2 track, ~2.3 fF of Metal1 columns and ~2 fF inside the unit rows; the
-  row allows about half of it. Next: a floorplan with short gate nets and a higher G1 node
-  conductance (section above), the input node's wiring in the block (section above: with it
-  the static delta is -2.9 dB tt), and the block view in the benches; the scaling measurement
-  below was taken before the reorder.
+CI short form on the post-layout view with the block wiring (`python -m chirmix.signoff --block
+scm --set ci --view pex`, this change): CCG delta -3.13 dB tt, -3.83 ss, -2.64 ff; gain error
+-2.79 / -4.44 / -1.67 dB; IIP3 +0.52 / -6.07 / +1.09 dBm; NF 24.4 / 24.6 / 24.0 dB; feedthrough
+-60.7 dBc worst; calibrated offset 0.10 LSB worst; core current 1.71 mA worst. The core alone
+gave -0.72 / -1.27 / -0.51 dB (below).
+- postlayout_gain_delta: with the block wiring the RF input node (~47 fF more) and, at ss, the
+  LO nets dominate (section above); the core alone: -0.72 dB at tt, -1.27 ss, -0.51 ff (after
+  the reorder above). Cause: the static RF path (section above), not switched charge. What is
+  left on each G2 node is ~2.5 fF of 45 um Metal2 track, ~2.3 fF of Metal1 columns and ~2 fF
+  inside the unit rows; the row allows about half of it. Next: the input node's wiring (a
+  smaller DC block, nothing under its plates, DC block and bias source against the core's G1
+  pins), a core floorplan with short gate nets and a higher G1 node conductance (sections
+  above); the scaling measurement below was taken before the reorder.
   Earlier measurement (before the reorder): scaling the extracted capacitance of
   the gate nets alone in the post-layout netlist (tt, code 2; every other parasitic kept) gives
   a CCG delta of -0.75 dB with G1 x0.3, -0.54 dB with the four G2 nodes x0.3, -0.49 dB with
   G1 and G2 x0.5 and -0.26 dB with both x0.3.
-- gain_error at ss (-1.98 dB; was -2.59): the same loss against the formula with the schematic's tau_sw.
-- iip3 at ss (-1.30 dBm; was -2.45): the remaining LO coupling on top of the schematic's small ss margin.
-- nf_dsb: the schematic's cause, ~0.4 dB worse with the post-layout gain.
+- gain_error at tt, ss, ff: the same loss against the formula with the schematic's tau_sw.
+- iip3 at ss (-6.07 dBm; the core alone -1.30): not yet split between the input node's and
+  the LO nets' block wiring.
+- nf_dsb: the schematic's cause; the post-layout gain moves it by < 0.3 dB.

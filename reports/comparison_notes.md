@@ -50,12 +50,19 @@ about half of today's gate-net C for the static part alone (G1 <= 5.3 fF, each G
 halving the gate tracks (~0.2 dB) does not get there, and no schematic lever tried does alone
 (M1 at gm/Id 10 with a wider TG, the best, -0.69 dB at ss with today's C). It takes a core
 floorplan whose gate nets do not span the 45 um row, together with a higher G1 node
-conductance. These SCM post-layout figures are the extracted core alone in the schematic rest;
-with the block's own wiring outside the core (whole-block extraction, chirmix.block_wiring) each
-RF input node carries ~47 fF more (the 2 pF DC block's plates ~31 fF, the G1 route ~16 fF) and
-the static delta grows to -2.9 dB tt, -3.1 dB ss: the input node's wiring (a smaller DC block,
-nothing under its plates, DC block and bias source against the core) is part of the fix. The
-Gilbert rows are likewise extracted without their block wiring.
+conductance.
+
+**The block's wiring.** The post-layout columns in the tables above are the extracted core
+(SCM) and core rows (Gilbert) inside the schematic rest. Both post-layout views now also carry
+the block's wiring outside the core (whole-block own extraction minus the core's,
+chirmix.block_wiring), CI set, own extraction: the SCM's CCG delta is -3.13 dB tt, -3.83 dB ss,
+-2.64 dB ff (each RF input node carries ~47 fF more: the 2 pF DC block's plates ~31 fF, the G1
+route ~16 fF; the LO nets 13-18 fF each, which cost 3.6 dB more at ss until the negative
+shifter's coupling C went from 80 to 160 fF), IIP3 at ss -6.1 dBm; the Gilbert cell's delta
+is -0.49 dB tt, -0.47 dB ss, -0.55 dB ff (its LO gate nets' 46-69 fF of routing and plate C
+take 0.15 dB at ff: the passive LO swings less at the quad), IIP3 -5.0 ... -5.7 dBm. On the
+block view the Gilbert cell stays within 0.05 dB of the post-layout row and the SCM misses it
+by ~3 dB; the SCM's input node is where its layout must change first.
 
 **Gain definition.** CCG is the IF current over the current each block commutates (SCM: the
 RF pin current into the M1 diode; Gilbert: the quad's tail currents, docs/ports.md). A
@@ -64,14 +71,18 @@ transconductor at half width therefore leaves the Gilbert cell's gain row inside
 (-20.9 dBc against -40 dBc) and by LVS (device size), tests/test_gilbert_benches.py and
 tests/test_layout_gilbert_block.py.
 
-**Recommendation: the SCM mixer**, with its gate-node loss fixed before tape-out. What decides
-it: at 1.0 V it is the only candidate whose IIP3 holds over the corners (it fails only at ss
--40 C, by 1.5 dB, where the Gilbert cell misses by about 6 dB at every corner), its signal-path
-headroom does not depend on the rail (+470 mV, flat to 0.9 V, against +160 mV falling 50 mV per
-100 mV), and it has the trim the brief asks for. Its post-layout gain and ss IIP3 failures come
-from gate-node C on the RF path: the track reorder took back ~0.5 dB, the rest needs a core
-floorplan with about half the gate-net C and a higher G1 node conductance (measured above), and its
-hot-ff current at the top codes by a reference with less ff/hot rise, whereas the Gilbert
+**Recommendation: the SCM mixer**, with its input-node and gate-node loss fixed before
+tape-out, and only then. What decides it: at 1.0 V it is the only candidate whose IIP3 holds
+over the corners on the schematic (it fails only at ss -40 C, by 1.5 dB, where the Gilbert cell
+misses by about 6 dB at every corner), its signal-path headroom does not depend on the rail
+(+470 mV, flat to 0.9 V, against +160 mV falling 50 mV per 100 mV), and it has the trim the
+brief asks for. Post-layout with the block's wiring it keeps IIP3 at tt and ff (+0.5 / +1.1 dBm)
+but not at ss (-6.1 dBm), and it misses the post-layout gain row by ~3 dB: both come from C on
+its RF input node and LO nets, which the layout, not the topology, put there (the track reorder
+took back ~0.5 dB; the rest needs the input node's block wiring cut (DC block, G1 route), a core
+floorplan with about half the gate-net C and a higher G1 node conductance, measured above). Its
+hot-ff current at the top codes needs a reference with less ff/hot rise, whereas the Gilbert
 cell's IIP3 shortfall has no fix inside a 1.0 V stack. The Gilbert cell is 3 dB closer to the
-ideal commutation gain, ~5 dB lower in NF and already within the post-layout gain row; if the
-receiver's NF budget cannot absorb the SCM's ~25 dB, that is the trade to revisit.
+ideal commutation gain, ~5 dB lower in NF and within 0.05 dB of the post-layout gain row; if the
+SCM's input node cannot be brought within the row, or the receiver's NF budget cannot absorb
+the SCM's ~25 dB, that is the trade to revisit.
