@@ -64,14 +64,18 @@ signoff set) gains the section "Post-layout: schematic | own extraction | kpex".
 What runs: every bench (two-tone, gain, DC trim ratios, frozen-LO noise, DC margins, offset and
 its calibration) on `chirmix.blocks_pex.scm_pex_block(variant)`: the laid-out core (M1 units and
 source switches, the four mirrors' M2 fingers, TGs and pull-downs; kit LVS-matched) extracted and
-put in place of XA..XD and M1/MS1 in the xschem netlist. CI short form: tt/ss/ff at the nominal
+put in place of XA..XD and M1/MS1 in the xschem netlist, with the block's wiring outside the
+core on the top-level nets (chirmix.block_wiring; section "The block's wiring" below). CI short form: tt/ss/ff at the nominal
 code, DC ratios for the trim, no Monte Carlo (the table's `mc_runs_ci_pex: 0` and its reason);
 33 runs, ~5 min on 6 cores. `make signoff` runs the own extraction over the whole signoff set
 (every corner, temperature, code and the 40-run MC; the schematic results of the same set give
 tau_sw and the reference CCG per condition and code) and kpex over the CI conditions against the
 signoff schematic results. Not run yet in this form: the signoff set post-layout (about 1.6
-times the schematic's 70 min on 8 cores), and the committed reports/scm/datasheet.md predates
-the post-layout section and the track change below (core 0.00185 mm2 there, 0.00208 mm2 now).
+times the schematic's 70 min on 8 cores). The committed signoff datasheets (reports/scm and
+reports/gilbert) and the post-layout columns of reports/comparison.md predate the block wiring
+and the negative shifter's 160 fF (their post-layout figures are the core, or the Gilbert
+rows, alone); the block-view CI figures are in this page, specs/open_rows.yaml and the
+comparison notes until `make signoff` is rerun.
 
 ### Track change in the core (committed)
 The first extraction (issue 6, before this change) failed IIP3 at every CI corner (-1.71 dBm
