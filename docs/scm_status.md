@@ -240,6 +240,9 @@ gave -0.72 / -1.27 / -0.51 dB (below).
   a CCG delta of -0.75 dB with G1 x0.3, -0.54 dB with the four G2 nodes x0.3, -0.49 dB with
   G1 and G2 x0.5 and -0.26 dB with both x0.3.
 - gain_error at tt, ss, ff: the same loss against the formula with the schematic's tau_sw.
-- iip3 at ss (-6.07 dBm; the core alone -1.30): not yet split between the input node's and
-  the LO nets' block wiring.
+- iip3 at ss (-6.07 dBm; the core alone -1.30 with the 80 fF shifter): the LO nets' block
+  wiring. Split at ss, code 2, two tones at -20 dBm: core alone -0.38 dBm, plus the input
+  node's wiring -0.32, plus the LO nets' wiring -5.79, all of it -6.07 dBm. The shifter's
+  coupling C alone does not restore it (240 fF -5.29, 320 fF -3.96 dBm): the LO buffers and the
+  shifter need sizing for the routed load, or the LO routes shortening.
 - nf_dsb: the schematic's cause; the post-layout gain moves it by < 0.3 dB.
