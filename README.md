@@ -82,10 +82,13 @@ process at a time), so the single-threaded layout, DRC/LVS and extraction stages
 ngspice benches; the run ends with the wall time of each stage (test module) and the total.
 Measured CI time: the landing CI of stop 12 (this suite on the two-core CI machine)
 ran in 1295 s (21.6 min), inside the brief's 60 min and the 45 min target; the end of its log
-gives the stage times. The rehearsal `taskset -c 0,1 bash .ci/run` on this workplace's
-eight-core machine with its other six cores busy is slower (62 and 70.8 min) and is not the
-CI figure. Next cuts if the suite grows: a shorter trnoise record in the CI short form and the
-duplicated SCM core extraction between tests/test_pex_benches.py and the post-layout CI bench.
+gives the stage times. The rehearsal `taskset -c 0,1 bash .ci/run` on a fresh clone, on this
+workplace's eight-core machine with other jobs on the remaining cores, is slower and is not
+the CI figure: 38.1 min at the start of stop 13, 45.2 min (175 passed) on the code with the
+block wiring in both post-layout views (stages: SCM CI benches 25.1 min, Gilbert benches 16.5,
+test_pex_benches 6.8, every layout module under 2.2; the two processes overlap). Next cuts if
+the suite grows: a shorter trnoise record in the CI short form and the duplicated SCM core and
+block extraction between tests/test_pex_benches.py and the post-layout CI bench.
 kpex is not part of `make test` (its install and its bench set add ~10 min); `make signoff`
 runs it. `JOBS=N` sets the number of parallel ngspice jobs (default: all cores).
 
