@@ -107,10 +107,10 @@ def wiring(block_pairs: dict, core_pairs: dict, top: set[str], core_only: set[st
     return {k: v for k, v in out.items() if v >= MIN_FF}
 
 
-def extract_wiring(layout_mod, cores: list[tuple[Path, Path, str]], netlist: str, top: str,
-                   out: Path = OUT) -> Wiring:
+def extract_wiring(layout_mod, cores: list[tuple], netlist: str, top: str, out: Path = OUT) -> Wiring:
     """Build the block with `layout_mod` (scm_block or gilbert_block: build, write, TOP),
-    LVS-match it, extract it and each core cell (gds, lvsdb, cell), and take the difference."""
+    LVS-match it and extract it, and take the difference to each core cell's own extraction
+    (cores: (rc.Extraction, lvsdb, cell), the one the post-layout netlist was written from)."""
     import time
     from .extract import rc
     from .layout import verify
@@ -126,9 +126,9 @@ def extract_wiring(layout_mod, cores: list[tuple[Path, Path, str]], netlist: str
     top_set = top_nets(netlist, top)
     core_pairs: dict[frozenset, float] = defaultdict(float)
     core_only: set[str] = set()
-    for c_gds, c_lvsdb, cell in cores:
+    for c_ex, c_lvsdb, cell in cores:
         names = net_names(c_lvsdb, cell)
-        for pair, ff in pair_totals(rc.extract(c_gds, cell, c_lvsdb), names).items():
+        for pair, ff in pair_totals(c_ex, names).items():
             core_pairs[pair] += ff
         core_only |= {n for n in names.values() if n not in top_set}
     return Wiring(wiring(block_pairs, core_pairs, top_set, core_only), lvs.match, time.monotonic() - t0)

@@ -56,6 +56,7 @@ class CoreExtraction:
     seconds: float              # extraction only
     area_mm2: float             # core inside its guard ring (the table's core_area)
     gds: Path | None = None
+    extraction: rc.Extraction | None = None      # our own (variant "own"); block_wiring reuses it
 
 
 @dataclass
@@ -129,8 +130,8 @@ def extract_core(variant: str = "own", fault: str | None = None) -> CoreExtracti
         ex = rc.extract(gds, CORE_CELL, lvs.lvsdb, r_nets=list(dict.fromkeys(net_of[n] for n in R_NETS)))
         spice = _write_spice(ex, out / f"{CORE_CELL}.pex.spice", ports, net_of)
     else:
-        spice = _kpex_spice(gds, ref, ports, out)
-    _CORES[key] = CoreExtraction(spice, ports, lvs, time.monotonic() - t0, area, gds)
+        ex, spice = None, _kpex_spice(gds, ref, ports, out)
+    _CORES[key] = CoreExtraction(spice, ports, lvs, time.monotonic() - t0, area, gds, ex)
     return _CORES[key]
 
 
@@ -230,7 +231,7 @@ def block_wiring() -> "block_wiring_mod.Wiring":
     if "w" not in _WIRING:
         good = extract_core("own")
         from .layout import scm_block
-        _WIRING["w"] = block_wiring_mod.extract_wiring(scm_block, [(good.gds, good.lvs.lvsdb, CORE_CELL)],
+        _WIRING["w"] = block_wiring_mod.extract_wiring(scm_block, [(good.extraction, good.lvs.lvsdb, CORE_CELL)],
                                                        pex_netlist(good), SCM.top, OUT / "block")
     return _WIRING["w"]
 

@@ -93,13 +93,13 @@ def _extract_rows(variant: str) -> tuple[dict, float]:
                 raise RuntimeError(f"{cell} does not match its reference:\n{lvs.summary()}")
             t0 = time.monotonic()
             if variant == "kpex":          # klayout-pex 2.5D on the same row cell (C only)
-                spice = _kpex_spice(gds, ref, ports, out, cell)
+                ex, spice = None, _kpex_spice(gds, ref, ports, out, cell)
             else:
                 net_of = _layout_net_of(lvs.lvsdb, cell)
                 r_nets = [net_of[n] for n in R_NETS if n in net_of]
                 ex = rc.extract(gds, cell, lvs.lvsdb, r_nets=list(dict.fromkeys(r_nets)))
                 spice = _write_spice(ex, out / f"{cell}.pex.spice", ports, net_of, cell)
-            res[name] = CoreExtraction(spice, ports, lvs, time.monotonic() - t0, blk.core_area_mm2, gds)
+            res[name] = CoreExtraction(spice, ports, lvs, time.monotonic() - t0, blk.core_area_mm2, gds, ex)
     return res, blk.core_area_mm2
 
 
@@ -125,7 +125,7 @@ def block_wiring():
     process."""
     if "w" not in _WIRING:
         rows, _ = extract_rows("own")
-        cores = [(rows[n].gds, rows[n].lvs.lvsdb, cell) for n, (cell, *_) in ROWS.items()]
+        cores = [(rows[n].extraction, rows[n].lvs.lvsdb, cell) for n, (cell, *_) in ROWS.items()]
         _WIRING["w"] = block_wiring_mod.extract_wiring(gilbert_block, cores, pex_netlist(rows),
                                                        GILBERT.top, OUT / "gilbert_block")
     return _WIRING["w"]

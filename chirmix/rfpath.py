@@ -47,19 +47,11 @@ def net_caps_ff(spice_text: str, names: dict[str, str]) -> dict[str, float]:
 def extracted_names(lvsdb: Path, nets=GATE_NETS, cell: str = "scm_core") -> dict[str, str]:
     """Schematic net -> node name in the extracted netlist, from the LVS cross-reference (the
     mirror gate nets carry no label, so the layout names them $n)."""
-    import klayout.db as db
+    from .block_wiring import net_names
     from .extract.rc import spice_name
-    lvs = db.LayoutVsSchematic()
-    lvs.read(str(lvsdb))
-    xr = lvs.xref()
-    out = {}
-    for cp in xr.each_circuit_pair():
-        if not cp.first() or cp.first().name != cell:
-            continue
-        for pair in xr.each_net_pair(cp):
-            a, b = pair.first(), pair.second()
-            if a and b and b.expanded_name().upper() in {n.upper() for n in nets}:
-                out[next(n for n in nets if n.upper() == b.expanded_name().upper())] = spice_name(a.expanded_name())
+    wanted = {n.upper(): n for n in nets}
+    out = {wanted[sch.upper()]: spice_name(lay)
+           for lay, sch in net_names(lvsdb, cell).items() if sch.upper() in wanted}
     missing = [n for n in nets if n not in out]
     if missing:
         raise ValueError(f"{lvsdb}: no layout net for {missing}")
