@@ -203,7 +203,7 @@ now the post-layout view of the CI and signoff benches (`scm_pex_block()`; the c
 
 What it adds to the SCM: ~47 fF on each RF input node (the 2 pF DC block's plates ~31 fF, to
 substrate and to VDD and the bias source node of the input-bias cell drawn under the cap; the G1
-route ~16 fF) and 13-18 fF on each LO net. Split at ss, code 2, -20 dBm one tone, CCG against the
+route ~16 fF) and 13-18 fF on each LO net (with the 80 fF shifter's plates; 18-24 fF with the 160 fF ones). Split at ss, code 2, -20 dBm one tone, CCG against the
 schematic's -8.31 dB (`build/exp`-style runs of the same gain bench with only part of the
 wiring): core alone -9.58, plus the input-node wiring -12.21, plus the LO-net wiring -13.19, all
 of it -15.68 dB. The LO part is the negative shifter: LON_S/LOBN_S are driven below ground

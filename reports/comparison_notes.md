@@ -57,7 +57,7 @@ conductance.
 the block's wiring outside the core (whole-block own extraction minus the core's,
 chirmix.block_wiring), CI set, own extraction: the SCM's CCG delta is -3.13 dB tt, -3.83 dB ss,
 -2.64 dB ff (each RF input node carries ~47 fF more: the 2 pF DC block's plates ~31 fF, the G1
-route ~16 fF; the LO nets 13-18 fF each, which cost 3.6 dB more at ss until the negative
+route ~16 fF; the LO nets 13-18 fF each (18-24 fF with the larger shifter caps), which cost 3.6 dB more at ss until the negative
 shifter's coupling C went from 80 to 160 fF), IIP3 at ss -6.1 dBm; the Gilbert cell's delta
 is -0.49 dB tt, -0.47 dB ss, -0.55 dB ff (its LO gate nets' 46-69 fF of routing and plate C
 take 0.15 dB at ff: the passive LO swings less at the quad), IIP3 -5.0 ... -5.7 dBm. On the
