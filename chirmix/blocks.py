@@ -6,6 +6,7 @@ from pathlib import Path
 from typing import Callable
 
 from . import ROOT, BUILD, xschem, netedit
+from .benches.switching import Switch, SwitchCell, Switching
 
 
 @dataclass
@@ -19,9 +20,14 @@ class Block:
     nominal_code: int | None = None
     # (instance, pin, sign) inside `top` whose currents sum to the differential IF current
     if_branches: tuple = ()
-    # two complementary commutated branches fed from one input (for tau_sw): instances whose
-    # sense sources carry them; s(t) = i1/(i1+i2) is the switching function, free of the RF
+    # two complementary commutated branches fed from one input: instances whose sense sources
+    # carry them (the DC trim ratio reads the first)
     tau_branches: tuple = ()
+    # the physical switching (chirmix.benches.switching): gate drives for tau_sw (gate edge) and
+    # the commutated pair with its cell for the conduction-only cross-check
+    switching: "Switching | None" = None
+    # the RF input node (differential pair of node paths) whose admittance sets the input pole
+    rf_node: tuple = ()
     # (instance, pin, sign) whose currents sum to the differential RF current the CCG row divides
     # by; empty: the bench's RF pin current (SCM). Gilbert: the quad's tail currents (ports.md)
     rf_branches: tuple = ()
@@ -96,10 +102,6 @@ class Block:
         inst = self.tau_branches[0]
         return f"vs{_tag(inst, self._if_pin(inst)).lower()}"
 
-    def tau_exprs(self, prefix="xdut") -> tuple[str, str]:
-        """Currents sunk by the two complementary branches (positive when conducting)."""
-        return tuple(f"-i(v.{prefix}.vs{_tag(inst, self._if_pin(inst)).lower()})"
-                     for inst in self.tau_branches)
 
 
 _NETLISTS: dict = {}
@@ -142,6 +144,14 @@ SCM = Block(
     nominal_code=2,
     if_branches=(("XA", "OUT", +1), ("XC", "OUT", +1), ("XB", "OUT", -1), ("XD", "OUT", -1)),
     tau_branches=("XA", "XB"),
+    # tau_sw: the M2 gate nodes of mirrors A and B (both fed by G1P); conduction: their M2
+    # fingers at the code, in a copy of scm_mirror without its TG and pull-down
+    switching=Switching(
+        gates=(("xdut.xa.g2", None), ("xdut.xb.g2", None)),
+        switches=(Switch("xdut.xa.g2", "ifp"), Switch("xdut.xb.g2", "ifn")),
+        cell=SwitchCell("scm_mirror", {"gate": "G2", "drain": "OUT"}, drop=("XMTN", "XMTP", "XMPD"),
+                        code_pins=("C0", "C1", "C2"))),
+    rf_node=("xdut.g1p", "xdut.g1n"),
     lo_drivers={"LO": "XLO", "LOB": "XLOB"},
     # the switch-gate nets below ground: high level clamped near VCLP, swing 0.88 V
     # (measured in the running-LO transient at tt)
@@ -176,6 +186,13 @@ GILBERT = Block(
     # no mirror ratio: a = 1 and no trim code (the milestone-1 mapping, docs/hand_analysis.md)
     if_branches=(("XS1", "D", +1), ("XS3", "D", +1), ("XS2", "D", -1), ("XS4", "D", -1)),
     tau_branches=("XS1", "XS2"),            # the two switches fed from the tail node XP
+    # tau_sw: the quad's differential gate drive; conduction: XS1/XS2 from their Vgs on XP
+    switching=Switching(
+        gates=(("xdut.lgp", "xdut.lgn"),),
+        switches=(Switch("xdut.lgp", "ifp", "xdut.xp"), Switch("xdut.lgn", "ifn", "xdut.xp")),
+        cell=SwitchCell("gilbert_switch", {"gate": "G", "drain": "D", "source": "S"})),
+    # the RF pins: both transconductor gates hang on each through their DC blocks
+    rf_node=("rfp", "rfn"),
     rf_branches=(("XS1", "S", +1), ("XS2", "S", +1), ("XS3", "S", -1), ("XS4", "S", -1)),
     # frozen LO: the coupling caps replaced by the sine's peak levels around the LO common mode
     lo_drivers={"LGP": "XCLOP", "LGN": "XCLON"},

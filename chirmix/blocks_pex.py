@@ -23,8 +23,9 @@ extracted scm_core subckt.  Build products under build/pex/<variant>[_<fault>]/ 
 build/pex/block/; made once per process.
 
 Because the A/B (and C/D) branch currents merge on the core's IFP/IFN wiring, the IF current is
-sensed at the core's two IF pins, and tau_sw cannot be measured: gain.measure takes tau_sw from
-the schematic run at the same condition and code (chirmix.signoff.Reference).
+sensed at the core's two IF pins. tau_sw is measured on the extracted gate nets of mirrors A and
+B (named through the LVS cross-reference); the kpex variant, whose nets are named by kpex, takes
+it from the schematic run at the same condition and code (chirmix.signoff.Reference).
 """
 from __future__ import annotations
 
@@ -236,6 +237,17 @@ def block_wiring() -> "block_wiring_mod.Wiring":
     return _WIRING["w"]
 
 
+def _pex_switching(core: CoreExtraction):
+    """The schematic's switching nodes mapped onto the extracted core: the M2 gate nets G2 of
+    mirrors A and B by the LVS cross-reference (they carry no label)."""
+    from .benches.switching import Switch, Switching
+    from .rfpath import extracted_names
+    names = extracted_names(core.lvs.lvsdb, nets=("G2_XA", "G2_XB"))
+    g2a, g2b = (f"xdut.xcore.{names[n].lower()}" for n in ("G2_XA", "G2_XB"))
+    return Switching(gates=((g2a, None), (g2b, None)),
+                     switches=(Switch(g2a, "ifp"), Switch(g2b, "ifn")), cell=SCM.switching.cell)
+
+
 def scm_pex_block(variant: str = "own", fault: str | None = None, wiring: bool = True) -> PexBlock:
     """SCM post-layout: the extracted core and the block's wiring outside it in the schematic
     of the rest (see the module doc); wiring=False: the core alone (chirmix.rfpath compares
@@ -250,7 +262,10 @@ def scm_pex_block(variant: str = "own", fault: str | None = None, wiring: bool =
             nominal_code=SCM.nominal_code,
             # the core sinks the IF current at its pins, like XA..XD's OUT did: same signs
             if_branches=(("XCORE", "IFP", +1), ("XCORE", "IFN", -1)),
-            tau_branches=(),          # A/B merged inside the core: tau_sw comes from the schematic
+            tau_branches=(),          # A/B merged inside the core's IF wiring
+            # tau_sw on the extracted gate nets of mirrors A and B (own extraction; kpex names
+            # them its own way: tau_sw from the schematic run)
+            switching=_pex_switching(core) if variant == "own" else None, rf_node=SCM.rf_node,
             lo_drivers=SCM.lo_drivers, lo_coupled=SCM.lo_coupled, faults={},
             code_pins=SCM.code_pins, dac_pins=SCM.dac_pins,
             # the rest of the block keeps its schematic paths; the core's extracted devices

@@ -10,9 +10,8 @@ whole-block extraction minus the rows' (chirmix.block_wiring), as for the SCM.
 
 Keeping the quad a cell of its own is what lets the benches measure the Gilbert cell's CCG
 post-layout as they do on the schematic: its XP/XN pins carry the tail currents (the RF current
-of the gain row, docs/ports.md) and its IFP/IFN pins the IF current. tau_sw cannot be measured
-(the two switches of a pair merge inside the row), so it comes from the schematic run at the
-same condition, as for the SCM (chirmix.signoff.Reference).
+of the gain row, docs/ports.md) and its IFP/IFN pins the IF current. tau_sw is measured on the quad's gate drive LGP - LGN (the
+row's pins, with the block's wiring on them), as on the schematic.
 
 Variants: "own" (chirmix.extract: R on the tail, IF and LO nets, ground and coupling C) and
 "kpex" (klayout-pex 2.5D on the same row cells, C only; a row without its own substrate tie gets
@@ -146,6 +145,9 @@ def gilbert_pex_block(variant: str = "own", wiring: bool = True) -> PexBlock:
             if_branches=(("XQUAD", "IFP", +1), ("XQUAD", "IFN", -1)),
             rf_branches=(("XQUAD", "XP", +1), ("XQUAD", "XN", -1)),
             tau_branches=(), lo_drivers=GILBERT.lo_drivers, lo_level=GILBERT.lo_level,
+            # the quad's gate drive and tail are top-level nets (the row's pins): tau_sw is
+            # measured on them as on the schematic
+            switching=GILBERT.switching, rf_node=GILBERT.rf_node,
             freeze_ref=GILBERT.freeze_ref, faults={}, dac_pins=GILBERT.dac_pins,
             # the rest keeps its schematic paths; the rows' extracted devices are listed, not held
             saturated=GILBERT.saturated, text=pex_netlist(rows, wires.lines() if wires else ()),

@@ -14,15 +14,16 @@ import time
 from pathlib import Path
 
 
-from . import ROOT, BUILD, sim, spec
+from . import ROOT, BUILD, sim, spec, provenance
 from .blocks import BLOCKS, PEX_VARIANTS, Block
 from .corners import Condition, process, load_sets
 from .benches import gain, noise, offset, dcop
 from .measure import db20
 
 TABLE = ROOT / "specs" / "mixer.yaml"
-P_TWO_TONE = -20.0      # per tone: CCG and IIP3 (IM3 well above the numerical floor)
-P_SMALL = -30.0         # single tone: trim sweep, feedthrough reference, NF transfer
+P_TWO_TONE = -20.0      # per tone: the higher IIP3 level (IM3 ~40 dB under the tones)
+P_SMALL = -30.0         # the lower IIP3 level (two tones) and the nominal code's CCG, feedthrough
+                        # reference and NF transfer; single tone: the other codes, MC, sweeps
 P_COMPRESSION = (-30.0, -20.0, -15.0, -10.0, -5.0, 0.0)
 SUPPLY_SWEEP = (0.9, 1.0, 1.1, 1.2)
 # CI short forms: the sagged rail only, and whether compression stays under 1 dB at 0 dBm
@@ -34,7 +35,8 @@ def codes_at(block: Block, cd: Condition, full: bool, pex: bool = False) -> list
     """Trim codes with a transient gain run. CI short form (CI time on two cores): the two end
     codes and the nominal one at every corner, monotonicity from the DC mirror ratios (one op
     per code, every code); post-layout CI short form: the nominal code, with the DC ratios.
-    Signoff runs every code in transient."""
+    Signoff runs every code in transient. (The nominal code's run is the low-level two-tone
+    run, which also gives the second IIP3 level.)"""
     codes = list(block.codes)
     ends = sorted({codes[0], block.nominal_code, codes[-1]}, key=lambda c: (c is None, c))
     if full:
@@ -109,9 +111,12 @@ def run_block(block: Block, set_name: str, ref: Reference | None = None) -> tupl
     p = Plan()
     for cd in conds:
         p.add(("two", cd), gain.job(block, cd, nom, P_TWO_TONE, two_tone=True), first=True)
+        # the lower IIP3 level, and the nominal code's gain point
+        p.add(("one", cd, nom), gain.job(block, cd, nom, P_SMALL, two_tone=True), first=True)
         for code in codes_at(block, cd, full, pex):
-            p.add(("one", cd, code), gain.job(block, cd, code, P_SMALL, two_tone=False))
-        if block.code_pins and not full:
+            if code != nom:
+                p.add(("one", cd, code), gain.job(block, cd, code, P_SMALL, two_tone=False))
+        if block.code_pins:     # DC trim ratios (CI) and the worst code for the core current
             p.add(("ratio", cd), dcop.ratio_job(block, cd))
         for j in noise.jobs(block, cd, nom):
             p.add(("noise", cd, j.name), j)
@@ -145,9 +150,15 @@ def run_block(block: Block, set_name: str, ref: Reference | None = None) -> tupl
     t0 = time.time()
     r = p.run(f"{block.name} {set_name} benches")
 
-    # offset calibration: best code from the DC sweep, verified by a transient at that code
+    # offset calibration: best code from the DC sweep, verified by a transient at that code;
+    # core current: LO running, RF off, at the worst code (the largest DC supply current over
+    # the codes, LO frozen); without a trim code the offset's DAC-0 run is that run
     cal = {}
     p2 = Plan()
+    for cd in conds:
+        if ("ratio", cd) in r:
+            p2.add(("idd", cd), offset.tran_job(block, cd, dcop.worst_code(r[("ratio", cd)], block), 0,
+                                                tag="_idd"))
     for key in [k for k in r if k[0] == "off0"]:
         _, cd, s = key
         vos0 = offset.tran_measure(r[key])["vos_mv"]
@@ -155,9 +166,12 @@ def run_block(block: Block, set_name: str, ref: Reference | None = None) -> tupl
         cal[(cd, s)] = {"vos0_mv": vos0, "code": best, "lsb_mv": lsb}
         run_cond = cd.with_(seed=s) if s else cd
         p2.add((cd, s), offset.tran_job(block, run_cond, nom, best, tag="_cal"))
-    r2 = p2.run(f"{block.name} offset calibration")
+    r2 = p2.run(f"{block.name} offset calibration and core current")
     for k, res in r2.items():
-        cal[k]["vos_cal_mv"] = offset.tran_measure(res)["vos_mv"]
+        if k[0] == "idd":
+            r[k] = res
+        else:
+            cal[k]["vos_cal_mv"] = offset.tran_measure(res)["vos_mv"]
     # the sweep's code comes from the frozen LO; where the running-LO residual is over half an
     # LSB, the neighbour code on the residual's other side is tried with the LO running too and
     # the smaller residual kept (as a calibration loop on the chip would)
@@ -187,19 +201,20 @@ def collect(block, set_name, r, cal, conds, seeds, ref: Reference | None = None)
                             "nf_dsb", "lo_if_feedthrough", "offset_cal")
             + (("trim_monotonic",) if trim else ())
             + (("postlayout_gain_delta", "core_area") if pex else ())}
-    extra = {"per_code": {}, "two_tone": {}, "nf": {}, "dcop": {}, "supply": {}, "compression": {},
-             "offset": {}, "mc_gain": []}
+    extra = {"per_code": {}, "two_tone": {}, "iip3": {}, "core_current": {}, "nf": {}, "dcop": {},
+             "supply": {}, "compression": {}, "offset": {}, "mc_gain": []}
 
     def add(row, cond, value, code=None):
         rows[row].append({"cond": cond.name, "code": code, "value": float(value)})
 
     def meas(res, code, p_dbm, two, *ref_key, **ref_kw):
-        """gain.measure; post-layout: tau_sw from the schematic run at the same point."""
-        tau = ref.tau(*ref_key, **ref_kw) if pex else None
+        """gain.measure; a post-layout view without named gate nets (kpex): tau_sw from the
+        schematic run at the same point."""
+        tau = ref.tau(*ref_key, **ref_kw) if pex and not block.switching else None
         return gain.measure(res, block, code, p_dbm, two_tone=two, tau_sw=tau)
 
-    def one(cond, code, res):
-        m = meas(res, code, P_SMALL, False, "one", cond.name, code)
+    def one(cond, code, res, two=False):
+        m = meas(res, code, P_SMALL, two, "one", cond.name, code)
         if pex:
             m["ccg_schematic_db"] = ref.gain("one", cond.name, code)["ccg_db"]
             m["delta_db"] = m["ccg_db"] - m["ccg_schematic_db"]
@@ -209,20 +224,28 @@ def collect(block, set_name, r, cal, conds, seeds, ref: Reference | None = None)
         two = meas(r[("two", cd)], nom, P_TWO_TONE, True, "two", cd.name)
         extra["two_tone"][cd.name] = two
         add("if_frequency", cd, two["if_frequency"], nom)
-        add("iip3", cd, two["iip3"], nom)
-        per = {code: one(cd, code, r[("one", cd, code)]) for code in block.codes if ("one", cd, code) in r}
+        per = {code: one(cd, code, r[("one", cd, code)], two=code == nom)
+               for code in block.codes if ("one", cd, code) in r}
         extra["per_code"][cd.name] = per
+        ip3 = gain.iip3_two_levels(two, per[nom])
+        extra["iip3"][cd.name] = ip3
+        add("iip3", cd, ip3["iip3"], nom)
         for code, m in per.items():
             add("gain_error", cd, m["gain_error"], code)
-            add("core_current", cd, m["idd_ma"], code)
             if pex:
                 add("postlayout_gain_delta", cd, m["delta_db"], code)
-        add("lo_if_feedthrough", cd, per[nom]["lo_if_feedthrough"], nom)
         if ("ratio", cd) in r:
+            worst, idd = dcop.worst_code(r[("ratio", cd)], block), offset.tran_measure(r[("idd", cd)])["idd_ma"]
+        else:
+            worst, idd = nom, offset.tran_measure(r[("off0", cd, None)])["idd_ma"]
+        extra["core_current"][cd.name] = {"code": worst, "idd_ma": idd}
+        add("core_current", cd, idd, worst)
+        add("lo_if_feedthrough", cd, per[nom]["lo_if_feedthrough"], nom)
+        if trim and all(code in per for code in block.codes):      # signoff: every code ran
+            add("trim_monotonic", cd, min_step_db([per[c]["ccg_db"] for c in block.codes]))
+        elif trim:                                                  # CI: the DC mirror ratios
             ratios = dcop.ratios(r[("ratio", cd)], block)
             add("trim_monotonic", cd, min_step_db([db20(x) for x in ratios]))
-        elif trim:
-            add("trim_monotonic", cd, min_step_db([per[c]["ccg_db"] for c in block.codes]))
         nres = [r[k] for k in r if k[0] == "noise" and k[1] == cd]
         n_out = noise.output_psd(nres, per[nom]["tau_sw_ps"] * 1e-12)
         nf = noise.nf_dsb(n_out, per[nom]["v_if_per_in"])
@@ -343,6 +366,7 @@ def main(argv=None):
                 results, stats = run_block(block, a.set)
             if stats:
                 results["stats"] = stats
+            results["provenance"] = provenance()
             res_path.parent.mkdir(parents=True, exist_ok=True)
             res_path.write_text(json.dumps(results, indent=1, default=float))
         table = spec.load_table(TABLE)

@@ -23,6 +23,9 @@ ROW_KEYS = ("id", "brief", "brief_figure", "quantity", "unit", "limit", "revised
 OVER_CORNERS = ("all", "ci", "none")
 SETS = ("ci", "signoff")
 LAYOUT = "layout"  # the cond of a row measured on the layout, not in a simulation
+# typical column: the nominal condition (default), or the median of the Monte Carlo runs (a row
+# whose nominal value on a symmetric netlist is only the simulator's numerical floor)
+TYPICAL = ("nominal", "mc_median")
 
 
 class SpecError(ValueError):
@@ -87,6 +90,14 @@ def _check_row(i: int, row) -> None:
     views = row.get("views", list(VIEWS))
     if not isinstance(views, list) or not views or any(v not in VIEWS for v in views):
         raise SpecError(f"{where}: views must be a non-empty list drawn from {', '.join(VIEWS)}")
+
+    if "typical" in row:   # where the typical column comes from (default: the nominal condition)
+        if row["typical"] not in TYPICAL:
+            raise SpecError(f"{where}: typical must be one of {', '.join(TYPICAL)}")
+        if row["typical"] == "mc_median" and not row["over"].get("mc"):
+            raise SpecError(f"{where}: typical mc_median needs a row held over Monte Carlo")
+        if not str(row.get("typical_reason") or "").strip():
+            raise SpecError(f"{where}: typical needs typical_reason")
 
     if "blocks" in row:    # a row that only some blocks can have (the trim row: the SCM's code)
         b = row["blocks"]
@@ -351,6 +362,9 @@ def check(table: dict, results: dict, set_name: str = "ci") -> list[dict]:
         typ = next((e["value"] for e in entries
                     if e["cond"] in (nom_cond, LAYOUT)
                     and (not coded or e.get("code") == nom_code)), None)
+        if row.get("typical") == "mc_median":
+            mc = [e["value"] for e in entries if e["cond"].startswith(nom_cond + "_mc")]
+            typ = float(sorted(mc)[len(mc) // 2]) if mc else None
         records.append({
             "id": row["id"], "unit": row["unit"], "brief_figure": row["brief_figure"],
             "limit": limit_text(lim), "typ": typ, "worst": worst["value"],

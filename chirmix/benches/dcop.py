@@ -44,7 +44,8 @@ def measure(r: sim.Result, block: Block) -> list[dict]:
 def ratio_job(block: Block, cond: Condition) -> sim.Job:
     """Short-form trim check under mismatch: with the LO frozen (LO high), the DC current of the
     on mirror A per code (post-layout: the core's IF+ pin, which only A feeds with LO high):
-    a(code) as built, one op per code."""
+    a(code) as built, one op per code. The block's DC supply current per code is echoed too:
+    it names the worst code for the core-current row (chirmix.signoff)."""
     net = block.netlist(sense=True, freeze=(1.0, 0.0))
     lines = c.dut_lines(block, net, block.codes[0], 0) + c.quiet_ports()
     vs = block.ratio_sense()
@@ -52,17 +53,24 @@ def ratio_job(block: Block, cond: Condition) -> sim.Job:
     for code in block.codes:
         alters = "\n".join(f"alter v{pin.lower()} dc = {(code >> k) & 1}"
                            for k, pin in enumerate(block.code_pins))
-        steps.append(f"{alters}\nop\nlet ia = -i(v.xdut.{vs})\necho RATIO {code} $&ia")
+        steps.append(f"{alters}\nop\nlet ia = -i(v.xdut.{vs})\necho RATIO {code} $&ia\n"
+                     f"let idd = -i(vdd)\necho IDD {code} $&idd")
     return sim.Job(f"ratio_{block.name}", net + "\n" + "\n".join(lines), "\n".join(steps), cond)
 
 
-def ratios(r: sim.Result, block: Block) -> list[float]:
+def ratios(r: sim.Result, block: Block, key: str = "RATIO") -> list[float]:
     got = {}
     for ln in r.log.splitlines():
-        if ln.startswith("RATIO"):
+        if ln.startswith(key + " "):
             _, code, v = ln.split()
             got[int(code)] = float(v)
     missing = [k for k in block.codes if k not in got]
     if missing:
-        raise sim.SimError(f"{r.job.name}: no mirror current for code(s) {missing}")
+        raise sim.SimError(f"{r.job.name}: no {key} value for code(s) {missing}")
     return [got[k] for k in block.codes]
+
+
+def worst_code(r: sim.Result, block: Block) -> int:
+    """The code drawing the most DC supply current (LO frozen high)."""
+    idd = ratios(r, block, "IDD")
+    return block.codes[max(range(len(idd)), key=idd.__getitem__)]
