@@ -107,6 +107,16 @@ class Block:
 _NETLISTS: dict = {}
 
 
+@dataclass
+class TextBlock(Block):
+    """A block whose netlist is given as text (a known-answer circuit of the tests), not made
+    by xschem; `params` may return "" when the text carries its own .param lines."""
+    text: str = ""
+
+    def base_netlist(self) -> str:
+        return self.text
+
+
 def _tag(inst: str, pin: str) -> str:
     """Name of a sense point: one per (instance, pin), so two pins of one cell can be sensed."""
     return f"{inst}_{pin}"

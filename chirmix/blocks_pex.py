@@ -263,9 +263,11 @@ def scm_pex_block(variant: str = "own", fault: str | None = None, wiring: bool =
             # the core sinks the IF current at its pins, like XA..XD's OUT did: same signs
             if_branches=(("XCORE", "IFP", +1), ("XCORE", "IFN", -1)),
             tau_branches=(),          # A/B merged inside the core's IF wiring
-            # tau_sw on the extracted gate nets of mirrors A and B (own extraction; kpex names
-            # them its own way: tau_sw from the schematic run)
-            switching=_pex_switching(core) if variant == "own" else None, rf_node=SCM.rf_node,
+            # tau_sw on the extracted gate nets of mirrors A and B (own extraction of the good
+            # layout; kpex names them its own way, and a planted fault's LVS does not match:
+            # tau_sw from the schematic run)
+            switching=_pex_switching(core) if variant == "own" and not fault else None,
+            rf_node=SCM.rf_node,
             lo_drivers=SCM.lo_drivers, lo_coupled=SCM.lo_coupled, faults={},
             code_pins=SCM.code_pins, dac_pins=SCM.dac_pins,
             # the rest of the block keeps its schematic paths; the core's extracted devices

@@ -247,7 +247,10 @@ def collect(block, set_name, r, cal, conds, seeds, ref: Reference | None = None)
             ratios = dcop.ratios(r[("ratio", cd)], block)
             add("trim_monotonic", cd, min_step_db([db20(x) for x in ratios]))
         nres = [r[k] for k in r if k[0] == "noise" and k[1] == cd]
-        n_out = noise.output_psd(nres, per[nom]["tau_sw_ps"] * 1e-12)
+        # the frozen-LO model's transition weight: the time both switches conduct (the
+        # conduction tau_sw; a view without named gate nets takes the schematic's)
+        tau_c = per[nom].get("tau_cond_ps") or ref.gain("one", cd.name, nom)["tau_cond_ps"]
+        n_out = noise.output_psd(nres, tau_c * 1e-12)
         nf = noise.nf_dsb(n_out, per[nom]["v_if_per_in"])
         extra["nf"][cd.name] = {"nf_db": nf, "n_out": n_out}
         add("nf_dsb", cd, nf, nom)

@@ -11,16 +11,24 @@ TABLE = spec.load_table(ROOT / "specs" / "mixer.yaml")
 GAIN_ROW = next(r for r in TABLE["rows"] if r["id"] == "gain_error")
 
 
-def _gain_error(tmp_path, fault):
+def _gains(tmp_path):
     code = SCM.nominal_code
-    (r,) = sim.run_all([gain.job(SCM, Condition(), code, -30.0, two_tone=False, fault=fault)], root=tmp_path)
-    return gain.measure(r, SCM, code, -30.0, two_tone=False)
+    jobs = [gain.job(SCM, Condition(), code, -30.0, two_tone=False, fault=f) for f in (None, "m2_half_finger")]
+    return [gain.measure(r, SCM, code, -30.0, two_tone=False) for r in sim.run_all(jobs, root=tmp_path)]
 
 
 def test_half_width_m2_finger_fails_the_a1_gain_row(tmp_path):
-    m = _gain_error(tmp_path, "m2_half_finger")
+    """The base finger (2 of the 4 units at a = 1) at half width makes a = 3/4 as built: CCG
+    falls by 20 log(4/3) = 2.5 dB against the good copy, and the gain row fails. The good copy
+    fails the row too today (an open row: its CCG is ~3.7 dB under the formula with the gate-edge
+    tau_sw), so the fault is also held to its own drop, which only the fault can cause."""
+    good, bad = _gains(tmp_path)
     lo, hi = GAIN_ROW["limit"]["min"], GAIN_ROW["limit"]["max"]
-    assert not lo <= m["gain_error"] <= hi, f"planted fault not caught: gain error {m['gain_error']:.2f} dB"
+    drop = bad["ccg_db"] - good["ccg_db"]
+    print(f"\ngood: CCG {good['ccg_db']:.2f} dB, gain error {good['gain_error']:+.2f} dB; half finger: "
+          f"CCG {bad['ccg_db']:.2f} dB, gain error {bad['gain_error']:+.2f} dB, drop {drop:+.2f} dB")
+    assert not lo <= bad["gain_error"] <= hi, f"planted fault not caught: gain error {bad['gain_error']:.2f} dB"
+    assert -3.5 < drop < -1.5, f"half-width base finger moved CCG by {drop:+.2f} dB (expected ~-2.5)"
 
 
 def test_planted_fault_edits_only_the_base_finger():

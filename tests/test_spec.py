@@ -173,3 +173,28 @@ def test_blocks_without_reason_rejected(tmp_path):
     bad.write_text(yaml.safe_dump(t, sort_keys=False))
     with pytest.raises(spec.SpecError, match="blocks_reason"):
         spec.load_table(bad)
+
+
+def test_typical_from_the_monte_carlo_median_and_its_refusals():
+    """lo_if_feedthrough's typical is the median of the MC runs at the nominal condition (the
+    symmetric netlist's nominal value is the simulator's floor); the key needs a reason and a
+    row held over MC."""
+    import copy
+    table = spec.load_table(ROOT / "specs" / "mixer.yaml")
+    row = next(r for r in table["rows"] if r["id"] == "lo_if_feedthrough")
+    assert row["typical"] == "mc_median"
+    only = {**table, "rows": [row]}
+    ents = [{"cond": c, "code": 2, "value": -120.0} for c in
+            ("tt_typ_typ_27C_1V", "ss_wcs_wcs_27C_1V", "ff_bcs_bcs_27C_1V")]
+    ents += [{"cond": f"tt_typ_typ_27C_1V_mc{k}", "code": 2, "value": v}
+             for k, v in zip(range(1, 9), (-50, -48, -60, -45, -52, -47, -55, -49))]
+    rec, = spec.check(only, {"block": "scm", "view": "schematic", "set": "ci",
+                             "rows": {"lo_if_feedthrough": ents}})
+    assert rec["typ"] == -49.0 and rec["worst"] == -45.0       # upper middle of 8; the max
+    for bad, msg in (({"typical_reason": ""}, "typical_reason"), ({"typical": "mean"}, "typical must be"),
+                     ({"over": {**row["over"], "mc": False}}, "needs a row held over Monte Carlo")):
+        t = copy.deepcopy(table)
+        r = next(x for x in t["rows"] if x["id"] == "lo_if_feedthrough")
+        r.update(bad)
+        with pytest.raises(spec.SpecError, match=msg):
+            spec._check_row(0, r)

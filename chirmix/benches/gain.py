@@ -136,7 +136,7 @@ def measure(r: sim.Result, block: Block, code, p_dbm: float, two_tone: bool = Tr
     c_node = y_node.imag / w
     # IF load seen by the core's sunk current: V_IF = -Z_IF I_IF (a passive load: Re > 0)
     z_if = -at("vif", c.F_IF) / at("iif", c.F_IF)
-    if not z_if.real > 0:
+    if z_if.real < 0 and abs(z_if) > 1.0:       # (a shorted IF port has no IF voltage to judge)
         raise MeasureError(f"{r.job.name}: IF current and IF voltage in the wrong sense "
                            f"(Z_IF = {z_if:.4g} ohm): IF+/IF- sensing swapped")
     phase = (cmath.phase(at("iif", c.F_IF)) - cmath.phase(norton_phasor(c.F_RF1, i_n, t0))

@@ -4,7 +4,11 @@
    transition state with LO and LOB both at VDD/2); the LO buffers are replaced by ideal DC levels
    on the LO/LOB nets in these runs (stated idealisation).
 2. Output noise PSD at the IF port (V(IF+) - V(IF-)) is time-weighted: transition state for
-   2 tau_sw per LO period, the two switch states share the rest equally. White noise at the input
+   2 tau_sw per LO period, the two switch states share the rest equally. tau_sw here is the
+   conduction one (chirmix.benches.switching): the time both switches conduct, which is what
+   the transition state stands for (the gate edge, which the gain row holds, spans the whole
+   gate swing: with the Gilbert cell's sine LO it would put the transition state at ~3/4 of
+   the period). White noise at the input
    nodes that the LO commutates keeps its PSD under a +-1 commutation, so the frozen-state average
    stands for the running mixer's output noise (folding from every odd harmonic included).
 3. Noise due to the source in the DSB definition: 2 sidebands x |V_IF / I_N|^2 x S_N, with the

@@ -189,8 +189,9 @@ def table_op(log: str) -> tuple[float, float]:
 def conduction_tau(t, waves: dict, table: dict, vs_table: float, sw: Switching, f_lo: float) -> dict:
     """tau from the conduction-only switching function: i = Id(vg - vs + vs_table) per switch
     from the table (vs: the switch's own source voltage in the transient, if it moves)."""
-    vg_t, id_t = np.asarray(table["v-sweep"] if "v-sweep" in table else table["vtblg"], float), \
-        np.asarray(table["idt"], float)
+    # the sweep's scale: ngspice names it v-sweep (the synthetic tables of the tests: vtblg)
+    vg_t = np.asarray(table["v-sweep"] if "v-sweep" in table else table["vtblg"], float)
+    id_t = np.asarray(table["idt"], float)
     order = np.argsort(vg_t)
     vg_t, id_t = vg_t[order], np.clip(id_t[order], 0.0, None)
     cur = []

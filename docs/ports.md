@@ -44,23 +44,59 @@ measures a row measures it this way. What a bench idealises is said here and in 
   harness). IF voltage: V(IF+) - V(IF-) at the block pins.
 
 ## Measured quantities
-- **CCG** = |I_IF,diff(10 MHz)| / |I_RF,diff(2.4 GHz)| from the coherent FFT of the two-tone
-  transient at -20 dBm per tone. At a = 1 the ideal value is 2/pi (-3.92 dB).
+- **CCG** (the gain row's) = |I_IF,diff(10 MHz)| / |I_RF,diff(2.4 GHz)| from the coherent FFT of
+  the two-tone transient at -30 dBm per tone (nominal code; the other codes: one tone at
+  -30 dBm), with I_RF,diff the block's RF current defined above (SCM: the RF pin current;
+  Gilbert: the quad's tail current). At a = 1 the ideal value is 2/pi (-3.92 dB).
+- **Gain on one reference** (both blocks, every condition, same run): **CCG per pin** =
+  |I_IF,diff| / |I_pin,diff| with I_pin,diff = i(RF+) - i(RF-) at the pins (for the Gilbert cell
+  the current into its gate network); **transducer current gain** = |I_IF,diff| / I_N,diff with
+  I_N,diff = 2 I_peak the differential Norton short-circuit current (the i(RF+) - i(RF-) the
+  pins would take if shorted), which is what the source offers and so the figure on which the two
+  blocks compare; **voltage conversion gain** = |V_IF,diff(10 MHz)| / |V_RF,diff(2.4 GHz)| at
+  the pins, into the block's own IF load; **Z_in** = V_RF,diff / I_pin,diff (per side, with the
+  LO running) and **S11** = (Z_in - 50) / (Z_in + 50); the **RF input node** (SCM: G1, the M1
+  diode behind the DC block; Gilbert: the RF pin, on which both gates hang through their DC
+  blocks) as the admittance I_pin / V_node = G + jwC and its **pole** G / (2 pi C); the
+  **conversion phase** angle(I_IF) - angle(I_N) + angle(V_LO,diff) (0 for an ideal commutator
+  in phase with the LO; a swapped LO/LOB or IF+/IF- turns it by 180 deg). The bench refuses a run
+  whose IF current and IF voltage disagree in sign (V_IF = -Z_IF I_IF with Re Z_IF > 0 for the
+  passive load): the IF sensing would be swapped.
 - **a** of a code: (2 + code)/4 by design; the gain row holds CCG within 1 dB of
   20 log10(2a/pi sinc(pi f_LO tau_sw)).
-- **tau_sw**: from the gain bench's own run, in its LO-only segment (the RF tones start at 25 ns;
-  tau_sw is taken over 15-25 ns). The switching function s(t) = i_A / (i_A + i_B) of the two
-  commutated branches fed from one input (SCM: the M2 drain currents of mirrors A and B, both fed
-  by M1+; Gilbert: the two switches of one pair) is normalised between its 2nd and 98th
-  percentiles; tau_sw = (t90 - t10) / 0.8, the 10-90 % time extrapolated to 0-100 %, averaged
-  over rising and falling edges.
-- **IIP3**: from the same two-tone run: IIP3 = P_in + (P_fund - P_IM3)/2 on the IF current, with
-  P_in the per-tone available power; checked at a second level 10 dB lower (slope 3).
+- **tau_sw** (held by the gain row): the **gate edge** of the switch devices, in the gain run's
+  LO-only segment (30-45 ns; the RF tones start at 45 ns): SCM: the M2 gate node G2 of mirrors
+  A and B (both fed by G1P); Gilbert: the quad's differential gate drive LGP - LGN. Each is
+  normalised to its own swing (its minimum and maximum over the segment); tau_sw = (t90 - t10) /
+  0.8, the 10-90 % time extrapolated to 0-100 %, rising and falling edges reported apart and
+  averaged. Post-layout: on the extracted gate nets (SCM: G2 of A and B named through the LVS
+  cross-reference; Gilbert: LGP/LGN, which carry the block's wiring); the kpex view, whose nets
+  kpex names, takes the schematic's.
+  Why the gate edge: the formula's trapezoid is the commutation the LO drive imposes, and the
+  gate voltage is the drive as the device sees it: measured, model-free, the same quantity on
+  the schematic and on the extracted nets, and not disturbed by the Cgd/Cgs displacement
+  current that rides on the drain currents (which swing the ratio i_A/(i_A + i_B) far outside
+  [0, 1]; the 10-90 % "edge" of that ratio was the gap between opposite spikes, ~T_LO/2 at every
+  corner: the earlier definition, withdrawn). Its limit as a model: a device conducts over only
+  part of its gate swing, so the conduction edge is shorter.
+- **tau_sw, conduction** (cross-check, reported beside it): each commutated device's drain
+  current computed from its gate voltage through a DC Id(Vg) table of the same cell at the same
+  condition (swept in the gain deck after the transient, with the drain, and for the Gilbert
+  quad the source, held at their mean running-LO levels; the Gilbert switches' Vgs taken as
+  gate minus tail node), s = i_A / (i_A + i_B), tau from its 10-90 % as above.
+- **IIP3**: two two-tone runs 10 dB apart (-20 and -30 dBm per tone, nominal code): IIP3 = P_in +
+  (P_fund - P_IM3)/2 on the IF current at each level, with P_in the per-tone available power and
+  P_IM3 the larger of the two IM3 products (5 and 20 MHz). The IM3 slope between the levels
+  must be 3 +- 0.2; a run outside it is an error (not a figure). The row holds the lower level's
+  value; the higher level's is reported beside it. The two-tone record starts 130 ns after the
+  tones switch on (12 time constants of the IF pole; a record 30 ns after leaked the pole's
+  ringing into the IM3 bins, see chirmix/benches/gain.py).
 - **P1dB**: compression sweep of one tone; input power where CCG has fallen 1 dB.
 - **DSB NF**: source 50 ohm per side at 290 K. Model: `.noise` at 10 MHz on V(IF+) - V(IF-) with
   the LO frozen (the LO buffers replaced by ideal levels on LO/LOB) in each switch state (LO high,
   LO low) and in the transition state (LO = LOB = VDD/2); the output PSD is time-weighted, the
-  transition state for 2 tau_sw per LO period and the two switch states sharing the rest. White
+  transition state for 2 tau_sw per LO period (the conduction tau_sw: the time both
+  switches conduct) and the two switch states sharing the rest. White
   noise that the LO commutates by +-1 keeps its PSD, so this average stands for the running
   mixer's output noise including folding. Noise due to the source in the DSB sense is
   2 x |V_IF / I_N|^2 x 2 x 4kT0/RS, with V_IF / I_N (IF voltage per differential Norton current)
@@ -70,13 +106,19 @@ measures a row measures it this way. What a bench idealises is said here and in 
   / N_src,DSB; both figures are reported with their difference, and the ratio of the transient
   source noise to the model's two fundamental sidebands (folding from the LO harmonics).
 - **LO-to-IF feedthrough**: component of V(IF+) - V(IF-) at f_LO relative to the 10 MHz IF tone for a
-  -30 dBm RF input, in dBc (taken from the two-tone run and referred to -30 dBm: the LO component
-  does not depend on the RF level, the IF tone scales with it).
+  -30 dBm RF input, in dBc (taken from the gain run and referred to -30 dBm: the LO component
+  does not depend on the RF level, the IF tone scales with it). The netlists are symmetric, so
+  without mismatch it cancels to the simulator's numerical floor: the row's typical is the
+  median of the Monte Carlo runs at the nominal condition (specs/mixer.yaml `typical`), and
+  the corner values are labelled as the floor in the datasheet. Reported beside it: the
+  common-mode (V(IF+) + V(IF-))/2 at f_LO and at 2 f_LO, and the differential 2 f_LO, in mV.
 - **IF offset**: DC of V(IF+) - V(IF-) with LO running and RF off. The DAC LSB is the change in
   that offset for one code step, measured in the same run; the calibrated offset is the residual
   at the best code, in LSB.
 - **Core current**: all DC current drawn from VDD by the block (mixing core, bias generator, LO
   buffer averaged over the LO period, IF loads, VCM replica, DAC) with the LO running and RF off,
-  at the worst code. Bench sources and sense sources are not included.
+  at the worst code, DAC at code 0: a transient of 50 LO periods after 80 ns. The worst code is
+  the one drawing the largest DC supply current with the LO frozen (one op per code); a block
+  without a trim code runs its only one. Bench sources and sense sources are not included.
 - **Core area**: bounding box of the core inside and including its guard ring, from the layout;
   the DC blocks, the IF capacitor, bias and LO buffer are inside. Pads are not.
