@@ -362,9 +362,12 @@ def check(table: dict, results: dict, set_name: str = "ci") -> list[dict]:
         typ = next((e["value"] for e in entries
                     if e["cond"] in (nom_cond, LAYOUT)
                     and (not coded or e.get("code") == nom_code)), None)
-        if row.get("typical") == "mc_median":
-            mc = [e["value"] for e in entries if e["cond"].startswith(nom_cond + "_mc")]
-            typ = float(sorted(mc)[len(mc) // 2]) if mc else None
+        if typ is None:     # a row held at another code (core current: the worst code)
+            at_nom = [e["value"] for e in entries if e["cond"] == nom_cond]
+            typ = at_nom[0] if len(at_nom) == 1 else None
+        mc = [e["value"] for e in entries if e["cond"].startswith(nom_cond + "_mc")]
+        if row.get("typical") == "mc_median" and mc:     # (a view without MC: the nominal)
+            typ = float(sorted(mc)[len(mc) // 2])
         records.append({
             "id": row["id"], "unit": row["unit"], "brief_figure": row["brief_figure"],
             "limit": limit_text(lim), "typ": typ, "worst": worst["value"],
