@@ -78,7 +78,7 @@ def write(block, table, records, results, stats, out: Path, layout: tuple | None
     per = ex["per_code"][tt]
     for code in sorted(per, key=lambda k: (k is None, k)):
         m = per[code]
-        L.append(f"| {code} | {m['a']:.2f} | {m['ccg_db']:.2f} | {m['formula_db']:.2f} | "
+        L.append(f"| {'-' if code in (None, 'null') else code} | {m['a']:.2f} | {m['ccg_db']:.2f} | {m['formula_db']:.2f} | "
                  f"{m['gain_error']:+.2f} | {m['tau_sw_ps']:.1f} | {_fmt(m.get('tau_cond_ps'))} | "
                  f"{_formula_db(m['a'], m.get('tau_cond_ps'))} | {m['idd_ma']:.3f} |")
     L.append("")
@@ -182,17 +182,19 @@ def reference_section(ex, block) -> list[str]:
                  f"{m['tau_cond_rise_ps']:.1f} | {m['tau_cond_fall_ps']:.1f} | {m['tau_cond_ps']:.1f} |")
     if ex.get("iip3"):
         L += ["", "IIP3 from two two-tone levels 10 dB apart (the row holds the lower level's; the IM3 "
-              "slope must be 3 +- 0.2, else the run is an error):\n",
+              "slope must be 3 +- 0.2, else the intercept is not valid: it may fail the row, with the "
+              "lower of the two figures, and never pass it, which is an error):\n",
               "| condition | IIP3 at -30 dBm (dBm) | IIP3 at -20 dBm (dBm) | IM3 slope | fundamental slope |",
               "|---|---|---|---|---|"]
         for c, x in ex["iip3"].items():
-            L.append(f"| {c} | {x['iip3']:.2f} | {x['iip3_hi']:.2f} | {x['im3_slope']:.2f} | {x['fund_slope']:.2f} |")
+            bad = "" if x.get("valid", True) else " **not valid: the row holds the lower figure, failing**"
+            L.append(f"| {c} | {x['iip3']:.2f} | {x['iip3_hi']:.2f} | {x['im3_slope']:.2f}{bad} | {x['fund_slope']:.2f} |")
     if ex.get("core_current"):
         L += ["", "Core current (the row): LO running, RF off, DAC at 0, at the worst code (the largest "
               "DC supply current over the codes, LO frozen):\n", "| condition | worst code | current (mA) |",
               "|---|---|---|"]
         for c, x in ex["core_current"].items():
-            L.append(f"| {c} | {x['code']} | {x['idd_ma']:.3f} |")
+            L.append(f"| {c} | {'- (no trim)' if x['code'] is None else x['code']} | {x['idd_ma']:.3f} |")
     return L + [""]
 
 

@@ -18,7 +18,7 @@ from . import ROOT, BUILD, sim, spec, provenance
 from .blocks import BLOCKS, PEX_VARIANTS, Block
 from .corners import Condition, process, load_sets
 from .benches import gain, noise, offset, dcop
-from .measure import db20
+from .measure import db20, MeasureError
 
 TABLE = ROOT / "specs" / "mixer.yaml"
 P_TWO_TONE = -20.0      # per tone: the higher IIP3 level (IM3 ~40 dB under the tones)
@@ -227,9 +227,9 @@ def collect(block, set_name, r, cal, conds, seeds, ref: Reference | None = None)
         per = {code: one(cd, code, r[("one", cd, code)], two=code == nom)
                for code in block.codes if ("one", cd, code) in r}
         extra["per_code"][cd.name] = per
-        ip3 = gain.iip3_two_levels(two, per[nom])
+        ip3 = gain.iip3_two_levels(two, per[nom], strict=False)
         extra["iip3"][cd.name] = ip3
-        add("iip3", cd, ip3["iip3"], nom)
+        add("iip3", cd, iip3_row_value(ip3, cd), nom)
         for code, m in per.items():
             add("gain_error", cd, m["gain_error"], code)
             if pex:
@@ -299,6 +299,22 @@ def collect(block, set_name, r, cal, conds, seeds, ref: Reference | None = None)
         rows["core_area"].append({"cond": spec.LAYOUT, "code": None, "value": block.core.area_mm2})
     return {"block": getattr(block, "base", block.name), "view": "pex" if pex else "schematic",
             "variant": getattr(block, "variant", None), "set": set_name, "rows": rows, "extra": extra}
+
+
+def iip3_row_value(ip3: dict, cd: Condition) -> float:
+    """The iip3 row's value: the lower level's intercept. Where the IM3 slope is outside
+    3 +- 0.2 the intercept is not valid: it may fail the row (the lower of the two levels'
+    figures is recorded, and the datasheet marks it), never pass it: an invalid slope whose
+    figures would pass is an error."""
+    if ip3["valid"]:
+        return ip3["iip3"]
+    worst = min(ip3["iip3"], ip3["iip3_hi"])
+    lim = next(r["limit"]["min"] for r in spec.load_table(TABLE)["rows"] if r["id"] == "iip3")
+    if worst >= lim:
+        raise MeasureError(f"IIP3 at {cd.name}: IM3 slope {ip3['im3_slope']:.2f} is outside 3 +- "
+                           f"{gain.SLOPE_TOL:g} and the figures ({ip3['iip3']:.2f} / {ip3['iip3_hi']:.2f} "
+                           "dBm) would pass the row: not a valid measurement")
+    return worst
 
 
 def _lean(m: dict) -> dict:

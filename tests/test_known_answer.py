@@ -189,3 +189,13 @@ def test_worst_of_a_max_row_is_its_maximum_and_of_a_min_row_its_minimum():
     by = {r["id"]: r for r in recs}
     assert by["iip3"]["worst"] == 1.0 and by["iip3"]["worst_cond"].startswith("ss")
     assert by["nf_dsb"]["worst"] == 16.0 and by["nf_dsb"]["worst_cond"].startswith("ss")
+
+
+def test_an_invalid_iip3_slope_may_fail_the_row_but_never_pass_it():
+    from chirmix.corners import process
+    from chirmix.signoff import iip3_row_value
+    bad = {"iip3": -7.9, "iip3_hi": -5.8, "im3_slope": 2.27, "valid": False}
+    assert iip3_row_value(bad, process("ss")) == -7.9
+    assert iip3_row_value({**bad, "iip3": 0.3, "iip3_hi": 0.9, "valid": True}, process("ss")) == 0.3
+    with pytest.raises(MeasureError, match="would pass"):
+        iip3_row_value({**bad, "iip3": 0.5, "iip3_hi": 1.2}, process("ss"))

@@ -7,9 +7,15 @@ from ..blocks import Block
 from ..measure import norton_peak_for_dbm
 
 F_LO = 2.39e9
-F_RF1, F_RF2 = 2.400e9, 2.405e9      # two tones 5 MHz apart: IF 10 and 15 MHz, IM3 at 5 and 20 MHz
+# Two tones 15 MHz apart: IF tones at 10 and 25 MHz, IM3 at 2 f1 - f2 - f_LO = -5 MHz (the
+# product falls below the LO and comes out at 5 MHz) and 2 f2 - f1 - f_LO = 40 MHz. Every
+# second-order product lands elsewhere (f2 - f1 = 15, 2 x 10 = 20, 10 + 25 = 35, 2 x 25 = 50
+# MHz); with 5 MHz spacing both IM3 bins (5 and 20 MHz) coincided with one (f2 - f1 and 2 x IF1),
+# which on the extracted SCM at ss and ff bent the IM3 slope to 2.3-2.8.
+F_RF1, F_RF2 = 2.400e9, 2.415e9
 F_RES = 5e6                           # every tone and product is a multiple of 5 MHz
 F_IF = F_RF1 - F_LO
+IM3_IF = (2 * F_RF1 - F_RF2 - F_LO, 2 * F_RF2 - F_RF1 - F_LO)
 RS = 50.0
 LO_AMP = 0.447                        # 0 dBm available from 50 ohm per side (0.894 V diff, open circuit)
 T_RECORD = 1 / F_RES                  # 200 ns: one period of the resolution frequency

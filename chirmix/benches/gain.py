@@ -162,7 +162,7 @@ def measure(r: sim.Result, block: Block, code, p_dbm: float, two_tone: bool = Tr
     band = (f > 0) & (f <= 30e6)
     out["spectrum"] = {"f_mhz": (f[band] / 1e6).tolist(), "iif_ua": (np.abs(spec["iif"][band]) * 1e6).tolist()}
     if two_tone:
-        im3 = max(abs(at("iif", 2 * c.F_RF1 - c.F_RF2 - c.F_LO)), abs(at("iif", 2 * c.F_RF2 - c.F_RF1 - c.F_LO)))
+        im3 = max(abs(at("iif", abs(f_im))) for f_im in c.IM3_IF)
         out["im3_dbc"] = db20(im3 / i_if)
         out["iip3"] = p_dbm + (db20(i_if) - db20(im3)) / 2
     return out
@@ -171,20 +171,23 @@ def measure(r: sim.Result, block: Block, code, p_dbm: float, two_tone: bool = Tr
 SLOPE_TOL = 0.2
 
 
-def iip3_two_levels(hi: dict, lo: dict) -> dict:
+def iip3_two_levels(hi: dict, lo: dict, strict: bool = True) -> dict:
     """IIP3 from two two-tone runs 10 dB apart: the IM3 slope (dB of IM3 per dB of input,
-    referred to the input) must be 3 +- SLOPE_TOL, else the run is an error (IM3 at its
-    numerical floor, or the block out of its small-signal range). The reported IIP3 is the
-    lower level's extrapolation; the higher level's is kept beside it."""
+    referred to the input) must be 3 +- SLOPE_TOL, else the intercept is not valid (IM3 at its
+    numerical floor, or the block out of its cubic range). strict: an invalid slope is an error;
+    otherwise it is returned with valid False, and the caller may only use it to fail a row
+    (chirmix.signoff). The reported IIP3 is the lower level's extrapolation; the higher level's
+    is kept beside it."""
     dp = hi["p_dbm"] - lo["p_dbm"]
     if not 5.0 <= dp <= 15.0:
         raise ValueError(f"IIP3 levels {lo['p_dbm']:g} and {hi['p_dbm']:g} dBm are not ~10 dB apart")
     im3 = lambda m: db20(m["i_if_ua"]) + m["im3_dbc"]
     slope = (im3(hi) - im3(lo)) / dp
     fund = (db20(hi["i_if_ua"]) - db20(lo["i_if_ua"])) / dp
+    valid = abs(slope - 3.0) <= SLOPE_TOL
     out = {"iip3": lo["iip3"], "iip3_hi": hi["iip3"], "im3_slope": slope, "fund_slope": fund,
-           "p_lo_dbm": lo["p_dbm"], "p_hi_dbm": hi["p_dbm"]}
-    if abs(slope - 3.0) > SLOPE_TOL:
+           "p_lo_dbm": lo["p_dbm"], "p_hi_dbm": hi["p_dbm"], "valid": valid}
+    if strict and not valid:
         raise MeasureError(f"IM3 slope {slope:.2f} between {lo['p_dbm']:g} and {hi['p_dbm']:g} dBm "
                            f"is outside 3 +- {SLOPE_TOL:g}: IIP3 not valid")
     return out

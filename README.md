@@ -44,9 +44,19 @@ What `make test` (CI) holds:
   Carlo, one trnoise seed, the 0.9 V point and the 0 dBm compression point), held to the table by
   `python -m chirmix.gate`: every failing row must be listed in `specs/open_rows.yaml` with its
   measured value, cause and fix, and every listed row must still fail (the datasheet prints FAIL
-  for them; the limits are unchanged). Open today: DSB NF and the code-0 gain error at ss/ff
-  (docs/scm_status.md);
-- the planted faults (half-width M2 finger fails the a = 1 gain row; the Gilbert cell's
+  for them; the limits are unchanged). Open today (schematic): the SCM's gain row at every
+  condition (-3.6 to -4.9 dB with the physical tau_sw) and DSB NF; the Gilbert cell's gain row
+  (high, at tt/ss), IIP3 and NF (specs/open_rows.yaml, docs/scm_status.md);
+- the measurements themselves against known answers (tests/test_known_answer.py,
+  tests/cases/known_answer/ka_mixer.sp: an ideal double-balanced commutator with a trapezoidal
+  LO of known edges, and a cubic with an analytic IIP3, through the same gain bench and
+  measurement code): tau_sw (gate edge and conduction, rising and falling apart), CCG,
+  Z_in/S11, input pole, transducer and voltage gain, two-level IIP3 with its slope gate, and
+  the planted measurement errors each must expose (half-gain copy, swapped LO/LOB, IF+/IF-
+  swapped in the wiring or relabelled, rising for falling, min for max); the switching
+  measurement on synthetic edges (tests/test_switching.py);
+- the planted faults (half-width M2 finger fails the a = 1 gain row and drops CCG by the
+  2.5 dB only it can cause, since the good copy fails that row too today; the Gilbert cell's
   half-width transconductor fails the table: its feedthrough row, since its CCG is normalised by
   the quad's tail current and cannot see it, reports/comparison.md);
 - the Gilbert cell's CI short form by the same harness (tt/ss/ff, 8-seed Monte Carlo, its own

@@ -5,8 +5,11 @@ These definitions hold for both blocks (SCM mixer and Gilbert cell) and for ever
 measures a row measures it this way. What a bench idealises is said here and in the bench.
 
 ## Frequencies and supply
-- RF 2.400 GHz, LO 2.390 GHz, IF 10 MHz (RF above LO). Two-tone RF: 2.400 and 2.405 GHz
-  (IF tones at 10 and 15 MHz; IM3 at 5 and 20 MHz). All tones are multiples of 5 MHz, so a
+- RF 2.400 GHz, LO 2.390 GHz, IF 10 MHz (RF above LO). Two-tone RF: 2.400 and 2.415 GHz
+  (IF tones at 10 and 25 MHz; IM3 at 5 MHz, from 2.385 GHz below the LO, and at 40 MHz; no
+  second-order product falls on an IM3 bin: f2 - f1 = 15, 2 IF1 = 20, IF1 + IF2 = 35 MHz. The
+  earlier 5 MHz spacing put both IM3 bins on second-order products and bent the IM3 slope of
+  the extracted SCM). All tones are multiples of 5 MHz, so a
   200 ns record (after settling is discarded) puts every product on an FFT bin with no window.
 - Supply 1.0 V (an ideal source in the bench; the table holds at 1.0 V). Temperatures -40, 27, 85 C.
 
@@ -86,7 +89,7 @@ measures a row measures it this way. What a bench idealises is said here and in 
   gate minus tail node), s = i_A / (i_A + i_B), tau from its 10-90 % as above.
 - **IIP3**: two two-tone runs 10 dB apart (-20 and -30 dBm per tone, nominal code): IIP3 = P_in +
   (P_fund - P_IM3)/2 on the IF current at each level, with P_in the per-tone available power and
-  P_IM3 the larger of the two IM3 products (5 and 20 MHz). The IM3 slope between the levels
+  P_IM3 the larger of the two IM3 products (5 and 40 MHz). The IM3 slope between the levels
   must be 3 +- 0.2; a run outside it is an error (not a figure). The row holds the lower level's
   value; the higher level's is reported beside it. The two-tone record starts 130 ns after the
   tones switch on (12 time constants of the IF pole; a record 30 ns after leaked the pole's
