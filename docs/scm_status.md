@@ -8,6 +8,66 @@ This page says why the failing rows fail and what is expected to fix each. The f
 listed in `specs/open_rows.yaml` (condition by condition); the CI gate fails on any failure that
 is not listed there and on any listed row that passes again.
 
+## Measurements corrected (issue 15): what the CI set now says (tt / ss / ff, 27 C, 1.0 V)
+
+Reproduce: `python -m chirmix.signoff --block scm --set ci` then `python -m chirmix.gate --block
+scm --set ci` (and `--view pex` for the post-layout column); the datasheet goes to
+build/reports/scm/datasheet.md (a copy of this run: [reports/scm/ci/datasheet.md](../reports/scm/ci/datasheet.md)).
+Definitions in docs/ports.md. Everything below this section that was measured before issue 15
+used the earlier tau_sw (the ratio of the M2 drain currents, an artefact: ~T_LO/2 at every
+corner) and, for IIP3, one two-tone level with 5 MHz spacing and a short settle; those figures
+are history, not the state.
+
+| figure (nominal code 2) | tt | ss | ff |
+|---|---|---|---|
+| tau_sw, M2 gate edge (rise / fall) | 74.4 ps (61.5 / 87.3) | 97.4 ps (86.8 / 108.0) | 61.7 ps (50.9 / 72.5) |
+| tau_sw, conduction (Id(Vg) of M2) | 24.6 ps | 22.2 ps | 23.6 ps |
+| CCG (per RF-pin current, the row's) | -8.12 dB | -8.29 dB | -7.99 dB |
+| formula 2a/pi sinc (gate-edge tau) | -4.38 dB | -4.71 dB | -4.24 dB |
+| gain error (the row) | **-3.74 dB** | **-3.57 dB** | **-3.75 dB** |
+| transducer current gain (per Norton short-circuit current) | -30.60 dB | -31.21 dB | -29.72 dB |
+| voltage conversion gain into the IF load | +4.28 dB | +3.91 dB | +4.77 dB |
+| Z_in per side, S11 (50 ohm) | 489 - j390 ohm, -1.09 dB | 500 - j432 ohm, -0.99 dB | 463 - j329 ohm, -1.24 dB |
+| G1 node with the LO running: G, C, pole | 1.34 mS, 64.7 fF, 3.29 GHz | 1.22 mS, 64.7 fF, 2.99 GHz | 1.54 mS, 64.7 fF, 3.80 GHz |
+| IIP3 at -30 / -20 dBm per tone (IM3 slope) | +0.96 / +0.85 dBm (3.01) | +0.46 / +0.30 dBm (3.01) | +1.49 / +1.37 dBm (3.01) |
+| core current, RF off, worst code (7) | 1.597 mA | 1.262 mA | 1.942 mA |
+| 2 f_LO common mode at the IF pins | 9.9 mV | 18.2 mV | 7.7 mV |
+| DSB NF (frozen-LO model, conduction tau as transition weight) | 24.98 dB | 25.13 dB | 24.58 dB |
+
+LO feedthrough over the 8 MC runs at tt: median -46.8 dBc (the row's typical), worst -40.3 dBc
+(run 1); the corner values of the symmetric netlist (-135 to -149 dBc) are the simulator's
+floor. Codes 0 and 7 at tt: gain error -3.21 and -4.73 dB (tau_sw 73.6 and 76.4 ps).
+
+**The gain row fails by ~3.7 dB at every condition and code**: it had passed (+0.30 dB at tt)
+only because tau_sw was read off the displacement spikes on the M2 drain currents and came out
+near T_LO/2, where the formula's sinc is -4 dB. With the gate edge the formula is -4.4 dB at
+a = 1 and CCG is -8.1 dB: the mirror copies ~4 dB less than the formula asks, because at
+2.4 GHz the M1 diode node G1 (1.34 mS in parallel with 65 fF, pole 3.3 GHz with the LO running)
+passes part of the pin current into its capacitance, not the diode. Even the conduction
+tau_sw (a formula 0.4 dB higher) leaves -4.1 dB. The row stays open with this cause
+(specs/open_rows.yaml); the fix is a G1 node with more conductance per fF (issue 17).
+
+**Against an independent re-measurement** (issue 15's text: its own benches, tt, code 2): gate
+edge 73 / 96 / 60 ps (here 74.4 / 97.4 / 61.7), conduction ~22 ps (24.6), gain error ~-3.8 dB
+(-3.74), transducer gain -30.8 dB (-30.60), G1 pole ~3.2 GHz running (3.29), 2 f_LO common mode
+9.8 mV (9.9), worst-code current 1.60 mA (1.597). The Gilbert cell likewise: 2 f_LO common mode
+72 mV (71.8); transducer gain -20.7 dB at -20 dBm per tone, where the cell is 0.9 dB into
+compression (fundamental slope 0.92), against -19.79 dB here at -30 dBm. The measurement code
+itself is held by known answers (tests/test_known_answer.py): an ideal commutator with a
+trapezoidal LO (tau_sw within 0.1 ps of the drawn edge, CCG within 0.03 dB of 2a/pi sinc), a
+cubic (IIP3 within 0.1 dB of its analytic +5 dBm), Z_in, pole, transducer and voltage gain of an
+RC input within 1 %, and the planted swaps and the half-gain copy.
+
+**What changed in the benches** (chirmix/benches/gain.py, switching.py, signoff.py): the two-tone
+plan (2.400 / 2.415 GHz: IM3 at 5 and 40 MHz, clear of every second-order product; with 5 MHz
+spacing both IM3 bins sat on one, and the extracted SCM's IM3 slope bent to 2.3-2.8 at ss/ff);
+the two-tone record 130 ns after the tones start (the IF pole's ringing leaked into the IM3
+bins 30 ns after); the nominal code's gain point is the -30 dBm two-tone run (the lower IIP3
+level); the core current at the worst code with RF off; the feedthrough typical from the MC
+median; NF's transition weight from the conduction tau_sw (issue 16 replaces the NF model).
+
+## Before issue 15 (the earlier tau_sw; history)
+
 **6 of 8 schematic rows pass**: IF frequency, core current (1.24 mA typical at a = 1, 1.92 mA
 worst at ff and the top code), trim monotonic (tt/ss/ff and 8 MC runs, smallest step 0.80 dB),
 IIP3 (+0.85 dBm typical, +0.28 dBm worst at ss), LO feedthrough (-40.7 dBc worst MC run, 12 MHz
