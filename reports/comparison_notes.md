@@ -1,10 +1,46 @@
-## Which topology meets which row at 1.0 V, and why
+## On the corrected measurements (issue 15)
 
-Figures from the tables above: the schematic columns are both blocks' signoff sets (5 MOS corners
-x -40/27/85 C, 40-run Monte Carlo); the Gilbert post-layout column is its signoff set too; the
-SCM post-layout column is its CI set (tt/ss/ff at 27 C, no Monte Carlo), because its post-layout
-signoff set (648 runs, ~3 h here) was not run in this issue. CI holds the CI sets of all four
-(`make test`).
+The tables above are now the blocks' **CI sets** (tt/ss/ff at 27 C, 8-run Monte Carlo on the
+schematic; the post-layout columns without Monte Carlo), re-measured with the physical tau_sw,
+the gain on one reference, the two-level IIP3 and the worst-code core current
+(docs/ports.md). The signoff sets behind earlier versions of this page used the withdrawn
+tau_sw and have not been rerun (`make signoff`, ~3 h here); the paragraphs after this section
+are kept as the reasoning of that time and are marked where the new figures overturn them.
+
+- **Source-referred gain.** The transducer current gain (IF current per Norton short-circuit
+  current of the 50 ohm-per-side source) is **-30.6 dB for the SCM and -19.8 dB for the Gilbert
+  cell** at tt (-31.2 / -20.4 dB at ss, -29.7 / -19.3 dB at ff): the Gilbert cell turns 11 dB
+  more of what the source offers into IF current. Into their own IF loads the voltage gains are
+  +4.3 dB (SCM) and +7.7 dB (Gilbert). Neither input is matched: the SCM's pin is 489 - j390
+  ohm (S11 -1.1 dB), the Gilbert cell's 349 - j1316 ohm (S11 -0.16 dB). The gain row's CCG
+  divides by a different current in each block (SCM: the pin current; Gilbert: the quad's tail
+  current) and cannot compare them.
+- **The gain row.** The SCM misses it by 3.6-3.8 dB at a = 1 at every condition (-3.2 dB at
+  code 0, -4.9 dB at code 7): its pass was an artefact of the earlier tau_sw. The cause is the
+  M1 diode node at 2.4 GHz (1.34 mS in parallel with 65 fF, pole 3.3 GHz with the LO running).
+  The Gilbert cell fails it on the high side at tt and ss (+1.05 / +1.36 dB): its passive sine
+  LO has a gate edge of 155 ps at every corner, while its pairs conduct over 67-73 ps of it;
+  with the conduction tau_sw its error would be -0.6 dB. Post-layout the Gilbert cell's
+  wiring takes 0.5 dB of CCG and brings it inside (+0.56 / +0.88 / +0.09 dB).
+- **IIP3** (two levels, IM3 slope 2.9-3.0): SCM +0.96 / +0.46 / +1.49 dBm, Gilbert -5.9 /
+  -5.75 / -6.5 dBm on the schematic; post-layout the SCM holds tt and ff and falls at ss (the
+  LO nets' wiring), the Gilbert cell -5.6 to -6.25 dBm.
+- **NF** (frozen-LO model, now weighted by the conduction tau_sw; issue 16 replaces the model
+  with a running-LO one): SCM 24.6-25.1 dB, Gilbert 18.4-19.2 dB against 18 dB.
+- **Core current** (RF off, worst code): SCM 1.60 / 1.26 / 1.94 mA (code 7), Gilbert 1.36 /
+  1.20 / 1.62 mA.
+
+**Recommendation, revised.** On the corrected measurements the first SCM design is not the
+better mixer of the two built: it gives away 11 dB of source-referred gain and ~6 dB of NF to
+the Gilbert cell and misses its own gain row by ~3.7 dB everywhere. What it keeps is what the
+brief chose it for: IIP3 above 0 dBm at every CI corner on the schematic (the Gilbert cell
+misses by ~6 dB), a signal path whose headroom does not follow the rail, and the trim. The SCM
+topology stays the candidate only through a second design (issue 17) that fixes its input
+node (the gain row with the physical tau_sw, and the transducer gain and NF that follow from
+it); if the lab needs a mixer before that, the Gilbert cell is the better of the two on gain and
+noise, and its IIP3 is the wall to work on (issue 19).
+
+## Before issue 15 (earlier tau_sw and one IIP3 level; the reasoning of that time)
 
 - **Both pass**: IF frequency; core area (0.0021-0.0022 mm2 inside each core's guard ring
   against 0.02 mm2; the whole blocks are 0.027 and 0.058 mm2, said in each datasheet).
@@ -71,7 +107,7 @@ transconductor at half width therefore leaves the Gilbert cell's gain row inside
 (-20.9 dBc against -40 dBc) and by LVS (device size), tests/test_gilbert_benches.py and
 tests/test_layout_gilbert_block.py.
 
-**Recommendation: the SCM mixer**, with its input-node and gate-node loss fixed before
+**Recommendation of that time (superseded above): the SCM mixer**, with its input-node and gate-node loss fixed before
 tape-out, and only then. What decides it: at 1.0 V it is the only candidate whose IIP3 holds
 over the corners on the schematic (it fails only at ss -40 C, by 1.5 dB, where the Gilbert cell
 misses by about 6 dB at every corner), its signal-path headroom does not depend on the rail
