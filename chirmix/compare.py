@@ -20,6 +20,7 @@ from .benches import gain, dcop
 from .blocks import BLOCKS
 from .corners import process
 from .signoff import TABLE, P_TWO_TONE, results_path, _check
+from .datasheet import nominal_point
 
 VDDS = (1.2, 1.1, 1.0, 0.9)
 # the signal-path devices of each block (the stack the brief's headroom claim is about); the
@@ -207,12 +208,6 @@ def page(sweep: dict) -> str:
     return "\n".join(L)
 
 
-def _nominal(res: dict, cond: str, name: str) -> dict | None:
-    per = res["extra"]["per_code"].get(cond, {})
-    nom = BLOCKS[name].nominal_code
-    return per.get("null" if nom is None else str(nom))
-
-
 def reference_table(views: dict) -> list[str]:
     """Both blocks on the source-referred figures (chirmix.benches.gain, docs/ports.md "Gain on
     one reference"), per view and corner at 27 C, nominal code, two tones at -30 dBm each."""
@@ -233,7 +228,7 @@ def reference_table(views: dict) -> list[str]:
         for cond in res["extra"]["per_code"]:
             if "_mc" in cond or not cond.endswith("_27C_1V"):
                 continue
-            m = _nominal(res, cond, name)
+            m = nominal_point(res["extra"], cond, BLOCKS[name].nominal_code)
             if m is None or "gt_db" not in m:
                 continue
             L.append(f"| {name} | {view} | {cond.replace('_27C_1V', '')} | {m['gt_db']:.2f} | {m['ccg_db']:.2f} | "

@@ -135,6 +135,12 @@ def _formula_db(a, tau_ps) -> str:
     return f"{20 * math.log10(2 * a / math.pi * math.sin(x) / x):.2f}"
 
 
+def nominal_point(ex, cond: str, nom):
+    """The gain point of the nominal code at a condition (keys are strings after JSON)."""
+    per = ex["per_code"].get(cond, {})
+    return per.get(nom, per.get("null" if nom is None else str(nom)))
+
+
 def _conds(ex) -> list[str]:
     """The corner conditions of a results file (no Monte Carlo runs), in run order."""
     return [c for c in ex["per_code"] if "_mc" not in c]
@@ -148,7 +154,6 @@ def reference_section(ex, block) -> list[str]:
     """The gain on one reference for every block, per condition (nominal code, two tones at
     -30 dBm each), the switching edges, IIP3 from two levels and the core current."""
     nom = block.nominal_code
-    key = "null" if nom is None else nom
     L = ["## Gain on one reference (nominal code, two tones at -30 dBm each)\n",
          "CCG (row) divides by the block's RF current of the gain row (SCM: the RF pin current; "
          "Gilbert: the quad's tail current); CCG per pin divides by the RF-pin current; transducer "
@@ -162,7 +167,7 @@ def reference_section(ex, block) -> list[str]:
          "Z_in (ohm) | S11 (dB) | node G (mS), C (fF) | pole (GHz) | conversion phase (deg) |",
          "|---|---|---|---|---|---|---|---|---|---|"]
     for c in _conds(ex):
-        m = ex["per_code"][c].get(nom, ex["per_code"][c].get(str(key)))
+        m = nominal_point(ex, c, nom)
         if m is None or "gt_db" not in m:
             continue
         L.append(f"| {c} | {m['ccg_db']:.2f} | {m['ccg_pin_db']:.2f} | {m['gt_db']:.2f} | "
@@ -175,7 +180,7 @@ def reference_section(ex, block) -> list[str]:
           "| condition | gate rise (ps) | gate fall (ps) | tau_sw gate (ps) | conduction rise (ps) | "
           "conduction fall (ps) | tau_sw conduction (ps) |", "|---|---|---|---|---|---|---|"]
     for c in _conds(ex):
-        m = ex["per_code"][c].get(nom, ex["per_code"][c].get(str(key)))
+        m = nominal_point(ex, c, nom)
         if m is None or "tau_gate_rise_ps" not in m:
             continue
         L.append(f"| {c} | {m['tau_gate_rise_ps']:.1f} | {m['tau_gate_fall_ps']:.1f} | {m['tau_sw_ps']:.1f} | "
@@ -212,8 +217,7 @@ def lo_section(ex, records, nom) -> list[str]:
     L += ["| condition | f_LO diff (dBc at -30 dBm, floor) | f_LO common mode (mV) | 2 f_LO common mode (mV) "
           "| 2 f_LO differential (mV) |", "|---|---|---|---|---|"]
     for c in _conds(ex):
-        per = ex["per_code"][c]
-        m = per.get(nom, per.get("null" if nom is None else str(nom)))
+        m = nominal_point(ex, c, nom)
         if m is not None and "lo2_cm_mv" in m:
             L.append(f"| {c} | {m['lo_if_feedthrough']:.1f} | {m['lo_cm_mv']:.2f} | "
                      f"{m['lo2_cm_mv']:.2f} | {m['lo2_diff_mv']:.3f} |")

@@ -128,8 +128,12 @@ chirmix/rfpath.py       static RF path, schematic against both post-layout views
 chirmix/blocks_pex_gilbert.py   the Gilbert cell with its extracted core rows
 chirmix/compare.py      both blocks side by side, supply sweep (reports/comparison.md)
 specs/open_rows.yaml    rows that fail today, with cause and fix; the CI gate holds them strictly
-reports/scm/            generated, committed: datasheet.md, summary.json, trim/offset/spectrum plots
-reports/gilbert/        generated, committed: the Gilbert cell's datasheet.md and summary.json
+reports/scm/            generated, committed: datasheet.md (signoff set; stale until make signoff reruns
+                        it after issue 15), summary.json, plots; ci/: the CI set's datasheet (the
+                        current figures: python -m chirmix.signoff --set ci --report-only --out reports/scm/ci)
+reports/gilbert/        the same for the Gilbert cell
+chirmix/benches/switching.py  tau_sw from the physical switching: gate edge, and conduction from Id(Vg)
+tests/cases/known_answer/     the known-answer mixer (ideal commutator, cubic) for the measurement tests
 reports/comparison.md   generated (chirmix.compare): both blocks on every row, supply sweep, papers;
                         reports/comparison_notes.md is its hand-written reasoning, appended
 reports/devices/        generated, committed: gmid.csv, mismatch.csv, passives.csv, corners.csv, devices.png
