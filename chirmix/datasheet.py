@@ -118,6 +118,9 @@ def write(block, table, records, results, stats, out: Path, layout: tuple | None
         L += layout_section(lrecs, lsum, block.name)
     if pex:
         L += pex_section(records, pex, block.name)
+        for v, (recs, res) in pex.items():
+            if recs is not None:
+                L += reference_section(res["extra"], block, f"Post-layout ({v} extraction): ")
         views += [(f"pex-{v}", recs) for v, (recs, _) in pex.items() if recs]
     (out / "datasheet.md").write_text("\n".join(L) + "\n")
     summary = [{"name": rec["id"], "unit": rec["unit"], "view": view,
@@ -150,11 +153,12 @@ RF_WHAT = {"scm": "the M1 diode node G1 (behind the DC block)", "gilbert": "the 
            "transconductor gates hang on it through their DC blocks)"}
 
 
-def reference_section(ex, block) -> list[str]:
+def reference_section(ex, block, view: str = "") -> list[str]:
     """The gain on one reference for every block, per condition (nominal code, two tones at
-    -30 dBm each), the switching edges, IIP3 from two levels and the core current."""
+    -30 dBm each), the switching edges, IIP3 from two levels and the core current; view: a
+    heading prefix for a post-layout view's figures."""
     nom = block.nominal_code
-    L = ["## Gain on one reference (nominal code, two tones at -30 dBm each)\n",
+    L = [f"## {view}Gain on one reference (nominal code, two tones at -30 dBm each)\n",
          "CCG (row) divides by the block's RF current of the gain row (SCM: the RF pin current; "
          "Gilbert: the quad's tail current); CCG per pin divides by the RF-pin current; transducer "
          "gain divides by the differential Norton short-circuit current (the current the pins "

@@ -15,6 +15,15 @@ are kept as the reasoning of that time and are marked where the new figures over
   ohm (S11 -1.1 dB), the Gilbert cell's 349 - j1316 ohm (S11 -0.16 dB). The gain row's CCG
   divides by a different current in each block (SCM: the pin current; Gilbert: the quad's tail
   current) and cannot compare them.
+- **Post-layout, on the source-referred gain.** The layout costs the SCM -0.37 / -1.32 / -0.29
+  dB of transducer gain (tt/ss/ff) and the Gilbert cell -2.15 / -2.21 / -2.13 dB, the opposite
+  of what the post-layout gain row says (SCM CCG delta -3.1 / -3.9 / -2.6 dB, Gilbert -0.49 /
+  -0.48 / -0.54 dB). The row divides by each block's own RF current: the SCM's extracted G1
+  node (125 fF with the block wiring, pole 1.7 GHz) draws more pin current, so less of the pin
+  current is copied while about as much of the source's reaches the IF; the Gilbert cell's
+  wiring C on its RF pins and gates lowers the gate voltage the source develops, and its tail
+  current with it, which the row's per-tail CCG does not see. The row's definition is fixed
+  (specs/mixer.yaml) and stays; this is why the comparison is made on the transducer gain.
 - **The gain row.** The SCM misses it by 3.6-3.8 dB at a = 1 at every condition (-3.2 dB at
   code 0, -4.9 dB at code 7): its pass was an artefact of the earlier tau_sw. The cause is the
   M1 diode node at 2.4 GHz (1.34 mS in parallel with 65 fF, pole 3.3 GHz with the LO running).

@@ -137,3 +137,37 @@ Gain per condition and code (CCG in dB; delta = post-layout - schematic, limit +
 | ss_wcs_wcs_27C_1V | null | -4.62 | -5.09 | -0.47 |
 | ff_bcs_bcs_27C_1V | null | -5.35 | -5.89 | -0.54 |
 
+## Post-layout (own extraction): Gain on one reference (nominal code, two tones at -30 dBm each)
+
+CCG (row) divides by the block's RF current of the gain row (SCM: the RF pin current; Gilbert: the quad's tail current); CCG per pin divides by the RF-pin current; transducer gain divides by the differential Norton short-circuit current (the current the pins would take if shorted: i_P - i_N = 2 I_peak); voltage gain is V_IF,diff at 10 MHz over V_RF,diff at the pins, into the block's own IF load; Z_in = V_RF,diff / I_pin,diff (per side), S11 against 50 ohm per side; the input node is the RF pin (both transconductor gates hang on it through their DC blocks), its admittance I_pin / V_node = G + jwC and its pole G / 2piC; the conversion phase is angle(I_IF) - angle(I_RF,Norton) + angle(V_LO), all with the LO running.
+
+| condition | CCG row (dB) | CCG per pin (dB) | transducer (dB) | voltage gain (dB) | Z_in (ohm) | S11 (dB) | node G (mS), C (fF) | pole (GHz) | conversion phase (deg) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_typ_typ_27C_1V | -5.41 | -3.92 | -21.94 | 5.62 | 38 -388j | -0.21 | 0.25, 169.5 | 0.23 | -25 |
+| ss_wcs_wcs_27C_1V | -5.09 | -4.49 | -22.56 | 5.55 | 37 -390j | -0.21 | 0.24, 168.6 | 0.23 | -28 |
+| ff_bcs_bcs_27C_1V | -5.89 | -3.46 | -21.41 | 5.46 | 38 -385j | -0.21 | 0.25, 170.8 | 0.23 | -22 |
+
+Switching (nominal code, LO-only segment 30-45 ns): gate edge = 10-90 % of the gate drive's own swing / 0.8; conduction = the same on i_A / (i_A + i_B) with each current from the device's DC Id(Vg) at the running drain and source levels.
+
+| condition | gate rise (ps) | gate fall (ps) | tau_sw gate (ps) | conduction rise (ps) | conduction fall (ps) | tau_sw conduction (ps) |
+|---|---|---|---|---|---|---|
+| tt_typ_typ_27C_1V | 154.8 | 154.8 | 154.8 | 75.8 | 74.1 | 74.9 |
+| ss_wcs_wcs_27C_1V | 154.8 | 154.8 | 154.8 | 70.5 | 68.7 | 69.6 |
+| ff_bcs_bcs_27C_1V | 154.9 | 154.8 | 154.8 | 80.8 | 79.1 | 79.9 |
+
+IIP3 from two two-tone levels 10 dB apart (the row holds the lower level's; the IM3 slope must be 3 +- 0.2, else the intercept is not valid: it may fail the row, with the lower of the two figures, and never pass it, which is an error):
+
+| condition | IIP3 at -30 dBm (dBm) | IIP3 at -20 dBm (dBm) | IM3 slope | fundamental slope |
+|---|---|---|---|---|
+| tt_typ_typ_27C_1V | -5.71 | -5.45 | 2.87 | 0.92 |
+| ss_wcs_wcs_27C_1V | -5.61 | -5.32 | 2.87 | 0.93 |
+| ff_bcs_bcs_27C_1V | -6.25 | -5.84 | 2.83 | 0.91 |
+
+Core current (the row): LO running, RF off, DAC at 0, at the worst code (the largest DC supply current over the codes, LO frozen):
+
+| condition | worst code | current (mA) |
+|---|---|---|
+| tt_typ_typ_27C_1V | - (no trim) | 1.349 |
+| ss_wcs_wcs_27C_1V | - (no trim) | 1.190 |
+| ff_bcs_bcs_27C_1V | - (no trim) | 1.599 |
+

@@ -145,3 +145,37 @@ Gain per condition and code (CCG in dB; delta = post-layout - schematic, limit +
 | ss_wcs_wcs_27C_1V | 2 | -8.29 | -12.23 | -3.95 |
 | ff_bcs_bcs_27C_1V | 2 | -7.99 | -10.63 | -2.64 |
 
+## Post-layout (own extraction): Gain on one reference (nominal code, two tones at -30 dBm each)
+
+CCG (row) divides by the block's RF current of the gain row (SCM: the RF pin current; Gilbert: the quad's tail current); CCG per pin divides by the RF-pin current; transducer gain divides by the differential Norton short-circuit current (the current the pins would take if shorted: i_P - i_N = 2 I_peak); voltage gain is V_IF,diff at 10 MHz over V_RF,diff at the pins, into the block's own IF load; Z_in = V_RF,diff / I_pin,diff (per side), S11 against 50 ohm per side; the input node is the M1 diode node G1 (behind the DC block), its admittance I_pin / V_node = G + jwC and its pole G / 2piC; the conversion phase is angle(I_IF) - angle(I_RF,Norton) + angle(V_LO), all with the LO running.
+
+| condition | CCG row (dB) | CCG per pin (dB) | transducer (dB) | voltage gain (dB) | Z_in (ohm) | S11 (dB) | node G (mS), C (fF) | pole (GHz) | conversion phase (deg) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_typ_typ_27C_1V | -11.24 | -11.24 | -30.97 | 3.99 | 244 -384j | -1.02 | 1.31, 125.3 | 1.66 | -128 |
+| ss_wcs_wcs_27C_1V | -12.23 | -12.23 | -32.53 | 3.31 | 283 -395j | -1.04 | 1.30, 111.9 | 1.85 | -116 |
+| ff_bcs_bcs_27C_1V | -10.63 | -10.63 | -30.01 | 4.57 | 254 -352j | -1.16 | 1.51, 125.2 | 1.93 | -168 |
+
+Switching (nominal code, LO-only segment 30-45 ns): gate edge = 10-90 % of the gate drive's own swing / 0.8; conduction = the same on i_A / (i_A + i_B) with each current from the device's DC Id(Vg) at the running drain and source levels.
+
+| condition | gate rise (ps) | gate fall (ps) | tau_sw gate (ps) | conduction rise (ps) | conduction fall (ps) | tau_sw conduction (ps) |
+|---|---|---|---|---|---|---|
+| tt_typ_typ_27C_1V | 93.9 | 120.1 | 107.0 | 35.8 | 32.9 | 34.4 |
+| ss_wcs_wcs_27C_1V | 155.8 | 152.3 | 154.1 | 25.1 | 24.5 | 24.8 |
+| ff_bcs_bcs_27C_1V | 77.9 | 104.1 | 91.0 | 32.4 | 29.8 | 31.1 |
+
+IIP3 from two two-tone levels 10 dB apart (the row holds the lower level's; the IM3 slope must be 3 +- 0.2, else the intercept is not valid: it may fail the row, with the lower of the two figures, and never pass it, which is an error):
+
+| condition | IIP3 at -30 dBm (dBm) | IIP3 at -20 dBm (dBm) | IM3 slope | fundamental slope |
+|---|---|---|---|---|
+| tt_typ_typ_27C_1V | 0.88 | 0.80 | 3.00 | 0.98 |
+| ss_wcs_wcs_27C_1V | -4.86 | -4.57 | 2.87 | 0.93 |
+| ff_bcs_bcs_27C_1V | 1.54 | 1.45 | 3.00 | 0.98 |
+
+Core current (the row): LO running, RF off, DAC at 0, at the worst code (the largest DC supply current over the codes, LO frozen):
+
+| condition | worst code | current (mA) |
+|---|---|---|
+| tt_typ_typ_27C_1V | 7 | 1.730 |
+| ss_wcs_wcs_27C_1V | 7 | 0.971 |
+| ff_bcs_bcs_27C_1V | 7 | 2.082 |
+
