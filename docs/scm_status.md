@@ -47,6 +47,17 @@ passes part of the pin current into its capacitance, not the diode. Even the con
 tau_sw (a formula 0.4 dB higher) leaves -4.1 dB. The row stays open with this cause
 (specs/open_rows.yaml); the fix is a G1 node with more conductance per fF (issue 17).
 
+**Post-layout (CI set, own extraction with the block wiring):** CCG -11.24 / -12.23 / -10.63
+dB (delta -3.13 / -3.95 / -2.64 dB, the open row), gain error -6.36 / -6.28 / -6.02 dB with the
+gate edge measured on the extracted G2 nets (107 / 154 / 91 ps: the routed LO nets slow the TGs;
+conduction 34 / 25 / 31 ps), IIP3 +0.88 / -4.86 / +1.54 dBm (IM3 slope 3.00 / 2.87 / 3.00),
+worst-code current 1.73 / 0.97 / 2.08 mA (ff fails: new open row), NF 25.1 / 25.6 / 24.7 dB.
+The G1 node carries 125 fF (pole 1.7 GHz) against 65 fF on the schematic. On the source's
+reference the layout costs much less than the row says: the transducer gain moves -0.37 /
+-1.32 / -0.29 dB (-30.97 / -32.53 / -30.01 dB), because the extra G1 C also draws more pin
+current, which the row's per-pin CCG divides by (the independent re-measurement found -0.37 dB
+too). The row's definition is fixed and stays.
+
 **Against an independent re-measurement** (issue 15's text: its own benches, tt, code 2): gate
 edge 73 / 96 / 60 ps (here 74.4 / 97.4 / 61.7), conduction ~22 ps (24.6), gain error ~-3.8 dB
 (-3.74), transducer gain -30.8 dB (-30.60), G1 pole ~3.2 GHz running (3.29), 2 f_LO common mode
