@@ -39,6 +39,10 @@ T_RF_ON = 45e-9
 T_SETTLE_ONE = 75e-9
 T_SETTLE_TWO = 175e-9
 T_STEP = 10e-12          # 5 ps changes CCG by < 0.05 dB (checked at tt, code 2)
+# The higher IIP3 level only gives IIP3 (and the IF frequency): at 20 ps its IIP3 is within
+# 0.02 dB of the 10 ps figure (SCM at tt and ss, measured) for 30 % less run time; its tau_sw
+# and CCG (+5 ps, +0.04 dB) are not used for any row.
+T_STEP_IIP3_HI = 20e-12
 
 
 def f_res(two_tone: bool) -> float:
@@ -50,7 +54,8 @@ def t_settle(two_tone: bool) -> float:
 
 
 def job(block: Block, cond: Condition, code=None, p_dbm: float = -20.0, two_tone: bool = True,
-        fault: str | None = None, netlist: str | None = None, tag: str = "") -> sim.Job:
+        fault: str | None = None, netlist: str | None = None, tag: str = "",
+        t_step: float = T_STEP) -> sim.Job:
     net = netlist or block.netlist(fault=fault)
     t_end = t_settle(two_tone) + 1 / f_res(two_tone)
     tones = [(c.F_RF1, p_dbm)] + ([(c.F_RF2, p_dbm)] if two_tone else [])
@@ -72,7 +77,7 @@ def job(block: Block, cond: Condition, code=None, p_dbm: float = -20.0, two_tone
         tlines, _ = sw.table_lines(s, net, code)
         lines += tlines
         table = sw.table_control(s, cond.vdd)
-    ctl = (f"tran {T_STEP:g} {t_end:g} 0 {T_STEP:g}\n"
+    ctl = (f"tran {t_step:g} {t_end:g} 0 {t_step:g}\n"
            + "".join(f"let {k} = {e}\n" for k, e in vecs.items())
            + "wrdata tr.txt " + " ".join(vecs) + "\n" + table)
     # the sense vectors the IF and RF expressions read (one per branch)
@@ -142,17 +147,22 @@ def measure(r: sim.Result, block: Block, code, p_dbm: float, two_tone: bool = Tr
     phase = (cmath.phase(at("iif", c.F_IF)) - cmath.phase(norton_phasor(c.F_RF1, i_n, t0))
              + cmath.phase(at("vlo", c.F_LO)))
     band = (f > 0) & (f <= 12.5e6)
+    # a planted IF short leaves no IF voltage: its voltage figures are NaN or -inf (never a row
+    # value: the spec checker refuses a non-finite one)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        feed = db20(abs(at("vif", c.F_LO)) / abs(at("vif", c.F_IF))) + (p_dbm + 30.0)
+        gv = db20(abs(at("vif", c.F_IF)) / abs(at("vrf", c.F_RF1)))
     out = {"ccg_db": db20(ccg), "formula_db": db20(formula), "gain_error": db20(ccg) - db20(formula),
            **taus, "a": a, "if_frequency": float(f[band][np.argmax(np.abs(spec["iif"][band]))]) / 1e6,
            # LO feedthrough referred to a -30 dBm RF input (the IF tone scales with the RF level)
-           "lo_if_feedthrough": db20(abs(at("vif", c.F_LO)) / abs(at("vif", c.F_IF))) + (p_dbm + 30.0),
+           "lo_if_feedthrough": feed,
            "lo_cm_mv": abs(at("vcm", c.F_LO)) * 1e3, "lo2_cm_mv": abs(at("vcm", 2 * c.F_LO)) * 1e3,
            "lo2_diff_mv": abs(at("vif", 2 * c.F_LO)) * 1e3,
            "idd_ma": float(np.mean(t["idd"][rec])) * 1e3, "p_dbm": p_dbm,
            "i_rf_ua": i_rf * 1e6, "i_pin_ua": i_pin * 1e6, "i_if_ua": i_if * 1e6, "i_n_ua": i_n * 1e6,
            # the gain on one reference for both blocks
            "ccg_pin_db": db20(i_if / i_pin), "gt_db": db20(i_if / i_n),
-           "gv_db": db20(abs(at("vif", c.F_IF)) / abs(at("vrf", c.F_RF1))),
+           "gv_db": gv,
            "zin_re": z_in.real, "zin_im": z_in.imag, "s11_db": db20(abs((z_in - c.RS) / (z_in + c.RS))),
            "node_g_ms": y_node.real * 1e3, "node_c_ff": c_node * 1e15,
            "pole_ghz": y_node.real / (2 * math.pi * c_node) / 1e9 if c_node > 0 else math.inf,
