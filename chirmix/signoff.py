@@ -110,8 +110,7 @@ def run_block(block: Block, set_name: str, ref: Reference | None = None) -> tupl
 
     p = Plan()
     for cd in conds:
-        p.add(("two", cd), gain.job(block, cd, nom, P_TWO_TONE, two_tone=True,
-                                    t_step=gain.T_STEP_IIP3_HI), first=True)
+        p.add(("two", cd), gain.job(block, cd, nom, P_TWO_TONE, two_tone=True), first=True)
         # the lower IIP3 level, and the nominal code's gain point
         p.add(("one", cd, nom), gain.job(block, cd, nom, P_SMALL, two_tone=True), first=True)
         for code in codes_at(block, cd, full, pex):

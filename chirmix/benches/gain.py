@@ -39,10 +39,9 @@ T_RF_ON = 45e-9
 T_SETTLE_ONE = 75e-9
 T_SETTLE_TWO = 175e-9
 T_STEP = 10e-12          # 5 ps changes CCG by < 0.05 dB (checked at tt, code 2)
-# The higher IIP3 level only gives IIP3 (and the IF frequency): at 20 ps its IIP3 is within
-# 0.02 dB of the 10 ps figure (SCM at tt and ss, measured) for 30 % less run time; its tau_sw
-# and CCG (+5 ps, +0.04 dB) are not used for any row.
-T_STEP_IIP3_HI = 20e-12
+# Not coarser for the higher IIP3 level either: at 20 ps its IIP3 was within 0.02 dB of 10 ps
+# on the SCM schematic at tt and ss, but 0.43 dB off on the extracted SCM at ss (-4.14 against
+# -4.57 dBm), which bent the two-level IM3 slope out of its window.
 
 
 def f_res(two_tone: bool) -> float:

@@ -90,15 +90,19 @@ What `make test` (CI) holds:
 The tests run in two processes (pytest-xdist, `-n 2 --dist loadfile`: one test module per
 process at a time), so the single-threaded layout, DRC/LVS and extraction stages overlap the
 ngspice benches; the run ends with the wall time of each stage (test module) and the total.
-Measured CI time: the landing CI of stop 12 (this suite on the two-core CI machine)
-ran in 1295 s (21.6 min), inside the brief's 60 min and the 45 min target; the end of its log
-gives the stage times. The rehearsal `taskset -c 0,1 bash .ci/run` on a fresh clone, on this
-workplace's eight-core machine with other jobs on the remaining cores, is slower and is not
-the CI figure: 38.1 min at the start of stop 13, 45.2 min (175 passed) on the code with the
-block wiring in both post-layout views (stages: SCM CI benches 25.1 min, Gilbert benches 16.5,
-test_pex_benches 6.8, every layout module under 2.2; the two processes overlap). Next cuts if
-the suite grows: a shorter trnoise record in the CI short form and the duplicated SCM core and
-block extraction between tests/test_pex_benches.py and the post-layout CI bench.
+Measured CI time: the landing CI of stop 13 ran in 944 s on this workplace's eight-core
+machine. The rehearsal `taskset -c 0,1 bash .ci/run` on a fresh clone (two pinned cores, other
+jobs on the remaining six) is the two-core figure: 45.2 min (175 passed) at stop 13; 48.2 min
+(193 passed) with the issue-15 measurements (stages: SCM CI benches 34.7 min, Gilbert benches
+25.9, test_pex_benches 6.2, every layout module under 1.8; the two processes overlap), 3 min
+over the 45 min target and well inside the 120 min limit. A 20 ps step for the higher IIP3
+level would have saved ~30 % of those runs, but moved the extracted SCM's IIP3 at ss by
+0.43 dB, so it was not taken. What issue 15 added: a second
+two-tone level per condition and view, the two-tone record 100 ns longer (the IF pole's
+ringing), the worst-code core-current run and the Id(Vg) sweep in every gain run (< 1 s).
+Next cuts if the suite grows: a shorter trnoise record in the CI short form (issue 16 replaces
+that cross-check) and the duplicated SCM core and block extraction between
+tests/test_pex_benches.py and the post-layout CI bench.
 kpex is not part of `make test` (its install and its bench set add ~10 min); `make signoff`
 runs it. `JOBS=N` sets the number of parallel ngspice jobs (default: all cores).
 

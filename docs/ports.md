@@ -90,8 +90,10 @@ measures a row measures it this way. What a bench idealises is said here and in 
 - **IIP3**: two two-tone runs 10 dB apart (-20 and -30 dBm per tone, nominal code): IIP3 = P_in +
   (P_fund - P_IM3)/2 on the IF current at each level, with P_in the per-tone available power and
   P_IM3 the larger of the two IM3 products (5 and 40 MHz). The IM3 slope between the levels
-  must be 3 +- 0.2; a run outside it is an error (not a figure). The row holds the lower level's
-  value; the higher level's is reported beside it. The two-tone record starts 130 ns after the
+  must be 3 +- 0.2; outside it the intercept is not valid: it may fail the row (with the lower of
+  the two figures) but never pass it, which is an error. The row holds the lower level's
+  value; the higher level's is reported beside it (both runs at a 10 ps step: at 20 ps the
+  extracted SCM's IIP3 at ss moved 0.43 dB). The two-tone record starts 130 ns after the
   tones switch on (12 time constants of the IF pole; a record 30 ns after leaked the pole's
   ringing into the IM3 bins, see chirmix/benches/gain.py).
 - **P1dB**: compression sweep of one tone; input power where CCG has fallen 1 dB.
