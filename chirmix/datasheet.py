@@ -250,7 +250,9 @@ def pex_section(sch_records, pex: dict, name: str = "scm") -> list[str]:
          "inside the schematic devices of the rest of the block. Own: chirmix.extract (wire/via R on the "
          "signal and LO nets, ground and coupling C, from the kit's itf and extraction tables). "
          "kpex: klayout-pex 2.5D, capacitance only (no wire R). tau_sw for the gain-error row is "
-         "the schematic's at the same condition and code (the commutated branches merge inside the extraction). "
+         "the gate edge measured on the view's own gate nets (own extraction: the extracted G2 nets "
+         "of the SCM, named through the LVS cross-reference; the Gilbert quad's gate drive); kpex, "
+         "whose nets kpex names, takes the schematic's at the same condition and code. "
          "Each column's worst value is over the conditions and codes that view ran (the CI short "
          "form of the post-layout view runs the nominal code at tt/ss/ff, without Monte Carlo).\n"]
     notes = []

@@ -113,7 +113,7 @@ Cross-check at tt_typ_typ_27C_1V (transient, trnoise source noise 4kT0/RS per si
 
 ## Post-layout: schematic | own extraction | kpex
 
-Post-layout = the three extracted core rows of the Gilbert cell (transconductors, quad, reuse and bleeder PMOS; each row kit LVS-matched on its own; the quad a cell of its own so its pins carry the tail and IF currents of the gain row) and the block's wiring outside them (the router's wires between the rows, DC-block plates, routes to the loads: whole-block own extraction minus the rows', chirmix.block_wiring) inside the schematic devices of the rest of the block. Own: chirmix.extract (wire/via R on the signal and LO nets, ground and coupling C, from the kit's itf and extraction tables). kpex: klayout-pex 2.5D, capacitance only (no wire R). tau_sw for the gain-error row is the schematic's at the same condition and code (the commutated branches merge inside the extraction). Each column's worst value is over the conditions and codes that view ran (the CI short form of the post-layout view runs the nominal code at tt/ss/ff, without Monte Carlo).
+Post-layout = the three extracted core rows of the Gilbert cell (transconductors, quad, reuse and bleeder PMOS; each row kit LVS-matched on its own; the quad a cell of its own so its pins carry the tail and IF currents of the gain row) and the block's wiring outside them (the router's wires between the rows, DC-block plates, routes to the loads: whole-block own extraction minus the rows', chirmix.block_wiring) inside the schematic devices of the rest of the block. Own: chirmix.extract (wire/via R on the signal and LO nets, ground and coupling C, from the kit's itf and extraction tables). kpex: klayout-pex 2.5D, capacitance only (no wire R). tau_sw for the gain-error row is the gate edge measured on the view's own gate nets (own extraction: the extracted G2 nets of the SCM, named through the LVS cross-reference; the Gilbert quad's gate drive); kpex, whose nets kpex names, takes the schematic's at the same condition and code. Each column's worst value is over the conditions and codes that view ran (the CI short form of the post-layout view runs the nominal code at tt/ss/ff, without Monte Carlo).
 
 - own: ci set, 32 ngspice runs, wall 2.8 min
 

@@ -120,7 +120,7 @@ Cross-check at tt_typ_typ_27C_1V (transient, trnoise source noise 4kT0/RS per si
 
 ## Post-layout: schematic | own extraction | kpex
 
-Post-layout = the extracted SCM core (M1 units, source switches, the four mirrors' M2 fingers, TG switches and pull-downs: every RF, LO-switch and IF path; kit LVS-matched) and the block's wiring outside it (DC-block plates, the G1, LO and IF routes: whole-block own extraction minus the core's, as capacitors on the top-level nets; chirmix.block_wiring) inside the schematic devices of the rest of the block. Own: chirmix.extract (wire/via R on the signal and LO nets, ground and coupling C, from the kit's itf and extraction tables). kpex: klayout-pex 2.5D, capacitance only (no wire R). tau_sw for the gain-error row is the schematic's at the same condition and code (the commutated branches merge inside the extraction). Each column's worst value is over the conditions and codes that view ran (the CI short form of the post-layout view runs the nominal code at tt/ss/ff, without Monte Carlo).
+Post-layout = the extracted SCM core (M1 units, source switches, the four mirrors' M2 fingers, TG switches and pull-downs: every RF, LO-switch and IF path; kit LVS-matched) and the block's wiring outside it (DC-block plates, the G1, LO and IF routes: whole-block own extraction minus the core's, as capacitors on the top-level nets; chirmix.block_wiring) inside the schematic devices of the rest of the block. Own: chirmix.extract (wire/via R on the signal and LO nets, ground and coupling C, from the kit's itf and extraction tables). kpex: klayout-pex 2.5D, capacitance only (no wire R). tau_sw for the gain-error row is the gate edge measured on the view's own gate nets (own extraction: the extracted G2 nets of the SCM, named through the LVS cross-reference; the Gilbert quad's gate drive); kpex, whose nets kpex names, takes the schematic's at the same condition and code. Each column's worst value is over the conditions and codes that view ran (the CI short form of the post-layout view runs the nominal code at tt/ss/ff, without Monte Carlo).
 
 - own: ci set, 37 ngspice runs, wall 6.8 min
 
