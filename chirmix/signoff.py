@@ -75,10 +75,10 @@ class Plan:
 
 
 class Reference:
-    """The schematic results of the same set, for a post-layout run: tau_sw per (condition,
-    code) (the extracted core merges the commutated branches, so tau_sw cannot be measured on
-    it) and the schematic CCG that the post-layout gain is compared with. A missing entry is an
-    error: the schematic set must have run the same condition and code."""
+    """The schematic results of the same set, for a post-layout run: the schematic CCG that the
+    post-layout gain is compared with, and tau_sw per (condition, code) for a view without named
+    gate nets (kpex: its own extraction measures tau_sw on the extracted gate nets). A missing
+    entry is an error: the schematic set must have run the same condition and code."""
 
     def __init__(self, results: dict):
         self.ex = results["extra"]
