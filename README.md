@@ -95,7 +95,9 @@ machine. The rehearsal `taskset -c 0,1 bash .ci/run` on a fresh clone (two pinne
 jobs on the remaining six) is the two-core figure: 45.2 min (175 passed) at stop 13; 48.2 min
 (193 passed) with the issue-15 measurements (stages: SCM CI benches 34.7 min, Gilbert benches
 25.9, test_pex_benches 6.2, every layout module under 1.8; the two processes overlap), 3 min
-over the 45 min target and well inside the 120 min limit. A 20 ps step for the higher IIP3
+over the 45 min target and well inside the 120 min limit; 54.3 min (193 passed) on the final
+code of issue 15 with the six other cores busy with both blocks' CI sets for 30 of those
+minutes (SCM CI benches 40.9 min). A 20 ps step for the higher IIP3
 level would have saved ~30 % of those runs, but moved the extracted SCM's IIP3 at ss by
 0.43 dB, so it was not taken. What issue 15 added: a second
 two-tone level per condition and view, the two-tone record 100 ns longer (the IF pole's
