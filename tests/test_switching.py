@@ -59,9 +59,9 @@ def test_conduction_from_a_threshold_table_is_shorter_than_the_gate_edge():
     gb = 1.0 - ga
     waves = {"a": ga, "b": gb, "d": np.zeros_like(T)}
     pair = sw.Switching(gates=(("a", None),), switches=(sw.Switch("a", "d"), sw.Switch("b", "d")))
-    linear = sw.conduction_tau(T, waves, {"vtblg": vg, "idt": vg * 1e-4}, 0.0, pair, F)
+    linear = sw.conduction_tau(T, waves, {"v-sweep": vg, "idt": vg * 1e-4}, 0.0, pair, F)
     assert linear["tau_ps"] == pytest.approx(60.0, rel=0.02)
-    square = sw.conduction_tau(T, waves, {"vtblg": vg, "idt": np.clip(vg - 0.6, 0, None) ** 2 + 1e-12},
+    square = sw.conduction_tau(T, waves, {"v-sweep": vg, "idt": np.clip(vg - 0.6, 0, None) ** 2 + 1e-12},
                                0.0, pair, F)
     assert square["tau_ps"] < 0.5 * linear["tau_ps"]
 
@@ -72,4 +72,4 @@ def test_both_switches_off_is_an_error():
     waves = {"a": ga, "b": 1.0 - ga, "d": np.zeros_like(T)}
     pair = sw.Switching(gates=(("a", None),), switches=(sw.Switch("a", "d"), sw.Switch("b", "d")))
     with pytest.raises(sw.SwitchingError, match="both switches off"):
-        sw.conduction_tau(T, waves, {"vtblg": vg, "idt": np.clip(vg - 0.6, 0, None)}, 0.0, pair, F)
+        sw.conduction_tau(T, waves, {"v-sweep": vg, "idt": np.clip(vg - 0.6, 0, None)}, 0.0, pair, F)

@@ -1,7 +1,5 @@
 """Stimulus shared by the benches (docs/ports.md is the definition)."""
 
-import numpy as np
-
 from .. import netedit
 from ..blocks import Block
 from ..measure import norton_peak_for_dbm
@@ -66,37 +64,3 @@ def lo_lines(running: bool = True) -> list[str]:
     amp = LO_AMP if running else 0.0
     return [f"VLOP lops 0 sin(0.5 {amp} {F_LO:.6e})", f"VLON lons 0 sin(0.5 {-amp} {F_LO:.6e})",
             "RLOP lops lop 50", "RLON lons lon 50"]
-
-
-def switching_function(i1, i2):
-    """s = i1/(i1 + i2) of two branches fed by one input: the RF on that input cancels."""
-    tot = i1 + i2
-    return np.clip(i1 / np.where(np.abs(tot) > 1e-12, tot, 1e-12), -0.5, 1.5)
-
-
-def crossings_tau(t, x, f_lo=F_LO):
-    """tau_sw from a commutated current: mean 10-90 % transition time over the record, rising and
-    falling, extrapolated to 0-100 % (divide by 0.8)."""
-    lo, hi = np.percentile(x, 2), np.percentile(x, 98)
-    if hi - lo <= 0:
-        raise ValueError("no switching seen on the tau branch")
-    y = (x - lo) / (hi - lo)
-    times = []
-    for a, b in ((0.1, 0.9), (0.9, 0.1)):
-        up = a < b
-        ta = _cross(t, y, a, up)
-        tb = _cross(t, y, b, up)
-        for t0 in ta:
-            later = tb[tb > t0]
-            if len(later) and later[0] - t0 < 0.5 / f_lo:
-                times.append(later[0] - t0)
-    if not times:
-        raise ValueError("no complete 10-90 % transition found")
-    return float(np.mean(times)) / 0.8
-
-
-def _cross(t, y, level, rising):
-    s = np.sign(y - level)
-    idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0] if rising else np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
-    # linear interpolation of the crossing instant
-    return t[idx] + (level - y[idx]) * (t[idx + 1] - t[idx]) / (y[idx + 1] - y[idx])

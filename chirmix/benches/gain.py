@@ -9,7 +9,7 @@ the conversion phase, V_IF per Norton current (for NF) and supply current.
 
 Timeline: LO only until T_RF_ON (tau_sw is measured on [T_TAU, T_RF_ON]); the RF tones start at
 T_RF_ON; the coherent record starts after settling and lasts one period of the resolution
-frequency (5 MHz with two tones 5 MHz apart, 10 MHz with one tone). After the transient the deck
+frequency (5 MHz with two tones, common.F_RF1/F_RF2; 10 MHz with one tone). After the transient the deck
 sweeps the Id(Vg) table of the block's switch cell (conduction estimate).
 
 A block without `switching` (the kpex view, whose gate nets are not named) cannot give tau_sw;
@@ -53,8 +53,7 @@ def t_settle(two_tone: bool) -> float:
 
 
 def job(block: Block, cond: Condition, code=None, p_dbm: float = -20.0, two_tone: bool = True,
-        fault: str | None = None, netlist: str | None = None, tag: str = "",
-        t_step: float = T_STEP) -> sim.Job:
+        fault: str | None = None, netlist: str | None = None, tag: str = "") -> sim.Job:
     net = netlist or block.netlist(fault=fault)
     t_end = t_settle(two_tone) + 1 / f_res(two_tone)
     tones = [(c.F_RF1, p_dbm)] + ([(c.F_RF2, p_dbm)] if two_tone else [])
@@ -73,10 +72,9 @@ def job(block: Block, cond: Condition, code=None, p_dbm: float = -20.0, two_tone
         for k, n in enumerate(sw.nodes(s)):
             vecs[f"w{k}"] = sw.vec(n)
         saved += [sw.vec(n) for n in sw.nodes(s)] + ["i(vtbld)"]
-        tlines, _ = sw.table_lines(s, net, code)
-        lines += tlines
+        lines += sw.table_lines(s, net, code)
         table = sw.table_control(s, cond.vdd)
-    ctl = (f"tran {t_step:g} {t_end:g} 0 {t_step:g}\n"
+    ctl = (f"tran {T_STEP:g} {t_end:g} 0 {T_STEP:g}\n"
            + "".join(f"let {k} = {e}\n" for k, e in vecs.items())
            + "wrdata tr.txt " + " ".join(vecs) + "\n" + table)
     # the sense vectors the IF and RF expressions read (one per branch)

@@ -18,7 +18,7 @@ drain and source held at their mean running-LO voltages."""
 from __future__ import annotations
 
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -60,7 +60,6 @@ class Switching:
     gates: tuple                      # (pos, neg | None) bench node names: the gate drives
     switches: tuple = ()              # two Switch: the pair commutating one input (conduction)
     cell: SwitchCell | None = None
-    extra: dict = field(default_factory=dict)
 
 
 # ---------------------------------------------------------------- edges
@@ -135,9 +134,9 @@ def _expose(text: str, cell: str, net: str) -> str:
     return "\n".join(lines)
 
 
-def table_lines(sw: Switching, netlist: str, code, vdd_node: str = "vdd") -> tuple[list[str], str]:
+def table_lines(sw: Switching, netlist: str, code, vdd_node: str = "vdd") -> list[str]:
     """Netlist lines of the Id(Vg) cell (a copy of the switch cell with its gate a port, the
-    gate's drivers removed) and the name of the copy's subckt, to be added to the deck."""
+    gate's drivers removed), its instance and the sources that hold it, for the deck."""
     c = sw.cell
     copy = f"{c.name}_idvg"
     text = netedit.clone_subckt(netlist, c.name, copy)
@@ -159,9 +158,8 @@ def table_lines(sw: Switching, netlist: str, code, vdd_node: str = "vdd") -> tup
         else:
             nodes.append("0")
     sub = re.search(rf"^\.subckt\s+{copy}\b.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I).group(0)
-    lines = [sub, f"XTBL {' '.join(nodes)} {copy}", "VTBLG tbl_g 0 0", "VTBLD tbl_d 0 0.5",
-             "VTBLS tbl_s 0 0"]
-    return lines, copy
+    return [sub, f"XTBL {' '.join(nodes)} {copy}", "VTBLG tbl_g 0 0", "VTBLD tbl_d 0 0.5",
+            "VTBLS tbl_s 0 0"]
 
 
 def table_control(sw: Switching, vdd: float) -> str:
@@ -189,8 +187,7 @@ def table_op(log: str) -> tuple[float, float]:
 def conduction_tau(t, waves: dict, table: dict, vs_table: float, sw: Switching, f_lo: float) -> dict:
     """tau from the conduction-only switching function: i = Id(vg - vs + vs_table) per switch
     from the table (vs: the switch's own source voltage in the transient, if it moves)."""
-    # the sweep's scale: ngspice names it v-sweep (the synthetic tables of the tests: vtblg)
-    vg_t = np.asarray(table["v-sweep"] if "v-sweep" in table else table["vtblg"], float)
+    vg_t = np.asarray(table["v-sweep"], float)      # the dc sweep's scale, as ngspice names it
     id_t = np.asarray(table["idt"], float)
     order = np.argsort(vg_t)
     vg_t, id_t = vg_t[order], np.clip(id_t[order], 0.0, None)
