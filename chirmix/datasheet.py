@@ -101,15 +101,7 @@ def write(block, table, records, results, stats, out: Path, layout: tuple | None
                      f"({len(held)} devices held)")
     L.append("")
     L += lo_section(ex, records, block.nominal_code)
-    L.append("## Noise\n")
-    for cname, n in ex["nf"].items():
-        L.append(f"- {cname}: DSB NF {n['nf_db']:.2f} dB (frozen-LO, time-weighted)")
-    x = ex["nf_cross"]
-    L.append(f"\nCross-check at {x['cond']} (transient, trnoise source noise 4kT0/RS per side, LO "
-             f"running): DSB NF {x['nf_tran_db']:.2f} dB against {x['nf_frozen_db']:.2f} dB from the "
-             f"frozen-LO model, difference {x['nf_tran_db'] - x['nf_frozen_db']:+.2f} dB. The source "
-             f"noise reaching IF is {x['source_folding_db']:+.1f} dB above the model's two fundamental "
-             "sidebands (folding from the LO harmonics).")
+    L += noise_section(ex["nf"])
     L.append("")
     views = [(results["view"], records)]
     if layout:
@@ -303,6 +295,10 @@ def pex_section(sch_records, pex: dict, name: str = "scm") -> list[str]:
             ref = m["ccg_schematic_db"]
             vals.append(f"{m['ccg_db']:.2f} | {m['delta_db']:+.2f}")
         L.append(f"| {cond} | {code} | {_fmt(ref)} | " + " | ".join(vals) + " |")
+    L.append("")
+    for v, (recs, res) in pex.items():
+        if recs is not None and res.get("extra", {}).get("nf"):
+            L += noise_section(res["extra"]["nf"], title=f"### Post-layout noise ({v} extraction)")
     return L + [""]
 
 
@@ -369,3 +365,36 @@ def plots(block, ex, out: Path):
         fig.tight_layout()
         fig.savefig(out / "offset.png", dpi=80)
         plt.close(fig)
+
+
+def noise_section(nf: dict, title: str = "## Noise") -> list[str]:
+    """DSB NF of both models and the running-LO transient per condition, the source folding, and
+    the contributor table of the nominal condition (docs/ports.md, "DSB NF")."""
+    L = [f"{title}\n",
+         "DSB, source 50 ohm per side at 290 K, noise due to the source through the two fundamental "
+         "sidebands. **Frozen-LO model** (the row's): .noise with the LO frozen in each switch state, "
+         "time-weighted; noise that travels through the commutated node is taken at the sidebands of "
+         "the odd LO harmonics, the rest at 10 MHz. **Running-LO**: a transient with the LO running in "
+         "which every listed contributor is a trnoise source sized from the running operating point "
+         "(chirmix.benches.noise_running); N periodogram bins, sd = 4.34/sqrt(N) dB. The row holds the "
+         "model where the two agree within 1 dB, else the larger. **10 MHz model**: every contributor "
+         "at 10 MHz, time-weighted (the model before issue 16).\n",
+         "| condition | NF frozen-LO model | NF running-LO | difference | bins N (sd; P(+-0.5 dB)) "
+         "| contributors injected (rest, % of model) | source folding | NF 10 MHz model | row |",
+         "|---|---|---|---|---|---|---|---|---|"]
+    for cname, n in nf.items():
+        diff = n["nf_running_db"] - n["nf_model_db"]
+        row = f"{n['nf_db']:.2f} dB" + (" (**disagree: the larger**)" if n["disagree"] else "")
+        L.append(f"| {cname} | {n['nf_model_db']:.2f} dB | {n['nf_running_db']:.2f} dB | {diff:+.2f} dB "
+                 f"| {n['bins']} ({n['sd_db']:.2f} dB; {100 * n['conf_05db']:.0f} %) "
+                 f"| {n['n_listed']} ({n['rest_pct']:.1f} %) | {n['fold_db']:+.2f} dB "
+                 f"| {n['nf_frozen10_db']:.2f} dB | {row} |")
+    nom = next(iter(nf))
+    L += ["", f"Contributors at {nom} (top 10 by either share; % of each model's output noise at 10 MHz; "
+          "pre-switch: reaches the IF through the commutated node):\n",
+          "| contributor | where | % 10 MHz model | % frozen-LO model (running) |", "|---|---|---|---|"]
+    fmt = lambda v: "" if v is None else f"{v:.2f}"
+    for row in nf[nom]["table"]:
+        L.append(f"| {row['label']} | {row['where']} | {fmt(row['frozen_pct'])} | {fmt(row['running_pct'])} |")
+    L.append("")
+    return L

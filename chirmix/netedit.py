@@ -116,3 +116,63 @@ def devices(text: str, top: str, prefix: str = "xdut") -> list[tuple[str, str]]:
 
     walk(top, prefix)
     return out
+
+
+# ---------------------------------------------------------------- flattened leaves (noise)
+
+MOS_CELLS = ("sg13_lv_nmos", "sg13_lv_pmos")
+RES_CELLS = ("rppd", "rsil", "rhigh")
+
+
+def leaves(text: str, top: str, top_nodes: list[str], prefix: str = "xdut") -> list[dict]:
+    """Every noisy leaf under `top` with its terminals in ngspice's flattened node names, for
+    benches that put sources across a device (chirmix.benches.noise_running):
+
+        {"path": "xdut.xa.xm2a", "noise": "n.xdut.xa.xm2a.", "kind": "mos", "cell": "sg13_lv_nmos",
+         "nodes": ["ifp", "xdut.xa.g2", "0", "0"], "params": ["w=WU", ...]}
+
+    top_nodes: the bench's nets on the ports of `top` (in port order). MOS cells' nodes are
+    (d, g, s, b); a kit resistor's (a, b, bulk); a plain R element's (a, b). `noise` is the
+    prefix of the device's vectors in ngspice's noise plots (onoise_<noise><mechanism>)."""
+    lines = text.splitlines()
+    subckts = {ln.split()[1].lower() for ln in lines if ln.lower().startswith(".subckt")}
+    out = []
+
+    def walk(name, path, port_nodes):
+        s, e = _subckt_span(lines, name)
+        ports = [p.lower() for p in subckt_ports(text, name)]
+        where = dict(zip(ports, port_nodes))
+
+        def node(n):
+            n = n.lower()
+            if n in ("0", "gnd"):
+                return "0"
+            return where.get(n, f"{path}.{n}")
+
+        for ln in lines[s + 1:e]:
+            toks = ln.split()
+            if not toks or toks[0].startswith(("*", "+", ".")):
+                continue
+            kind = toks[0][0].lower()
+            if kind == "x":
+                nodes = [t for t in toks[1:] if "=" not in t]
+                child = nodes[-1].lower()
+                inst = toks[0].lower()
+                conn = [node(n) for n in nodes[:-1]]
+                params = [t for t in toks[1:] if "=" in t]
+                if child in MOS_CELLS:
+                    out.append({"path": f"{path}.{inst}", "noise": f"n.{path}.{inst}.", "kind": "mos",
+                                "cell": child, "nodes": conn, "params": params})
+                elif child in RES_CELLS:
+                    out.append({"path": f"{path}.{inst}", "noise": f"n.{path}.{inst}.", "kind": "res",
+                                "cell": child, "nodes": conn, "params": params})
+                elif child in subckts:
+                    walk(child, f"{path}.{inst}", conn)
+            elif kind == "r":
+                nm = toks[0].lower()
+                out.append({"path": f"{path}.{nm}", "noise": f"r.{path}.{nm}", "kind": "r",
+                            "cell": "r", "nodes": [node(toks[1]), node(toks[2])],
+                            "params": toks[3:]})
+
+    walk(top.lower(), prefix, [n.lower() for n in top_nodes])
+    return out

@@ -17,7 +17,7 @@ from pathlib import Path
 from . import ROOT, BUILD, sim, spec, provenance
 from .blocks import BLOCKS, PEX_VARIANTS, Block
 from .corners import Condition, process, load_sets
-from .benches import gain, noise, offset, dcop
+from .benches import gain, noise, noise_running, offset, dcop
 from .measure import db20, MeasureError
 
 TABLE = ROOT / "specs" / "mixer.yaml"
@@ -52,7 +52,10 @@ def conditions(set_name: str, view: str = "schematic") -> tuple[list[Condition],
     return sets[set_name], spec.mc_runs_needed(table, set_name, view)
 
 
-LONG = ("trn", "two")   # plan keys of the longest runs (trnoise, two-tone)
+LONG = ("ntran", "two")   # plan keys of the longest runs (running-LO noise, two-tone)
+# running-LO noise transients per condition: their seeds (fixed); each adds BINS bins
+NOISE_SEEDS = {"ci": (11,), "signoff": (11, 12)}
+NF_AGREE_DB = 1.0       # frozen-LO model and running-LO transient: within this, the model is reported
 
 
 class Plan:
@@ -135,11 +138,6 @@ def run_block(block: Block, set_name: str, ref: Reference | None = None) -> tupl
             p.add(("ratio_mc", s), dcop.ratio_job(block, mc))
         p.add(("off0", tt, s), offset.tran_job(block, mc, nom, 0))
         p.add(("dac", tt, s), offset.dac_sweep_job(block, mc, nom))
-    # CI short form: one noise seed (the cross-check's spread grows; signoff pools all seeds).
-    # The trnoise cross-check validates the noise method, so it runs on the schematic only.
-    if not pex:
-        for j in noise.trnoise_jobs(block, tt, nom, noise.TRN_SEEDS if full else noise.TRN_SEEDS[:1]):
-            p.add(("trn", j.name), j, first=True)
     if full or not pex:
         for v in (SUPPLY_SWEEP if full else SUPPLY_SWEEP_CI):
             if v != 1.0:
@@ -150,11 +148,32 @@ def run_block(block: Block, set_name: str, ref: Reference | None = None) -> tupl
     t0 = time.time()
     r = p.run(f"{block.name} {set_name} benches")
 
+    # noise: the frozen-LO models, then the listed contributors' device tables, whose trnoise
+    # sources go into the running-LO transients (with the calibration runs below)
+    nfm = {cd: noise_model(block, cd, r, ref) for cd in conds}
+    pt = Plan()
+    for cd in conds:
+        job = noise_running.table_job(block, cd, nom, nfm[cd]["listed"], nfm[cd]["states"], nfm[cd]["tau"])
+        if job:
+            pt.add(("ntbl", cd), job)
+    r.update(pt.run(f"{block.name} noise device tables"))
+
     # offset calibration: best code from the DC sweep, verified by a transient at that code;
     # core current: LO running, RF off, at the worst code (the largest DC supply current over
     # the codes, LO frozen); without a trim code the offset's DAC-0 run is that run
     cal = {}
     p2 = Plan()
+    for cd in conds:
+        L = nfm[cd]["listed"]
+        nfm[cd]["tables"] = tb = noise_running.read_tables(r.get(("ntbl", cd)), block, L)
+        # the frozen-LO model with its stationary devices at their running operating point
+        nfm[cd]["frozen_op"] = nfm[cd]["model"]
+        nfm[cd]["model"] = noise.model(nfm[cd]["states"], nfm[cd]["tau"], nfm[cd]["v_if_per_in"],
+                                       noise_running.running_op_scale(tb, L, nfm[cd]["states"],
+                                                                      nfm[cd]["tau"], block))
+        for seed in NOISE_SEEDS[set_name]:
+            p2.add(("ntran", cd, seed), noise_running.tran_job(block, cd, nom, L, nfm[cd]["tables"], seed),
+                   first=True)
     for cd in conds:
         if ("ratio", cd) in r:
             p2.add(("idd", cd), offset.tran_job(block, cd, dcop.worst_code(r[("ratio", cd)], block), 0,
@@ -168,7 +187,7 @@ def run_block(block: Block, set_name: str, ref: Reference | None = None) -> tupl
         p2.add((cd, s), offset.tran_job(block, run_cond, nom, best, tag="_cal"))
     r2 = p2.run(f"{block.name} offset calibration and core current")
     for k, res in r2.items():
-        if k[0] == "idd":
+        if k[0] in ("idd", "ntran"):
             r[k] = res
         else:
             cal[k]["vos_cal_mv"] = offset.tran_measure(res)["vos_mv"]
@@ -189,11 +208,36 @@ def run_block(block: Block, set_name: str, ref: Reference | None = None) -> tupl
             if abs(v) < abs(cal[k]["vos_cal_mv"]):
                 cal[k].update(code=nxt, vos_cal_mv=v)
     wall = time.time() - t0
-    return collect(block, set_name, r, cal, conds, seeds, ref), {
+    return collect(block, set_name, r, cal, conds, seeds, ref, nfm), {
         "wall_s": wall, "runs": len(p.jobs) + len(p2.jobs) + len(p3.jobs)}
 
 
-def collect(block, set_name, r, cal, conds, seeds, ref: Reference | None = None) -> dict:
+def noise_model(block: Block, cd: Condition, r: dict, ref: Reference | None) -> dict:
+    """The frozen-LO noise models of one condition (chirmix.benches.noise) and the contributors
+    the running-LO bench injects. The transition weight is the conduction tau_sw (the time both
+    switches conduct; a view without named gate nets takes the schematic's); V_IF / I_N comes
+    from the nominal code's gain run."""
+    nom = block.nominal_code
+    pex = ref is not None
+    tau = ref.tau("one", cd.name, nom) if pex and not block.switching else None
+    m = gain.measure(r[("one", cd, nom)], block, nom, P_SMALL, two_tone=True, tau_sw=tau)
+    tau_c = (m.get("tau_cond_ps") or ref.gain("one", cd.name, nom)["tau_cond_ps"]) * 1e-12
+    devs = noise.devices_of(block, block.netlist(sense=bool(block.rf_branches)))
+    states = noise.states_of([r[k] for k in r if k[0] == "noise" and k[1] == cd], devs)
+    model = noise.model(states, tau_c, m["v_if_per_in"])
+    return {"model": model, "states": states, "tau": tau_c, "listed": noise.listed(model),
+            "v_if_per_in": m["v_if_per_in"]}
+
+
+def nf_row_value(nf_model: float, nf_tran: float) -> tuple[float, bool]:
+    """The NF row's value: the frozen-LO model where the running-LO transient agrees with it
+    within NF_AGREE_DB, else the larger of the two (a disagreement may fail the row, never pass
+    it). Returns (value, disagree)."""
+    disagree = abs(nf_tran - nf_model) > NF_AGREE_DB
+    return (max(nf_model, nf_tran) if disagree else nf_model), disagree
+
+
+def collect(block, set_name, r, cal, conds, seeds, ref: Reference | None = None, nfm: dict | None = None) -> dict:
     nom = block.nominal_code
     pex = ref is not None
     trim = bool(block.code_pins)      # the trim row is the SCM's only (specs/mixer.yaml blocks)
@@ -246,13 +290,15 @@ def collect(block, set_name, r, cal, conds, seeds, ref: Reference | None = None)
         elif trim:                                                  # CI: the DC mirror ratios
             ratios = dcop.ratios(r[("ratio", cd)], block)
             add("trim_monotonic", cd, min_step_db([db20(x) for x in ratios]))
-        nres = [r[k] for k in r if k[0] == "noise" and k[1] == cd]
-        # the frozen-LO model's transition weight: the time both switches conduct (the
-        # conduction tau_sw; a view without named gate nets takes the schematic's)
-        tau_c = per[nom].get("tau_cond_ps") or ref.gain("one", cd.name, nom)["tau_cond_ps"]
-        n_out = noise.output_psd(nres, tau_c * 1e-12)
-        nf = noise.nf_dsb(n_out, per[nom]["v_if_per_in"])
-        extra["nf"][cd.name] = {"nf_db": nf, "n_out": n_out}
+        # DSB NF: the frozen-LO model, held against the running-LO transient
+        nm = nfm[cd]
+        run = noise_running.compare([r[k] for k in r if k[0] == "ntran" and k[1] == cd], nm["model"],
+                                    nm["listed"])
+        nf, disagree = nf_row_value(nm["model"]["nf_model_db"], run["nf_running_db"])
+        extra["nf"][cd.name] = {**noise.summary(nm["model"]), **run, "nf_db": nf, "disagree": disagree,
+                                "nf_model_frozen_op_db": nm["frozen_op"]["nf_model_db"],
+                                "tau_cond_ps": nm["tau"] * 1e12,
+                                "seeds": list(NOISE_SEEDS[set_name])}
         add("nf_dsb", cd, nf, nom)
         extra["dcop"][cd.name] = {st: dcop.measure(r[("dcop", cd, st)], block) for st in ("lo_high", "lo_low")}
     tt = process("tt")
@@ -276,13 +322,6 @@ def collect(block, set_name, r, cal, conds, seeds, ref: Reference | None = None)
                     extra["per_code"][mc.name][code] = _lean(mm)
                 ccg.append(mm["ccg_db"])
             add("trim_monotonic", mc, min_step_db(ccg))
-    if not pex:   # trnoise cross-check of the noise model at the nominal condition
-        n_tr = noise.trnoise_psd([r[k] for k in r if k[0] == "trn"])
-        pc, nf0 = extra["per_code"][tt.name][nom], extra["nf"][tt.name]
-        n_src = noise.n_src_dsb(pc["v_if_per_in"])
-        extra["nf_cross"] = {"cond": tt.name, "nf_frozen_db": nf0["nf_db"],
-                             "nf_tran_db": noise.nf_tran(nf0["n_out"], n_tr, pc["v_if_per_in"]),
-                             "source_folding_db": 10 * math.log10(n_tr / n_src)}
     for (cd, s), c in cal.items():
         cond = cd.with_(seed=s) if s else cd
         extra["offset"][cond.name] = c

@@ -97,19 +97,46 @@ measures a row measures it this way. What a bench idealises is said here and in 
   tones switch on (12 time constants of the IF pole; a record 30 ns after leaked the pole's
   ringing into the IM3 bins, see chirmix/benches/gain.py).
 - **P1dB**: compression sweep of one tone; input power where CCG has fallen 1 dB.
-- **DSB NF**: source 50 ohm per side at 290 K. Model: `.noise` at 10 MHz on V(IF+) - V(IF-) with
-  the LO frozen (the LO buffers replaced by ideal levels on LO/LOB) in each switch state (LO high,
-  LO low) and in the transition state (LO = LOB = VDD/2); the output PSD is time-weighted, the
-  transition state for 2 tau_sw per LO period (the conduction tau_sw: the time both
-  switches conduct) and the two switch states sharing the rest. White
-  noise that the LO commutates by +-1 keeps its PSD, so this average stands for the running
-  mixer's output noise including folding. Noise due to the source in the DSB sense is
-  2 x |V_IF / I_N|^2 x 2 x 4kT0/RS, with V_IF / I_N (IF voltage per differential Norton current)
-  from the gain bench at the same condition and code. Cross-checked against a transient with
-  the LO running and trnoise current sources of the static case's source model (4kT0/RS per
-  side, 25 GHz noise bandwidth): F_tran = (frozen-LO output noise + transient source noise at IF)
-  / N_src,DSB; both figures are reported with their difference, and the ratio of the transient
-  source noise to the model's two fundamental sidebands (folding from the LO harmonics).
+- **DSB NF** (chirmix/benches/noise.py, noise_running.py): source 50 ohm per side at T0 = 290 K
+  (its resistors at 290 K whatever the circuit temperature). DSB convention: F = N_out /
+  N_src,DSB, with N_src,DSB = 2 x |V_IF / I_N|^2 x 2 x 4kT0/RS the output due to the source
+  through the two fundamental sidebands (V_IF / I_N, IF voltage per differential Norton current,
+  from the gain bench at the same condition and code); what the source folds in from the other
+  LO harmonics is output noise.
+  - **Frozen-LO model** (the row's): `.noise` with the LO frozen (the LO drivers replaced by
+    ideal levels) in each switch state (LO high, LO low) and in the transition state (LO = LOB at
+    mid level), time-weighted: the transition state for 2 tau_sw per LO period (the conduction
+    tau_sw: the time both switches conduct), the switch states sharing the rest. Per state and
+    contributor (ngspice's per-device, per-mechanism noise: channel thermal, flicker, gate
+    noise, each resistor) the output PSD over the IF grid 2.5-50 MHz and the PSD at the
+    commutated node x (SCM: the M1 diode node v(G1P) - v(G1N); Gilbert: the quad's differential
+    tail current) over the same grid and at m f_LO + f_IF, m = 1, 3, 5, 7, 9. A contributor's
+    output through x (its PSD at x times the source's own x-to-IF gain) is pre-switch: the
+    running LO commutates it, so it is taken at the LO harmonics' sidebands,
+    N_src,DSB x sum_m W_m Q_k(m f_LO + f_IF) / Q_src(f_LO + f_IF), W_m = (c_m / c_1)^2 of a
+    trapezoidal switching function with edges tau_sw (higher harmonics with the 9th's Q); the
+    rest is post-switch and stays at the IF frequency. The source's ratio is its **folding**
+    (pi^2/8 for a white source on an ideal square-wave commutator).
+  - **10 MHz model** (reported beside it; the model before issue 16): every contributor's
+    output PSD at 10 MHz, time-weighted. It is right for white pre-switch noise and wrong where
+    the pre-switch network is not flat: the Gilbert cell's gate-bias rppd (71 % of its 10 MHz
+    output noise) are shunted at RF by the source and the DC blocks, the SCM's M1 node by the
+    source through its DC block.
+  - **Running LO** (the brief's cross-check): every contributor worth >= 1 % of the output noise
+    in either model becomes a trnoise source of the same PSD at its own terminals in a
+    transient with the LO running (a current source drain-source for channel thermal noise and,
+    with trnoise's 1/f generator at the device's own exponent, for flicker; gate-source for gate
+    noise; across each resistor), its amplitude a table of the device's short-circuit noise
+    current against V_GS (the device alone, drain, source and bulk at the time-weighted frozen
+    levels) read at the instantaneous V_GS, so each source follows the running operating point;
+    the source's own noise as 4kT0/RS per side. trnoise: NT = 20 ps (white to 25 GHz), fixed
+    seeds. The IF output's periodogram over 5-50 MHz (rectangular window, trend removed) is
+    divided bin by bin by the model's PSD of the same contributors; the mean ratio scales the
+    model at 10 MHz (the model gives the shape, the transient the level); the contributors
+    below 1 % are added from the model. N bins give sd = 4.34/sqrt(N) dB (each ratio is
+    exponential). The row holds the frozen-LO model where the two agree within 1 dB, else the
+    larger (a disagreement may fail the row, never pass it); both are in the datasheet with the
+    contributor table (top 10, % of each model's output noise) and the folding.
 - **LO-to-IF feedthrough**: component of V(IF+) - V(IF-) at f_LO relative to the 10 MHz IF tone for a
   -30 dBm RF input, in dBc (taken from the gain run and referred to -30 dBm: the LO component
   does not depend on the RF level, the IF tone scales with it). The netlists are symmetric, so
