@@ -42,7 +42,7 @@ def test_postlayout_short_form_runs_the_nominal_code_and_signoff_every_code():
 
 def test_long_runs_are_queued_first_and_keys_stay_with_their_jobs():
     p = Plan()
-    for key in [("one", 1), ("two", 1), ("noise", 1), ("trn", "a"), ("dac", 1)]:
-        p.add(key, f"job{key}", first=key[0] in ("two", "trn"))
-    assert [k[0] for k in p.keys[:2]] == ["two", "trn"]
+    for key in [("one", 1), ("two", 1), ("noise", 1), ("ntran", "a"), ("dac", 1)]:
+        p.add(key, f"job{key}", first=key[0] in ("two", "ntran"))
+    assert [k[0] for k in p.keys[:2]] == ["two", "ntran"]
     assert all(j == f"job{k}" for k, j in zip(p.keys, p.jobs))

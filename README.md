@@ -41,12 +41,21 @@ What `make test` (CI) holds:
 - the CI short form of every SCM bench (tt/ss/ff at 27 C and 1.0 V: the end and nominal codes
   in transient at each corner with the DC mirror ratios of all eight codes for monotonicity (make
   signoff runs every code in transient), an 8-seed Monte
-  Carlo, one trnoise seed, the 0.9 V point and the 0 dBm compression point), held to the table by
+  Carlo, the running-LO noise transient (one seed per condition), the 0.9 V point and the 0 dBm compression point), held to the table by
   `python -m chirmix.gate`: every failing row must be listed in `specs/open_rows.yaml` with its
   measured value, cause and fix, and every listed row must still fail (the datasheet prints FAIL
   for them; the limits are unchanged). Open today (schematic): the SCM's gain row at every
   condition (-3.6 to -4.9 dB with the physical tau_sw) and DSB NF; the Gilbert cell's gain row
-  (high, at tt/ss), IIP3 and NF (specs/open_rows.yaml, docs/scm_status.md);
+  (high, at tt/ss) and IIP3 (specs/open_rows.yaml, docs/scm_status.md);
+- noise (issue 16; docs/ports.md "DSB NF"): NF from `.noise` with the LO frozen, every
+  contributor listed, pre-switch noise taken at the LO harmonics' sidebands (the frozen-LO
+  model, the row's), held against a running-LO transient in which every contributor worth
+  >= 1 % is a trnoise source sized from the running operating point (chirmix.benches.noise,
+  noise_running), at every condition and view; the datasheets carry both NFs, the contributor
+  table and the source folding; known answers (tests/test_noise_known_answer.py,
+  tests/cases/known_answer/ka_noise_*.sp): a resistor network's textbook NF, an ideal
+  commutator's pi^2/8, a contributor planted at twice its PSD, swapped source and load noise,
+  trnoise's generators, the larger of two disagreeing NFs;
 - the measurements themselves against known answers (tests/test_known_answer.py,
   tests/cases/known_answer/ka_mixer.sp: an ideal double-balanced commutator with a trapezoidal
   LO of known edges, and a cubic with an analytic IIP3, through the same gain bench and
@@ -102,8 +111,7 @@ level would have saved ~30 % of those runs, but moved the extracted SCM's IIP3 a
 0.43 dB, so it was not taken. What issue 15 added: a second
 two-tone level per condition and view, the two-tone record 100 ns longer (the IF pole's
 ringing), the worst-code core-current run and the Id(Vg) sweep in every gain run (< 1 s).
-Next cuts if the suite grows: a shorter trnoise record in the CI short form (issue 16 replaces
-that cross-check) and the duplicated SCM core and block extraction between
+Next cuts if the suite grows: the duplicated SCM core and block extraction between
 tests/test_pex_benches.py and the post-layout CI bench.
 kpex is not part of `make test` (its install and its bench set add ~10 min); `make signoff`
 runs it. `JOBS=N` sets the number of parallel ngspice jobs (default: all cores).
@@ -120,7 +128,8 @@ chirmix/                pdk (kit paths), corners, sim (parallel ngspice), measur
                         devices (characterisation), devtables, hand, spec (table checker)
 xschem/                 project xschemrc; devices/ (characterisation DUTs), scm/ (the SCM mixer, hierarchical),
                         gilbert/ (the Gilbert cell; it reuses the SCM's bias, CMFB and DAC cells)
-chirmix/benches/        gain (one/two-tone), noise (frozen LO), offset (MC + DAC calibration), dcop,
+chirmix/benches/        gain (one/two-tone), noise (frozen LO, both models), noise_running (LO running,
+                        trnoise per contributor), offset (MC + DAC calibration), dcop,
                         rfpath (static RF path at f_RF with the LO frozen)
 chirmix/layout/         own layout primitives in klayout.db (tech: kit layers and rules read at run
                         time; geom, mos, passives, routing, rings, placer), verify (kit DRC/LVS
