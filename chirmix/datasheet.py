@@ -389,6 +389,13 @@ def noise_section(nf: dict, title: str = "## Noise") -> list[str]:
                  f"| {n['bins']} ({n['sd_db']:.2f} dB; {100 * n['conf_05db']:.0f} %) "
                  f"| {n['n_listed']} ({n['rest_pct']:.1f} %) | {n['fold_db']:+.2f} dB "
                  f"| {n['nf_frozen10_db']:.2f} dB | {row} |")
+    for cname, n in nf.items():
+        x = n.get("disagree_cause")
+        if x:
+            L.append(f"\n**Disagreement at {cname}**: running-LO {n['nf_running_db']:.2f} dB against the "
+                     f"model's {n['nf_model_db']:.2f} dB. Each contributor group alone against its part "
+                     "of the model: " + ", ".join(f"{g} {v:+.2f} dB" for g, v in x["ratios_db"].items())
+                     + f"; the cause is the {x['cause']} group, largest: {', '.join(x['contributors'])}.")
     nom = next(iter(nf))
     L += ["", f"Contributors at {nom} (top 10 by either share; % of each model's output noise at 10 MHz; "
           "pre-switch: reaches the IF through the commutated node):\n",

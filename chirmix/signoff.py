@@ -191,6 +191,22 @@ def run_block(block: Block, set_name: str, ref: Reference | None = None) -> tupl
             r[k] = res
         else:
             cal[k]["vos_cal_mv"] = offset.tran_measure(res)["vos_mv"]
+    # a condition whose running-LO NF disagrees with the model by more than NF_AGREE_DB: the
+    # contributor groups run alone (same seed), so the datasheet can name the cause
+    pg = Plan()
+    for cd in conds:
+        nm = nfm[cd]
+        run = noise_running.compare([r[k] for k in r if k[0] == "ntran" and k[1] == cd], nm["model"],
+                                    nm["listed"])
+        if nf_row_value(nm["model"]["nf_model_db"], run["nf_running_db"])[1]:
+            for g in noise_running.GROUPS:
+                members, src = noise_running.group_members(nm["model"], nm["listed"], g)
+                seed = NOISE_SEEDS[set_name][0]
+                pg.add(("ngrp", cd, g), noise_running.tran_job(
+                    block, cd, nom, members, nm["tables"], seed, source=src,
+                    tag="_" + g.split("-")[0]), first=True)
+    if pg.jobs:
+        r.update(pg.run(f"{block.name} noise: contributor groups of a disagreement"))
     # the sweep's code comes from the frozen LO; where the running-LO residual is over half an
     # LSB, the neighbour code on the residual's other side is tried with the LO running too and
     # the smaller residual kept (as a calibration loop on the chip would)
@@ -295,8 +311,11 @@ def collect(block, set_name, r, cal, conds, seeds, ref: Reference | None = None,
         run = noise_running.compare([r[k] for k in r if k[0] == "ntran" and k[1] == cd], nm["model"],
                                     nm["listed"])
         nf, disagree = nf_row_value(nm["model"]["nf_model_db"], run["nf_running_db"])
+        groups = {k[2]: [r[k]] for k in r if k[0] == "ngrp" and k[1] == cd}
+        cause = noise_running.attribute(groups, nm["model"], nm["listed"]) if groups else None
         extra["nf"][cd.name] = {**noise.summary(nm["model"]), **run, "nf_db": nf, "disagree": disagree,
                                 "nf_model_frozen_op_db": nm["frozen_op"]["nf_model_db"],
+                                "disagree_cause": cause,
                                 "tau_cond_ps": nm["tau"] * 1e12,
                                 "seeds": list(NOISE_SEEDS[set_name])}
         add("nf_dsb", cd, nf, nom)

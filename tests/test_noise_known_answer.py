@@ -56,8 +56,9 @@ def rnet_v(r1=100.0, r2=1000.0) -> float:
 GM, RL, RIN = 1e-3, 1e3, 50.0
 
 
-def comm_block(name="comm") -> TextBlock:
-    text = (CASES / "ka_noise_comm.sp").read_text().format(GM=GM, RL=RL, RIN=RIN)
+def comm_block(name="comm", gm=GM, noisy=False) -> TextBlock:
+    q = "" if noisy else "noisy=0"
+    text = (CASES / "ka_noise_comm.sp").read_text().format(GM=gm, RL=RL, RIN=RIN, IN_NOISE=q, OUT_NOISE=q)
     return TextBlock(name=f"ka_{name}", sch=CASES / "ka_noise_comm.sp", top="ka_comm",
                      params=lambda: "", text=text, rf_node=("rfp", "rfn"),
                      lo_drivers={"LO": "XLO"}, lo_level=lambda v: 2 * v - 1)
@@ -183,6 +184,36 @@ def test_commutator_running_source_at_twice_its_psd_moves_nf_by_3db(comm):
     blk, m = comm
     out = running(blk, m, t_record=1e-6, nt=2e-12, scale={"source": 2.0})
     assert out["nf_running_db"] == pytest.approx(db(math.pi ** 2 / 8) + db(2), abs=3 * out["sd_db"] + 0.1)
+
+
+def test_disagreement_is_traced_to_the_group_that_causes_it():
+    """The commutator with a noisy input resistor (pre-switch) and noisy IF loads (post-switch,
+    ~29 % of the output noise at GM = 10 mS): the loads planted at four times their PSD in the
+    transient (not in the model) make model and transient disagree by > 1 dB; run alone, the
+    post-switch group is ~6 dB off its model and the pre-switch group on it: the cause named is
+    the post-switch group, the loads first."""
+    gm = 10e-3
+    blk = comm_block("comm_noisy", gm=gm, noisy=True)
+    v = 2 / math.pi * gm * RL * (RS * RIN / (RS + RIN))
+    m = frozen(blk, 0.0, v)
+    listed = nz.listed(m)
+    loads = [k for k in listed if k.path.startswith("xdut.rl")]
+    assert {nz.side(m, k) for k in loads} == {"post-switch"}
+    assert {nz.side(m, k) for k in listed if k.path.startswith("xdut.rin")} == {"pre-switch"}
+    kw = dict(t_record=1e-6, nt=2e-12)
+    out = running(blk, m, scale={k: 4.0 for k in loads}, **kw)
+    assert nf_row_value(m["nf_model_db"], out["nf_running_db"]) == (out["nf_running_db"], True)
+    groups = {}
+    for g in nr.GROUPS:
+        members, src = nr.group_members(m, listed, g)
+        job = nr.tran_job(blk, COND, None, members, {}, 5, source=src, t_settle=5e-9,
+                          scale={k: 4.0 for k in loads if k in members}, tag="_grp" + g[:3], **kw)
+        groups[g] = sim.run_all([job])
+    x = nr.attribute(groups, m, listed, band=(5e6, 1e9), **kw)
+    assert x["cause"] == "post-switch"
+    assert x["ratios_db"]["post-switch"] == pytest.approx(db(4), abs=0.5)
+    assert abs(x["ratios_db"]["pre-switch and source"]) < 0.5
+    assert x["contributors"][0].startswith("RL")
 
 
 # ---------------------------------------------------------------- trnoise generators

@@ -290,6 +290,13 @@ def listed(m: dict, share: float = SHARE_MIN) -> list:
     return sorted(keep, key=lambda k: -float(m["rows"][k]["running"][I_10M]))
 
 
+def side(m: dict, k: Contributor) -> str:
+    """'pre-switch' where most of the contributor's 10 MHz output went through the commutated
+    node in the frozen states, else 'post-switch'."""
+    r = m["rows"][k]
+    return "pre-switch" if r["pre_at_if"] > 0.5 * r["frozen10"] else "post-switch"
+
+
 def table(m: dict, n: int = 10) -> list[dict]:
     """The top-n contributors by either share, with both shares (% of each model's output
     noise at 10 MHz), the source's rows first."""
@@ -308,7 +315,7 @@ def table(m: dict, n: int = 10) -> list[dict]:
         pre = float(r["pre"][I_10M])
         rows.append({"label": k.label, "frozen_pct": 100 * r["frozen10"] / f_tot,
                      "running_pct": 100 * float(r["running"][I_10M]) / r_tot,
-                     "where": "pre-switch" if r["pre_at_if"] > 0.5 * r["frozen10"] else "post-switch"})
+                     "where": side(m, k)})
     return rows
 
 

@@ -261,11 +261,14 @@ def source_lines(nt: float = NT, scale: float = 1.0) -> list[str]:
 
 def tran_job(block: Block, cond: Condition, code, contributors: list, tables: dict, seed: int,
              scale: dict | None = None, tag: str = "", t_record: float = T_RECORD, nt: float = NT,
-             t_settle: float = T_SETTLE) -> sim.Job:
-    """scale: contributor (or "source") -> PSD factor, for planted faults."""
+             t_settle: float = T_SETTLE, source: bool = True) -> sim.Job:
+    """scale: contributor (or "source") -> PSD factor, for planted faults; source=False: the
+    source resistors noiseless (a group run without the source)."""
     net = block.netlist(sense=False)
     scale = dict(scale or {})
-    lines = (c.dut_lines(block, net, code) + source_lines(nt, scale.pop("source", 1.0)) + c.lo_lines()
+    src = (source_lines(nt, scale.pop("source", 1.0)) if source
+           else ["RSP rfp 0 50 noisy=0", "RSN rfn 0 50 noisy=0"])
+    lines = (c.dut_lines(block, net, code) + src + c.lo_lines()
              + injection_lines(block, contributors, tables, cond.temp, scale, nt))
     step = min(nt / 2, 10e-12)           # the LO edges need 10 ps whatever the noise's sampling
     ctl = (f"setseed {seed}\ntran {step:g} {t_settle + t_record:g} 0 {step:g}\n"
@@ -288,10 +291,49 @@ def periodogram(r: sim.Result, t_record: float = T_RECORD, nt: float = NT) -> tu
     return f, 2 * np.abs(spec) ** 2 * dt / len(x)
 
 
-def model_psd(m: dict, contributors: list) -> np.ndarray:
+def model_psd(m: dict, contributors: list, source: bool = True) -> np.ndarray:
     """The frozen-LO model's output PSD over the IF grid of the listed contributors and the
     source (what the transient injects)."""
-    return sum(m["rows"][k]["running"] for k in contributors) + m["src_running"]
+    out = sum((m["rows"][k]["running"] for k in contributors), np.zeros_like(nz.F_IF_GRID))
+    return out + (m["src_running"] if source else 0)
+
+
+def ratio_db(results: list[sim.Result], m: dict, contributors: list, source: bool = True,
+             t_record: float = T_RECORD, band: tuple = BAND, nt: float = NT) -> tuple[float, int]:
+    """10 log of the mean periodogram-to-model ratio over the band, and the bin count."""
+    model_if = model_psd(m, contributors, source)
+    ratios = []
+    for r in results:
+        f, p = periodogram(r, t_record, nt)
+        k = (f >= band[0] - 1) & (f <= band[1] + 1)
+        ratios.extend(p[k] / np.interp(f[k], nz.F_IF_GRID, model_if))
+    if len(ratios) < 2:
+        raise ValueError(f"no periodogram bin in {band} Hz: record {t_record:g} s too short")
+    return 10 * math.log10(float(np.mean(ratios))), len(ratios)
+
+
+# The groups a disagreement is traced to: each runs alone (same seed and record) against its own
+# part of the model; the group whose ratio is furthest from 0 dB causes it.
+GROUPS = ("pre-switch and source", "post-switch")
+
+
+def group_members(m: dict, contributors: list, group: str) -> tuple[list, bool]:
+    """The contributors of a group and whether the source goes with it."""
+    pre = group == GROUPS[0]
+    return [k for k in contributors if (nz.side(m, k) == "pre-switch") == pre], pre
+
+
+def attribute(group_results: dict, m: dict, contributors: list, **kw) -> dict:
+    """group -> results of its transient: each group's ratio to its model (dB), the cause (the
+    group furthest from 0 dB) and that group's largest contributors by running share."""
+    ratios = {}
+    for g, res in group_results.items():
+        members, src = group_members(m, contributors, g)
+        ratios[g] = ratio_db(res, m, members, src, **kw)[0]
+    cause = max(ratios, key=lambda g: abs(ratios[g]))
+    members, _ = group_members(m, contributors, cause)
+    top = sorted(members, key=lambda k: -float(m["rows"][k]["running"][nz.I_10M]))[:3]
+    return {"ratios_db": ratios, "cause": cause, "contributors": [k.label for k in top]}
 
 
 def compare(results: list[sim.Result], m: dict, contributors: list, t_record: float = T_RECORD,

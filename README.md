@@ -55,7 +55,7 @@ What `make test` (CI) holds:
   table and the source folding; known answers (tests/test_noise_known_answer.py,
   tests/cases/known_answer/ka_noise_*.sp): a resistor network's textbook NF, an ideal
   commutator's pi^2/8, a contributor planted at twice its PSD, swapped source and load noise,
-  trnoise's generators, the larger of two disagreeing NFs;
+  trnoise's generators, the larger of two disagreeing NFs and the group that causes it;
 - the measurements themselves against known answers (tests/test_known_answer.py,
   tests/cases/known_answer/ka_mixer.sp: an ideal double-balanced commutator with a trapezoidal
   LO of known edges, and a cubic with an analytic IIP3, through the same gain bench and

@@ -136,7 +136,10 @@ measures a row measures it this way. What a bench idealises is said here and in 
     below 1 % are added from the model. N bins give sd = 4.34/sqrt(N) dB (each ratio is
     exponential). The row holds the frozen-LO model where the two agree within 1 dB, else the
     larger (a disagreement may fail the row, never pass it); both are in the datasheet with the
-    contributor table (top 10, % of each model's output noise) and the folding.
+    contributor table (top 10, % of each model's output noise) and the folding. Where they
+    disagree, the pre-switch contributors with the source and the post-switch contributors run
+    again alone (same seed), each against its own part of the model; the group furthest from
+    0 dB and its largest contributors are named as the cause.
 - **LO-to-IF feedthrough**: component of V(IF+) - V(IF-) at f_LO relative to the 10 MHz IF tone for a
   -30 dBm RF input, in dBc (taken from the gain run and referred to -30 dBm: the LO component
   does not depend on the RF level, the IF tone scales with it). The netlists are symmetric, so

@@ -34,13 +34,19 @@ are kept as the reasoning of that time and are marked where the new figures over
 - **IIP3** (two levels, IM3 slope 2.9-3.0): SCM +0.96 / +0.46 / +1.49 dBm, Gilbert -5.9 /
   -5.75 / -6.5 dBm on the schematic; post-layout the SCM holds tt and ff and falls at ss (the
   LO nets' wiring), the Gilbert cell -5.6 to -6.25 dBm.
-- **NF** (frozen-LO model, now weighted by the conduction tau_sw; issue 16 replaces the model
-  with a running-LO one): SCM 24.6-25.1 dB, Gilbert 18.4-19.2 dB against 18 dB.
+- **NF** (issue 16: the frozen-LO model with pre-switch noise at the LO harmonics' sidebands and
+  its bias devices at the running operating point, held against a running-LO trnoise
+  transient, which agrees within 1 dB everywhere): SCM 22.5-22.8 dB (running LO 21.9-22.9),
+  Gilbert 10.2-11.2 dB (running LO 11.0-11.3) against 18 dB; post-layout Gilbert 11.6-12.5 dB.
+  The Gilbert cell meets the row; the SCM misses it by ~5 dB, set by its IF loads, TGs and M2
+  (docs/scm_status.md, "Noise with the LO running"). The 10 MHz model (SCM 24.6-25.1, Gilbert
+  18.4-19.2 dB) had counted the Gilbert cell's gate-bias resistors, which the running LO does
+  not convert.
 - **Core current** (RF off, worst code): SCM 1.60 / 1.26 / 1.94 mA (code 7), Gilbert 1.36 /
   1.20 / 1.62 mA.
 
 **Recommendation, revised.** On the corrected measurements the first SCM design is not the
-better mixer of the two built: it gives away 11 dB of source-referred gain and ~6 dB of NF to
+better mixer of the two built: it gives away 11 dB of source-referred gain and ~12 dB of NF to
 the Gilbert cell and misses its own gain row by ~3.7 dB everywhere. What it keeps is what the
 brief chose it for: IIP3 above 0 dBm at every CI corner on the schematic (the Gilbert cell
 misses by ~6 dB), a signal path whose headroom does not follow the rail, and the trim. The SCM
