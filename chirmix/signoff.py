@@ -125,7 +125,8 @@ def run_block(block: Block, set_name: str, ref: Reference | None = None) -> tupl
             p.add(("noise", cd, j.name), j)
         for st in ("lo_high", "lo_low"):
             p.add(("dcop", cd, st), dcop.job(block, cd, codes[-1], st))
-        p.add(("off0", cd, None), offset.tran_job(block, cd, nom, 0))
+        # the LO-running, RF-off run also gives the noise tables their running operating point
+        p.add(("off0", cd, None), offset.tran_job(block, cd, nom, 0, op_nodes=noise_running.op_nodes(block)))
         p.add(("dac", cd, None), offset.dac_sweep_job(block, cd, nom))
     for s in seeds:
         mc = tt.with_(seed=s)
@@ -153,7 +154,8 @@ def run_block(block: Block, set_name: str, ref: Reference | None = None) -> tupl
     nfm = {cd: noise_model(block, cd, r, ref) for cd in conds}
     pt = Plan()
     for cd in conds:
-        job = noise_running.table_job(block, cd, nom, nfm[cd]["listed"], nfm[cd]["states"], nfm[cd]["tau"])
+        nfm[cd]["run_op"] = offset.running_op(r[("off0", cd, None)])
+        job = noise_running.table_job(block, cd, nom, nfm[cd]["listed"], nfm[cd]["run_op"])
         if job:
             pt.add(("ntbl", cd), job)
     r.update(pt.run(f"{block.name} noise device tables"))
@@ -165,7 +167,7 @@ def run_block(block: Block, set_name: str, ref: Reference | None = None) -> tupl
     p2 = Plan()
     for cd in conds:
         L = nfm[cd]["listed"]
-        nfm[cd]["tables"] = tb = noise_running.read_tables(r.get(("ntbl", cd)), block, L)
+        nfm[cd]["tables"] = tb = noise_running.read_tables(r.get(("ntbl", cd)), block, L, nfm[cd]["run_op"])
         # the frozen-LO model with its stationary devices at their running operating point
         nfm[cd]["frozen_op"] = nfm[cd]["model"]
         nfm[cd]["model"] = noise.model(nfm[cd]["states"], nfm[cd]["tau"], nfm[cd]["v_if_per_in"],

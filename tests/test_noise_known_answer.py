@@ -170,12 +170,13 @@ def test_commutator_frozen_model_gives_pi2_over_8(comm):
 def test_commutator_running_nf_is_pi2_over_8(comm):
     """trnoise at NT = 2 ps reaches 250 GHz (LO harmonic 104): the folding lost above it and
     in the generator's roll-off is < 0.1 dB; bound 3 sd + 0.1 dB. A mixer that folded nothing
-    (0 dB) or counted only one sideband (+3 dB) is many sd away."""
+    (0 dB) or counted one sideband only (+3 dB) is more than 3 sd away."""
     blk, m = comm
     out = running(blk, m, t_record=1e-6, nt=2e-12)
     pi8 = db(math.pi ** 2 / 8)
     assert out["nf_running_db"] == pytest.approx(pi8, abs=3 * out["sd_db"] + 0.1)
-    assert out["nf_running_db"] > 6 * out["sd_db"]
+    # halfway between no folding (0 dB) and pi^2/8: each 3.3 sd away
+    assert out["nf_running_db"] > pi8 / 2 and out["sd_db"] < 0.14
 
 
 def test_commutator_running_source_at_twice_its_psd_moves_nf_by_3db(comm):

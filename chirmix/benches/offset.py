@@ -22,14 +22,33 @@ T_STEP = 20e-12
 DAC_CODES = list(range(-15, 16))
 
 
-def tran_job(block: Block, cond: Condition, code, dac: int = 0, tag: str = "") -> sim.Job:
+def tran_job(block: Block, cond: Condition, code, dac: int = 0, tag: str = "",
+             op_nodes: tuple = ()) -> sim.Job:
+    """op_nodes: nodes whose mean, minimum and maximum over the record are echoed as RUNOPV
+    lines (the running operating point the noise benches size their sources from: this run is
+    the LO running with the RF off, the noise transient's own state)."""
     net = block.netlist()
     t_end = T_SETTLE + N_PERIODS / c.F_LO
     lines = c.dut_lines(block, net, code, dac) + ["RSP rfp 0 50", "RSN rfn 0 50"] + c.lo_lines()
     ctl = (f"tran {T_STEP:g} {t_end:g} 0 {T_STEP:g}\n"
            "let vif = v(ifp) - v(ifn)\nlet idd = -i(vdd)\nwrdata tr.txt vif idd")
+    for k, n in enumerate(op_nodes):
+        ctl += "".join(f"\nmeas tran op{m}{k} {m} v({n}) from={T_SETTLE:g} to={t_end:g}"
+                       for m in ("avg", "min", "max"))
+        ctl += f"\necho RUNOPV {n} $&opavg{k} $&opmin{k} $&opmax{k}"
+    save = " ".join(["v(ifp) v(ifn) i(vdd)"] + [f"v({n})" for n in op_nodes])
     return sim.Job(f"offset_{block.name}_c{code}_d{dac}{tag}", net + "\n" + "\n".join(lines)
-                   + "\n.save v(ifp) v(ifn) i(vdd)", ctl, cond, outputs=("tr.txt",), timeout=3600)
+                   + "\n.save " + save, ctl, cond, outputs=("tr.txt",), timeout=3600)
+
+
+def running_op(r: sim.Result) -> dict:
+    """node -> (mean, min, max) voltage from a run with op_nodes."""
+    out = {}
+    for ln in r.log.splitlines():
+        if ln.startswith("RUNOPV"):
+            _, n, a, lo, hi = ln.split()
+            out[n] = (float(a), float(lo), float(hi))
+    return out
 
 
 def tran_measure(r: sim.Result) -> dict:

@@ -116,7 +116,11 @@ measures a row measures it this way. What a bench idealises is said here and in 
     N_src,DSB x sum_m W_m Q_k(m f_LO + f_IF) / Q_src(f_LO + f_IF), W_m = (c_m / c_1)^2 of a
     trapezoidal switching function with edges tau_sw (higher harmonics with the 9th's Q); the
     rest is post-switch and stays at the IF frequency. The source's ratio is its **folding**
-    (pi^2/8 for a white source on an ideal square-wave commutator).
+    (pi^2/8 for a white source on an ideal square-wave commutator). Devices whose gate and
+    source move less than 30 mV over the LO period (bias, loads) are taken at their running
+    operating point (their PSD scaled by their own noise table, running against frozen V_GS):
+    with the LO running the SCM's mirror, and so its IF loads, carry ~16 % less current than in
+    the frozen states.
   - **10 MHz model** (reported beside it; the model before issue 16): every contributor's
     output PSD at 10 MHz, time-weighted. It is right for white pre-switch noise and wrong where
     the pre-switch network is not flat: the Gilbert cell's gate-bias rppd (71 % of its 10 MHz
@@ -127,8 +131,8 @@ measures a row measures it this way. What a bench idealises is said here and in 
     transient with the LO running (a current source drain-source for channel thermal noise and,
     with trnoise's 1/f generator at the device's own exponent, for flicker; gate-source for gate
     noise; across each resistor), its amplitude a table of the device's short-circuit noise
-    current against V_GS (the device alone, drain, source and bulk at the time-weighted frozen
-    levels) read at the instantaneous V_GS, so each source follows the running operating point;
+    current against V_GS (the device alone, drain, source and bulk at their running means from the
+    offset bench's LO-running, RF-off run) read at the instantaneous V_GS, so each source follows the running operating point;
     the source's own noise as 4kT0/RS per side. trnoise: NT = 20 ps (white to 25 GHz), fixed
     seeds. The IF output's periodogram over 5-50 MHz (rectangular window, trend removed) is
     divided bin by bin by the model's PSD of the same contributors; the mean ratio scales the
