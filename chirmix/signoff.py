@@ -53,7 +53,8 @@ def conditions(set_name: str, view: str = "schematic") -> tuple[list[Condition],
 
 
 LONG = ("ntran", "two")   # plan keys of the longest runs (running-LO noise, two-tone)
-# running-LO noise transients per condition: their seeds (fixed); each adds BINS bins
+# running-LO noise transients per condition: their seeds (fixed); each adds 79 periodogram bins
+# (chirmix.benches.noise_running: 400 ns over 5-200 MHz)
 NOISE_SEEDS = {"ci": (11,), "signoff": (11, 12)}
 NF_AGREE_DB = 1.0       # frozen-LO model and running-LO transient: within this, the model is reported
 
@@ -227,7 +228,7 @@ def run_block(block: Block, set_name: str, ref: Reference | None = None) -> tupl
                 cal[k].update(code=nxt, vos_cal_mv=v)
     wall = time.time() - t0
     return collect(block, set_name, r, cal, conds, seeds, ref, nfm), {
-        "wall_s": wall, "runs": len(p.jobs) + len(p2.jobs) + len(p3.jobs)}
+        "wall_s": wall, "runs": len(p.jobs) + len(pt.jobs) + len(p2.jobs) + len(pg.jobs) + len(p3.jobs)}
 
 
 def noise_model(block: Block, cd: Condition, r: dict, ref: Reference | None) -> dict:

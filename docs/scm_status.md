@@ -28,7 +28,22 @@ Noise sections of reports/<block>/ci/datasheet.md (bench code of commit c0fe2af)
 | Gilbert schematic | 10.70 / 11.16 / 10.24 dB | 11.10 / 11.30 / 10.96 dB | 18.69 / 18.42 / 19.15 dB | PASS |
 | Gilbert post-layout | 12.04 / 12.50 / 11.60 dB | 12.24 / 13.01 / 12.46 dB | 20.18 / 20.10 / 20.47 dB | PASS |
 
-Model and transient agree within 1 dB at every condition and view, so the rows hold the model.
+Model and transient agree within 1 dB at every condition and view but one, where the row holds
+the larger: the SCM post-layout at ss (below).
+
+- **SCM post-layout at ss: the disagreement.** The running-LO transient gives SCM_PEX_SS_TRAN
+  against the model's SCM_PEX_SS_MODEL. Run alone against its own part of the model, the
+  pre-switch group (M1, the PMOS bias source, the source) is SCM_PEX_SS_PRE off and the
+  post-switch group SCM_PEX_SS_POST: the cause is pre-switch noise at the IF frequency that
+  the LO does not commutate. With the block's routed LO load at ss the TG PMOS gates swing to
+  -0.61 V instead of -1.06 V (tt) and the M2 gate drives reach 0.63 V instead of 0.68 V (the
+  running operating point of the noise tables), so the two mirrors of a pair conduct unevenly
+  over the LO period: the switching function has a DC part, and M1's and the bias source's
+  noise at 10 MHz (thermal and flicker, a third of the 10 MHz model's output noise) passes to
+  the IF through it. The frozen-LO model, whose states have ideal LO levels, cannot see it. It
+  is the same cause as the post-layout IIP3 row at ss (specs/open_rows.yaml): the fix is the LO
+  drive for the routed load. For the model (not done): frozen states at the running LO levels,
+  with the static part of the path through G1 separated from the commutated one.
 
 - **SCM**: post-switch noise sets it. At tt the PMOS IF loads are 23 % of the running output
   noise (thermal; 2 x 11.7 %), the four TG PMOS channels 20 % (4 x 5.0 %), the M2 fingers and
