@@ -194,3 +194,171 @@ def running_op_scale(tables: dict, contributors: list, states: dict, tau_sw: flo
         if s_fz > 0:
             out[k] = s_run / s_fz
     return out
+
+
+# ---------------------------------------------------------------- the transient
+
+def unit_white(nt: float = NT) -> str:
+    """trnoise arguments of a white voltage with a one-sided PSD of 1 V^2/Hz."""
+    return f"trnoise({math.sqrt(1 / (2 * nt)):.6e} {nt:g} 0 0)"
+
+
+def unit_flicker(alpha: float, nt: float = NT) -> str:
+    """trnoise arguments of a 1/f^alpha voltage with a one-sided PSD of 1 V^2/Hz at 10 MHz.
+    ngspice's generator (Kasdin's fractional filter on samples of variance namp^2 every NT) has
+    S(f) = 2 namp^2 NT / (2 sin(pi f NT))^alpha, one-sided (tests/test_noise_known_answer.py)."""
+    namp = math.sqrt((2 * math.sin(math.pi * F_FLICKER_REF * nt)) ** alpha / (2 * nt))
+    return f"trnoise(0 {nt:g} {alpha:.4f} {namp:.6e})"
+
+
+def _pwl(x: str, grid, s) -> str:
+    """B-source pwl of sqrt(S) against x, held flat beyond the grid (pwl extrapolates the end
+    segments linearly: two far points of the end values stop it)."""
+    amp = np.sqrt(np.clip(np.asarray(s, float), 0, None))
+    pts = [(grid[0] - 50, amp[0])] + list(zip(grid, amp)) + [(grid[-1] + 50, amp[-1])]
+    return f"pwl({x}, " + ", ".join(f"{g:.4f},{a:.5e}" for g, a in pts) + ")"
+
+
+def injection_lines(block: Block, contributors: list, tables: dict, temp_c: float,
+                    scale: dict | None = None, nt: float = NT) -> list[str]:
+    """trnoise sources for the contributors. scale: contributor -> PSD factor (a planted
+    contributor at twice its PSD in the tests)."""
+    net = block.netlist(sense=False)
+    devs = _dev_map(block, net)
+    scale = scale or {}
+    out = []
+    for k, ctr in enumerate(contributors):
+        d, f = devs[ctr.path], scale.get(ctr, 1.0)
+        nodes = d["nodes"]
+        if d["kind"] == "r":
+            r_ohm = float(d["params"][0]) if d["params"] else None
+            s = f * 4 * nz.K_B * (temp_c + 273.15) / r_ohm
+            out += [f"VNZ{k} nz{k} 0 {unit_white(nt)}", f"BNZ{k} {nodes[0]} {nodes[1]} I = v(nz{k}) * {math.sqrt(s):.6e}"]
+            continue
+        t = tables[ctr.path]
+        if d["kind"] == "res":
+            s = f * float(t["thermal"][0])
+            out += [f"VNZ{k} nz{k} 0 {unit_white(nt)}", f"BNZ{k} {nodes[0]} {nodes[1]} I = v(nz{k}) * {math.sqrt(s):.6e}"]
+            continue
+        dn, gn, sn, _ = nodes
+        vgs = f"(v({gn}) - v({sn}))".replace("v(0)", "0")
+        if ctr.cls == "thermal":
+            out += [f"VNZ{k} nz{k} 0 {unit_white(nt)}", f"BNZ{k} {dn} {sn} I = v(nz{k}) * {_pwl(vgs, t['vgs'], f * t['thermal'])}"]
+        elif ctr.cls == "flicker":
+            out += [f"VNZ{k} nz{k} 0 {unit_flicker(t['alpha'], nt)}",
+                    f"BNZ{k} {dn} {sn} I = v(nz{k}) * {_pwl(vgs, t['vgs'], f * t['flicker'])}"]
+        elif ctr.cls == "gate":
+            out += [f"VNZ{k} nz{k} 0 {unit_white(nt)}", f"BNZ{k} {gn} {sn} I = v(nz{k}) * {_pwl(vgs, t['vgs'], f * t['gate'])}"]
+    return out
+
+
+def source_lines(nt: float = NT, scale: float = 1.0) -> list[str]:
+    """The source's own noise: 4 k T0 / RS per side as a white current across each RS (scale:
+    its PSD factor, a planted fault in the tests)."""
+    amp = math.sqrt(scale * 4 * nz.K_B * nz.T0 / c.RS / (2 * nt))
+    return ["RSP rfp 0 50 noisy=0", "RSN rfn 0 50 noisy=0",
+            f"INP 0 rfp trnoise({amp:.6e} {nt:g} 0 0)", f"INN 0 rfn trnoise({amp:.6e} {nt:g} 0 0)"]
+
+
+def tran_job(block: Block, cond: Condition, code, contributors: list, tables: dict, seed: int,
+             scale: dict | None = None, tag: str = "", t_record: float = T_RECORD, nt: float = NT,
+             t_settle: float = T_SETTLE, source: bool = True) -> sim.Job:
+    """scale: contributor (or "source") -> PSD factor, for planted faults; source=False: the
+    source resistors noiseless (a group run without the source)."""
+    net = block.netlist(sense=False)
+    scale = dict(scale or {})
+    src = (source_lines(nt, scale.pop("source", 1.0)) if source
+           else ["RSP rfp 0 50 noisy=0", "RSN rfn 0 50 noisy=0"])
+    lines = (c.dut_lines(block, net, code) + src + c.lo_lines()
+             + injection_lines(block, contributors, tables, cond.temp, scale, nt))
+    step = min(nt / 2, 10e-12)           # the LO edges need 10 ps whatever the noise's sampling
+    ctl = (f"setseed {seed}\ntran {step:g} {t_settle + t_record:g} 0 {step:g}\n"
+           "let vif = v(ifp) - v(ifn)\nwrdata tr.txt vif")
+    name = f"noisetran_{block.name}" + (f"_c{code}" if code is not None else "") + f"_s{seed}{tag}"
+    return sim.Job(name, net + "\n" + "\n".join(lines) + "\n.save v(ifp) v(ifn)", ctl, cond,
+                   outputs=("tr.txt",), timeout=7200)
+
+
+def periodogram(r: sim.Result, t_record: float = T_RECORD, nt: float = NT) -> tuple[np.ndarray, np.ndarray]:
+    """One-sided periodogram (V^2/Hz) of V(IF+) - V(IF-) over the record, resampled on the
+    transient's own step, mean and linear trend removed, rectangular window."""
+    t = r.table("tr.txt")
+    dt = min(nt / 2, 10e-12)
+    tu = t["time"][-1] - t_record + np.arange(int(round(t_record / dt))) * dt
+    x = np.interp(tu, t["time"], t["vif"])
+    x = x - np.polyval(np.polyfit(tu - tu[0], x, 1), tu - tu[0])
+    spec = np.fft.rfft(x)
+    f = np.fft.rfftfreq(len(x), dt)
+    return f, 2 * np.abs(spec) ** 2 * dt / len(x)
+
+
+def model_psd(m: dict, contributors: list, source: bool = True) -> np.ndarray:
+    """The frozen-LO model's output PSD over the IF grid of the listed contributors and the
+    source (what the transient injects)."""
+    out = sum((m["rows"][k]["running"] for k in contributors), np.zeros_like(nz.F_IF_GRID))
+    return out + (m["src_running"] if source else 0)
+
+
+def ratio_db(results: list[sim.Result], m: dict, contributors: list, source: bool = True,
+             t_record: float = T_RECORD, band: tuple = BAND, nt: float = NT) -> tuple[float, int]:
+    """10 log of the mean periodogram-to-model ratio over the band, and the bin count."""
+    model_if = model_psd(m, contributors, source)
+    ratios = []
+    for r in results:
+        f, p = periodogram(r, t_record, nt)
+        k = (f >= band[0] - 1) & (f <= band[1] + 1)
+        ratios.extend(p[k] / np.interp(f[k], nz.F_IF_GRID, model_if))
+    if len(ratios) < 2:
+        raise ValueError(f"no periodogram bin in {band} Hz: record {t_record:g} s too short")
+    return 10 * math.log10(float(np.mean(ratios))), len(ratios)
+
+
+# The groups a disagreement is traced to: each runs alone (same seed and record) against its own
+# part of the model; the group whose ratio is furthest from 0 dB causes it.
+GROUPS = ("pre-switch and source", "post-switch")
+
+
+def group_members(m: dict, contributors: list, group: str) -> tuple[list, bool]:
+    """The contributors of a group and whether the source goes with it."""
+    pre = group == GROUPS[0]
+    return [k for k in contributors if (nz.side(m, k) == "pre-switch") == pre], pre
+
+
+def attribute(group_results: dict, m: dict, contributors: list, **kw) -> dict:
+    """group -> results of its transient: each group's ratio to its model (dB), the cause (the
+    group furthest from 0 dB) and that group's largest contributors by running share."""
+    ratios = {}
+    for g, res in group_results.items():
+        members, src = group_members(m, contributors, g)
+        ratios[g] = ratio_db(res, m, members, src, **kw)[0]
+    cause = max(ratios, key=lambda g: abs(ratios[g]))
+    members, _ = group_members(m, contributors, cause)
+    top = sorted(members, key=lambda k: -float(m["rows"][k]["running"][nz.I_10M]))[:3]
+    return {"ratios_db": ratios, "cause": cause, "contributors": [k.label for k in top]}
+
+
+def compare(results: list[sim.Result], m: dict, contributors: list, t_record: float = T_RECORD,
+            band: tuple = BAND, nt: float = NT) -> dict:
+    """The running-LO figures against the frozen-LO model: NF_running, the bin count N and the
+    estimate's standard deviation. Every periodogram bin in `band` counts, against the model
+    interpolated on the IF grid (held at its end values outside it)."""
+    model_if = model_psd(m, contributors)
+    ratios = []
+    for r in results:
+        f, p = periodogram(r, t_record, nt)
+        k = (f >= band[0] - 1) & (f <= band[1] + 1)
+        ratios.extend(p[k] / np.interp(f[k], nz.F_IF_GRID, model_if))
+    ratios = np.array(ratios)
+    if len(ratios) < 2:
+        raise ValueError(f"no periodogram bin in {band} Hz: record {t_record:g} s too short")
+    r_mean = float(np.mean(ratios))
+    n_list = float(model_if[nz.I_10M])
+    n_rest = float(m["running_total"][nz.I_10M]) - n_list
+    n_tran = r_mean * n_list
+    n_dsb = m["n_src_dsb"]
+    nf_run = 10 * math.log10((n_tran + n_rest) / n_dsb)
+    sd_db = 10 / math.log(10) / math.sqrt(len(ratios))
+    return {"nf_running_db": nf_run, "ratio_db": 10 * math.log10(r_mean), "bins": len(ratios),
+            "sd_db": sd_db, "conf_05db": math.erf(0.5 / sd_db / math.sqrt(2)),
+            "rest_pct": 100 * n_rest / float(m["running_total"][nz.I_10M]),
+            "n_listed": len(contributors), "n_tran": n_tran}
