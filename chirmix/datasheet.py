@@ -392,10 +392,14 @@ def noise_section(nf: dict, title: str = "## Noise") -> list[str]:
     for cname, n in nf.items():
         x = n.get("disagree_cause")
         if x:
+            sd = x.get("sd_db", {})
+            why = (f"the cause is the {x['cause']} group, largest: {', '.join(x['contributors'])}."
+                   if x.get("cause") else "no group is more than 2 sd off its model: the "
+                   "disagreement is within the estimate's spread (the row still holds the larger).")
             L.append(f"\n**Disagreement at {cname}**: running-LO {n['nf_running_db']:.2f} dB against the "
                      f"model's {n['nf_model_db']:.2f} dB. Each contributor group alone against its part "
-                     "of the model: " + ", ".join(f"{g} {v:+.2f} dB" for g, v in x["ratios_db"].items())
-                     + f"; the cause is the {x['cause']} group, largest: {', '.join(x['contributors'])}.")
+                     "of the model: " + ", ".join(f"{g} {v:+.2f} dB (sd {sd.get(g, float('nan')):.2f})"
+                                                   for g, v in x["ratios_db"].items()) + "; " + why)
     nom = next(iter(nf))
     L += ["", f"Contributors at {nom} (top 10 by either share; % of each model's output noise at 10 MHz; "
           "pre-switch: reaches the IF through the commutated node):\n",

@@ -325,16 +325,21 @@ def group_members(m: dict, contributors: list, group: str) -> tuple[list, bool]:
 
 
 def attribute(group_results: dict, m: dict, contributors: list, **kw) -> dict:
-    """group -> results of its transient: each group's ratio to its model (dB), the cause (the
-    group furthest from 0 dB) and that group's largest contributors by running share."""
-    ratios = {}
+    """group -> results of its transient: each group's ratio to its own part of the model (dB)
+    with the estimate's sd (4.34 / sqrt(bins)); the cause is the group furthest from 0 dB in
+    units of its sd, if it is more than 2 sd away, with its largest contributors by running
+    share; otherwise no group is off and the disagreement is the estimate's spread."""
+    ratios, sds = {}, {}
     for g, res in group_results.items():
         members, src = group_members(m, contributors, g)
-        ratios[g] = ratio_db(res, m, members, src, **kw)[0]
-    cause = max(ratios, key=lambda g: abs(ratios[g]))
+        ratios[g], n = ratio_db(res, m, members, src, **kw)
+        sds[g] = 10 / math.log(10) / math.sqrt(n)
+    cause = max(ratios, key=lambda g: abs(ratios[g]) / sds[g])
+    if abs(ratios[cause]) <= 2 * sds[cause]:
+        return {"ratios_db": ratios, "sd_db": sds, "cause": None, "contributors": []}
     members, _ = group_members(m, contributors, cause)
     top = sorted(members, key=lambda k: -float(m["rows"][k]["running"][nz.I_10M]))[:3]
-    return {"ratios_db": ratios, "cause": cause, "contributors": [k.label for k in top]}
+    return {"ratios_db": ratios, "sd_db": sds, "cause": cause, "contributors": [k.label for k in top]}
 
 
 def compare(results: list[sim.Result], m: dict, contributors: list, t_record: float = T_RECORD,

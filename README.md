@@ -144,7 +144,7 @@ chirmix/blocks_pex_gilbert.py   the Gilbert cell with its extracted core rows
 chirmix/compare.py      both blocks side by side, supply sweep (reports/comparison.md)
 specs/open_rows.yaml    rows that fail today, with cause and fix; the CI gate holds them strictly
 reports/scm/            generated, committed: datasheet.md (signoff set; stale until make signoff reruns
-                        it after issue 15), summary.json, plots; ci/: the CI set's datasheet (the
+                        it after issues 15 and 16), summary.json, plots; ci/: the CI set's datasheet (the
                         current figures: python -m chirmix.signoff --set ci --report-only --out reports/scm/ci)
 reports/gilbert/        the same for the Gilbert cell
 chirmix/benches/switching.py  tau_sw from the physical switching: gate edge, and conduction from Id(Vg)
