@@ -215,6 +215,14 @@ def test_disagreement_is_traced_to_the_group_that_causes_it():
     assert x["ratios_db"]["post-switch"] == pytest.approx(db(4), abs=0.5)
     assert abs(x["ratios_db"]["pre-switch and source"]) < 0.5
     assert x["contributors"][0].startswith("RL")
+    # nothing planted: no group is more than 2 sd off, no cause is named
+    clean = {}
+    for g in nr.GROUPS:
+        members, src = nr.group_members(m, listed, g)
+        clean[g] = sim.run_all([nr.tran_job(blk, COND, None, members, {}, 5, source=src, t_settle=5e-9,
+                                            tag="_clean" + g[:3], **kw)])
+    y = nr.attribute(clean, m, listed, band=(5e6, 1e9), **kw)
+    assert y["cause"] is None and y["contributors"] == [], y
 
 
 # ---------------------------------------------------------------- trnoise generators
