@@ -393,13 +393,16 @@ def noise_section(nf: dict, title: str = "## Noise") -> list[str]:
         x = n.get("disagree_cause")
         if x:
             sd = x.get("sd_db", {})
-            why = (f"the cause is the {x['cause']} group, largest: {', '.join(x['contributors'])}."
+            why = (f"the cause is the {x['cause']} group (the largest excess of those more than 2 sd "
+                   f"off), largest: {', '.join(x['contributors'])}."
                    if x.get("cause") else "no group is more than 2 sd off its model: the "
                    "disagreement is within the estimate's spread (the row still holds the larger).")
             L.append(f"\n**Disagreement at {cname}**: running-LO {n['nf_running_db']:.2f} dB against the "
                      f"model's {n['nf_model_db']:.2f} dB. Each contributor group alone against its part "
-                     "of the model: " + ", ".join(f"{g} {v:+.2f} dB (sd {sd.get(g, float('nan')):.2f})"
-                                                   for g, v in x["ratios_db"].items()) + "; " + why)
+                     "of the model: " + ", ".join(
+                         f"{g} {v:+.2f} dB (sd {sd.get(g, float('nan')):.2f}; "
+                         f"{100 * x.get('excess', {}).get(g, float('nan')):+.1f} % of the output noise)"
+                         for g, v in x["ratios_db"].items()) + "; " + why)
     nom = next(iter(nf))
     L += ["", f"Contributors at {nom} (top 10 by either share; % of each model's output noise at 10 MHz; "
           "pre-switch: reaches the IF through the commutated node):\n",

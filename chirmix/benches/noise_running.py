@@ -326,20 +326,26 @@ def group_members(m: dict, contributors: list, group: str) -> tuple[list, bool]:
 
 def attribute(group_results: dict, m: dict, contributors: list, **kw) -> dict:
     """group -> results of its transient: each group's ratio to its own part of the model (dB)
-    with the estimate's sd (4.34 / sqrt(bins)); the cause is the group furthest from 0 dB in
-    units of its sd, if it is more than 2 sd away, with its largest contributors by running
-    share; otherwise no group is off and the disagreement is the estimate's spread."""
-    ratios, sds = {}, {}
+    with the estimate's sd (4.34 / sqrt(bins)), and its excess as a share of the whole model's
+    output noise at 10 MHz (share x (ratio - 1)). The cause is the group with the largest excess
+    among those more than 2 sd off their model, with its largest contributors by running share;
+    if no group is, the disagreement is the estimate's spread."""
+    ratios, sds, excess = {}, {}, {}
+    total = float(model_psd(m, contributors)[nz.I_10M])
     for g, res in group_results.items():
         members, src = group_members(m, contributors, g)
         ratios[g], n = ratio_db(res, m, members, src, **kw)
         sds[g] = 10 / math.log(10) / math.sqrt(n)
-    cause = max(ratios, key=lambda g: abs(ratios[g]) / sds[g])
-    if abs(ratios[cause]) <= 2 * sds[cause]:
-        return {"ratios_db": ratios, "sd_db": sds, "cause": None, "contributors": []}
+        share = float(model_psd(m, members, src)[nz.I_10M]) / total
+        excess[g] = share * (10 ** (ratios[g] / 10) - 1)
+    off = [g for g in ratios if abs(ratios[g]) > 2 * sds[g]]
+    if not off:
+        return {"ratios_db": ratios, "sd_db": sds, "excess": excess, "cause": None, "contributors": []}
+    cause = max(off, key=lambda g: abs(excess[g]))
     members, _ = group_members(m, contributors, cause)
     top = sorted(members, key=lambda k: -float(m["rows"][k]["running"][nz.I_10M]))[:3]
-    return {"ratios_db": ratios, "sd_db": sds, "cause": cause, "contributors": [k.label for k in top]}
+    return {"ratios_db": ratios, "sd_db": sds, "excess": excess, "cause": cause,
+            "contributors": [k.label for k in top]}
 
 
 def compare(results: list[sim.Result], m: dict, contributors: list, t_record: float = T_RECORD,

@@ -142,9 +142,10 @@ measures a row measures it this way. What a bench idealises is said here and in 
     larger (a disagreement may fail the row, never pass it); both are in the datasheet with the
     contributor table (top 10, % of each model's output noise) and the folding. Where they
     disagree, the pre-switch contributors with the source and the post-switch contributors run
-    again alone (same seed), each against its own part of the model; the group furthest from
-    0 dB in units of its sd, if more than 2 sd away, and its largest contributors are named as
-    the cause (else the datasheet says the disagreement is within the estimate's spread). With
+    again alone (same seed), each against its own part of the model; of the groups more than 2 sd
+    off their part, the one whose excess is the largest share of the whole output noise, and
+    its largest contributors, are named as the cause (if none is, the datasheet says the
+    disagreement is within the estimate's spread). With
     79 bins a condition's sd is 0.49 dB, so a 1 dB difference is a 2-sd event: the row then
     holds the larger all the same.
 - **LO-to-IF feedthrough**: component of V(IF+) - V(IF-) at f_LO relative to the 10 MHz IF tone for a
