@@ -391,6 +391,11 @@ def noise_section(nf: dict, title: str = "## Noise") -> list[str]:
                  f"| {n['nf_frozen10_db']:.2f} dB | {row} |")
     for cname, n in nf.items():
         x = n.get("disagree_cause")
+        if n["disagree"] and not x:
+            L.append(f"\n**Disagreement at {cname}**: running-LO {n['nf_running_db']:.2f} dB against the "
+                     f"model's {n['nf_model_db']:.2f} dB, within 1 dB + 2 sd ({1 + 2 * n['sd_db']:.2f} dB) of "
+                     "it: inside the estimate's spread, not traced to a contributor group (the row "
+                     "holds the larger).")
         if x:
             sd = x.get("sd_db", {})
             why = (f"the cause is the {x['cause']} group (the largest excess of those more than 2 sd "

@@ -194,14 +194,15 @@ def run_block(block: Block, set_name: str, ref: Reference | None = None) -> tupl
             r[k] = res
         else:
             cal[k]["vos_cal_mv"] = offset.tran_measure(res)["vos_mv"]
-    # a condition whose running-LO NF disagrees with the model by more than NF_AGREE_DB: the
-    # contributor groups run alone (same seed), so the datasheet can name the cause
+    # a condition whose running-LO NF disagrees with the model beyond the estimate's spread
+    # (NF_AGREE_DB + 2 sd): the contributor groups run alone (same seed), so the datasheet can
+    # name the cause. A disagreement inside that (a 2-sd event at 79 bins) is reported, not traced.
     pg = Plan()
     for cd in conds:
         nm = nfm[cd]
         run = noise_running.compare([r[k] for k in r if k[0] == "ntran" and k[1] == cd], nm["model"],
                                     nm["listed"])
-        if nf_row_value(nm["model"]["nf_model_db"], run["nf_running_db"])[1]:
+        if abs(run["nf_running_db"] - nm["model"]["nf_model_db"]) > NF_AGREE_DB + 2 * run["sd_db"]:
             for g in noise_running.GROUPS:
                 members, src = noise_running.group_members(nm["model"], nm["listed"], g)
                 seed = NOISE_SEEDS[set_name][0]

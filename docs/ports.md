@@ -141,8 +141,8 @@ measures a row measures it this way. What a bench idealises is said here and in 
     exponential). The row holds the frozen-LO model where the two agree within 1 dB, else the
     larger (a disagreement may fail the row, never pass it); both are in the datasheet with the
     contributor table (top 10, % of each model's output noise) and the folding. Where they
-    disagree, the pre-switch contributors with the source and the post-switch contributors run
-    again alone (same seed), each against its own part of the model; of the groups more than 2 sd
+    disagree beyond the estimate's spread (by more than 1 dB + 2 sd), the pre-switch
+    contributors with the source and the post-switch contributors run again alone (same seed), each against its own part of the model; of the groups more than 2 sd
     off their part, the one whose excess is the largest share of the whole output noise, and
     its largest contributors, are named as the cause (if none is, the datasheet says the
     disagreement is within the estimate's spread). With
