@@ -19,32 +19,37 @@ the rest at 10 MHz, and its stationary devices at their running operating point 
 "DSB NF"). A transient with the LO running, every contributor >= 1 % a trnoise source sized from
 the running operating point, checks it (79 periodogram bins per condition over 5-200 MHz, sd
 0.49 dB). Figures: `python -m chirmix.signoff --block <scm|gilbert> --set ci [--view pex]`, the
-Noise sections of reports/<block>/ci/datasheet.md (bench code of commit c0fe2af).
+Noise sections of reports/<block>/ci/datasheet.md. The running-LO figure of a condition is one
+realisation: a rerun after a change to the tables moved single conditions by up to 1 dB
+(within 2 sd), and the SCM schematic's transient sits 0.4-0.6 dB under its model in every run.
 
 | block, view | NF frozen-LO model | NF running-LO | 10 MHz model | row |
 |---|---|---|---|---|
-| SCM schematic | 22.81 / 22.84 / 22.48 dB | 22.48 / 22.89 / 21.85 dB | 24.98 / 25.13 / 24.58 dB | FAIL (18 dB) |
-| SCM post-layout | SCM_PEX_MODEL | SCM_PEX_TRAN | SCM_PEX_F10 | FAIL |
-| Gilbert schematic | 10.70 / 11.16 / 10.24 dB | 11.10 / 11.30 / 10.96 dB | 18.69 / 18.42 / 19.15 dB | PASS |
-| Gilbert post-layout | 12.04 / 12.50 / 11.60 dB | 12.24 / 13.01 / 12.46 dB | 20.18 / 20.10 / 20.47 dB | PASS |
+| SCM schematic | 22.80 / 22.83 / 22.47 dB | 22.44 / 22.27 / 21.92 dB | 24.98 / 25.13 / 24.58 dB | FAIL (18 dB) |
+| SCM post-layout | 22.80 / 22.29 / 22.39 dB | 22.75 / **26.86** / 21.74 dB | 25.13 / 25.63 / 24.66 dB | FAIL (row 22.80 / 26.86 / 22.39) |
+| Gilbert schematic | 10.70 / 11.16 / 10.24 dB | 10.08 / 11.78 / 10.70 dB | 18.69 / 18.42 / 19.15 dB | PASS |
+| Gilbert post-layout | 12.04 / 12.50 / 11.60 dB | 11.80 / 12.67 / 12.49 dB | 20.18 / 20.10 / 20.47 dB | PASS |
 
 Model and transient agree within 1 dB at every condition and view but one, where the row holds
 the larger: the SCM post-layout at ss (below).
 
-- **SCM post-layout at ss: the disagreement.** The running-LO transient gives SCM_PEX_SS_TRAN
-  against the model's SCM_PEX_SS_MODEL. Run alone against its own part of the model, the
-  pre-switch group (M1, the PMOS bias source, the source) is SCM_PEX_SS_PRE off and the
-  post-switch group SCM_PEX_SS_POST: the cause is pre-switch noise at the IF frequency that
-  the LO does not commutate. With the block's routed LO load at ss the TG PMOS gates swing to
-  -0.61 V instead of -1.06 V (tt) and the M2 gate drives reach 0.63 V instead of 0.68 V (the
-  running operating point of the noise tables), so the two mirrors of a pair conduct unevenly
-  over the LO period: the switching function has a DC part, and M1's and the bias source's
-  noise at 10 MHz (thermal and flicker, a third of the 10 MHz model's output noise) passes to
-  the IF through it. The frozen-LO model, whose states have ideal LO levels, cannot see it. It
-  is the same cause as the post-layout IIP3 row at ss (specs/open_rows.yaml): the fix is the LO
-  drive for the routed load. For the model (not done): frozen states at the running LO levels,
-  with the static part of the path through G1 separated from the commutated one.
-
+- **SCM post-layout at ss: the disagreement.** The running-LO transient gives 26.86 dB against
+  the model's 22.29 dB (+4.6 dB, 9 sd). Run alone against its own part of the model, the
+  post-switch group (the extracted core's TGs and M2 fingers first) is +5.3 dB off (an excess of
+  2.4 times the whole model's output noise) and the pre-switch group with the source +22.5 dB
+  (1.6 times): both are far off, the datasheet names the post-switch group (the larger excess).
+  The cause is the LO drive, measured in the running operating point of the same condition
+  (the offset bench's LO-running run): with the block's routed LO load at ss the LO and LOB
+  nets swing only between 0.38 and 0.96 V (tt post-layout -0.02 to 1.01 V; ss schematic 0.06 to
+  1.02 V) and the switch-gate nets LON_S/LOBN_S between -0.07 and 0.40 V (tt -0.40 to 0.43 V).
+  The transmission gates never turn fully on or off, so the "off" mirror still conducts: the
+  switches' own noise flows for most of the LO period, and M1's and the bias source's noise at
+  the IF frequency (a third of the 10 MHz model's output noise) reaches the IF through the
+  uneven, never-off pair. The frozen states have ideal LO levels and cannot see either. It is
+  the cause of the post-layout IIP3 row at ss too (specs/open_rows.yaml): the fix is the LO
+  drive for the routed load (buffers sized for it, or the LO routes shortened). For the model
+  (not done): frozen states at the running LO levels, with the static part of the path through
+  G1 separated from the commutated one.
 - **SCM**: post-switch noise sets it. At tt the PMOS IF loads are 23 % of the running output
   noise (thermal; 2 x 11.7 %), the four TG PMOS channels 20 % (4 x 5.0 %), the M2 fingers and
   their flicker at 10 MHz most of the rest; the source is 0.5 % (its folding +0.58 dB). The

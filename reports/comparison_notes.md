@@ -36,8 +36,10 @@ are kept as the reasoning of that time and are marked where the new figures over
   LO nets' wiring), the Gilbert cell -5.6 to -6.25 dBm.
 - **NF** (issue 16: the frozen-LO model with pre-switch noise at the LO harmonics' sidebands and
   its bias devices at the running operating point, held against a running-LO trnoise
-  transient, which agrees within 1 dB everywhere): SCM 22.5-22.8 dB (running LO 21.9-22.9),
-  Gilbert 10.2-11.2 dB (running LO 11.0-11.3) against 18 dB; post-layout Gilbert 11.6-12.5 dB.
+  transient): SCM 22.5-22.8 dB (running LO 21.9-22.4), Gilbert 10.2-11.2 dB (running LO
+  10.1-11.8) against 18 dB; post-layout Gilbert 11.6-12.5 dB (running LO 11.8-12.7), SCM
+  22.4-22.8 dB at tt/ff and 26.9 dB at ss, where the running LO disagrees with the model (the
+  routed LO load leaves the switches part-on: docs/scm_status.md).
   The Gilbert cell meets the row; the SCM misses it by ~5 dB, set by its IF loads, TGs and M2
   (docs/scm_status.md, "Noise with the LO running"). The 10 MHz model (SCM 24.6-25.1, Gilbert
   18.4-19.2 dB) had counted the Gilbert cell's gate-bias resistors, which the running LO does
