@@ -32,7 +32,7 @@ venv: $(VENV)/.stamp
 
 test: check-tools venv
 	$(PY) -m chirmix.spec show specs/mixer.yaml
-	$(PY) -m pytest -q -n 2 --dist loadfile tests
+	$(PY) -m pytest -q -n 2 --dist loadfile --no-loadscope-reorder tests
 
 # Device tables from the kit's models (committed CSV + plot).
 devices: check-tools venv

@@ -29,10 +29,11 @@ def pytest_terminal_summary(terminalreporter):
     tr.write_line(f"{(time.monotonic() - _T0[0]) / 60:7.2f} min  wall total")
 
 
-# The longest dependency chains first in the collection order. Under `-n 2 --dist loadfile` each
-# module runs whole on one process and xdist's scheduler hands modules out; in the rehearsal on
-# the commit that added this, the SCM bench chain still started 22 min in, so the order helps
-# a serial run more than the parallel one.
+# The longest dependency chains first in the collection order. Under `-n 2 --dist loadfile`
+# each module runs whole on one process; pytest-xdist (>= 3.6) hands modules out by their
+# number of tests unless --no-loadscope-reorder is given, which the Makefile does: without it
+# the SCM bench chain (two tests, the CI's critical path) started ~16 min in (issue 16's
+# two-core rehearsal, 78.5 min).
 FIRST = ("test_scm_ci_benches.py", "test_gilbert_benches.py", "test_pex_benches.py",
          "test_layout_scm_block.py", "test_layout_gilbert_block.py")
 

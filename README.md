@@ -96,8 +96,8 @@ What `make test` (CI) holds:
   sizes, DRC-clean on the kit's full deck (`--no_density`: density and fill apply to a finished
   tile, not to cells) and LVS-matched against each generator's own netlist, with planted DRC,
   LVS and layout-check faults.
-The tests run in two processes (pytest-xdist, `-n 2 --dist loadfile`: one test module per
-process at a time), so the single-threaded layout, DRC/LVS and extraction stages overlap the
+The tests run in two processes (pytest-xdist, `-n 2 --dist loadfile --no-loadscope-reorder`:
+one test module per process at a time, in the collection order of tests/conftest.py), so the single-threaded layout, DRC/LVS and extraction stages overlap the
 ngspice benches; the run ends with the wall time of each stage (test module) and the total.
 Measured CI time: the landing CI of stop 13 ran in 944 s on this workplace's eight-core
 machine. The rehearsal `taskset -c 0,1 bash .ci/run` on a fresh clone (two pinned cores, other
@@ -111,7 +111,16 @@ level would have saved ~30 % of those runs, but moved the extracted SCM's IIP3 a
 0.43 dB, so it was not taken. What issue 15 added: a second
 two-tone level per condition and view, the two-tone record 100 ns longer (the IF pole's
 ringing), the worst-code core-current run and the Id(Vg) sweep in every gain run (< 1 s).
-Next cuts if the suite grows: the duplicated SCM core and block extraction between
+Issue 16 (noise with the LO running, at every CI condition and view) costs: the rehearsal on
+a clean clone pinned to two cores (`taskset -c 0,1 bash .ci/run`, commit f77b19c) ran 78.5 min,
+205 passed: SCM CI benches 61.0 min (it started ~16 min in: pytest-xdist hands out the modules
+with the most tests first unless --no-loadscope-reorder, which the Makefile now passes), Gilbert benches 43.0, test_pex_benches 6.9, the noise known
+answers 4.1. The running-LO noise transients (400 ns, one per condition and view, SCM 4-6 min
+of one core each, Gilbert 2-3) and the group runs of a disagreement (two more; in that
+rehearsal also for chance disagreements, now only beyond 1 dB + 2 sd) are the difference.
+Over the 45 min target and the brief's 60 min on two cores; within the 120 min limit.
+
+Next cuts: a 20 ps step for the noise transient (-25 % of its time; to be validated on longer records), and the duplicated SCM core and block extraction between
 tests/test_pex_benches.py and the post-layout CI bench.
 kpex is not part of `make test` (its install and its bench set add ~10 min); `make signoff`
 runs it. `JOBS=N` sets the number of parallel ngspice jobs (default: all cores).
