@@ -118,7 +118,10 @@ with the most tests first unless --no-loadscope-reorder, which the Makefile now 
 answers 4.1. The running-LO noise transients (400 ns, one per condition and view, SCM 4-6 min
 of one core each, Gilbert 2-3) and the group runs of a disagreement (two more; in that
 rehearsal also for chance disagreements, now only beyond 1 dB + 2 sd) are the difference.
-Over the 45 min target and the brief's 60 min on two cores; within the 120 min limit.
+Over the 45 min target and the brief's 60 min on two cores; within the 120 min limit. The
+final code of issue 16 (commit b172e39, modules in collection order) ran on a clean clone
+on this machine's eight cores in 30.4 min, 205 passed (SCM CI benches 27.8 min, the critical
+path, now first; Gilbert 14.8); its two-core figure was not re-measured.
 
 Next cuts: a 20 ps step for the noise transient (-25 % of its time; to be validated on longer records), and the duplicated SCM core and block extraction between
 tests/test_pex_benches.py and the post-layout CI bench.
