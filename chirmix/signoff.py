@@ -200,8 +200,8 @@ def run_block(block: Block, set_name: str, ref: Reference | None = None) -> tupl
     pg = Plan()
     for cd in conds:
         nm = nfm[cd]
-        run = noise_running.compare([r[k] for k in r if k[0] == "ntran" and k[1] == cd], nm["model"],
-                                    nm["listed"])
+        nm["running"] = run = noise_running.compare([r[k] for k in r if k[0] == "ntran" and k[1] == cd],
+                                                    nm["model"], nm["listed"])
         if abs(run["nf_running_db"] - nm["model"]["nf_model_db"]) > NF_AGREE_DB + 2 * run["sd_db"]:
             for g in noise_running.GROUPS:
                 members, src = noise_running.group_members(nm["model"], nm["listed"], g)
@@ -312,8 +312,7 @@ def collect(block, set_name, r, cal, conds, seeds, ref: Reference | None = None,
             add("trim_monotonic", cd, min_step_db([db20(x) for x in ratios]))
         # DSB NF: the frozen-LO model, held against the running-LO transient
         nm = nfm[cd]
-        run = noise_running.compare([r[k] for k in r if k[0] == "ntran" and k[1] == cd], nm["model"],
-                                    nm["listed"])
+        run = nm["running"]                      # compared once, in run_block
         nf, disagree = nf_row_value(nm["model"]["nf_model_db"], run["nf_running_db"])
         groups = {k[2]: [r[k]] for k in r if k[0] == "ngrp" and k[1] == cd}
         cause = noise_running.attribute(groups, nm["model"], nm["listed"]) if groups else None

@@ -87,6 +87,11 @@ def _run_v(run_op: dict, node: str, k: int = 0) -> float:
     return 0.0 if node == "0" else run_op[node][k]
 
 
+def _table_paths(devs: dict, contributors: list) -> list:
+    """The devices that get a noise table (MOS and kit resistors), in listing order."""
+    return list(dict.fromkeys(k.path for k in contributors if devs[k.path]["kind"] in ("mos", "res")))
+
+
 def table_job(block: Block, cond: Condition, code, contributors: list, run_op: dict,
               tag: str = "") -> sim.Job | None:
     """A copy of every listed device (MOS and kit resistors) between ideal sources at its
@@ -96,7 +101,7 @@ def table_job(block: Block, cond: Condition, code, contributors: list, run_op: d
     nothing to table."""
     net = block.netlist(sense=False)
     devs = _dev_map(block, net)
-    paths = list(dict.fromkeys(k.path for k in contributors if devs[k.path]["kind"] in ("mos", "res")))
+    paths = _table_paths(devs, contributors)
     if not paths:
         return None
     gate = any(k.cls == "gate" for k in contributors)
@@ -138,7 +143,7 @@ def read_tables(r: sim.Result | None, block: Block, contributors: list, run_op: 
         return {}
     net = block.netlist(sense=False)
     devs = _dev_map(block, net)
-    paths = list(dict.fromkeys(k.path for k in contributors if devs[k.path]["kind"] in ("mos", "res")))
+    paths = _table_paths(devs, contributors)
     copies = [{**devs[p], "path": f"xt{k}", "noise": f"n.xt{k}."} for k, p in enumerate(paths)]
     n = len(VGS_GRID) if any(devs[p]["kind"] == "mos" for p in paths) else 1
     acc = {p: {"thermal": [], "flicker": [], "flicker1": [], "gate": []} for p in paths}
@@ -353,23 +358,13 @@ def compare(results: list[sim.Result], m: dict, contributors: list, t_record: fl
     """The running-LO figures against the frozen-LO model: NF_running, the bin count N and the
     estimate's standard deviation. Every periodogram bin in `band` counts, against the model
     interpolated on the IF grid (held at its end values outside it)."""
-    model_if = model_psd(m, contributors)
-    ratios = []
-    for r in results:
-        f, p = periodogram(r, t_record, nt)
-        k = (f >= band[0] - 1) & (f <= band[1] + 1)
-        ratios.extend(p[k] / np.interp(f[k], nz.F_IF_GRID, model_if))
-    ratios = np.array(ratios)
-    if len(ratios) < 2:
-        raise ValueError(f"no periodogram bin in {band} Hz: record {t_record:g} s too short")
-    r_mean = float(np.mean(ratios))
-    n_list = float(model_if[nz.I_10M])
+    r_db, n_bins = ratio_db(results, m, contributors, True, t_record, band, nt)
+    n_list = float(model_psd(m, contributors)[nz.I_10M])
     n_rest = float(m["running_total"][nz.I_10M]) - n_list
-    n_tran = r_mean * n_list
-    n_dsb = m["n_src_dsb"]
-    nf_run = 10 * math.log10((n_tran + n_rest) / n_dsb)
-    sd_db = 10 / math.log(10) / math.sqrt(len(ratios))
-    return {"nf_running_db": nf_run, "ratio_db": 10 * math.log10(r_mean), "bins": len(ratios),
+    n_tran = 10 ** (r_db / 10) * n_list
+    nf_run = 10 * math.log10((n_tran + n_rest) / m["n_src_dsb"])
+    sd_db = 10 / math.log(10) / math.sqrt(n_bins)
+    return {"nf_running_db": nf_run, "ratio_db": r_db, "bins": n_bins,
             "sd_db": sd_db, "conf_05db": math.erf(0.5 / sd_db / math.sqrt(2)),
             "rest_pct": 100 * n_rest / float(m["running_total"][nz.I_10M]),
             "n_listed": len(contributors), "n_tran": n_tran}
