@@ -9,8 +9,15 @@ PY := $(VENV)/bin/python
 BUILD := build
 JOBS ?= $(shell nproc)
 export CHIRMIX_JOBS := $(JOBS)
+# One id per make invocation: every signoff run writes it into its results and the gate judges
+# only results carrying it (a file left by an earlier or crashed run is never judged).
+RUN_ID ?= $(shell date -u +%Y%m%dT%H%M%S)-$(shell od -An -N4 -tx4 /dev/urandom | tr -d ' ')
+# A stage's exit: 0 pass, 1 rows or checks fail (noted, the job goes on), anything else (2: an
+# error, a crash) stops the job at once.
+FAILED := $(BUILD)/signoff.failed
+ROWS_FAIL = || { rc=$$?; test $$rc -eq 1 || exit $$rc; touch $(FAILED); }
 
-.PHONY: all test signoff bench-ci kpex check-tools venv devices hand spec check-spec clean
+.PHONY: all test signoff signoff-stages bench-ci kpex check-tools venv devices hand spec check-spec open-list clean
 
 all: test
 
@@ -30,9 +37,16 @@ $(VENV)/.stamp: pyproject.toml
 
 venv: $(VENV)/.stamp
 
+# The open list is printed whatever the tests' outcome; the exit is pytest's (or the list's, if
+# it cannot be read).
 test: check-tools venv
 	$(PY) -m chirmix.spec show specs/mixer.yaml
-	$(PY) -m pytest -q -n 2 --dist loadfile --no-loadscope-reorder tests
+	rc=0; $(PY) -m pytest -q -n 2 --dist loadfile --no-loadscope-reorder tests || rc=$$?; \
+	  echo; $(PY) -m chirmix.openlist show || rc=2; exit $$rc
+
+# The whole open list: every failing item and every part not built or not run yet.
+open-list: venv
+	$(PY) -m chirmix.openlist show
 
 # Device tables from the kit's models (committed CSV + plot).
 devices: check-tools venv
@@ -52,39 +66,53 @@ check-spec: venv
 # CI short form of the schematic benches, then the gate: every failing row must be a listed open
 # row (specs/open_rows.yaml) and every listed row must still fail. (make test runs the same.)
 bench-ci: check-tools venv
-	$(PY) -m chirmix.signoff --block scm --set ci || test $$? -eq 1
-	$(PY) -m chirmix.gate --block scm --set ci
-	$(PY) -m chirmix.signoff --block scm --set ci --view pex || test $$? -eq 1
-	$(PY) -m chirmix.gate --block scm --set ci --view pex
-	$(PY) -m chirmix.signoff --block gilbert --set ci || test $$? -eq 1
-	$(PY) -m chirmix.gate --block gilbert --set ci
-	$(PY) -m chirmix.signoff --block gilbert --set ci --view pex || test $$? -eq 1
-	$(PY) -m chirmix.gate --block gilbert --set ci --view pex
+	$(PY) -m chirmix.signoff --block scm --set ci --run-id $(RUN_ID) || test $$? -eq 1
+	$(PY) -m chirmix.gate --block scm --set ci --run-id $(RUN_ID)
+	$(PY) -m chirmix.signoff --block scm --set ci --view pex --run-id $(RUN_ID) || test $$? -eq 1
+	$(PY) -m chirmix.gate --block scm --set ci --view pex --run-id $(RUN_ID)
+	$(PY) -m chirmix.signoff --block gilbert --set ci --run-id $(RUN_ID) || test $$? -eq 1
+	$(PY) -m chirmix.gate --block gilbert --set ci --run-id $(RUN_ID)
+	$(PY) -m chirmix.signoff --block gilbert --set ci --view pex --run-id $(RUN_ID) || test $$? -eq 1
+	$(PY) -m chirmix.gate --block gilbert --set ci --view pex --run-id $(RUN_ID)
 
 # klayout-pex, the extraction peer, in its own venv of the machine's Python 3.12. Where it does
-# not install, the reason is printed and the kpex column of the datasheet says "unavailable".
+# not install, the reason is printed, the kpex column of the datasheet says "unavailable" and the
+# exit is 1: an open item (specs/open_rows.yaml), never a pass.
 kpex: venv
 	$(PY) -m chirmix.extract.kpex_peer --install
 
-# Main job. Every stage runs even when an earlier one reports a failing row or a DRC/LVS
-# problem (exit 1); an error (exit 2, a failed run) stops it. The last line fails if anything did.
-signoff: check-tools venv devices hand
+# Main job, one at a time per build/ (flock: a second make signoff is refused, exit 2). Every
+# stage runs even when an earlier one reports failing rows or a DRC/LVS problem (exit 1); an
+# error (exit 2: a crash, a failed run) stops it. Each signoff run is followed by the gate on
+# that run's results against specs/open_rows.yaml (the signoff set's failing items are listed
+# there). The open list is printed at the end; the last line fails if anything did.
+signoff: check-tools venv
+	@mkdir -p $(BUILD)
+	@flock -n -E 3 $(BUILD)/signoff.lock $(MAKE) --no-print-directory signoff-stages RUN_ID=$(RUN_ID) \
+	  || { rc=$$?; if test $$rc -eq 3; then echo "ERROR: another make signoff holds $(BUILD)/signoff.lock: one signoff per build/"; exit 2; fi; exit $$rc; }
+
+signoff-stages: devices hand
 	$(PY) -m chirmix.spec show specs/mixer.yaml
-	@rm -f $(BUILD)/signoff.failed; mkdir -p $(BUILD)
-	$(PY) -m chirmix.layout.scm_block || { test $$? -eq 1 && touch $(BUILD)/signoff.failed; }
-	$(PY) -m chirmix.signoff --block scm --set signoff || { test $$? -eq 1 && touch $(BUILD)/signoff.failed; }
-	$(PY) -m chirmix.signoff --block scm --set signoff --view pex || { test $$? -eq 1 && touch $(BUILD)/signoff.failed; }
-	$(MAKE) --no-print-directory kpex
-	$(PY) -m chirmix.signoff --block scm --set ci --ref-set signoff --view pex --variant kpex || { test $$? -eq 1 && touch $(BUILD)/signoff.failed; }
+	@rm -f $(FAILED); echo "make signoff: run id $(RUN_ID)"
+	$(PY) -m chirmix.layout.scm_block $(ROWS_FAIL)
+	$(PY) -m chirmix.signoff --block scm --set signoff --run-id $(RUN_ID) $(ROWS_FAIL)
+	$(PY) -m chirmix.gate --block scm --set signoff --run-id $(RUN_ID) $(ROWS_FAIL)
+	$(PY) -m chirmix.signoff --block scm --set signoff --view pex --run-id $(RUN_ID) $(ROWS_FAIL)
+	$(PY) -m chirmix.gate --block scm --set signoff --view pex --run-id $(RUN_ID) $(ROWS_FAIL)
+	$(PY) -m chirmix.extract.kpex_peer --install $(ROWS_FAIL)
+	$(PY) -m chirmix.signoff --block scm --set ci --ref-set signoff --view pex --variant kpex --run-id $(RUN_ID) $(ROWS_FAIL)
 	$(PY) -m chirmix.signoff --block scm --set signoff --report-only
 	$(PY) -m chirmix.rfpath
-	$(PY) -m chirmix.layout.gilbert_block || { test $$? -eq 1 && touch $(BUILD)/signoff.failed; }
-	$(PY) -m chirmix.signoff --block gilbert --set signoff || { test $$? -eq 1 && touch $(BUILD)/signoff.failed; }
-	$(PY) -m chirmix.signoff --block gilbert --set signoff --view pex || { test $$? -eq 1 && touch $(BUILD)/signoff.failed; }
-	$(PY) -m chirmix.signoff --block gilbert --set ci --ref-set signoff --view pex --variant kpex || { test $$? -eq 1 && touch $(BUILD)/signoff.failed; }
+	$(PY) -m chirmix.layout.gilbert_block $(ROWS_FAIL)
+	$(PY) -m chirmix.signoff --block gilbert --set signoff --run-id $(RUN_ID) $(ROWS_FAIL)
+	$(PY) -m chirmix.gate --block gilbert --set signoff --run-id $(RUN_ID) $(ROWS_FAIL)
+	$(PY) -m chirmix.signoff --block gilbert --set signoff --view pex --run-id $(RUN_ID) $(ROWS_FAIL)
+	$(PY) -m chirmix.gate --block gilbert --set signoff --view pex --run-id $(RUN_ID) $(ROWS_FAIL)
+	$(PY) -m chirmix.signoff --block gilbert --set ci --ref-set signoff --view pex --variant kpex --run-id $(RUN_ID) $(ROWS_FAIL)
 	$(PY) -m chirmix.signoff --block gilbert --set signoff --report-only
 	$(PY) -m chirmix.compare
-	@if test -f $(BUILD)/signoff.failed; then echo "signoff: some rows or layout checks FAIL (see reports/*/datasheet.md)"; exit 1; fi
+	$(PY) -m chirmix.openlist show
+	@if test -f $(FAILED); then echo "signoff: some rows or layout checks FAIL (see reports/*/datasheet.md and the open list above)"; exit 1; fi
 
 clean:
 	rm -rf $(BUILD)

@@ -610,16 +610,20 @@ def render(s: dict, g: dict, dt: DeviceTables) -> str:
 
     w("## Decision on the table\n")
     table = yaml.safe_load((ROOT / "specs" / "mixer.yaml").read_text())
-    revised = [r for r in table["rows"] if r.get("revised")]
-    kept = [r["id"] for r in table["rows"] if not r.get("revised")]
-    w(f"Kept at the brief's figure: {', '.join(kept)}.\n")
-    for r in revised:
-        w(f"**Revised: {r['id']}** (brief: {r['brief_figure']}; limit in force: {spec.limit_text(r['limit'])} "
-          f"{r['unit']}). {r['revised']['reason']}\n")
+    brief = [r["id"] for r in table["rows"] if r.get("source") == "brief"]
+    own = [r for r in table["rows"] if r.get("source") == "project"]
+    w(f"Every limit is the brief's figure: {', '.join(brief)}.\n")
+    for r in own:
+        w(f"Project row (not in the brief): {r['id']}, {spec.limit_text(r['limit'])} {r['unit']}. "
+          f"{r['source_reason']}\n")
+    w("The NF estimate above (over 15 dB for the SCM at the 2 mA the current row allows) does not "
+      "move the NF row: it stays at the brief's 15 dB and fails until a design meets it "
+      "(specs/open_rows.yaml). An earlier milestone held it at 18 dB; issue 23 put it back.\n")
     w("What the hand analysis fixed besides are the definitions that make each row measurable "
       "(ports.md): the 50 ohm-per-side Norton RF port and its dBm, CCG at the pins, tau_sw from "
       "the bench, the -30 dBm reference and the IF pole for the feedthrough row, the offset in "
-      "units of the measured LSB, and the core area inside the guard ring including the DC blocks. "
+      "units of the measured LSB, and the core area as the block outline (DC blocks, IF capacitor, "
+      "bias, LO buffer and DAC inside; docs/ports.md). "
       "Rows with little margin by hand: the SCM gain error (node pole and gate-path low-pass), "
       "the SCM LO feedthrough under mismatch (the IF filter is the lever), and NF. The Gilbert "
       "cell's open question is headroom, shown above. No limit may change after this milestone.\n")

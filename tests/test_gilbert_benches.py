@@ -1,13 +1,11 @@
 """Gilbert cell benches at schematic level, run by the SCM's harness with the block as a
 parameter: the planted transconductor fault is caught by the table, the harness edits leave the
 DC state intact, and the CI short form meets the table or is a listed open row."""
-import subprocess
-import sys
-
 from chirmix import sim, spec, ROOT
 from chirmix.blocks import GILBERT
 from chirmix.benches import gain, dcop
 from chirmix.corners import Condition
+from ci_steps import bench_then_gate
 
 TABLE = spec.load_table(ROOT / "specs" / "mixer.yaml")
 ROW = {r["id"]: r for r in TABLE["rows"]}
@@ -43,15 +41,7 @@ def test_every_device_meant_to_be_saturated_is_saturated_at_tt(tmp_path):
 
 
 def _bench_then_gate(view: str):
-    args = ["--block", "gilbert", "--set", "ci", "--view", view]
-    run = subprocess.run([sys.executable, "-m", "chirmix.signoff", *args], cwd=ROOT, text=True,
-                         capture_output=True)
-    print(run.stdout[-5000:], run.stderr[-2000:])
-    assert run.returncode in (0, 1), f"bench error (not a row failure): {run.stderr[-2000:]}"
-    gate = subprocess.run([sys.executable, "-m", "chirmix.gate", *args], cwd=ROOT, text=True,
-                          capture_output=True)
-    print(gate.stdout)
-    assert gate.returncode == 0, gate.stdout
+    bench_then_gate("gilbert", view)
 
 
 def test_gilbert_ci_benches_meet_the_table_or_are_listed_open():

@@ -145,19 +145,31 @@ def read_tables(r: sim.Result | None, block: Block, contributors: list, run_op: 
     devs = _dev_map(block, net)
     paths = _table_paths(devs, contributors)
     copies = [{**devs[p], "path": f"xt{k}", "noise": f"n.xt{k}."} for k, p in enumerate(paths)]
-    n = len(VGS_GRID) if any(devs[p]["kind"] == "mos" for p in paths) else 1
+    has_mos = any(devs[p]["kind"] == "mos" for p in paths)
+    n = len(VGS_GRID) if has_mos else 1
+    gate_run = has_mos and any(k.cls == "gate" for k in contributors)     # as table_job
     acc = {p: {"thermal": [], "flicker": [], "flicker1": [], "gate": []} for p in paths}
+
+    def psd(d: dict, k: int, p: str, cls: str, raw: str) -> float:
+        """A MOS has all three classes in the .noise output (chirmix.benches.noise.classify);
+        a kit resistor only its thermal noise. Anything else missing is an unparsed entry: an
+        error, never a zero."""
+        key = nz.Contributor(f"xt{k}", cls)
+        if key in d:
+            return float(d[key][0])
+        if devs[p]["kind"] != "mos" and cls != "thermal":
+            return 0.0
+        raise ValueError(f"noise table {raw}: no {cls} entry for {p} (copy xt{k}): unparsed")
+
     for j in range(n):
         d10, _, _ = nz.classify(spice_raw.read(r.path(f"td{j}.raw")), copies)
         d1, _, _ = nz.classify(spice_raw.read(r.path(f"tf{j}.raw")), copies)
-        gpath = r.path(f"tg{j}.raw")
-        g10 = nz.classify(spice_raw.read(gpath), copies)[0] if gpath.exists() else {}
+        g10 = nz.classify(spice_raw.read(r.path(f"tg{j}.raw")), copies)[0] if gate_run else None
         for k, p in enumerate(paths):
-            C = lambda cls: nz.Contributor(f"xt{k}", cls)
-            acc[p]["thermal"].append(float(d10[C("thermal")][0]) + float(d10.get(C("gate"), [0])[0]))
-            acc[p]["flicker"].append(float(d10.get(C("flicker"), [0])[0]))
-            acc[p]["flicker1"].append(float(d1.get(C("flicker"), [0])[0]))
-            acc[p]["gate"].append(float(g10.get(C("gate"), [0])[0]))
+            acc[p]["thermal"].append(psd(d10, k, p, "thermal", f"td{j}") + psd(d10, k, p, "gate", f"td{j}"))
+            acc[p]["flicker"].append(psd(d10, k, p, "flicker", f"td{j}"))
+            acc[p]["flicker1"].append(psd(d1, k, p, "flicker", f"tf{j}"))
+            acc[p]["gate"].append(psd(g10, k, p, "gate", f"tg{j}") if gate_run else 0.0)
     runop = {}
     for p in paths:                     # running mean V_GS and the gate's plus source's swing
         d = devs[p]
@@ -169,9 +181,17 @@ def read_tables(r: sim.Result | None, block: Block, contributors: list, run_op: 
     for p, a in acc.items():
         fl, fl1 = np.array(a["flicker"]), np.array(a["flicker1"])
         j = int(np.argmax(fl))
-        alpha = math.log10(fl1[j] / fl[j]) if fl[j] > 0 and fl1[j] > 0 else 1.0
+        if devs[p]["kind"] == "mos":
+            # the exponent from the 1 and 10 MHz flicker PSDs; a MOS without both has an
+            # unparsed or missing flicker entry: an error, not an assumed 1/f
+            if not (fl[j] > 0 and fl1[j] > 0):
+                raise ValueError(f"noise table: {p} has no flicker PSD at 1 and 10 MHz "
+                                 f"({fl1[j]:.3g}, {fl[j]:.3g}): no flicker exponent")
+            alpha = float(np.clip(math.log10(fl1[j] / fl[j]), 0.5, 1.8))
+        else:
+            alpha = None                        # a resistor: no flicker source is built
         out[p] = {"vgs": VGS_GRID[:n], "thermal": np.array(a["thermal"]), "flicker": fl,
-                  "alpha": float(np.clip(alpha, 0.5, 1.8)), "gate": np.array(a["gate"]),
+                  "alpha": alpha, "gate": np.array(a["gate"]),
                   "running_vgs": runop.get(p)}
     return out
 

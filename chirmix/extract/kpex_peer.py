@@ -145,14 +145,14 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     if a.install:
         exe, why = ensure_kpex()
-        print(f"kpex: {exe}" if exe else f"kpex unavailable: {why}")
-        return 0   # kpex missing is reported, not a failure (issue 6)
+        print(f"kpex: {exe}" if exe else f"kpex unavailable: {why} (an open item: specs/open_rows.yaml)")
+        return 0 if exe else 1      # missing is an open item, never a pass (issue 23)
     if not (a.gds and a.cell and a.lvsdb):
         ap.error("GDS, CELL and --lvsdb are needed for the comparison")
     res = compare(a.gds, a.cell, a.lvsdb, a.schematic)
     print(res.table())
     print(f"run time: ours {res.seconds['ours']:.1f} s, kpex {res.seconds['kpex']:.1f} s")
-    return 0   # kpex missing is reported, not a failure (issue 6)
+    return 1 if res.kpex_ff is None else 0     # kpex missing: an open item, never a pass
 
 
 if __name__ == "__main__":

@@ -1,0 +1,11 @@
+# one item twice: refused
+failing:
+  scm:
+    schematic:
+      ci:
+        nf_dsb:
+          limit: "<= 15 dB"
+          run: "test case"
+          cause: "test case"
+          items: [[tt_typ_typ_27C_1V, 2, 22.8], [tt_typ_typ_27C_1V, 2, 22.9]]
+not_built: []

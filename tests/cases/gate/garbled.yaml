@@ -1,0 +1,2 @@
+failing:
+  scm: [unclosed

@@ -1,0 +1,11 @@
+# 'item' for 'items': refused
+failing:
+  scm:
+    schematic:
+      ci:
+        nf_dsb:
+          limit: "<= 15 dB"
+          run: "test case"
+          cause: "test case"
+          item: [[tt_typ_typ_27C_1V, 2, 22.8]]
+not_built: []

@@ -1,0 +1,11 @@
+# a view the project does not have: refused
+failing:
+  scm:
+    spice:
+      ci:
+        nf_dsb:
+          limit: "<= 15 dB"
+          run: "test case"
+          cause: "test case"
+          items: [[tt_typ_typ_27C_1V, 2, 22.8]]
+not_built: []

@@ -138,9 +138,9 @@ The lowest estimate is 17.6 dB (gm/Id = 8), already above the brief's 15 dB with
 
 ## Decision on the table
 
-Kept at the brief's figure: if_frequency, core_current, gain_error, trim_monotonic, iip3, lo_if_feedthrough, offset_cal, core_area, postlayout_gain_delta.
+Every limit is the brief's figure: if_frequency, core_current, gain_error, trim_monotonic, iip3, nf_dsb, lo_if_feedthrough, offset_cal, core_area, postlayout_gain_delta.
 
-**Revised: nf_dsb** (brief: <= 15 dB; limit in force: <= 18 dB). The SCM's input is a diode of 1/gm1 (600-900 ohm at the bias the 2 mA row allows), so a 50 ohm-per-side source delivers under 10 % of its current, and of its noise, to the mirror; the noise of M2, the PMOS loads and R_L referred through that divider sets F. The hand analysis (docs/hand_analysis.md, "NF of the SCM inside the current row") puts the lowest reachable DSB NF above 15 dB even with ideal switching, and at ~17 dB where the 1.0 V LO switch can still follow at 2.4 GHz. 15 dB would need about three times the M1 current, which the 2 mA row (kept) forbids. 18 dB is the lowest limit the SCM can be held to at 1.0 V and 2 mA; the Gilbert cell is held to the same limit and its datasheet shows the brief's 15 dB beside it.
+The NF estimate above (over 15 dB for the SCM at the 2 mA the current row allows) does not move the NF row: it stays at the brief's 15 dB and fails until a design meets it (specs/open_rows.yaml). An earlier milestone held it at 18 dB; issue 23 put it back.
 
-What the hand analysis fixed besides are the definitions that make each row measurable (ports.md): the 50 ohm-per-side Norton RF port and its dBm, CCG at the pins, tau_sw from the bench, the -30 dBm reference and the IF pole for the feedthrough row, the offset in units of the measured LSB, and the core area inside the guard ring including the DC blocks. Rows with little margin by hand: the SCM gain error (node pole and gate-path low-pass), the SCM LO feedthrough under mismatch (the IF filter is the lever), and NF. The Gilbert cell's open question is headroom, shown above. No limit may change after this milestone.
+What the hand analysis fixed besides are the definitions that make each row measurable (ports.md): the 50 ohm-per-side Norton RF port and its dBm, CCG at the pins, tau_sw from the bench, the -30 dBm reference and the IF pole for the feedthrough row, the offset in units of the measured LSB, and the core area as the block outline (DC blocks, IF capacitor, bias, LO buffer and DAC inside; docs/ports.md). Rows with little margin by hand: the SCM gain error (node pole and gate-path low-pass), the SCM LO feedthrough under mismatch (the IF filter is the lever), and NF. The Gilbert cell's open question is headroom, shown above. No limit may change after this milestone.
 

@@ -4,9 +4,13 @@ Measured with `make bench-ci` (`python -m chirmix.signoff --block scm --set ci`,
 `python -m chirmix.gate`): the CI short form at tt, ss, ff (27 C, 1.0 V) and an 8-seed Monte
 Carlo at tt. The generated CI datasheet goes to build/reports/scm/; the committed
 [reports/scm/datasheet.md](../reports/scm/datasheet.md) is the signoff one (`make signoff`).
-This page says why the failing rows fail and what is expected to fix each. The failing rows are
-listed in `specs/open_rows.yaml` (condition by condition); the CI gate fails on any failure that
-is not listed there and on any listed row that passes again.
+This page says why the failing rows fail and what is expected to fix each. The failing items
+are listed in `specs/open_rows.yaml`, the one open list (block, view, set, row, condition and
+code, each with its measured value); the gate, given the run's id, fails on any failure that is
+not listed there and on any listed item that no longer fails. Since issue 23 the NF row is the
+brief's 15 dB again (18 dB before) and the core area is the block outline as docs/ports.md
+defines it (before: the core's guard-ring box); figures on this page measured against the old
+limits say so.
 
 ## Noise with the LO running (issue 16): what sets each block's NF (CI set, tt / ss / ff)
 
@@ -25,7 +29,7 @@ realisation: a rerun after a change to the tables moved single conditions by up 
 
 | block, view | NF frozen-LO model | NF running-LO | 10 MHz model | row |
 |---|---|---|---|---|
-| SCM schematic | 22.80 / 22.83 / 22.47 dB | 22.44 / 22.27 / 21.92 dB | 24.98 / 25.13 / 24.58 dB | FAIL (18 dB) |
+| SCM schematic | 22.80 / 22.83 / 22.47 dB | 22.44 / 22.27 / 21.92 dB | 24.98 / 25.13 / 24.58 dB | FAIL (15 dB) |
 | SCM post-layout | 22.80 / 22.29 / 22.39 dB | 22.75 / **26.86** / 21.74 dB | 25.13 / 25.63 / 24.66 dB | FAIL (row 22.80 / 26.86 / 22.39) |
 | Gilbert schematic | 10.70 / 11.16 / 10.24 dB | 10.08 / 11.78 / 10.70 dB | 18.69 / 18.42 / 19.15 dB | PASS |
 | Gilbert post-layout | 12.04 / 12.50 / 11.60 dB | 11.80 / 12.67 / 12.49 dB | 20.18 / 20.10 / 20.47 dB | PASS |
@@ -185,7 +189,7 @@ the bench rows as a CI gate.
 | nf_dsb | 25.3 dB (fs 85 C; limit 18 dB) | every corner and temperature (22.6 ... 25.3 dB) | as above | as above |
 | lo_if_feedthrough | -38.0 dBc (MC run 17; limit -40 dBc; issue-6 rerun) | none other (next worst -40.4 dBc, run 1) | mismatch between the four mirrors lets the LO fundamental and its products through the 12 MHz IF pole | a second IF pole (the LO is 240 times the IF, so a second-order roll-off adds ~40 dB at f_LO for little loss at 10 MHz); larger M2 and switch area for matching |
 
-The CI gate (`specs/open_rows.yaml`) lists only the CI conditions (tt/ss/ff at 27 C, 8-run MC); the signoff failures above are stated here and in the datasheet, not gated.
+Since issue 23 these signoff failures are items of the one open list (`specs/open_rows.yaml`, set `signoff`, taken item by item from the stale signoff datasheets; the NF items against 15 dB), gated by `make signoff` (the gate after each signoff run). Before, the list held only the CI conditions and these stood here, not gated.
 
 ## Post-layout (issue 6): the extracted core inside the schematic rest of the block
 
