@@ -16,3 +16,16 @@ def provenance() -> str:
     except (OSError, subprocess.CalledProcessError):
         return "commit unknown (no git checkout)"
     return f"commit {head}" + (" + uncommitted changes" if dirty else "")
+
+
+def run_entry(main, *args) -> int:
+    """An entry point's exit: its own (0 pass, 1 rows or checks fail), or 2 on any exception, so
+    that a crash is never read as "checks fail" by make signoff or a test."""
+    import sys
+    import traceback
+    try:
+        return main(*args)
+    except Exception as e:
+        traceback.print_exc()
+        print(f"ERROR: {type(e).__name__}: {e}", file=sys.stderr)
+        return 2

@@ -107,15 +107,18 @@ def wiring(block_pairs: dict, core_pairs: dict, top: set[str], core_only: set[st
     return {k: v for k, v in out.items() if v >= MIN_FF}
 
 
-def extract_wiring(layout_mod, cores: list[tuple], netlist: str, top: str, out: Path = OUT) -> Wiring:
-    """Build the block with `layout_mod` (scm_block or gilbert_block: build, write, TOP),
-    LVS-match it and extract it, and take the difference to each core cell's own extraction
-    (cores: (rc.Extraction, lvsdb, cell), the one the post-layout netlist was written from)."""
+def extract_wiring(layout_mod, cores: list[tuple], netlist: str, top: str, out: Path = OUT,
+                   blk=None) -> Wiring:
+    """Build the block with `layout_mod` (scm_block or gilbert_block: build, write, TOP), or
+    take `blk`, a block the caller built with it already (its outline is also the post-layout
+    view's core_area: one build serves both), LVS-match it and extract it, and take the
+    difference to each core cell's own extraction (cores: (rc.Extraction, lvsdb, cell), the one
+    the post-layout netlist was written from)."""
     import time
     from .extract import rc
     from .layout import verify
     t0 = time.monotonic()
-    blk = layout_mod.build()
+    blk = layout_mod.build() if blk is None else blk
     if getattr(blk, "unreached", None):
         raise RuntimeError(f"block routing left terminals unreached: {blk.unreached}")
     gds, ref = layout_mod.write(blk, out)

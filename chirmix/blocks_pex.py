@@ -55,7 +55,8 @@ class CoreExtraction:
     ports: list[str]            # its port order (the reference's)
     lvs: verify.LvsResult
     seconds: float              # extraction only
-    area_mm2: float             # core inside its guard ring (the table's core_area)
+    ring_area_mm2: float        # the core inside its guard ring: information only, not the
+                                # table's core_area (that is the block outline, PexBlock.area_mm2)
     gds: Path | None = None
     extraction: rc.Extraction | None = None      # our own (variant "own"); block_wiring reuses it
 
@@ -69,6 +70,9 @@ class PexBlock(Block):
     base: str = "scm"                   # the block whose table rows these are
     variant: str = "own"
     wiring: object = None               # chirmix.block_wiring.Wiring (SCM)
+    # the table's core_area: the laid-out block's outline (chirmix.layout.scm_block.Block.area_mm2,
+    # CORE_AREA_DEFINITION), the same figure as the layout view's
+    area_mm2: float | None = None
 
     def ratio_sense(self) -> str:
         # LO frozen high: of the four mirrors only XA is on and feeds IF+ (XC's TG is off)
@@ -93,9 +97,20 @@ def _tag(inst: str, pin: str) -> str:
 _CORES: dict = {}
 _BLOCKS: dict = {}
 _WIRING: dict = {}
+_LAYOUT: dict = {}
+
+
+def block_layout():
+    """The whole SCM block laid out (chirmix.layout.scm_block.build), once per process: its
+    outline is the post-layout view's core_area, and block_wiring() extracts this same build."""
+    if "blk" not in _LAYOUT:
+        from .layout import scm_block
+        _LAYOUT["blk"] = scm_block.build()
+    return _LAYOUT["blk"]
 
 
 def _core_gds(fault: str | None, out: Path) -> tuple[Path, Path, float]:
+    """The core cell's GDS and reference, and its area inside the guard ring (mm2)."""
     core = scm_core.build()
     gds, ref = scm_core.write(core, out)
     if fault == "if_short":
@@ -120,7 +135,7 @@ def extract_core(variant: str = "own", fault: str | None = None) -> CoreExtracti
     if key in _CORES:
         return _CORES[key]
     out = OUT / (variant + (f"_{fault}" if fault else ""))
-    gds, ref, area = _core_gds(fault, out)
+    gds, ref, ring_area = _core_gds(fault, out)
     lvs = verify.run_lvs(gds, ref, CORE_CELL, out / "lvs")
     if not fault and not lvs.match:
         raise RuntimeError(f"core layout does not match its schematic:\n{lvs.summary()}")
@@ -132,7 +147,7 @@ def extract_core(variant: str = "own", fault: str | None = None) -> CoreExtracti
         spice = _write_spice(ex, out / f"{CORE_CELL}.pex.spice", ports, net_of)
     else:
         ex, spice = None, _kpex_spice(gds, ref, ports, out)
-    _CORES[key] = CoreExtraction(spice, ports, lvs, time.monotonic() - t0, area, gds, ex)
+    _CORES[key] = CoreExtraction(spice, ports, lvs, time.monotonic() - t0, ring_area, gds, ex)
     return _CORES[key]
 
 
@@ -233,7 +248,8 @@ def block_wiring() -> "block_wiring_mod.Wiring":
         good = extract_core("own")
         from .layout import scm_block
         _WIRING["w"] = block_wiring_mod.extract_wiring(scm_block, [(good.extraction, good.lvs.lvsdb, CORE_CELL)],
-                                                       pex_netlist(good), SCM.top, OUT / "block")
+                                                       pex_netlist(good), SCM.top, OUT / "block",
+                                                       blk=block_layout())
     return _WIRING["w"]
 
 
@@ -274,7 +290,7 @@ def scm_pex_block(variant: str = "own", fault: str | None = None, wiring: bool =
             # (XCORE.*) are listed in the DC margins but not held (their roles are not named)
             saturated=SCM.saturated,
             on_current=SCM.on_current, text=pex_netlist(core, wires.lines() if wires else ()),
-            core=core, variant=variant, wiring=wires)
+            core=core, variant=variant, wiring=wires, area_mm2=block_layout().area_mm2)
     return _BLOCKS[key]
 
 

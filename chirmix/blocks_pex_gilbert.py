@@ -20,7 +20,6 @@ kpex's substrate port tied to ground).
 from __future__ import annotations
 
 import time
-from dataclasses import replace
 from pathlib import Path
 
 from . import BUILD, netedit
@@ -66,9 +65,10 @@ def _labelled_gds(part, ports: list[str], path: Path) -> Path:
     return path
 
 
-def extract_rows(variant: str = "own") -> tuple[dict, float]:
-    """LVS and extract each core row; returns ({row: CoreExtraction}, core area in mm2), once
-    per process and variant."""
+def extract_rows(variant: str = "own") -> tuple[dict, object]:
+    """LVS and extract each core row; returns ({row: CoreExtraction}, the laid-out block:
+    chirmix.layout.scm_block.Block, whose outline is the core_area row's), once per process
+    and variant."""
     if variant not in VARIANTS:
         raise ValueError(f"unknown extraction variant {variant!r} (known: {VARIANTS})")
     if variant not in _ROWS:
@@ -76,11 +76,11 @@ def extract_rows(variant: str = "own") -> tuple[dict, float]:
     return _ROWS[variant]
 
 
-def _extract_rows(variant: str) -> tuple[dict, float]:
+def _extract_rows(variant: str) -> tuple[dict, object]:
     out = OUT / f"gilbert_{variant}"
     out.mkdir(parents=True, exist_ok=True)
     with lvs_netlist.design("gilbert"):
-        blk = gilbert_block.build()                   # the core area, and the flat reference
+        blk = gilbert_block.build()                   # the outline (core_area), the flat reference
         flat = gilbert_block.reference(out / "ref")
         parts = dict(gilbert_block.core_rows())
         res = {}
@@ -98,8 +98,9 @@ def _extract_rows(variant: str) -> tuple[dict, float]:
                 r_nets = [net_of[n] for n in R_NETS if n in net_of]
                 ex = rc.extract(gds, cell, lvs.lvsdb, r_nets=list(dict.fromkeys(r_nets)))
                 spice = _write_spice(ex, out / f"{cell}.pex.spice", ports, net_of, cell)
-            res[name] = CoreExtraction(spice, ports, lvs, time.monotonic() - t0, blk.core_area_mm2, gds, ex)
-    return res, blk.core_area_mm2
+            # ring_area: the guard ring around all three rows (the rows share it)
+            res[name] = CoreExtraction(spice, ports, lvs, time.monotonic() - t0, blk.ring_area_mm2, gds, ex)
+    return res, blk
 
 
 def pex_netlist(rows: dict, wiring_lines: list[str] = ()) -> str:
@@ -123,10 +124,11 @@ def block_wiring():
     """The Gilbert block's wiring C outside its three core rows (own extraction), once per
     process."""
     if "w" not in _WIRING:
-        rows, _ = extract_rows("own")
+        rows, blk = extract_rows("own")
         cores = [(rows[n].extraction, rows[n].lvs.lvsdb, cell) for n, (cell, *_) in ROWS.items()]
+        # the block extract_rows built (no second build)
         _WIRING["w"] = block_wiring_mod.extract_wiring(gilbert_block, cores, pex_netlist(rows),
-                                                       GILBERT.top, OUT / "gilbert_block")
+                                                       GILBERT.top, OUT / "gilbert_block", blk=blk)
     return _WIRING["w"]
 
 
@@ -135,9 +137,9 @@ def gilbert_pex_block(variant: str = "own", wiring: bool = True) -> PexBlock:
     them in the schematic of the rest."""
     key = (variant, wiring)
     if key not in _BLOCKS:
-        rows, area = extract_rows(variant)
+        rows, blk = extract_rows(variant)
         wires = block_wiring() if wiring else None
-        core = replace(next(iter(rows.values())), area_mm2=area)
+        core = next(iter(rows.values()))
         _BLOCKS[key] = PexBlock(
             name=f"gilbert_pex_{variant}" + ("" if wiring else "_rows"), sch=GILBERT.sch, top=GILBERT.top, params=GILBERT.params,
             codes=GILBERT.codes, a_of=GILBERT.a_of, nominal_code=GILBERT.nominal_code,
@@ -151,5 +153,5 @@ def gilbert_pex_block(variant: str = "own", wiring: bool = True) -> PexBlock:
             freeze_ref=GILBERT.freeze_ref, faults={}, dac_pins=GILBERT.dac_pins,
             # the rest keeps its schematic paths; the rows' extracted devices are listed, not held
             saturated=GILBERT.saturated, text=pex_netlist(rows, wires.lines() if wires else ()),
-            core=core, base="gilbert", variant=variant, wiring=wires)
+            core=core, base="gilbert", variant=variant, wiring=wires, area_mm2=blk.area_mm2)
     return _BLOCKS[key]

@@ -97,9 +97,19 @@ def block_results(name: str, view: str = "schematic") -> tuple[str, dict, list] 
     return None
 
 
-def layout_summary(name: str) -> dict | None:
+def layout_summary(name: str) -> dict:
+    """The block's layout sign-off summary (python -m chirmix.layout.<name>_block). Missing, or
+    measured by another core-area definition (before issue 23 its core_area_mm2 was the guard
+    ring's box): ValueError, never an empty cell."""
+    from .layout.scm_block import CORE_AREA_DEFINITION
     p = BUILD / "layout" / f"{name}_block" / "summary.json"
-    return json.loads(p.read_text()) if p.is_file() else None
+    if not p.is_file():
+        raise ValueError(f"{p} missing: run python -m chirmix.layout.{name}_block")
+    ls = json.loads(p.read_text())
+    if ls.get("core_area_definition") != CORE_AREA_DEFINITION:
+        raise ValueError(f"{p}: core_area_mm2 not measured by the current definition: "
+                         f"run python -m chirmix.layout.{name}_block")
+    return ls
 
 
 def plot(sweep: dict, path: Path):
@@ -168,16 +178,19 @@ def page(sweep: dict) -> str:
         L.append(f"| {row['id']} | {spec.limit_text(row['limit'])} {row['unit']} | " + " | ".join(cells) + " |")
     L.append("")
     L += reference_table(views)
-    L += ["## Area and current\n", "| block | core (mm2) | whole block (mm2) | DRC | LVS | core current tt (mA) |",
+    area_row = next(r for r in table["rows"] if r["id"] == "core_area")
+    L += ["## Area and current\n",
+          "Core area: the table's core_area row, the block's outline (docs/ports.md: DC blocks, IF "
+          "capacitor, bias, LO buffer (SCM) and offset DAC inside, pins on its edge, no pads), limit "
+          f"{spec.limit_text(area_row['limit'])} {area_row['unit']}. Guard ring: the mixing core alone "
+          "inside its guard ring, for information (not the row).\n",
+          "| block | core area, outline (mm2) | guard ring (mm2, information) | DRC | LVS | core current tt (mA) |",
           "|---|---|---|---|---|---|"]
     for n in NAMES:
         ls = layout_summary(n)
         cur = next((r["typ"] for r in got[n][2] if r["id"] == "core_current"), None)
-        if ls:
-            L.append(f"| {n} | {ls['core_area_mm2']:.5f} | {ls['block_area_mm2']:.4f} | {ls['drc_errors']} errors | "
-                     f"{'match' if ls['lvs_match'] else 'MISMATCH'} | {_f(cur, '.3f')} |")
-        else:
-            L.append(f"| {n} | not laid out here | - | - | - | {_f(cur, '.3f')} |")
+        L.append(f"| {n} | {ls['core_area_mm2']:.4f} | {ls['ring_area_mm2']:.5f} | {ls['drc_errors']} errors | "
+                 f"{'match' if ls['lvs_match'] else 'MISMATCH'} | {_f(cur, '.3f')} |")
     L.append("")
     L += ["## Supply sweep (tt, 27 C, nominal code; two-tone at -20 dBm per tone)\n",
           "Margin: smallest Vds - Vdsat over the held devices (both LO states), with how many of "

@@ -302,15 +302,18 @@ def pex_section(sch_records, pex: dict, name: str = "scm") -> list[str]:
     return L + [""]
 
 
-CORE_TEXT = {"scm": ("M1/M2 arrays, switches and dummies", "LO buffers, level shift, bias, CMFB, IF "
-                                                             "loads, offset DAC, DC-block and IF cmim"),
-             "gilbert": ("transconductors, quad, reuse and bleeder PMOS", "bias generator and replicas, "
-                         "CMFB, rppd bank, offset DAC, RF/LO coupling, LO common-mode and IF cmim")}
+# (inside the outline, the table's core_area; inside the core guard ring, for information)
+CORE_TEXT = {"scm": ("the mirror array with the RF DC blocks, the IF capacitor, the PMOS input bias, the "
+                     "bias generator, the LO buffers and negative shifter, the IF loads, the CMFB, the "
+                     "offset DAC and the supply rings", "M1/M2 arrays, switches and dummies"),
+             "gilbert": ("the core rows with the RF DC blocks, the LO coupling and LO common-mode caps, the IF "
+                         "capacitor, the bias generator and replicas, the rppd bank, the CMFB, the offset "
+                         "DAC and the supply rings", "transconductors, quad, reuse and bleeder PMOS")}
 
 
 def layout_section(lrecs, lsum, name: str = "scm") -> list[str]:
     t = lsum["seconds"]
-    inside, rest = CORE_TEXT[name]
+    inside, ring = CORE_TEXT[name]
     L = [f"## Layout (chirmix/layout/{name}_block.py; reports/{name}/layout.png)\n",
          "| row | brief | limit | value | margin | pass |", "|---|---|---|---|---|---|"]
     for rec in lrecs:
@@ -321,9 +324,11 @@ def layout_section(lrecs, lsum, name: str = "scm") -> list[str]:
           "are not checked (`--no_density`): they apply to a finished tile, not to a block.",
           f"- LVS, kit deck in deep mode against the xschem netlist of the block: "
           f"{'match' if lsum['lvs_match'] else 'MISMATCH: ' + '; '.join(lsum['lvs_reasons'][:5])}.",
-          f"- Core area ({inside} inside the core guard ring, the table's "
-          f"definition): {lsum['core_area_mm2']:.5f} mm2. The whole block ({rest}) is "
-          f"{lsum['block_area_mm2']:.4f} mm2, which would exceed 0.02 mm2 if the lab counts it as core.",
+          f"- Core area (the table's row, docs/ports.md): {lsum['core_area_mm2']:.5f} mm2, the block's "
+          f"outline ({inside} inside; pins on its edge, no pads). Definition: "
+          f"{lsum['core_area_definition']}",
+          f"- For information, not the row: the mixing core alone inside its guard ring ({ring}) is "
+          f"{lsum['ring_area_mm2']:.5f} mm2.",
           f"- Run times: build {t['build']:.0f} s, DRC {t['drc']:.0f} s, LVS {t['lvs']:.0f} s.", ""]
     return L
 

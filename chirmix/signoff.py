@@ -4,13 +4,23 @@ datasheet.
     python -m chirmix.signoff --block scm --set ci        # CI short form
     python -m chirmix.signoff --block scm --set signoff   # all corners, temperatures, 40-run MC
 
-Exit 0 if every row passes, 1 if a row fails, 2 on an error (a failed or non-converged run is an
-error, never a skip)."""
+Exit 0 if every row passes; 1 if a row fails (or klayout-pex, asked for, is unavailable: an open
+item); 2 on any error: an exception of any kind, a failed or non-converged run, a second run on
+the same results file. A crash is never a failing row.
+
+Each run prints its id ("signoff run id: ...") and writes it into its results file, which is
+removed when the run starts and written whole (atomically) at its end; python -m chirmix.gate
+--run-id judges only the results of that run."""
 import argparse
+import contextlib
+import fcntl
 import json
 import math
+import os
 import sys
 import time
+import traceback
+import uuid
 from pathlib import Path
 
 
@@ -32,18 +42,24 @@ P_COMPRESSION_CI = (-30.0, 0.0)
 
 
 def codes_at(block: Block, cd: Condition, full: bool, pex: bool = False) -> list[int]:
-    """Trim codes with a transient gain run. CI short form (CI time on two cores): the two end
-    codes and the nominal one at every corner, monotonicity from the DC mirror ratios (one op
-    per code, every code); post-layout CI short form: the nominal code, with the DC ratios.
-    Signoff runs every code in transient. (The nominal code's run is the low-level two-tone
-    run, which also gives the second IIP3 level.)"""
-    codes = list(block.codes)
-    ends = sorted({codes[0], block.nominal_code, codes[-1]}, key=lambda c: (c is None, c))
-    if full:
-        return codes
-    if pex:
-        return [block.nominal_code]
-    return ends
+    """Trim codes with a transient gain run at `cd`: a corner condition, or a Monte Carlo run
+    when cd carries a seed. The lists are specs/conditions.yaml trim_codes of the set (full:
+    signoff, else ci) and view, read through chirmix.spec.codes_required, the function the
+    specification check requires them with, so the runs and the check cannot diverge. CI short
+    form (CI time on two cores): the two end codes and the nominal one at every corner,
+    monotonicity from the DC mirror ratios (one op per code, every code); post-layout CI short
+    form: the nominal code, with the DC ratios. Signoff runs every code in transient. (The
+    nominal code's run is the low-level two-tone run, which also gives the second IIP3 level.)
+    A block without a trim code runs its one code (None)."""
+    if not block.code_pins:
+        return list(block.codes)
+    codes = spec.codes_required(spec.load_table(TABLE), "signoff" if full else "ci",
+                                "pex" if pex else "schematic", mc=cd.mc)
+    unknown = [c for c in codes if c not in block.codes]
+    if unknown:
+        raise ValueError(f"specs/conditions.yaml lists trim code(s) {unknown} that {block.name} "
+                         f"does not have (its codes: {list(block.codes)})")
+    return codes
 
 
 def conditions(set_name: str, view: str = "schematic") -> tuple[list[Condition], int]:
@@ -132,11 +148,10 @@ def run_block(block: Block, set_name: str, ref: Reference | None = None) -> tupl
     for s in seeds:
         mc = tt.with_(seed=s)
         p.add(("one_mc", s, nom), gain.job(block, mc, nom, P_SMALL, two_tone=False))
-        if full:
-            for code in codes:
-                if code != nom:
-                    p.add(("one_mc", s, code), gain.job(block, mc, code, P_SMALL, two_tone=False))
-        elif block.code_pins:
+        for code in codes_at(block, mc, full, pex):         # the set's MC codes (conditions.yaml)
+            if code != nom:
+                p.add(("one_mc", s, code), gain.job(block, mc, code, P_SMALL, two_tone=False))
+        if not full and block.code_pins:
             p.add(("ratio_mc", s), dcop.ratio_job(block, mc))
         p.add(("off0", tt, s), offset.tran_job(block, mc, nom, 0))
         p.add(("dac", tt, s), offset.dac_sweep_job(block, mc, nom))
@@ -253,6 +268,9 @@ def nf_row_value(nf_model: float, nf_tran: float) -> tuple[float, bool]:
     """The NF row's value: the frozen-LO model where the running-LO transient agrees with it
     within NF_AGREE_DB, else the larger of the two (a disagreement may fail the row, never pass
     it). Returns (value, disagree)."""
+    if not (math.isfinite(nf_model) and math.isfinite(nf_tran)):
+        raise MeasureError(f"NF not measured: frozen-LO model {nf_model}, running-LO transient "
+                           f"{nf_tran} dB (a NaN never agrees)")
     disagree = abs(nf_tran - nf_model) > NF_AGREE_DB
     return (max(nf_model, nf_tran) if disagree else nf_model), disagree
 
@@ -357,7 +375,7 @@ def collect(block, set_name, r, cal, conds, seeds, ref: Reference | None = None,
     extra["compression"][P_SMALL] = extra["per_code"][tt.name][nom]
     extra["p1db_dbm"] = p1db(extra["compression"])
     if pex:
-        rows["core_area"].append({"cond": spec.LAYOUT, "code": None, "value": block.core.area_mm2})
+        rows["core_area"].append({"cond": spec.LAYOUT, "code": None, "value": block.area_mm2})
     return {"block": getattr(block, "base", block.name), "view": "pex" if pex else "schematic",
             "variant": getattr(block, "variant", None), "set": set_name, "rows": rows, "extra": extra}
 
@@ -416,7 +434,45 @@ def main(argv=None):
     ap.add_argument("--out", type=Path, default=None)
     ap.add_argument("--report-only", action="store_true",
                     help="rewrite the datasheet from build/results without simulating")
+    ap.add_argument("--run-id", default=None,
+                    help="id written into the results (default: a new one, printed); "
+                         "python -m chirmix.gate judges only the results of the id it is given")
     a = ap.parse_args(argv)
+    run_id = a.run_id or uuid.uuid4().hex[:12]
+    if not a.report_only:
+        print(f"signoff run id: {run_id}", flush=True)
+    try:
+        return _main(a, run_id)
+    except Exception as e:      # any crash is an error (exit 2), never a failing row (exit 1)
+        traceback.print_exc()
+        print(f"ERROR: {type(e).__name__}: {e} (run {run_id})", file=sys.stderr)
+        return 2
+
+
+@contextlib.contextmanager
+def _run_lock(path: Path):
+    """One run at a time per results file: a second run of the same block, view and set on the
+    same build/ is refused (it would overwrite the results the first one is writing)."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w") as fh:
+        try:
+            fcntl.flock(fh, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            raise RuntimeError(f"another run holds {path}: one run per build/ and results file") from None
+        try:
+            yield
+        finally:
+            fcntl.flock(fh, fcntl.LOCK_UN)
+
+
+def write_results(path: Path, results: dict) -> None:
+    """Atomic: the file exists only complete (a crash leaves none, the start removed the old)."""
+    tmp = path.with_name(path.name + f".tmp{os.getpid()}")
+    tmp.write_text(json.dumps(results, indent=1, default=float))
+    os.replace(tmp, path)
+
+
+def _main(a, run_id: str) -> int:
     block = BLOCKS[a.block]
     # the committed datasheet is the signoff one; the CI short form writes under build/
     # the datasheet is that of the schematic set the run compares with (a peer run on the short
@@ -424,45 +480,49 @@ def main(argv=None):
     ds_set = a.ref_set or a.set
     out = a.out or (ROOT / "reports" if ds_set == "signoff" else BUILD / "reports") / block.name
     res_path = results_path(block.name, a.view, a.set, a.variant)
-    try:
-        if a.report_only:   # datasheet again from the last run's results (no simulation)
-            results = json.loads(res_path.read_text())
-            if "unavailable" in results:
-                print(f"{res_path.name}: unavailable: {results['unavailable']}")
-                return 0
-        else:
-            if a.view == "pex":
-                from .blocks_pex import pex_block, KpexUnavailable
-                sch = results_path(block.name, "schematic", a.ref_set or a.set)
-                if not sch.is_file():
-                    raise OSError(f"{sch} missing: run the schematic {a.ref_set or a.set} set first")
-                ref = Reference(json.loads(sch.read_text()))
-                try:
-                    results, stats = run_block(pex_block(a.block, a.variant), a.set, ref)
-                except KpexUnavailable as e:       # a peer that does not install is reported
-                    print(f"kpex unavailable: {e}: the kpex column says so")
-                    results, stats = {"unavailable": str(e)}, None
-            else:
-                results, stats = run_block(block, a.set)
-            if stats:
-                results["stats"] = stats
-            results["provenance"] = provenance()
-            res_path.parent.mkdir(parents=True, exist_ok=True)
-            res_path.write_text(json.dumps(results, indent=1, default=float))
-        table = spec.load_table(TABLE)
-        layout = layout_records(block, table, ds_set) if ds_set == "signoff" and block.name in LAID_OUT else None
+    if a.report_only:   # datasheet again from the last run's results (no simulation)
+        results = json.loads(res_path.read_text())
         if "unavailable" in results:
-            report(block, table, ds_set, out, layout)
-            return 0
-        records = _check(table, results, a.set)
+            print(f"{res_path.name}: unavailable: {results['unavailable']} (an open item)")
+            return 1
+    else:
+        with _run_lock(res_path.with_suffix(".lock")):
+            res_path.unlink(missing_ok=True)      # no earlier run's results survive this one
+            results = _simulate(a, block, run_id)
+            results["run_id"] = run_id
+            results["provenance"] = provenance()
+            write_results(res_path, results)
+    table = spec.load_table(TABLE)
+    layout = layout_records(block, table, ds_set) if ds_set == "signoff" and block.name in LAID_OUT else None
+    if "unavailable" in results:
         report(block, table, ds_set, out, layout)
-    except (sim.SimError, spec.SpecError, ValueError, OSError, KeyError, RuntimeError) as e:
-        print(f"ERROR: {e}", file=sys.stderr)
-        return 2
+        print(f"kpex unavailable: {results['unavailable']}: an open item "
+              f"(specs/open_rows.yaml not_built 'kpex_peer'), not a pass")
+        return 1
+    records = _check(table, results, a.set)
+    report(block, table, ds_set, out, layout)
     records_all = records + (layout[0] if layout and a.view == "schematic" else [])
     print(f"{block.name} {a.view}" + (f" ({a.variant})" if a.view == "pex" else "") + f" {a.set}:")
     print(spec.format_check(records_all))
     return 0 if all(rec["pass"] for rec in records_all) else 1
+
+
+def _simulate(a, block: Block, run_id: str) -> dict:
+    if a.view == "pex":
+        from .blocks_pex import pex_block, KpexUnavailable
+        sch = results_path(block.name, "schematic", a.ref_set or a.set)
+        if not sch.is_file():
+            raise OSError(f"{sch} missing: run the schematic {a.ref_set or a.set} set first")
+        ref = Reference(json.loads(sch.read_text()))
+        try:
+            results, stats = run_block(pex_block(a.block, a.variant), a.set, ref)
+        except KpexUnavailable as e:       # a peer that does not install is an open item
+            return {"unavailable": str(e), "block": block.name, "view": "pex",
+                    "variant": a.variant, "set": a.set}
+    else:
+        results, stats = run_block(block, a.set)
+    results["stats"] = stats
+    return results
 
 
 def _check(table, results, set_name):
@@ -491,10 +551,18 @@ LAID_OUT = ("scm", "gilbert")       # blocks with a layout sign-off (chirmix.lay
 
 
 def layout_records(block: Block, table: dict, set_name: str) -> tuple[list, dict]:
-    """The layout view of a block: the table rows measured on the layout (core area), held to
-    the table, plus DRC/LVS from the layout sign-off (python -m chirmix.layout.<block>_block).
-    A DRC error or an LVS mismatch fails the sign-off like a failing row."""
-    lsum = json.loads(Path(str(LAYOUT_SUMMARY).format(block=block.name)).read_text())
+    """The layout view of a block: the table rows measured on the layout (core area: the block
+    outline, chirmix.layout.scm_block.CORE_AREA_DEFINITION), held to the table, plus DRC/LVS from
+    the layout sign-off (python -m chirmix.layout.<block>_block). A DRC error or an LVS mismatch
+    fails the sign-off like a failing row."""
+    from .layout.scm_block import CORE_AREA_DEFINITION
+    path = Path(str(LAYOUT_SUMMARY).format(block=block.name))
+    lsum = json.loads(path.read_text())
+    # a summary measured by another definition is refused, never judged (those written before
+    # issue 23 hold the guard ring's box under core_area_mm2)
+    if lsum.get("core_area_definition") != CORE_AREA_DEFINITION:
+        raise ValueError(f"{path}: core_area_mm2 is not measured by the current definition "
+                         f"({CORE_AREA_DEFINITION!r}): rerun python -m chirmix.layout.{block.name}_block")
     res = {"block": block.name, "view": "layout", "set": set_name,
            "rows": {"core_area": [{"cond": spec.LAYOUT, "code": None, "value": lsum["core_area_mm2"]}]}}
     # only the rows measured on the drawn layout itself (the others need a simulation: pex view)

@@ -1,26 +1,47 @@
 """Specification table (specs/mixer.yaml) and the checker that holds results against it.
 
-    python -m chirmix.spec show specs/mixer.yaml
-    python -m chirmix.spec check specs/mixer.yaml RESULTS.json [--set ci|signoff]
+    python -m chirmix.spec show specs/mixer.yaml [--brief BRIEF.md]
+    python -m chirmix.spec check specs/mixer.yaml RESULTS.json [--set ci|signoff] [--brief BRIEF.md]
 
 Exit codes of `check`: 0 every row passes, 1 some row fails, 2 the input is malformed or
 incomplete. Incomplete results are an error, never a pass: a row that was not simulated at a
-required corner has not been shown to meet its limit.
+required condition, code or Monte Carlo seed has not been shown to meet its limit.
+
+The table is held to the customer's brief when it is loaded: a `source: brief` row's quote must
+occur in the brief (compared with runs of whitespace collapsed to one space, so a quote may
+differ from the brief only in line breaks and spacing), and the limit the quote states, read by
+the phrase grammar below, must equal the row's limit exactly. A brief that cannot be read, or a
+quote the grammar cannot read, is an error: the check cannot run, so it does not pass.
 """
 import argparse
 import json
 import math
+import re
 import sys
 from pathlib import Path
 
 import yaml
 
-from chirmix.corners import MOS, UnknownCondition, parse
+from chirmix import ROOT
+from chirmix.corners import MOS, BadSets, UnknownCondition, parse, process, read_sets
 
 LIMIT_KEYS = ("min", "max", "min_exclusive", "max_exclusive")
 VIEWS = ("schematic", "layout", "pex")   # netlist source a results file is measured on
-ROW_KEYS = ("id", "brief", "brief_figure", "quantity", "unit", "limit", "revised", "over", "bench")
+ROW_KEYS = ("id", "source", "quantity", "unit", "limit", "over", "bench")
+# optional row keys; any other key is refused (a misspelt key would otherwise be ignored)
+ROW_OPTIONAL = ("brief", "brief_figure", "source_reason", "views", "typical", "typical_reason",
+                "blocks", "blocks_reason")
+SOURCES = ("brief", "project")
+PROJECT_FIGURE = "none (project row)"    # the brief-figure column of a row the brief does not have
 OVER_CORNERS = ("all", "ci", "none")
+# The customer's brief: the folder shared/ beside the repository (in CI: ../shared).
+BRIEF = ROOT.parent / "shared" / "BRIEF.md"
+CONDITION_SETS = ROOT / "specs" / "conditions.yaml"
+# The line that opens the brief's specification table; each "- " line after it is one row of
+# that table, and each must be quoted by a brief row (every row of the brief's table stays).
+BRIEF_TABLE_HEADING = "The table is common to both topologies:"
+# The row whose `blocks` names the blocks that have a trim code (the others need no code coverage)
+TRIM_ROW = "trim_monotonic"
 SETS = ("ci", "signoff")
 LAYOUT = "layout"  # the cond of a row measured on the layout, not in a simulation
 # typical column: the nominal condition (default), or the median of the Monte Carlo runs (a row
@@ -67,25 +88,23 @@ def _check_row(i: int, row) -> None:
     for k in ROW_KEYS:
         if k not in row:
             raise SpecError(f"{where}: missing field {k!r}")
-    for k in ("brief", "brief_figure", "quantity", "unit", "bench"):
-        if not isinstance(row[k], str) or not row[k].strip():
+    extra = set(row) - set(ROW_KEYS) - set(ROW_OPTIONAL)
+    if extra:
+        raise SpecError(f"{where}: unknown field(s) {sorted(extra)}")
+    if row["source"] not in SOURCES:
+        raise SpecError(f"{where}: source must be one of {', '.join(SOURCES)}, got {row['source']!r}")
+    if row["source"] == "brief":
+        texts = ("brief", "brief_figure", "quantity", "unit", "bench")
+    else:
+        # a project row's limit is the project's own; it says why it is there, and quotes nothing
+        if "brief" in row:
+            raise SpecError(f"{where}: a project row has no 'brief' quote (source: brief if the "
+                            "brief states it)")
+        texts = ("source_reason", "quantity", "unit", "bench")
+    for k in texts:
+        if not isinstance(row.get(k), str) or not row[k].strip():
             raise SpecError(f"{where}: field {k!r} must be a non-empty string")
     _check_limit(f"{where}: limit", row["limit"])
-
-    rev = row["revised"]
-    if rev is not None:
-        # A limit that departs from the brief must say where it came from and why.
-        if not isinstance(rev, dict):
-            raise SpecError(f"{where}: revised must be null or a mapping with 'from' and 'reason'")
-        if "from" not in rev:
-            raise SpecError(f"{where}: revised.from (the brief's limit) is missing")
-        _check_limit(f"{where}: revised.from", rev["from"])
-        reason = rev.get("reason")
-        if not isinstance(reason, str) or not reason.strip():
-            raise SpecError(f"{where}: revised.reason must be a non-empty string saying why the "
-                            f"limit differs from the brief's {limit_text(rev['from'])}")
-        if rev["from"] == row["limit"]:
-            raise SpecError(f"{where}: revised.from equals the limit; use 'revised: null'")
 
     views = row.get("views", list(VIEWS))
     if not isinstance(views, list) or not views or any(v not in VIEWS for v in views):
@@ -122,12 +141,174 @@ def _check_row(i: int, row) -> None:
             raise SpecError(f"{where}: over.{k} may only be 'all', got {over[k]!r}")
 
 
-def load_table(path) -> dict:
-    """Read and validate a specification table; raises SpecError naming the row and field."""
+def _ws(text: str) -> str:
+    """Runs of whitespace (line breaks included) as one space: the quote comparison's only licence."""
+    return " ".join(text.split())
+
+
+# The phrase grammar over a brief quote (whitespace-normalised). A limit phrase gives bounds and
+# the unit it states them in; a number outside a phrase is context and is not read (so the "2" of
+# "mm2", "2a/pi" or "a=1" is never a limit). A fact phrase gives a table-level value the quote
+# also states (supply, frequencies, Monte Carlo count), held to the table by load_table.
+_NUM = r"(?P<x>-?\d+(?:\.\d+)?)"
+_POS = r"(?P<x>\d+(?:\.\d+)?)"
+_UNIT = r"(?P<unit>[A-Za-z][A-Za-z0-9]*)(?![A-Za-z0-9])"
+LIMIT_PHRASES = (   # (name, pattern with the number x and the unit, bounds from x)
+    ("at most X <unit>", re.compile(rf"\bat most {_NUM} {_UNIT}"), lambda x: {"max": x}),
+    ("at least X <unit>", re.compile(rf"\bat least {_NUM} {_UNIT}"), lambda x: {"min": x}),
+    ("within X dB of", re.compile(rf"\bwithin {_POS} (?P<unit>dB) of\b"), lambda x: {"min": -x, "max": x}),
+    ("inside one ... LSB", re.compile(r"\binside one(?: [A-Za-z]+)*? (?P<unit>LSB)\b"),
+     lambda x: {"max": 1.0}),
+    ("IF X MHz", re.compile(rf"\bIF {_NUM} (?P<unit>MHz)(?![A-Za-z0-9])"), lambda x: {"min": x, "max": x}),
+    ("monotonic", re.compile(r"(?<![\w-])monotonic\b"), lambda x: {"min_exclusive": 0.0}),
+)
+FACT_PHRASES = (    # (name, pattern, fact, scale to the table's unit)
+    ("Supply X V", re.compile(rf"\bSupply {_NUM} V(?![A-Za-z0-9])"), "supply_v", "1"),
+    ("RF X GHz", re.compile(rf"\bRF {_NUM} GHz(?![A-Za-z0-9])"), "rf_hz", "e9"),
+    ("LO X GHz", re.compile(rf"\bLO {_NUM} GHz(?![A-Za-z0-9])"), "lo_hz", "e9"),
+    ("IF X MHz", re.compile(rf"\bIF {_NUM} MHz(?![A-Za-z0-9])"), "if_hz", "e6"),
+    ("over N Monte Carlo runs", re.compile(r"\bover (?P<x>\d+) Monte Carlo runs\b"), "mc_runs", "int"),
+)
+
+
+def limit_from_quote(quote: str) -> tuple[dict, str | None, dict]:
+    """(limit, unit, facts) that a brief quote states, read by the phrase grammar: "at most X"
+    -> max X; "at least X" -> min X; "within X dB of" -> [-X, X]; "inside one ... LSB" -> max 1;
+    "IF X MHz" -> = X; "monotonic" -> min_exclusive 0. A quote with no limit phrase, with a bound
+    given twice, or with two units is unreadable: SpecError, never a pass."""
+    q = _ws(quote)
+    limit, units, facts = {}, set(), {}
+    for name, pat, bounds in LIMIT_PHRASES:
+        for m in pat.finditer(q):
+            g = m.groupdict()
+            for k, v in bounds(float(g["x"]) if g.get("x") else None).items():
+                if k in limit:
+                    raise SpecError(f"cannot read the quote {quote!r}: its {k} bound is stated "
+                                    "twice")
+                limit[k] = v
+            if g.get("unit"):
+                units.add(g["unit"])
+    if not limit:
+        raise SpecError(f"cannot read the quote {quote!r}: no limit phrase (known: "
+                        + "; ".join(n for n, _, _ in LIMIT_PHRASES) + ")")
+    if len(units) > 1:
+        raise SpecError(f"cannot read the quote {quote!r}: limits in more than one unit "
+                        f"({', '.join(sorted(units))})")
+    for name, pat, fact, scale in FACT_PHRASES:
+        for m in pat.finditer(q):
+            # from the digits ("2.39" + "e9"), the float YAML reads for the table's 2390000000.0
+            x = m.group("x")
+            v = int(x) if scale == "int" else float(x + ("" if scale == "1" else scale))
+            if facts.get(fact, v) != v:
+                raise SpecError(f"cannot read the quote {quote!r}: {name} is stated twice")
+            facts[fact] = v
+    return limit, (units.pop() if units else None), facts
+
+
+def brief_table_rows(brief_text: str) -> list[str]:
+    """The rows of the brief's specification table: the "- " lines after its heading line."""
+    lines = brief_text.splitlines()
+    try:
+        i = next(j for j, line in enumerate(lines) if _ws(line) == BRIEF_TABLE_HEADING)
+    except StopIteration:
+        raise SpecError(f"the brief has no line {BRIEF_TABLE_HEADING!r}: its table cannot be "
+                        "found") from None
+    rows = []
+    for line in lines[i + 1:]:
+        if not line.startswith("- "):
+            break
+        rows.append(_ws(line[2:]))
+    if not rows:
+        raise SpecError(f"the brief's table under {BRIEF_TABLE_HEADING!r} has no '- ' rows")
+    return rows
+
+
+def _check_against_brief(t: dict, brief_text: str, path) -> None:
+    """Each brief row's quote is in the brief and states exactly the row's limit, in the row's
+    unit; the table-level facts the quotes state equal the table's; every row of the brief's table
+    is quoted by a brief row."""
+    brief_ws = _ws(brief_text)
+    facts: dict = {}
+    for row in t["rows"]:
+        if row["source"] != "brief":
+            continue
+        where = f"row {row['id']!r}"
+        if _ws(row["brief"]) not in brief_ws:
+            raise SpecError(f"{where}: the quote {row['brief']!r} is not in the brief (compared "
+                            "with whitespace collapsed)")
+        try:
+            limit, unit, fs = limit_from_quote(row["brief"])
+        except SpecError as e:
+            raise SpecError(f"{where}: {e}") from None
+        if limit != row["limit"]:
+            raise SpecError(f"{where}: limit {limit_text(row['limit'])} {row['unit']} is not the "
+                            f"brief's {limit_text(limit)} {unit or ''} (quote {row['brief']!r})")
+        if unit is not None and unit != row["unit"]:
+            raise SpecError(f"{where}: unit {row['unit']!r} is not the brief's {unit!r}")
+        for k, v in fs.items():
+            if facts.setdefault(k, (v, row["id"]))[0] != v:
+                raise SpecError(f"{where}: states {k} = {v}, row {facts[k][1]!r} states {facts[k][0]}")
+    freq = t.get("frequencies") or {}
+    held = {"supply_v": ("supply_v", t["supply_v"]), "mc_runs": ("conditions.mc_runs_signoff",
+                                                                 t["conditions"]["mc_runs_signoff"]),
+            **{k: (f"frequencies.{k}", freq.get(k)) for k in ("rf_hz", "lo_hz", "if_hz")}}
+    for k, (v, rid) in facts.items():
+        name, have = held[k]
+        if have != v:
+            raise SpecError(f"{path}: {name} is {have!r}, the brief (row {rid!r}) states {v:g}")
+    quoted = {_ws(r["brief"]) for r in t["rows"] if r["source"] == "brief"}
+    unquoted = [b for b in brief_table_rows(brief_text) if b not in quoted]
+    if unquoted:
+        raise SpecError(f"{path}: row(s) of the brief's table without a brief row quoting them: "
+                        + "; ".join(repr(b) for b in unquoted))
+
+
+def _check_sets(t: dict, sets: dict, path) -> None:
+    """The table's conditions agree with the named sets (specs/conditions.yaml) that the benches
+    run: corners and temps with signoff, ci_corners with ci, the Monte Carlo counts, the supply;
+    each set lists the nominal code, and Monte Carlo codes wherever a view runs Monte Carlo."""
+    c = t["conditions"]
+    missing = [s for s in SETS if s not in sets]
+    if missing:
+        raise SpecError(f"condition sets: no set(s) {', '.join(missing)}")
+    for mine, (set_name, theirs) in {"corners": ("signoff", "corners"), "temps": ("signoff", "temps"),
+                                     "ci_corners": ("ci", "corners"),
+                                     "mc_runs_signoff": ("signoff", "mc_runs"),
+                                     "mc_runs_ci": ("ci", "mc_runs")}.items():
+        if c[mine] != sets[set_name][theirs]:
+            raise SpecError(f"{path}: conditions.{mine} {c[mine]!r} is not set {set_name}'s "
+                            f"{theirs} {sets[set_name][theirs]!r} (specs/conditions.yaml)")
+    nom = t["nominal"]["code"]
+    for set_name in SETS:
+        if t["supply_v"] not in sets[set_name]["vdd"]:
+            raise SpecError(f"set {set_name}: vdd {sets[set_name]['vdd']} lacks the table's "
+                            f"supply {t['supply_v']:g} V")
+        for view, codes in sets[set_name]["trim_codes"].items():
+            if nom not in codes["corners"]:
+                raise SpecError(f"set {set_name}: trim_codes.{view}.corners lacks the nominal code {nom}")
+            if mc_runs_needed(t, set_name, view) > 0 and not codes["mc"]:
+                raise SpecError(f"set {set_name}: the {view} view runs Monte Carlo but "
+                                f"trim_codes.{view}.mc lists no code")
+
+
+def load_table(path, brief=None, sets=None) -> dict:
+    """Read and validate a specification table; raises SpecError naming the row and field.
+    brief: the customer's brief the brief rows are held to (default BRIEF); sets: the named
+    condition sets (default specs/conditions.yaml), kept in the table as table["sets"]."""
+    brief = Path(brief) if brief is not None else BRIEF
+    sets = Path(sets) if sets is not None else CONDITION_SETS
     try:
         t = yaml.safe_load(Path(path).read_text())
     except (OSError, yaml.YAMLError) as e:
         raise SpecError(f"cannot read table {path}: {e}") from None
+    try:
+        brief_text = brief.read_text()
+    except (OSError, UnicodeDecodeError) as e:
+        raise SpecError(f"cannot read the brief {brief}: {e} (the table cannot be held to it)") from None
+    try:
+        t_sets = read_sets(sets)
+    except BadSets as e:
+        raise SpecError(str(e)) from None
     if not isinstance(t, dict):
         raise SpecError(f"{path}: top level must be a mapping")
     for k in ("table", "supply_v", "nominal", "conditions", "rows"):
@@ -139,9 +320,13 @@ def load_table(path) -> dict:
     if not isinstance(nom, dict) or "condition" not in nom or "code" not in nom:
         raise SpecError(f"{path}: nominal needs 'condition' and 'code'")
     try:
-        parse(nom["condition"])
+        nom_cond = parse(nom["condition"])
     except (UnknownCondition, AttributeError) as e:
         raise SpecError(f"{path}: nominal.condition: {e}") from None
+    if nom_cond.mc or nom_cond.vdd != t["supply_v"]:
+        raise SpecError(f"{path}: nominal.condition must be at the table's supply, without a seed")
+    if not isinstance(nom["code"], int) or isinstance(nom["code"], bool) or not 0 <= nom["code"] <= 7:
+        raise SpecError(f"{path}: nominal.code must be an integer 0..7")
     c = t["conditions"]
     if not isinstance(c, dict):
         raise SpecError(f"{path}: conditions must be a mapping")
@@ -169,9 +354,18 @@ def load_table(path) -> dict:
         if row["id"] in seen:
             raise SpecError(f"{path}: duplicate row id {row['id']!r}")
         seen.add(row["id"])
+        if row["source"] == "project":
+            if "brief_figure" in row:     # the brief states no figure for a row it does not have
+                raise SpecError(f"{path}: row {row['id']!r}: a project row has no brief_figure")
+            row["brief_figure"] = PROJECT_FIGURE    # the datasheets print the column for every row
     sweep = t.setdefault("supply_sweep_rows", [])
     if not isinstance(sweep, list) or any(r not in seen for r in sweep):
         raise SpecError(f"{path}: supply_sweep_rows must list ids of rows in the table")
+    _check_against_brief(t, brief_text, path)
+    _check_sets(t, t_sets, path)
+    t["sets"] = t_sets
+    trim = next((r for r in t["rows"] if r["id"] == TRIM_ROW), None)
+    t["trim_blocks"] = trim.get("blocks") if trim else None     # None: every block
     return t
 
 
@@ -213,11 +407,11 @@ def format_table(table: dict) -> str:
     out = [f"{table['table']}  (supply {table['supply_v']:g} V, "
            f"nominal {table['nominal']['condition']} code {table['nominal']['code']})"]
     for r in rows:
-        # the full reason is in the table and in docs/hand_analysis.md; one line here
-        rev = (f"REVISED from {limit_text(r['revised']['from'])} (reason in specs/mixer.yaml)"
-               if r["revised"] else "as brief")
+        # a brief row's limit is the brief's figure (load_table holds it to the quote); a project
+        # row's reason is in the table
+        src = "as brief" if r["source"] == "brief" else "project"
         out.append(f"  {r['id']:<{w_id}}  {r['unit']:<{w_unit}}  {r['brief_figure']:<{w_fig}}  "
-                   f"{limit_text(r['limit']):<{w_lim}}  {rev:<9}  over {over_text(table, r)}")
+                   f"{limit_text(r['limit']):<{w_lim}}  {src:<8}  over {over_text(table, r)}")
     return "\n".join(out)
 
 
@@ -276,12 +470,60 @@ def mc_runs_needed(table: dict, set_name: str, view: str = "schematic") -> int:
     return conds["mc_runs_ci"]
 
 
-def _validate_row(table: dict, row: dict, entries: list, set_name: str, view: str = "schematic") -> None:
-    """Entry values, condition names, supply and coverage of one row; raises SpecError."""
-    rid, over, conds = row["id"], row["over"], table["conditions"]
+def has_trim_code(table: dict, block: str | None) -> bool:
+    """Whether a block has a trim code: every block the TRIM_ROW row applies to (results without a
+    block name, too; a table without that row: every block). Read from table["trim_blocks"],
+    which load_table keeps, so a copy of the table with fewer rows still knows."""
+    if "trim_blocks" in table:
+        tb = table["trim_blocks"]
+    else:
+        trim = next((r for r in table["rows"] if r["id"] == TRIM_ROW), None)
+        tb = trim.get("blocks") if trim else None
+    return tb is None or block is None or block in tb
+
+
+def codes_required(table: dict, set_name: str, view: str, mc: bool) -> list[int]:
+    """The trim codes a set runs in transient, in the given view, at each corner condition
+    (mc False) or in each Monte Carlo run (mc True): specs/conditions.yaml trim_codes. The benches
+    run the same list (chirmix.signoff.codes_at)."""
+    try:
+        codes = table["sets"][set_name]["trim_codes"][view]
+    except KeyError:
+        raise SpecError(f"set {set_name!r} lists no trim codes for the {view} view "
+                        "(specs/conditions.yaml trim_codes)") from None
+    return list(codes["mc" if mc else "corners"])
+
+
+def required_conditions(table: dict, row: dict, set_name: str) -> list[str]:
+    """Names of the corner conditions a row needs in a set: (the set's corners if over.corners is
+    all, else the table's ci_corners) x (the set's temps if over.temps is all, else the nominal
+    condition's 27 C) x the table's supply. A layout row (over.corners none) needs none."""
+    over = row["over"]
+    if over["corners"] == "none":
+        return []
+    s = table["sets"][set_name]
+    corners = s["corners"] if over["corners"] == "all" else table["conditions"]["ci_corners"]
+    temps = s["temps"] if over.get("temps") == "all" else [parse(table["nominal"]["condition"]).temp]
+    return [process(c, temp=t, vdd=table["supply_v"]).name for c in corners for t in temps]
+
+
+def mc_conditions(table: dict, set_name: str, view: str) -> list[str]:
+    """Names of the Monte Carlo runs a set needs in a view: the nominal condition with the fixed
+    seeds 1..mc_runs_needed (specs/conditions.yaml)."""
+    nom = parse(table["nominal"]["condition"])
+    return [nom.with_(seed=s).name for s in range(1, mc_runs_needed(table, set_name, view) + 1)]
+
+
+def _validate_row(table: dict, row: dict, entries: list, set_name: str, view: str = "schematic",
+                  block: str | None = None) -> None:
+    """Entry values, condition names, supply and coverage of one row; raises SpecError naming
+    what is missing. Coverage: every required corner condition (required_conditions); with
+    over.mc, every Monte Carlo seed (mc_conditions); with over.codes all and a block that has a
+    trim code, every code the set runs there (codes_required)."""
+    rid, over = row["id"], row["over"]
     if not entries:
         raise SpecError(f"missing result: row {rid!r} has no entries")
-    mos_27, mos_any, seeds = set(), set(), set()
+    have: dict[str, set] = {}     # condition name -> codes it has entries for
     for e in entries:
         v, code, name = e["value"], e.get("code"), e["cond"]
         if not _is_num(v):
@@ -290,6 +532,7 @@ def _validate_row(table: dict, row: dict, entries: list, set_name: str, view: st
                                  or not 0 <= code <= 7):
             raise SpecError(f"row {rid!r} at {name!r}: code must be an integer 0..7 or null, "
                             f"got {code!r}")
+        have.setdefault(name, set()).add(code)
         if name == LAYOUT and over["corners"] == "none":
             continue
         try:
@@ -299,25 +542,31 @@ def _validate_row(table: dict, row: dict, entries: list, set_name: str, view: st
         if c.vdd != table["supply_v"] and rid not in table["supply_sweep_rows"]:
             raise SpecError(f"row {rid!r} at {name}: supply {c.vdd:g} V is not the table's "
                             f"{table['supply_v']:g} V (row not in supply_sweep_rows)")
-        mos_any.add(c.mos)
-        if c.temp == 27:
-            mos_27.add(c.mos)
-        if c.mc:
-            seeds.add(c.seed)
 
-    if over["corners"] in ("ci", "all"):
-        missing = [m for m in conds["ci_corners"] if m not in mos_27]
-        if missing:
-            raise SpecError(f"row {rid!r}: missing required corner(s) {', '.join(missing)} at 27 C")
-    if set_name == "signoff" and over["corners"] == "all":
-        missing = [m for m in conds["corners"] if m not in mos_any]
-        if missing:
-            raise SpecError(f"row {rid!r}: signoff needs all corners; missing {', '.join(missing)}")
+    where = f"set {set_name}, {view} view"
+    need = required_conditions(table, row, set_name)
+    missing = [n for n in need if n not in have]
+    if missing:
+        raise SpecError(f"row {rid!r}: missing required condition(s) {', '.join(missing)} ({where})")
+    coded = over.get("codes") == "all" and has_trim_code(table, block)
+    if coded:
+        _require_codes(rid, have, need, codes_required(table, set_name, view, mc=False), where)
     if over["mc"]:
-        need = mc_runs_needed(table, set_name, view)
-        if len(seeds) < need:
-            raise SpecError(f"row {rid!r}: {len(seeds)} Monte Carlo seed(s), set {set_name} "
-                            f"needs at least {need}")
+        runs = mc_conditions(table, set_name, view)
+        missing = [n for n in runs if n not in have]
+        if missing:
+            seeds = ", ".join(str(parse(n).seed) for n in missing)
+            raise SpecError(f"row {rid!r}: missing Monte Carlo seed(s) {seeds} at "
+                            f"{table['nominal']['condition']} ({where} needs seeds 1..{len(runs)})")
+        if coded:
+            _require_codes(rid, have, runs, codes_required(table, set_name, view, mc=True), where)
+
+
+def _require_codes(rid: str, have: dict, conds: list[str], codes: list[int], where: str) -> None:
+    gaps = [f"{n} code(s) {', '.join(str(k) for k in codes if k not in have[n])}"
+            for n in conds if any(k not in have[n] for k in codes)]
+    if gaps:
+        raise SpecError(f"row {rid!r}: missing trim code(s) ({where}): {'; '.join(gaps)}")
 
 
 def row_applies(row: dict, block: str | None) -> bool:
@@ -352,7 +601,7 @@ def check(table: dict, results: dict, set_name: str = "ci") -> list[dict]:
         if row["id"] not in applies:
             continue
         entries = results["rows"][row["id"]]
-        _validate_row(table, row, entries, set_name, view)
+        _validate_row(table, row, entries, set_name, view, results.get("block"))
         lim = row["limit"]
         scored = [(e, *_margin(lim, e["value"])) for e in entries]
         worst, margin, _ = min(scored, key=lambda s: s[1])
@@ -401,14 +650,17 @@ def format_check(records: list[dict]) -> str:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m chirmix.spec", description=__doc__.split("\n")[0])
     sub = ap.add_subparsers(dest="cmd", required=True)
-    sub.add_parser("show").add_argument("table")
+    show = sub.add_parser("show")
+    show.add_argument("table")
     p = sub.add_parser("check")
     p.add_argument("table")
     p.add_argument("results")
     p.add_argument("--set", choices=SETS, help="condition set (default: the results' 'set', else ci)")
+    for q in (show, p):
+        q.add_argument("--brief", type=Path, default=BRIEF, help=f"the customer's brief (default {BRIEF})")
     a = ap.parse_args(argv)
     try:
-        table = load_table(a.table)
+        table = load_table(a.table, brief=a.brief)
         if a.cmd == "show":
             print(format_table(table))
             return 0

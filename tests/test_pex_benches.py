@@ -83,7 +83,12 @@ def test_extracted_devices_alone_reproduce_the_schematic(gains):
 
 def test_good_core_matches_lvs(blocks):
     assert blocks[0].core.lvs.match, blocks[0].core.lvs.summary()[:2000]
-    assert 0 < blocks[0].core.area_mm2 < 0.01
+    # the core_area row of the post-layout view: the laid-out block's outline, the same figure as
+    # the layout view's (docs/ports.md), for the good and the faulted core alike; never the ring
+    import chirmix.blocks_pex as bp
+    outline = bp.block_layout().area_mm2
+    assert abs(blocks[0].area_mm2 - outline) < 1e-9 and abs(blocks[1].area_mm2 - outline) < 1e-9
+    assert blocks[0].area_mm2 > blocks[0].core.ring_area_mm2 > 0
 
 
 def test_if_short_fails_lvs_and_the_gain_row(blocks, gains):

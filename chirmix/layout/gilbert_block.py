@@ -8,7 +8,8 @@ Floorplan (y up; RF+ parts left, RF- parts right, mirror images about the core's
     [ rppd bank ] [ replicas ] [ cmfb_ota ] [ bias_gen + CIF ] [ offset_dac ]   IF, DAC (bottom)
     VSS ring (outer) and VDD ring (inner) around everything
 
-Core (inside its ptap guard ring; its area is the table's core_area): three rows,
+The table's core_area is the whole outline above (scm_block.CORE_AREA_DEFINITION); the core
+(inside its ptap guard ring; that box's area is reported beside it as ring_area) is three rows,
     transconductors  MGNP MGNN MGNN MGNP   (ABBA: each device split in two halves)
     quad             XS2  XS1  XS4  XS3    (LO- LO+ LO+ LO-: each LO net symmetric about the centre)
     PMOS             MRUP MRUN MRUN MRUP  MBLP MBLN MBLN MBLP   (reuse and bleeders, ABBA)
@@ -182,9 +183,9 @@ def _build() -> scm_block.Block:
         x_big = 0.0 if tag == "P" else up(x_core + cw + GAP + s_rp + 2 * enc + node_w() + 0.2 + GAP / 2)
         x_small = up(x_big + s_rf + 2 * enc + node_w() + 0.2 + GAP / 2) if tag == "P" else up(x_core + cw + GAP)
         tb, pb = cap(top, s_rf, up(x_big + (enc + node_w() + 0.2 if tag == "P" else enc)), up(enc),
-                     f"GN{tag}", tab_left=(tag == "P"))
+                     f"GN{tag}", tab_left=(tag == "P"), boxes=pl.boxes, name=f"CRN{tag}")
         ts, ps = cap(top, s_rp, up(x_small + (enc + node_w() + 0.2 if tag == "P" else enc)), up(enc),
-                     f"GP{tag}", tab_left=(tag == "P"))
+                     f"GP{tag}", tab_left=(tag == "P"), boxes=pl.boxes, name=f"CRP{tag}")
         tabs += [tb, ts]
         plates[f"RF{tag}"] = (pb, ps)
     # top band: CLOP | CDLO | CLON, centred on the core
@@ -192,9 +193,12 @@ def _build() -> scm_block.Block:
     s_cd = tech.on_grid(P("WCD"))
     span = 2 * s_lo + s_cd + 2 * GAP + 6 * enc
     x0 = up(x_mid - span / 2)
-    t_lop, p_lop = cap(top, s_lo, up(x0 + enc + node_w() + 0.2), y_top, "LGP", tab_left=True)
-    t_cd, p_cd = cap(top, s_cd, up(x0 + s_lo + 2 * enc + GAP + node_w()), y_top, "VSS", tab_left=False)
-    t_lon, p_lon = cap(top, s_lo, up(x0 + s_lo + s_cd + 4 * enc + 2 * GAP + node_w()), y_top, "LGN", tab_left=False)
+    t_lop, p_lop = cap(top, s_lo, up(x0 + enc + node_w() + 0.2), y_top, "LGP", tab_left=True,
+                       boxes=pl.boxes, name="CLOP")
+    t_cd, p_cd = cap(top, s_cd, up(x0 + s_lo + 2 * enc + GAP + node_w()), y_top, "VSS", tab_left=False,
+                     boxes=pl.boxes, name="CDLO")
+    t_lon, p_lon = cap(top, s_lo, up(x0 + s_lo + s_cd + 4 * enc + 2 * GAP + node_w()), y_top, "LGN",
+                       tab_left=False, boxes=pl.boxes, name="CLON")
     tabs += [t_lop, t_cd, t_lon]
     # bottom band: resistors | replicas | cmfb | bias_gen (CIF over it) | DAC
     res = resistor_bank()
@@ -210,7 +214,8 @@ def _build() -> scm_block.Block:
         pl.put(n, p, xb, y_bot)
         xb = up(xb + max(_size(p)[0], s_if + 2 * enc if n == "bias_gen" else 0) + 2 * GAP)
     gb = pl.boxes["bias_gen"]
-    t_if, p_if = cap(top, s_if, up(gb[0] + enc + node_w() + 0.2), up(gb[3] + GAP / 2 + enc), "IFN")
+    t_if, p_if = cap(top, s_if, up(gb[0] + enc + node_w() + 0.2), up(gb[3] + GAP / 2 + enc), "IFN",
+                     boxes=pl.boxes, name="CIF")
     tabs.append(t_if)
     pl.terms += tabs
     # top plates: IFP and VLOCM down to Metal3 landings; RF and LO ports straight to the edge
@@ -272,4 +277,5 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    from chirmix import run_entry
+    raise SystemExit(run_entry(main))

@@ -617,16 +617,18 @@ def tm2_landing(cell, x: float, y: float, net: str) -> Term:
     return Term(net, box, layer="Metal3")
 
 
-def rf_block(cell, side: float, x: float, y: float) -> tuple[tuple, tuple]:
+def rf_block(cell, side: float, x: float, y: float, boxes: dict | None = None,
+             name: str | None = None) -> tuple[tuple, tuple]:
     """The RF DC block of one side: cap_cmim with MIM lower left at (x, y), its top plate on
     G1 (TopVia2 at the plate centre; the caller runs TopMetal2 from there to a landing) and
     its Metal5 bottom plate on the RF pin (rf_pin, once the block edge is known): the plate's
     substrate C then couples substrate noise into the 50 ohm-driven pin, not into the
     ~550 ohm M1 diode node. For the gain it changes nothing: the 2 pF block is 33 ohm at
     2.4 GHz, so both plates are one node there (reports/scm/rfpath.md, block view: the input
-    node carries the plate C either way). Returns (MIM box, plate centre)."""
+    node carries the plate C either way). Returns (MIM box, plate centre); boxes[name]: the
+    cap cell's drawn extent (the block's outline check, outline_findings)."""
     side = tech.on_grid(side)
-    scm_cells.add_flat(cell, passives.cap_cmim(side, side), x, y)
+    _record(boxes, name, scm_cells.add_flat(cell, passives.cap_cmim(side, side), x, y))
     plate = (x, y, x + side, y + side)
     return plate, plate_via(cell, plate)
 
@@ -643,11 +645,13 @@ def rf_pin(cell, plate: tuple, net: str, edge_x: float):
     geom.pin(cell, "TopMetal2", net, xe - s / 2, ym - s / 2, xe + s / 2, ym + s / 2)
 
 
-def cap(cell, side: float, x: float, y: float, bot_net: str, tab_left: bool = True) -> tuple:
+def cap(cell, side: float, x: float, y: float, bot_net: str, tab_left: bool = True,
+        boxes: dict | None = None, name: str | None = None) -> tuple:
     """cap_cmim with MIM lower left at (x, y); the Metal5 bottom plate gets a Metal3..Metal5
-    tab (left or right, bottom corner).  Returns (tab Term, MIM box)."""
+    tab (left or right, bottom corner).  Returns (tab Term, MIM box); boxes[name]: the cap
+    cell's drawn extent (the block's outline check, outline_findings)."""
     side = tech.on_grid(side)
-    scm_cells.add_flat(cell, passives.cap_cmim(side, side), x, y)
+    _record(boxes, name, scm_cells.add_flat(cell, passives.cap_cmim(side, side), x, y))
     enc = up(R("Mim_c"))
     t = node_w() + 0.1
     x_t = grid(x - enc - t) if tab_left else grid(x + side + enc)
@@ -656,31 +660,106 @@ def cap(cell, side: float, x: float, y: float, bot_net: str, tab_left: bool = Tr
     return Term(bot_net, box, layer="Metal3"), (x, y, x + side, y + side)
 
 
+def _record(boxes: dict | None, name: str | None, placed: scm_cells.Placed) -> None:
+    if boxes is not None:
+        boxes[name] = placed.bbox
+
+
 # ---------------------------------------------------------------- floorplan and build
 
 GAP = 6.0          # channel between bands (room for the TopMetal2 landings and the grid)
 BAND = 3           # supply ring width in grid nodes
 
 
+# The table's core_area row (specs/mixer.yaml) as measured here; docs/ports.md says the same.
+CORE_AREA_DEFINITION = ("core_area is the block's outline, the bounding box of every shape drawn in "
+                        "the block cell: it holds the mixing core with its DC blocks, IF capacitor, "
+                        "bias, LO buffer (SCM; the Gilbert cell has none) and offset DAC, and the "
+                        "block's pins lie on its edge (the blocks have no pads).")
+
+
+def _area_mm2(b: tuple) -> float:
+    return (b[2] - b[0]) * (b[3] - b[1]) * 1e-6
+
+
 @dataclass
 class Block:
     prim: geom.Primitive
-    core_box: tuple            # core guard ring, inner edge (block coordinates)
-    box: tuple                 # block outline
+    core_box: tuple            # core guard ring, inner edge (block coordinates): ring_area_mm2
+    box: tuple                 # block outline: the table's core_area (area_mm2)
     core: scm_core.Core
     core_offset: tuple
     seconds: float
-    placed: dict = field(default_factory=dict)     # part name -> bbox
+    placed: dict = field(default_factory=dict)     # part name -> bbox (parts and caps)
 
     @property
-    def core_area_mm2(self) -> float:
-        b = self.core_box
-        return (b[2] - b[0]) * (b[3] - b[1]) * 1e-6
+    def area_mm2(self) -> float:
+        """The table's core_area (CORE_AREA_DEFINITION): the outline box. Refused (ValueError)
+        where the outline is not the block's drawn extent (outline_findings): a part outside
+        it, or a box smaller or larger than what is drawn, would misstate the row."""
+        found = outline_findings(self)
+        if found:
+            raise ValueError("block outline is not the drawn block, core_area not measured:\n"
+                             + "\n".join(found))
+        return _area_mm2(self.box)
 
     @property
-    def block_area_mm2(self) -> float:
-        b = self.box
-        return (b[2] - b[0]) * (b[3] - b[1]) * 1e-6
+    def ring_area_mm2(self) -> float:
+        """The mixing core alone, inside the inner edge of its guard ring (SCM: the mirror
+        array; Gilbert: the three core rows). Information only: not the table's core_area."""
+        return _area_mm2(self.core_box)
+
+
+def outline_findings(blk: Block) -> list[str]:
+    """Why blk.box is not the outline CORE_AREA_DEFINITION measures (empty: it is): the cell's
+    drawn extent must equal it (to one database unit), every placed part and cap lie inside
+    it, and every pin lie inside it touching its edge."""
+    tol = 1.5 * tech.DBU
+    box = blk.box
+    bb = blk.prim.cell.dbbox()
+    drawn = (bb.left, bb.bottom, bb.right, bb.top)
+    out = []
+    if any(abs(a - b) > tol for a, b in zip(drawn, box)):
+        out.append(f"drawn extent {tuple(round(v, 3) for v in drawn)} is not the outline {box}")
+    for name, b in blk.placed.items():
+        if not _inside(b, (box[0] - tol, box[1] - tol, box[2] + tol, box[3] + tol)):
+            out.append(f"{name} {b} lies outside the outline {box}")
+    for name, b in pin_boxes(blk.prim.cell):
+        on_edge = (abs(b[0] - box[0]) <= tol or abs(b[2] - box[2]) <= tol
+                   or abs(b[1] - box[1]) <= tol or abs(b[3] - box[3]) <= tol)
+        if not _inside(b, (box[0] - tol, box[1] - tol, box[2] + tol, box[3] + tol)) or not on_edge:
+            out.append(f"pin {name} {b} is not on the outline's edge {box}")
+    return out
+
+
+def pin_boxes(cell: db.Cell) -> list[tuple[str, tuple]]:
+    """(net, box um) of every shape on a .pin layer of the cell, named by the text of its
+    metal's .text layer that lies on it (geom.pin draws both); '?' where none does."""
+    ly = cell.layout()
+    names = tech.layers()
+    out = []
+    for name, (l, d) in names.items():
+        if not name.endswith(".pin"):
+            continue
+        li = ly.find_layer(l, d)
+        if li is None:
+            continue
+        texts = []
+        txt = names.get(name[:-4] + ".text")
+        lt = ly.find_layer(*txt) if txt else None
+        if lt is not None:
+            it = cell.begin_shapes_rec(lt)
+            while not it.at_end():
+                if it.shape().is_text():
+                    texts.append((it.shape().text_string, it.trans() * it.shape().text_pos))
+                it.next()
+        it = cell.begin_shapes_rec(li)
+        while not it.at_end():
+            bb = it.shape().bbox().transformed(it.trans())
+            net = next((t for t, pos in texts if bb.contains(pos)), "?")
+            out.append((net, (bb.left * tech.DBU, bb.bottom * tech.DBU, bb.right * tech.DBU, bb.top * tech.DBU)))
+            it.next()
+    return out
 
 
 class Placer:
@@ -739,7 +818,7 @@ def build(fault: str | None = None) -> Block:
     for tag, x in (("P", 0.0), ("N", x_core + cw + GAP)):
         pl.put(f"input_bias_{tag}", ib[tag], x, y_mid, rename={"G1": f"G1{tag}"})
         cx = up(x + (enc + node_w() + 0.2 if tag == "P" else enc))
-        caps[tag], (px, py) = rf_block(top, side, cx, up(y_mid + enc))
+        caps[tag], (px, py) = rf_block(top, side, cx, up(y_mid + enc), pl.boxes, f"CCB_XIN{tag}")
         # G1 from the top plate: TopMetal2 to a landing in the channel next to the core
         xl = up(x_core - GAP / 2) if tag == "P" else up(x_core + cw + GAP / 2)
         tm2_wire(top, [(px, py), (xl, py)])
@@ -765,7 +844,8 @@ def build(fault: str | None = None) -> Block:
     pl.put("bias_gen", bias, xb + lw + fw + 2 * GAP, y_bot)
     gb = pl.boxes["bias_gen"]
     wif = tech.on_grid(P("WCIF"))
-    tab_if, plate_if = cap(top, wif, up((gb[0] + gb[2] - wif) / 2), up(gb[1] + enc + 0.5), "IFN")
+    tab_if, plate_if = cap(top, wif, up((gb[0] + gb[2] - wif) / 2), up(gb[1] + enc + 0.5), "IFN",
+                           boxes=pl.boxes, name="CCIF")
     pl.terms.append(tab_if)
     pl.terms += _tm_landings(top, ns, dns, plate_if, pl.boxes["XNS"], gap_lob)
     # outline: everything + channel + the two supply bands and their guard rows
@@ -1038,16 +1118,19 @@ def write(blk: Block, out_dir=OUT) -> tuple[Path, Path]:
 
 
 def summary(blk: Block, drc=None, lvs=None, out_dir=OUT) -> Path:
-    """summary.json for the datasheet: DRC errors, LVS match, core and block area, run times."""
+    """summary.json for the datasheet: DRC errors, LVS match, the table's core area (the
+    outline, CORE_AREA_DEFINITION) and the guard ring's for information, run times."""
     data = {"drc_errors": None if drc is None else drc.total,
             "drc_density_checked": False,
             "lvs_match": None if lvs is None else lvs.match,
             "lvs_reasons": [] if lvs is None else lvs.reasons[:20],
             "unreached_terminals": blk.unreached,
-            "core_area_mm2": round(blk.core_area_mm2, 6),
+            "core_area_mm2": round(blk.area_mm2, 6),
+            "core_area_definition": CORE_AREA_DEFINITION,
             "core_area_limit_mm2": 0.02,
-            "block_area_mm2": round(blk.block_area_mm2, 6),
+            "ring_area_mm2": round(blk.ring_area_mm2, 6),
             "block_box_um": [round(v, 3) for v in blk.box],
+            "ring_box_um": [round(v, 3) for v in blk.core_box],
             "seconds": {"build": round(blk.seconds, 1),
                         "drc": None if drc is None else round(drc.seconds, 1),
                         "lvs": None if lvs is None else round(lvs.seconds, 1)}}
@@ -1072,4 +1155,5 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    from chirmix import run_entry
+    raise SystemExit(run_entry(main))

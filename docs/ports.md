@@ -163,5 +163,12 @@ measures a row measures it this way. What a bench idealises is said here and in 
   at the worst code, DAC at code 0: a transient of 50 LO periods after 80 ns. The worst code is
   the one drawing the largest DC supply current with the LO frozen (one op per code); a block
   without a trim code runs its only one. Bench sources and sense sources are not included.
-- **Core area**: bounding box of the core inside and including its guard ring, from the layout;
-  the DC blocks, the IF capacitor, bias and LO buffer are inside. Pads are not.
+- **Core area**: the block's outline from the layout: the bounding box of every shape drawn in
+  the block cell (`chirmix.layout.scm_block.CORE_AREA_DEFINITION`, `Block.area_mm2`). The mixing
+  core, the DC blocks, the IF capacitor, bias, the LO buffer (SCM; the Gilbert cell has none) and
+  the offset DAC are inside, with the supply rings and the routing; the block's pins lie on its
+  edge. Pads are not inside: the blocks have none. The layout check refuses the figure unless the
+  drawn extent equals the outline, every placed part and cap lies inside it and every pin touches
+  its edge (`outline_findings`). The post-layout view reports the same outline. Beside it, for
+  information only: the mixing core alone inside the inner edge of its guard ring (SCM: the
+  mirror array; Gilbert: the three core rows), `ring_area_mm2`.
