@@ -37,12 +37,14 @@ $(VENV)/.stamp: pyproject.toml
 
 venv: $(VENV)/.stamp
 
-# The open list is printed whatever the tests' outcome; the exit is pytest's (or the list's, if
-# it cannot be read).
+# The open list is printed whatever the tests' outcome, then pytest's closing line again (so
+# the run still ends on it); the exit is pytest's (or 2 if the list cannot be read).
 test: check-tools venv
 	$(PY) -m chirmix.spec show specs/mixer.yaml
-	rc=0; $(PY) -m pytest -q -n 2 --dist loadfile --no-loadscope-reorder tests || rc=$$?; \
-	  echo; $(PY) -m chirmix.openlist show || rc=2; exit $$rc
+	@mkdir -p $(BUILD)
+	$(PY) -m pytest -q -n 2 --dist loadfile --no-loadscope-reorder tests 2>&1 | tee $(BUILD)/pytest.log; \
+	  rc=$${PIPESTATUS[0]}; echo; $(PY) -m chirmix.openlist show || rc=2; echo; \
+	  grep -E '^(=+ )?[0-9]+ (passed|failed|error)' $(BUILD)/pytest.log | tail -n 1; exit $$rc
 
 # The whole open list: every failing item and every part not built or not run yet.
 open-list: venv

@@ -179,7 +179,7 @@ the bench rows as a CI gate.
 
 ## Signoff set (`make signoff`: 5 MOS corners with their res/cap pairs x -40/27/85 C at 1.0 V, 40-run Monte Carlo at tt over every code; 705 ngspice runs; rerun in issue 6 on the committed design: 116.9 min wall on 5 cores shared with CI rehearsals)
 
-2 of 8 schematic rows pass in the issue-6 rerun (IF frequency; trim monotonic: smallest step 0.80 dB over all 40 MC runs). The calibrated offset now fails in one run of 40: 1.03 LSB (MC run 9; the next worst 0.78), where the earlier signoff run had 0.81 LSB worst: the code is chosen from a frozen-LO DC sweep of the DAC, whose step differs from the running-LO one, so the chosen code can miss by one. Fix (committed after this run, in CI and the next signoff): where the running-LO residual is over half an LSB, the neighbour code on its other side is tried with the LO running and the smaller residual kept (chirmix.signoff, offset.neighbour_code). The layout view passes (core area 0.00208 mm2, DRC 0, LVS match). Failing, with the fix expected for each:
+2 of 8 schematic rows pass in the issue-6 rerun (IF frequency; trim monotonic: smallest step 0.80 dB over all 40 MC runs). The calibrated offset now fails in one run of 40: 1.03 LSB (MC run 9; the next worst 0.78), where the earlier signoff run had 0.81 LSB worst: the code is chosen from a frozen-LO DC sweep of the DAC, whose step differs from the running-LO one, so the chosen code can miss by one. Fix (committed after this run, in CI and the next signoff): where the running-LO residual is over half an LSB, the neighbour code on its other side is tried with the LO running and the smaller residual kept (chirmix.signoff, offset.neighbour_code). The layout view passed then on the guard-ring box (0.00208 mm2, DRC 0, LVS match); by the written definition (the block outline, issue 23) the core area is 0.0269 mm2 and fails. Failing, with the fix expected for each:
 
 | row | worst (condition) | other failing conditions | cause | fix to try |
 |---|---|---|---|---|
@@ -257,7 +257,7 @@ the gate columns are the shortest, VDD and the static code tracks still separate
 tracks from the LO tracks. The TG columns to the LO tracks now pass the gate landings, so a
 landing next to another net's column is drawn flush with its own column on that side
 (scm_core._landing_x). Extracted: G1P 10.1 fF, G2 nodes 7.5 fF. Core area unchanged
-(0.00208 mm2); core and block DRC 0, LVS match.
+(0.00208 mm2, the guard-ring box; the block outline, the row's measure since issue 23, is 0.0269 mm2); core and block DRC 0, LVS match.
 
 CI short form, before -> after (`python -m chirmix.signoff --block scm --set ci --view pex
 [--variant kpex]`); own extraction, kpex 2.5D after the change in the last column:

@@ -37,15 +37,19 @@ are kept as the reasoning of that time and are marked where the new figures over
 - **NF** (issue 16: the frozen-LO model with pre-switch noise at the LO harmonics' sidebands and
   its bias devices at the running operating point, held against a running-LO trnoise
   transient): SCM 22.5-22.8 dB (running LO 21.9-22.4), Gilbert 10.2-11.2 dB (running LO
-  10.1-11.8) against 18 dB; post-layout Gilbert 11.6-12.5 dB (running LO 11.8-12.7), SCM
+  10.1-11.8) against the brief's 15 dB (18 dB before issue 23); post-layout Gilbert 11.6-12.5 dB (running LO 11.8-12.7), SCM
   22.4-22.8 dB at tt/ff and 26.9 dB at ss, where the running LO disagrees with the model (the
   routed LO load leaves the switches part-on: docs/scm_status.md).
-  The Gilbert cell meets the row; the SCM misses it by ~5 dB, set by its IF loads, TGs and M2
+  The Gilbert cell meets the row; the SCM misses it by ~8 dB, set by its IF loads, TGs and M2
   (docs/scm_status.md, "Noise with the LO running"). The 10 MHz model (SCM 24.6-25.1, Gilbert
   18.4-19.2 dB) had counted the Gilbert cell's gate-bias resistors, which the running LO does
   not convert.
 - **Core current** (RF off, worst code): SCM 1.60 / 1.26 / 1.94 mA (code 7), Gilbert 1.36 /
   1.20 / 1.62 mA.
+- **Core area** (the block outline with the DC blocks, IF capacitor, bias, LO buffer and DAC
+  inside, docs/ports.md; issue 23): SCM 0.0269 mm2, Gilbert 0.0579 mm2 against 0.02 mm2: both
+  fail (the guard-ring boxes the row held before are 0.0021 and 0.0022 mm2). The SCM is the
+  nearer, by its smaller bias and coupling network.
 
 **Recommendation, revised.** On the corrected measurements the first SCM design is not the
 better mixer of the two built: it gives away 11 dB of source-referred gain and ~12 dB of NF to
@@ -59,8 +63,9 @@ noise, and its IIP3 is the wall to work on (issue 19).
 
 ## Before issue 15 (earlier tau_sw and one IIP3 level; the reasoning of that time)
 
-- **Both pass**: IF frequency; core area (0.0021-0.0022 mm2 inside each core's guard ring
-  against 0.02 mm2; the whole blocks are 0.027 and 0.058 mm2, said in each datasheet).
+- **Both pass**: IF frequency; core area as then measured (0.0021-0.0022 mm2 inside each core's
+  guard ring against 0.02 mm2). By the written definition (the block outline, issue 23) both
+  fail: SCM 0.0269 mm2, Gilbert 0.0579 mm2.
 - **Gilbert only**: core current (1.89 mA worst, ff 85 C; the SCM reaches 2.28 mA at ff 85 C and
   its top code, a = 2.25, above the brief's a range, and 2.17 mA at a = 2); the calibrated offset
   (0.63 LSB worst of 40 against the SCM's 1.03 LSB in one run of 40, measured before the
@@ -69,7 +74,7 @@ noise, and its IIP3 is the wall to work on (issue 19).
 - **SCM only**: trim (monotonic, 0.80 dB smallest step over 40 runs); IIP3 holds at every
   corner at 27 and 85 C and fails only at ss -40 C (-1.48 dBm), where the Gilbert cell is at
   -6.4 dBm worst and fails everywhere by about 6 dB.
-- **Neither**: DSB NF (SCM 25.3 dB, Gilbert 20.5 dB against 18 dB; brief 15 dB), the gain row at
+- **Neither**: DSB NF (SCM 25.3 dB, Gilbert 20.5 dB against the 18 dB then in force; the brief's 15 dB since issue 23), the gain row at
   the extreme corners (SCM -2.38 dB at ss -40 C code 0, Gilbert -1.70 dB at ff 85 C), and the LO
   feedthrough in one Monte Carlo run each (SCM -38.0 dBc schematic; Gilbert -37.0 dBc post-layout,
   -42.3 dBc schematic).
