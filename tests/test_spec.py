@@ -589,3 +589,13 @@ def test_a_table_with_fewer_rows_still_knows_which_blocks_have_a_trim_code(table
     assert spec.limit_from_quote("Trim monotonic.")[0] == {"min_exclusive": 0.0}
     with pytest.raises(spec.SpecError, match="cannot read"):
         spec.limit_from_quote("Trim non-monotonic in all eight codes.")
+
+
+def test_the_brief_is_the_one_the_table_was_read_against():
+    """tests/fixtures/BRIEF.md is a copy of ../shared/BRIEF.md as the table's quotes were checked
+    against it (issue 23). A changed brief fails here, so the table is read against it again
+    before the copy is renewed."""
+    fixture = Path(__file__).resolve().parent / "fixtures" / "BRIEF.md"
+    assert spec.BRIEF.read_text() == fixture.read_text(), (
+        "the customer's brief differs from tests/fixtures/BRIEF.md: check specs/mixer.yaml "
+        "against it, then copy it to the fixture")

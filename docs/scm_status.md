@@ -12,6 +12,30 @@ brief's 15 dB again (18 dB before) and the core area is the block outline as doc
 defines it (before: the core's guard-ring box); figures on this page measured against the old
 limits say so.
 
+## Issue 23: the table as the brief wrote it, and the one open list
+
+Runs: `python -m chirmix.signoff --block <scm|gilbert> --set ci [--view pex]` at commit d851d7a
+(the measurement code of this page's figures; issue 23 changed how they are judged, not how
+they are measured), judged by the table of issue 23; every failing item with its value is in
+`specs/open_rows.yaml`. What changed in the verdicts:
+- **NF at the brief's 15 dB** (18 dB before): the SCM fails at every CI condition as before
+  (schematic 22.80 / 22.83 / 22.47 dB, post-layout 22.80 / **27.47** / 22.39 dB at tt / ss / ff;
+  at ss the running-LO transient holds the row, 0.6 dB above the 26.86 dB of the issue-16 run);
+  the Gilbert cell meets it (schematic 10.70 / 11.16 / 10.24 dB, post-layout 12.04 / 12.50 /
+  11.60 dB).
+- **Core area as written** (the block outline, docs/ports.md): SCM 0.0269 mm2, Gilbert
+  0.0579 mm2 against 0.02 mm2: both fail, in the layout and post-layout views (the guard-ring
+  boxes the row held before: 0.00208 and 0.00222 mm2).
+- Every other CI figure is unchanged from the issue-16 runs below (same code path).
+- **The Gilbert cell's signoff set, rerun** (schematic; `python -m chirmix.signoff --block gilbert
+  --set signoff` at commit d851d7a, 364 runs, 50.8 min on 4 shared cores; its first rerun since
+  issues 15/16): the gain row fails high at 9 of 15 conditions and in 33 of 40 Monte Carlo runs
+  (worst +1.57 dB at ss -40 C), IIP3 at all 15 (-5.58 to -6.64 dBm); NF passes everywhere (worst
+  12.95 dB at tt 85 C), and so do the core current (1.90 mA worst, ff 85 C), the feedthrough
+  (-42.3 dBc worst, MC run 36) and the calibrated offset (0.49 LSB worst). These items replace the
+  stale ones in the open list; the SCM's signoff set has not been rerun (not_built
+  `signoff_schematic_rerun`).
+
 ## Noise with the LO running (issue 16): what sets each block's NF (CI set, tt / ss / ff)
 
 The 10 MHz model (every contributor's frozen output noise at 10 MHz, time-weighted) counted noise
