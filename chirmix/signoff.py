@@ -19,12 +19,11 @@ import math
 import os
 import sys
 import time
-import traceback
 import uuid
 from pathlib import Path
 
 
-from . import ROOT, BUILD, sim, spec, provenance
+from . import ROOT, BUILD, sim, spec, provenance, run_entry
 from .blocks import BLOCKS, PEX_VARIANTS, Block
 from .corners import Condition, process, load_sets
 from .benches import gain, noise, noise_running, offset, dcop
@@ -441,12 +440,7 @@ def main(argv=None):
     run_id = a.run_id or uuid.uuid4().hex[:12]
     if not a.report_only:
         print(f"signoff run id: {run_id}", flush=True)
-    try:
-        return _main(a, run_id)
-    except Exception as e:      # any crash is an error (exit 2), never a failing row (exit 1)
-        traceback.print_exc()
-        print(f"ERROR: {type(e).__name__}: {e} (run {run_id})", file=sys.stderr)
-        return 2
+    return run_entry(_main, a, run_id)      # any crash: exit 2, never a failing row (1)
 
 
 @contextlib.contextmanager

@@ -95,3 +95,12 @@ def test_missing_kpex_is_an_open_item_not_a_pass(monkeypatch, capsys):
     assert "open item" in capsys.readouterr().out
     monkeypatch.setattr(kpex_peer, "ensure_kpex", lambda: (Path("/bin/true"), None))
     assert kpex_peer.main(["--install"]) == 0
+
+
+def test_entry_point_crash_is_an_error_not_a_failing_check(capsys):
+    """The layout and kpex entry points run through chirmix.run_entry: their own exit (1: checks
+    fail) passes through, any exception is 2, which make signoff stops on."""
+    from chirmix import run_entry
+    assert run_entry(lambda: 1) == 1 and run_entry(lambda: 0) == 0
+    assert run_entry(lambda: 1 / 0) == 2
+    assert "ERROR: ZeroDivisionError" in capsys.readouterr().err

@@ -156,4 +156,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from chirmix import run_entry       # a crash is exit 2, never "kpex unavailable" (1)
+    sys.exit(run_entry(main))
