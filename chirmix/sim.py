@@ -79,6 +79,17 @@ def run_dir_for(job: Job, root: Path | None = None) -> Path:
     return root / safe
 
 
+# ngspice 45 fills trnoise's Gaussian pool (the Wallace generator) once at start-up from its
+# process id, before .spiceinit, `set rndseed` or `setseed` is read, so every trnoise record
+# differs from run to run whatever the deck says (measured: the same running-LO noise deck gave
+# 26.56 and 27.47 dB). Each run gets a PID namespace of its own, in which ngspice is process 1:
+# the pool, and so every record, is the same on every run; `setseed N` in a deck still varies
+# the realization once the first pool (4094 values) is used up. Without root the namespace is
+# made inside a user namespace.
+NGSPICE = (("unshare", "--pid", "--fork", "--kill-child") if os.geteuid() == 0 else
+           ("unshare", "--user", "--map-root-user", "--pid", "--fork", "--kill-child")) + ("ngspice", "-b")
+
+
 def run_one(job: Job, root: Path | None = None) -> Result:
     d = run_dir_for(job, root)
     d.mkdir(parents=True, exist_ok=True)
@@ -88,7 +99,7 @@ def run_one(job: Job, root: Path | None = None) -> Result:
     (d / "deck.sp").write_text(job.deck())
     t0 = time.time()
     try:
-        p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=pdk.sim_env(),
+        p = subprocess.run([*NGSPICE, "deck.sp"], cwd=d, env=pdk.sim_env(),
                            capture_output=True, text=True, timeout=job.timeout)
     except subprocess.TimeoutExpired:
         raise SimError(f"{job.name} at {job.cond.name}: ngspice timed out after {job.timeout:.0f} s ({d})")

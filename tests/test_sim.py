@@ -118,3 +118,20 @@ def test_make_stops_with_a_message_when_the_kit_is_missing():
                        capture_output=True, text=True)
     assert p.returncode != 0
     assert "IHP kit not found at /nonexistent/ihp-sg13g2" in p.stdout + p.stderr
+
+
+def test_trnoise_records_repeat_from_run_to_run(tmp_path):
+    """Fixed seeds: the same trnoise deck gives the same record in two runs (ngspice seeds its
+    noise pool from its process id, so each run gets a PID namespace of its own: chirmix.sim).
+    A pool outlasting record (5000 samples) whose seed differs still gives another realization."""
+    from chirmix import sim
+    from chirmix.corners import Condition
+
+    def job(name, seed, n):
+        return sim.Job(name, "V1 a 0 trnoise(1 1n 0 0)\nR1 a 0 1k\n",
+                       f"setseed {seed}\ntran 1n {n}n\nwrdata out.txt v(a)", Condition(), outputs=("out.txt",))
+    a, b, c = sim.run_all([job("tn_a", 5, 5000), job("tn_b", 5, 5000), job("tn_c", 6, 5000)], root=tmp_path)
+    va, vb, vc = (r.table("out.txt")["v(a)"] for r in (a, b, c))
+    assert len(va) > 5000 and np.array_equal(va, vb), "the same deck and seed gave another record"
+    assert not np.array_equal(va, vc), "another seed gave the same record"
+    assert 0.5 < np.std(va) < 2.0, np.std(va)

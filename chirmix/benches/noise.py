@@ -287,7 +287,9 @@ def listed(m: dict, share: float = SHARE_MIN) -> list:
     f_tot, r_tot = m["frozen10_total"], float(m["running_total"][I_10M])
     keep = [k for k, r in m["rows"].items()
             if r["frozen10"] >= share * f_tot or float(r["running"][I_10M]) >= share * r_tot]
-    return sorted(keep, key=lambda k: -float(m["rows"][k]["running"][I_10M]))
+    # ties (a symmetric pair's equal shares) by name: the order sets which trnoise source gets
+    # which part of ngspice's noise pool, so it must not follow the rows' (hash) order
+    return sorted(keep, key=lambda k: (-float(m["rows"][k]["running"][I_10M]), k.path, k.cls))
 
 
 def side(m: dict, k: Contributor) -> str:
