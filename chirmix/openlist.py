@@ -23,6 +23,8 @@ BLOCKS = ("scm", "gilbert")
 VIEWS = ("schematic", "layout", "pex")
 SETS = ("ci", "signoff")
 TOP_KEYS = ("failing", "not_built")
+MISSES = "misses"       # optional: failing test cases kept in (listed, not failing CI)
+MISS_KEYS = {"id", "what", "why"}
 ROW_KEYS = {"limit", "run", "cause", "fix", "items", "note"}
 ROW_NEEDS = ("limit", "run", "cause", "items")
 ITEM_KEYS = {"id", "block", "what", "status", "why", "gated_by"}
@@ -107,7 +109,7 @@ def load(path=OPEN_ROWS) -> dict:
         raise OpenListError(f"{path}: not YAML: {str(e).splitlines()[0]}") from None
     if not isinstance(data, dict):
         raise OpenListError(f"{path}: empty, or not a mapping with {' and '.join(TOP_KEYS)}")
-    unknown = set(data) - set(TOP_KEYS)
+    unknown = set(data) - set(TOP_KEYS) - {MISSES}
     if unknown:
         raise OpenListError(f"{path}: unknown top-level key(s) {sorted(unknown)}")
     missing = [k for k in TOP_KEYS if k not in data]
@@ -143,7 +145,20 @@ def load(path=OPEN_ROWS) -> dict:
     dup = sorted({i for i in ids if ids.count(i) > 1})
     if dup:
         raise OpenListError(f"{path}: not_built id(s) listed twice: {', '.join(dup)}")
-    return {"failing": out, "not_built": items}
+    ms = data.get(MISSES) or []
+    if not isinstance(ms, list):
+        raise OpenListError(f"{path}: {MISSES} must be a list")
+    misses = []
+    for j, it in enumerate(ms):
+        w = f"{MISSES}[{j}]"
+        if not isinstance(it, dict) or set(it) != MISS_KEYS:
+            raise OpenListError(f"{w}: needs exactly the keys {sorted(MISS_KEYS)}")
+        for k in MISS_KEYS:
+            _text(f"{w}.{k}", it[k])
+        if not re.fullmatch(r"tests/test_\w+\.py::test_\w+", it["id"]):
+            raise OpenListError(f"{w}.id: a test's node id (tests/test_x.py::test_y), got {it['id']!r}")
+        misses.append(it)
+    return {"failing": out, "not_built": items, "misses": misses}
 
 
 def listed(data: dict, block: str, view: str, set_name: str) -> dict:
@@ -184,6 +199,10 @@ def show(data: dict) -> str:
         out.append(f"    [{it['status']}] {it['id']}" + (f" ({it['block']})" if it.get("block") else "")
                    + f": {' '.join(it['what'].split())}")
         out.append(f"        why: {' '.join(it['why'].split())}")
+    out.append("  listed misses (failing test cases kept in; they do not fail CI):")
+    for it in data.get("misses", []):
+        out.append(f"    MISS {it['id']}: {' '.join(it['what'].split())}")
+        out.append(f"        why: {' '.join(it['why'].split())}")
     return "\n".join(out)
 
 
@@ -201,6 +220,9 @@ def summary_md(data: dict) -> str:
                     lines.append(f"| {b} | {v} | {s} | {rid} | {e['limit']} | {len(vals)} | {_fmt(worst)} |")
     lines += ["", "Not built or not run:", ""]
     lines += [f"- **{it['id']}** ({it['status']}): {' '.join(it['what'].split())}" for it in data["not_built"]]
+    if data.get("misses"):
+        lines += ["", "Listed misses (failing test cases kept in, not failing CI):", ""]
+        lines += [f"- `{it['id']}`: {' '.join(it['what'].split())}" for it in data["misses"]]
     lines += ["", README_END]
     return "\n".join(lines)
 

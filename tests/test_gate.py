@@ -227,3 +227,27 @@ def test_gate_cli_cannot_judge_bad_input(tmp_path, what):
 def test_gate_cli_refuses_a_garbled_list(tmp_path):
     rc, out = _gate(tmp_path, good(), listed="unknown_row_key.yaml")
     assert rc == 2 and "unknown key" in out, out
+
+
+def _xfails_in_tests() -> set[str]:
+    """Node ids of the tests that carry an xfail (a decorator before the def, or a
+    pytest.xfail call inside it)."""
+    import re
+    out = set()
+    for f in sorted((ROOT / "tests").glob("test_*.py")):
+        text = f.read_text()
+        defs = [(m.start(), m.group(1)) for m in re.finditer(r"^def (test_\w+)", text, re.M)]
+        for m in re.finditer(r"^\s*(@pytest\.mark\.xfail|.*\bpytest\.xfail\()", text, re.M):
+            if m.group(1).lstrip().startswith("@"):
+                name = next(n for p, n in defs if p > m.start())
+            else:
+                name = [n for p, n in defs if p < m.start()][-1]
+            out.add(f"tests/{f.name}::{name}")
+    return out - {"tests/test_gate.py::_xfails_in_tests"}
+
+
+def test_every_xfail_is_a_listed_miss_and_back():
+    """A failing case stays in as a listed miss: each xfail in the tests is on the list's
+    `misses`, and each listed miss still carries its xfail."""
+    listed = {m["id"] for m in openlist.load()["misses"]}
+    assert _xfails_in_tests() == listed

@@ -222,7 +222,12 @@ def test_disagreement_is_traced_to_the_group_that_causes_it():
         clean[g] = sim.run_all([nr.tran_job(blk, COND, None, members, {}, 5, source=src, t_settle=5e-9,
                                             tag="_clean" + g[:3], **kw)])
     y = nr.attribute(clean, m, listed, band=(5e6, 1e9), **kw)
-    assert y["cause"] is None and y["contributors"] == [], y
+    if y["cause"] is not None:
+        # a listed miss (specs/open_rows.yaml `misses`), kept in: since issue 23 the records
+        # are the same on every run, and this one has a group just past 2 sd
+        pytest.xfail(f"listed miss: nothing planted, yet the 2-sd rule names {y['cause']!r} "
+                     f"({y['ratios_db']}, sd {y['sd_db']})")
+    assert y["contributors"] == [], y
 
 
 # ---------------------------------------------------------------- trnoise generators

@@ -60,6 +60,10 @@ Not built or not run:
 - **ci_time_two_cores** (not met): the brief's CI that ends within 60 minutes, on a two-core machine
 - **track_and_hold** (not built): the IF track-and-hold behind the chosen mixer (bootstrapped sg13_lv_nmos switch at 1.0 V, cap_cmim hold capacitor; kT/C via trnoise, pedestal, droop and coherent-FFT benches; the offset DAC moved behind the hold)
 
+Listed misses (failing test cases kept in, not failing CI):
+
+- `tests/test_noise_known_answer.py::test_disagreement_is_traced_to_the_group_that_causes_it`: the known-answer commutator with nothing planted: the running-LO group runs must name no cause, yet the attribution's 2-sd rule names the pre-switch group (-0.32 dB against its model, sd ~0.14 dB over ~1000 bins). The planted half of the test (4x IF-load noise traced to the post-switch group) passes
+
 <!-- end of open list -->
 
 ## The two commands
@@ -230,3 +234,9 @@ paired with rppd/cmim corners (ss with wcs, ff with bcs), temperature, supply, a
 Monte Carlo seed that loads the `*_mismatch` sections and runs `setseed N; mc_source`. Jobs run
 in parallel on all cores with a progress line each (`[17/58] dev_nmos_L0.5 tt_typ_typ_27C_1V ok`).
 A run whose log shows non-convergence or a missing model fails; it is never skipped.
+Every ngspice run starts in a PID namespace of its own (`unshare --pid`, chirmix/sim.py):
+ngspice 45 fills trnoise's Gaussian pool at start-up from its process id, before any seed
+command, so without it the running-LO noise transients differed from run to run (the SCM
+post-layout NF at ss: 26.56 and 27.47 dB from one deck). With it, and the noise contributors
+ordered by name where their shares tie, every run of a deck gives the same record
+(tests/test_sim.py), and the gate can hold the open list's values to 2 %.

@@ -50,6 +50,9 @@ the running operating point, checks it (79 periodogram bins per condition over 5
 Noise sections of reports/<block>/ci/datasheet.md. The running-LO figure of a condition is one
 realisation: a rerun after a change to the tables moved single conditions by up to 1 dB
 (within 2 sd), and the SCM schematic's transient sits 0.4-0.6 dB under its model in every run.
+Until issue 23 the realisation also changed from run to run of the same deck (ngspice seeded
+trnoise's pool from its process id, and equal-share contributors took the pool in hash order):
+each run now has a PID namespace of its own and the order is by name (chirmix/sim.py).
 
 | block, view | NF frozen-LO model | NF running-LO | 10 MHz model | row |
 |---|---|---|---|---|
