@@ -36,7 +36,7 @@ measured it; the SCM's signoff-set items come from its last signoff run, which p
 | scm | pex | ci | core_current | <= 2 mA | 1 | 2.082 |
 | scm | pex | ci | gain_error | [-1, 1] dB | 3 | -6.363 |
 | scm | pex | ci | iip3 | >= 0 dBm | 1 | -4.857 |
-| scm | pex | ci | nf_dsb | <= 15 dB | 3 | 27.47 |
+| scm | pex | ci | nf_dsb | <= 15 dB | 3 | 26.82 |
 | scm | pex | ci | core_area | <= 0.02 mm2 | 1 | 0.02695 |
 | scm | pex | ci | postlayout_gain_delta | [-0.5, 0.5] dB | 3 | -3.947 |
 | scm | layout | ci | core_area | <= 0.02 mm2 | 1 | 0.02695 |

@@ -14,19 +14,23 @@ limits say so.
 
 ## Issue 23: the table as the brief wrote it, and the one open list
 
-Runs: `python -m chirmix.signoff --block <scm|gilbert> --set ci [--view pex]` at commit d851d7a
-(the measurement code of this page's figures; issue 23 changed how they are judged, not how
-they are measured), judged by the table of issue 23; every failing item with its value is in
-`specs/open_rows.yaml`. What changed in the verdicts:
-- **NF at the brief's 15 dB** (18 dB before): the SCM fails at every CI condition as before
-  (schematic 22.80 / 22.83 / 22.47 dB, post-layout 22.80 / **27.47** / 22.39 dB at tt / ss / ff;
-  at ss the running-LO transient holds the row, 0.6 dB above the 26.86 dB of the issue-16 run);
-  the Gilbert cell meets it (schematic 10.70 / 11.16 / 10.24 dB, post-layout 12.04 / 12.50 /
-  11.60 dB).
+Runs: `python -m chirmix.signoff --block <scm|gilbert> --set ci [--view pex]` at commit 6344d3e
+(the CI set: tt/ss/ff at 27 C, 8-run Monte Carlo on the schematic), judged by the table of
+issue 23; every failing item with its value is in `specs/open_rows.yaml`. The running-LO noise
+records are now the same on every run (chirmix/sim.py); the realisations differ from the
+issue-16 runs. What changed in the verdicts:
+- **NF at the brief's 15 dB** (18 dB before): the SCM fails at every CI condition (schematic
+  22.80 / 22.83 / 22.47 dB at tt / ss / ff, the frozen-LO model, with the running LO 22.07 /
+  21.95 / 22.22; post-layout 22.80 / **26.82** / 22.39 dB, where at ss the running LO holds the
+  row against the model's 22.29 dB); the Gilbert cell meets it (schematic 10.70 / 11.16 /
+  10.24 dB, post-layout 12.04 / 12.50 / 12.67 dB, at ff the running LO's 12.67 against the
+  model's 11.60).
 - **Core area as written** (the block outline, docs/ports.md): SCM 0.0269 mm2, Gilbert
   0.0579 mm2 against 0.02 mm2: both fail, in the layout and post-layout views (the guard-ring
   boxes the row held before: 0.00208 and 0.00222 mm2).
-- Every other CI figure is unchanged from the issue-16 runs below (same code path).
+- The other failing CI figures agree with the list before issue 23 at the digits it kept
+  (compared: gain error, IIP3, core current, post-layout gain delta of both blocks); the
+  noise realisation touches only the NF rows.
 - **The Gilbert cell's signoff set, rerun** (schematic; `python -m chirmix.signoff --block gilbert
   --set signoff` at commit d851d7a, 364 runs, 50.8 min on 4 shared cores; its first rerun since
   issues 15/16): the gain row fails high at 9 of 15 conditions and in 33 of 40 Monte Carlo runs
