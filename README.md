@@ -181,6 +181,12 @@ final code of issue 16 (commit b172e39, modules in collection order) ran on a cl
 on this machine's eight cores in 30.4 min, 205 passed (SCM CI benches 27.8 min, the critical
 path, now first; Gilbert 14.8); its two-core figure was not re-measured.
 
+Issue 23 (commit 0e899e2: the gate on each run's own results, the open list, fixed noise
+records): `bash .ci/run` on a clean clone with an empty HOME on this machine's eight cores ran
+52.2 min, 305 passed, 1 xfailed (the listed miss); SCM CI benches 47.4 min (the critical path),
+Gilbert benches 21.5, noise known answers 7.4. Not measured on two cores; the brief's 60 min
+stays an open item (`ci_time_two_cores`).
+
 Next cuts: a 20 ps step for the noise transient (-25 % of its time; to be validated on longer records), and the duplicated SCM core and block extraction between
 tests/test_pex_benches.py and the post-layout CI bench.
 kpex is not part of `make test` (its install and its bench set add ~10 min); `make signoff`
